@@ -1,0 +1,40 @@
+# sukdecade: autoranging transimpedance front end on SKY130.
+#   make            one conversion at the typical corner (IIN=6.3u by default)
+#   make IIN=630n   the same at another current, 20 nA to 2 mA
+#   make test       the logic's bench, then the whole sign-off
+SHELL := /bin/bash
+IIN ?= 6.3u
+IVERILOG ?= iverilog
+VVP ?= vvp
+
+RTL := rtl/ctrl.sv
+.PHONY: all conv rtl lint ctrl-tb signoff test clean
+
+all: conv
+
+conv: rtl
+	python3 scripts/conv.py "$(IIN)"
+
+# The logic as d_cosim runs it in the decks.
+rtl: build/rtl/ctrl_cosim.vvp
+build/rtl/ctrl_cosim.vvp: $(RTL) rtl/ctrl_cosim.sv
+	mkdir -p build/rtl
+	$(IVERILOG) -g2012 -o $@ $^
+
+lint:
+	verilator --lint-only -Wall $(RTL)
+
+ctrl-tb: build/rtl/ctrl_tb.vvp
+	$(VVP) -n $< | tee build/rtl/ctrl_tb.log
+	grep -Eq '^[0-9]+ passed, 0 failed$$' build/rtl/ctrl_tb.log
+build/rtl/ctrl_tb.vvp: $(RTL) benches/ctrl_tb.sv
+	mkdir -p build/rtl
+	$(IVERILOG) -g2012 -o $@ $^
+
+signoff: rtl
+	signoff run signoff/sukdecade.toml
+
+test: lint ctrl-tb signoff
+
+clean:
+	rm -rf build spec
