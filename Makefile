@@ -8,7 +8,7 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 
 RTL := rtl/ctrl.sv
-.PHONY: all conv rtl lint ctrl-tb signoff test clean
+.PHONY: all conv rtl lint ctrl-tb signoff results test clean
 
 all: conv
 
@@ -31,8 +31,14 @@ build/rtl/ctrl_tb.vvp: $(RTL) benches/ctrl_tb.sv
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 -o $@ $^
 
+# signoff's last line is the verdict; only SIGNOFF PASS is signed off.
 signoff: rtl
-	signoff run signoff/sukdecade.toml
+	mkdir -p build/signoff
+	signoff run signoff/sukdecade.toml 2>&1 | tee build/signoff/sukdecade.log; exit $${PIPESTATUS[0]}
+
+# README's table of results, from the last `make test` on a committed tree.
+results:
+	python3 scripts/results_table.py
 
 test: lint ctrl-tb signoff
 

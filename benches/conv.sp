@@ -1,0 +1,141 @@
+* conv: one whole conversion of sukdecade, from power-up, at the current {iin}
+*
+* Figures (rows input_node, decisions, mid_code, mid_window, mismatch_*):
+*   vin_max_mv  highest v(iin) from en release to the end of cycle 2 of the
+*               second frame: the whole first conversion, then the edge that
+*               turns R0 on again from the final range (second review, case 1)
+*   decisions   comparator decisions before the range is final: the range
+*               changes from cycle 1 to DONE, plus one
+*   range       index of the final one-hot code read at DONE falling
+*   code_ok     1 when that code is the range of {iin} by the nominal decades
+*   vout_v      v(vout) at DONE falling, where the host samples it
+*   vin_sample_mv  v(iin) at the last sample (p1 falling in cycle 8), to
+*                  set against I x (R_k || 1 Mohm) with R_k from the bank
+*                  bench at the same corner (DR-5: the sample sits below it)
+
+*---- include ----
+.include $ROOT/spice/sukdecade.spice
+
+*---- parameters ----
+* {iin} comes from the row's `at` list; {vdd} from the corner.
+.param tclk=4u ten=12.06u
+
+*---- force ----
+* vdd ramps up in 50 ns; en is held low for 3 cycles after that and rises
+* just before the lclk edge of 12.09 us. The sense current starts at 2 us,
+* once R0 (on while en = 0) can take it.
+Vdd   vdd 0 PWL(0 0 50n {vdd})
+Vss   vss 0 0
+Vclk  clk 0 PULSE(0 {vdd} 0 2n 2n {tclk/2-2n} {tclk})
+Ven   en 0 PWL(0 0 {ten} 0 {ten+2n} {vdd})
+Vtm0  tm0 0 0
+Vtm1  tm1 0 0
+Vfrc0 frc0 0 {vdd}
+Vfrc1 frc1 0 {vdd}
+Vfrc2 frc2 0 {vdd}
+Vrst  vrst 0 0.20
+Vthr  vthr 0 0.26
+Vovr  vovr 0 1.15
+Ibias vdd ibias 10u
+* sense-current bench model: ideal source || 1 Mohm || 5 pF
+Isns  0 iin PWL(0 0 2u 0 2.1u {iin})
+Rsns  iin 0 1Meg
+Csns  iin 0 5p
+* the row's current and the supply, as nodes the control section can read
+Vpiin piin 0 {iin}
+Vpvdd pvdd 0 {vdd}
+* the tester's ammeter on itest, and the ADC's load on vout
+Vitst itest 0 0
+Cout  vout 0 1p
+
+*---- DUT ----
+Xdut iin itest vout code0 code1 code2 code3 code4 done clk en
++    tm0 tm1 frc0 frc1 frc2 vrst vthr vovr ibias vdd vss sukdecade
+
+*---- probe ----
+.save v(iin) v(vout) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)
++     v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.sel3) v(xdut.sel4)
++     v(xdut.p1) v(piin) v(pvdd)
+
+*---- control ----
+* Measures are vector expressions over the saved samples (ngspice's meas
+* would print lines that read as figures). An event that never happens
+* leaves its time at 1 s, and the run stops with a message, no figure.
+.control
+set num_threads=1
+tran 20n 60.2u
+let tclk = 4e-6
+let ten = 12.06e-6
+let vh = v(pvdd)[0]/2
+let ival = v(piin)[0]
+let n = length(time)
+* DONE falling ends the first conversion; the frame began 8 cycles before.
+let c = v(done) gt vh
+let tdr = vecmin(time*c + (1-c))
+let c = (time gt tdr) * (v(done) lt vh)
+let tdf = vecmin(time*c + (1-c))
+if tdf gt 0.5
+  echo "conv: DONE never fell"
+  quit 1
+end
+let idf = mean(time lt tdf) * n
+let tc1 = tdf - 8*tclk
+let tend = tdf + 2*tclk
+* the highest v(iin) from en release to the end of cycle 2 of frame 2
+let w = (time ge ten) * (time le tend)
+let vin_max_mv = vecmax(v(iin)*w - (1-w)) * 1000
+echo "vin_max_mv = $&vin_max_mv"
+* range changes from cycle 1 to DONE: rising edges of the five sel lines
+let nch = 0
+let win = (time gt tc1) * (time lt tdf)
+foreach s xdut.sel0 xdut.sel1 xdut.sel2 xdut.sel3 xdut.sel4
+  let hi = v($s) gt vh
+  let up = (hi[1,n-1] - hi[0,n-2]) * win[1,n-1]
+  let nch = nch + mean(up gt 0.5) * (n-1)
+end
+let decisions = nch + 1
+echo "decisions = $&decisions"
+* the code and VOUT that the host reads at DONE falling
+let rng = -1
+let nhot = 0
+let k = 0
+foreach cn code0 code1 code2 code3 code4
+  let cv = v($cn)
+  if cv[idf] gt vh
+    let rng = k
+    let nhot = nhot + 1
+  end
+  let k = k + 1
+end
+let rexp = 0
+if ival lt 200e-6
+  let rexp = 1
+end
+if ival lt 20e-6
+  let rexp = 2
+end
+if ival lt 2e-6
+  let rexp = 3
+end
+if ival lt 200e-9
+  let rexp = 4
+end
+let code_ok = (nhot eq 1) * (rng eq rexp)
+echo "range = $&rng"
+echo "code_ok = $&code_ok"
+let vo = v(vout)
+let vout_v = vo[idf]
+echo "vout_v = $&vout_v"
+* DR-5: the last sample of the frame (p1 falling in cycle 8) against I x R
+let c = (time gt tdf - tclk/2) * (v(xdut.p1) lt vh)
+let tp1f = vecmin(time*c + (1-c))
+if tp1f gt 0.5
+  echo "conv: p1 never fell in cycle 8"
+  quit 1
+end
+let ism = mean(time lt tp1f) * n - 1
+let vi = v(iin)
+let vin_sample_mv = vi[ism] * 1000
+echo "vin_sample_mv = $&vin_sample_mv"
+.endc
+.end

@@ -1,0 +1,129 @@
+* loadstep: 20 nA, frozen on R4, then a step to 2 mA in cycle {stepcyc} of the second frame
+*
+* DR-7 and the second review's case 3. The sense source here carries the
+* sense mirror's compliance, a diode from iin to vdd, since the bare 1 Mohm
+* model would drive iin to hundreds of volts on R4. The host reads each
+* result at DONE falling and applies the pin table's rule: a result with CODE
+* above R0 and VOUT above VOVR is an overrange and is discarded.
+* Figures:
+*   ovr_restarts  frames restarted by OVR after the step: sel0 rising before
+*                 the frame's cycle 8 (at least one is expected in cycle 6)
+*   kept_wrong    results after the step that the host keeps (rule passed)
+*                 with a code other than R0: must be 0
+*   discarded     results after the step discarded by the rule
+*   final_ok      1 when the last result of the run is R0 with VOUT in
+*                 0.15 V to 1.35 V
+
+*---- include ----
+.include $ROOT/spice/sukdecade.spice
+
+*---- parameters ----
+* {stepcyc} (6 or 8) from the row's `at` list: the step comes 0.5 us into
+* phase 1 of that cycle of the second frame (frame 1: cycles from 24 us).
+.param tclk=4u ten=13u
+.param tstep={24u + 8*tclk + (stepcyc-1)*tclk + 0.5u}
+
+*---- force ----
+Vdd   vdd 0 PWL(0 0 1u {vdd})
+Vss   vss 0 0
+Vclk  clk 0 PULSE(0 {vdd} 0 2n 2n {tclk/2-2n} {tclk})
+Ven   en 0 PWL(0 0 {ten} 0 {ten+2n} {vdd})
+Vtm0  tm0 0 0
+Vtm1  tm1 0 0
+Vfrc0 frc0 0 {vdd}
+Vfrc1 frc1 0 {vdd}
+Vfrc2 frc2 0 {vdd}
+Vrst  vrst 0 0.20
+Vthr  vthr 0 0.26
+Vovr  vovr 0 1.15
+Ibias vdd ibias 10u
+Isns  0 iin PWL(0 0 2u 0 2.1u 20n {tstep} 20n {tstep+10n} 2m)
+Rsns  iin 0 1Meg
+Csns  iin 0 5p
+Dsns  iin vdd dcomp
+.model dcomp D(is=1e-14 n=1)
+Vitst itest 0 0
+Cout  vout 0 1p
+Vpvdd pvdd 0 {vdd}
+Vptst ptst 0 {tstep}
+
+*---- DUT ----
+Xdut iin itest vout code0 code1 code2 code3 code4 done clk en
++    tm0 tm1 frc0 frc1 frc2 vrst vthr vovr ibias vdd vss sukdecade
+
+*---- probe ----
+.save v(iin) v(vout) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)
++     v(xdut.sel0) v(pvdd) v(ptst)
+
+*---- control ----
+* Measures are vector expressions over the saved samples; an event search
+* that finds nothing gives 1 s.
+.control
+set num_threads=1
+tran 20n 124u
+let vh = v(pvdd)[0]/2
+let ts = v(ptst)[0]
+let n = length(time)
+let tt = time[1,n-1]
+* falling edges of DONE and rising edges of sel0, as 0/1 over tt
+let d = v(done) gt vh
+let fdone = (d[0,n-2] - d[1,n-1]) gt 0.5
+let s0 = v(xdut.sel0) gt vh
+let rsel0 = (s0[1,n-1] - s0[0,n-2]) gt 0.5
+let vo = v(vout)
+let c0 = v(code0)
+let kept_wrong = 0
+let discarded = 0
+let final_ok = 0
+let nres = 0
+* every DONE falling after the step is a result the host reads
+let tp = ts
+let k = 0
+while k lt 8
+  let c = fdone * (tt gt tp)
+  let tn = vecmin(tt*c + (1-c))
+  if tn gt 0.5
+    break
+  end
+  let idx = mean(time lt tn) * n
+  let nres = nres + 1
+  let above_r0 = c0[idx] lt vh
+  if above_r0 * (vo[idx] gt 1.15)
+    let discarded = discarded + 1
+  else
+    if above_r0
+      let kept_wrong = kept_wrong + 1
+    end
+  end
+  let final_ok = (c0[idx] gt vh) * (vo[idx] ge 0.15) * (vo[idx] le 1.35)
+  let tp = tn
+  let k = k + 1
+end
+if nres eq 0
+  echo "loadstep: no result after the step"
+  quit 1
+end
+* OVR restarts: sel0 rising after the step that no DONE falling preceded
+* within 200 ns (a frame's own start follows DONE falling by ~90 ns)
+let ovr_restarts = 0
+let tp = ts
+let k = 0
+while k lt 12
+  let c = rsel0 * (tt gt tp)
+  let tn = vecmin(tt*c + (1-c))
+  if tn gt 0.5
+    break
+  end
+  let c = fdone * (tt ge tn - 200e-9) * (tt le tn)
+  if vecmax(c) lt 0.5
+    let ovr_restarts = ovr_restarts + 1
+  end
+  let tp = tn
+  let k = k + 1
+end
+echo "ovr_restarts = $&ovr_restarts"
+echo "kept_wrong = $&kept_wrong"
+echo "discarded = $&discarded"
+echo "final_ok = $&final_ok"
+.endc
+.end

@@ -1,0 +1,135 @@
+# sukdecade: design notes
+
+Each entry: what was seen (bench, corner, figure), the cause, the fix, and the
+run that showed the fix. Runs are `signoff sim signoff/sukdecade.toml BENCH
+--corner C` on the schematic unless named otherwise; "scratch" marks a
+throw-away deck outside the project.
+
+## bank
+
+- **Delay capacitor miswired.** The make-before-break delay ended after about
+  0.2 ns instead of tens of ns (scratch transient, tt). Cause: the MOS
+  capacitor was wired d = node, g = vss, so only its junction counted. Fix:
+  gate on the delay node, source, drain and body on vss, and a 0.5/16
+  discharge device. Shown by: scratch edge run, tt, overlaps 49 to 72 ns on the
+  step-up edges.
+- **R0 turn-on kick.** With a 1 ns edge on R0's gate, iin rose from 22 mV to
+  231 mV on the R4 -> R0 edge (bank, tt, first version). Cause: as the channel
+  forms, the drain half of its charge is drawn out of iin (0.75 pC) before R0
+  conducts; a slow constant-current gate alone still gave +31 mV and a 2.7 us
+  turn-on. Fix: a three-step gate drive (fast until a replica detector sees
+  R0's threshold, slow through it, then a strong finish) and an 18 x 18 um MIM
+  from iin to R0's buffered command that cancels the charge. Shown by: bank,
+  kick_mv 0.12 / 0.12 / 0.12 / 0.48 mV at tt / ss_cold / ss_hot / ff_hot.
+- **Kick at ff_hot.** kick_mv 13.7 mV (bank, ff_hot). Cause: the fast phase
+  (0.42/0.15 PMOS at 1.98 V) drove R0 into conduction at about 20 V/us. Fix:
+  the fast pair at L = 0.3 and the MIM grown from 16 to 18 um square. Shown by:
+  bank, ff_hot, kick_mv 0.48 mV.
+- **Make-before-break failed on R4 -> R0.** Overlap -284 ns (scratch, tt): R4
+  fell on its fixed delay before the slow R0 gate was up. Fix: an interlock
+  holds the old resistor's delay node until a high-threshold inverter sees R0's
+  gate past about 1.2 V. Shown by: bank, overlap_ns 23.4 / 8.25 / 42.7 / 30.9.
+- **Model bins.** pfet W = 0.42, L = 20 aborts at ss ("Pclm not positive"),
+  and L > 20 um has no bin. Fix: series devices (itest's 100 nA top is
+  0.6/20 + 0.6/17) and R4 as one 0.5/15.4 device. Shown by: bank and itest run
+  at ss_cold and ss_hot.
+
+## itest
+
+- **Operating point of the 13-instance bench.** `.op` fell back silently to a
+  transient operating point and reported 189 nA of leakage; each instance
+  alone converged. Fix: each figure is read at the end of a 30 us transient.
+  Shown by: itest, tt, leak_pa 0.31 pA.
+- **Off leakage at ff_hot.** leak_pa 35.5 pA with the iin switch at 20/0.5.
+  Cause: at 25 mV the off leakage per square is lowest at the shortest L
+  (2.2 pA at L = 0.15 against 36 pA at L = 0.5 for W/L 40, scratch, ff_hot);
+  shrinking to 4/0.5 instead starved the 1 mA decade at ss_cold. Fix: 8/0.15.
+  Shown by: itest, ff_hot, leak_pa 2.37 pA; ss_cold i0 1032.5 uA.
+
+## scamp
+
+- **Open-loop gain too low.** A plain PMOS pair into an NMOS mirror gave
+  A0 = 51.6 dB (scratch, tt): the pair's drain was pinned at the mirror's Vgs
+  (Vsd 0.26 V at L = 0.5) and the second stage sat at 0.2 V. Fix: a folded
+  cascode first stage. Shown by: ota_op, a0_db 89.9 to 97.4 dB at every corner.
+- **Weak at ff_hot with lvt cascodes.** GBW 16.4 MHz and A0 71 dB (scratch,
+  ff_hot): the fold nodes at ~0.5 V left the pair 0.17 V of Vsd. Fix:
+  regular-Vt cascodes (fold nodes 0.3 to 0.4 V), pair L = 0.8, wider
+  cascodes. Shown by: ota_op, ff_hot, gbw_mhz 25.8, a0_db 89.9.
+- **Phase margin 55.0 deg at ff_hot.** Low resistors at that corner shrink
+  Rz (2.9 kohm). Fix: Rz length 5.5 -> 7 um (~3.6 kohm). Shown by: ota_op,
+  ff_hot, pm_deg 65.9.
+- **Scratch decks disagreed with signoff's.** Mirror ratios differed (sinks 48
+  against 39 uA) in decks without `set ngbehavior=hsa`, which signoff sets for
+  SKY130. Fix: scratch decks take the same setting; sizes redone. Shown by:
+  ota_op through signoff matching the scratch figures.
+
+## cmp and cmpn
+
+- **cmpn read 1 at +/- 1 mV (tt).** The SR latch's gates hung on the
+  StrongARM outputs loaded them by the latch's state, an offset above 1 mV.
+  Fix: equal two-inverter buffers between the StrongARM and the latch. Shown
+  by: cmp, tt, cmpn_tres_ns 0.58.
+- **cmp wrong at 1 mV at ff_hot** (cmp_tres_ns 1000, hold_ok 0). The two
+  outputs rise together to ~0.75 V before they split; the next inverter
+  flipped in that common rise and its Miller kick pulled the leading node
+  down. Fix: two-inverter buffers, the first small with a high threshold.
+  Shown by: cmp, ff_hot, cmp_tres_ns 1.49, hold_ok 1.
+- **Offsets.** cmp ~10 mV sigma with an lvt 20/2 pair and a latch at L = 0.15
+  (scratch, tt, 12 samples); cmpn 6.1 mV. Fix: cmp pair pfet_01v8 40/1, tail
+  4/0.15, latch L = 0.3; cmpn tail 1/2, pair 16/1, latch L = 0.5. Shown by:
+  scratch offset decks, 10 seeds: cmp 3.37 mV (tt), 1.91 mV (ss_cold); cmpn
+  1.29 / 1.31 mV.
+- **Overrange comparator on PMOS inputs (second review, case 2).** A PMOS pair
+  at VOVR = 1.15 V has at most 0.47 V of Vsg at vdd = 1.62 V, and in an
+  overrange VOUT goes to the rail. Fix: cmpn, an NMOS-input StrongARM with a
+  NAND hold latch; the PMOS-input cmp stays on VTHR. Shown by: cmp,
+  cmpn_ovr_rail_ok = 1 and cmpn_tres_ns 3.8 to 7.5 ns at every corner.
+- **Kickback onto VOUT froze every conversion on R0.** conv, tt, 63 nA:
+  decisions = 1, range = 0. VOUT sat at 0.1996 V in phase 2 and jumped to
+  0.279 V at strb rising (the tail's edge through the 40/1 pair's gate
+  capacitance; VOUT is 1 pF behind the OTA, VTHR an ideal source), so the
+  comparator read "above" 60 mV below the threshold; the host, which samples
+  VOUT at DONE falling, the same edge, would read the kick too. The cmp bench
+  drove both inputs from ideal sources and could not see it. First fix tried:
+  equal 15 kohm poly resistors in both inputs (the kick common mode on the
+  gates): cmp passed at ss_cold (cmp_tres_ns 7.99), but conv at tt still froze
+  on R1 (VOUT 0.235 V at DONE falling), since the VOUT side and the reference
+  side are not alike behind the resistors. A hold switch with floating gates
+  failed (the gates follow the common source; no decision at tt). Open: see
+  the comparators' second cut and docs/review.md.
+
+## clkgen and bias
+
+- **Delays at 0.6 of target.** The detector inverter's threshold sat well
+  below vdd/2. Fix: detector PMOS 1.26/1, capacitors 1.3 to 1.6 times larger;
+  a one-inverter lclk buffer also inverted lclk, now two. Shown by: clkgen, tt,
+  edges_ok 1.
+- **DONE overlapped p1e by ~1 ns.** The logic raises DONE when clk and lclk
+  are both low; lclk fell 1.9 ns after clk and p1e 2.8 ns after it (clkgen,
+  tt), so DONE came before p1e had fallen (DR-3). Fix: lclk = dl or (clk low
+  and ramp F not fired): lclk now falls when ramp F fires, ~12 ns after p1e.
+  Shown by: clkgen, lclk_fall_after_p1e_fall_ns 12.3 / 12.8 / 12.7 at tt /
+  ss_cold / ff_hot.
+- **bias lost 3.3% at ss_hot** with the output at 0.52 V: the self-cascode's
+  2/8 bottom device had 0.5 V of Vds that the 8/1 top could not hold. Fix:
+  bottom 6/8, top 20/1. Shown by: bias, ss_hot, err_pct 0.39.
+
+## logic and benches
+
+- **d_cosim's bit order.** With ctrl_cosim's vectors listed bit 0 first, the
+  logic's outputs never moved (a pass-through module showed the order): ivlng
+  takes the first name of each bracket list as the highest bit. Fix:
+  spice/sukdecade.spice lists each vector highest bit first. Shown by: a
+  pass-through module and the conv bench's sel lines.
+- **Timestep control with the logic in the deck.** ngspice cuts trtol to 1
+  when XSPICE devices are present; raising it back (xtrtol 3 to 7) halved
+  conv's run time but made ngspice step back across logic events ("time
+  reversal in Icarus Shim VPI", conv, tt), which voids a run. Kept: ngspice's
+  default for XSPICE decks.
+- **Precision.** With reltol 1e-3 the comparator's 1 mV decisions under
+  hundreds of mV of kick came out by chance (cmp, tt: hold_ok 0 on one run, 1
+  on the next). The block benches carry reltol 1e-4 in their decks; conv,
+  power and loadstep keep 1e-3 (60 mV margins) for run time.
+- **meas prints figures.** ngspice's meas prints `name = value`, which signoff
+  reads as figures; the benches measure with vector expressions instead.
