@@ -48,6 +48,13 @@ Vpvdd pvdd 0 {vdd}
 Vitst itest 0 0
 Cout  vout 0 1p
 
+*---- options ----
+* Gear, and steps of at most 10 ns: with ngspice's trapezoidal rule and its
+* free step growth, a comparator's StrongARM held after its decision flipped
+* under a 4 to 8 ns step (conv, tt, 630 nA and 1.96 uA froze on a range too
+* low) and did not with 2 ns steps; see docs/design-notes.md.
+.options method=gear
+
 *---- DUT ----
 Xdut iin itest vout code0 code1 code2 code3 code4 done clk en
 +    tm0 tm1 frc0 frc1 frc2 vrst vthr vovr ibias vdd vss sukdecade
@@ -63,7 +70,7 @@ Xdut iin itest vout code0 code1 code2 code3 code4 done clk en
 * leaves its time at 1 s, and the run stops with a message, no figure.
 .control
 set num_threads=1
-tran 20n 60.2u
+tran 20n 60.2u 0 10n
 let tclk = 4e-6
 let ten = 12.06e-6
 let vh = v(pvdd)[0]/2

@@ -46,6 +46,14 @@ Vitst itest 0 0
 Cout  vout 0 1p
 Vpvdd pvdd 0 {vdd}
 Vptst ptst 0 {tstep}
+Vpcyc pcyc 0 {stepcyc}
+
+*---- options ----
+* Gear, and steps of at most 10 ns: with ngspice's trapezoidal rule and its
+* free step growth, a comparator's StrongARM held after its decision flipped
+* under a 4 to 8 ns step (conv, tt, 630 nA and 1.96 uA froze on a range too
+* low) and did not with 2 ns steps; see docs/design-notes.md.
+.options method=gear
 
 *---- DUT ----
 Xdut iin itest vout code0 code1 code2 code3 code4 done clk en
@@ -60,7 +68,7 @@ Xdut iin itest vout code0 code1 code2 code3 code4 done clk en
 * that finds nothing gives 1 s.
 .control
 set num_threads=1
-tran 20n 124u
+tran 20n 124u 0 10n
 let vh = v(pvdd)[0]/2
 let ts = v(ptst)[0]
 let n = length(time)

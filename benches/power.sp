@@ -36,6 +36,13 @@ Vitst itest 0 0
 Cout  vout 0 1p
 Vpvdd pvdd 0 {vdd}
 
+*---- options ----
+* Gear, and steps of at most 10 ns: with ngspice's trapezoidal rule and its
+* free step growth, a comparator's StrongARM held after its decision flipped
+* under a 4 to 8 ns step (conv, tt, 630 nA and 1.96 uA froze on a range too
+* low) and did not with 2 ns steps; see docs/design-notes.md.
+.options method=gear
+
 *---- DUT ----
 Xdut iin itest vout code0 code1 code2 code3 code4 done clk en
 +    tm0 tm1 frc0 frc1 frc2 vrst vthr vovr ibias vdd vss sukdecade
@@ -48,7 +55,7 @@ Xdut iin itest vout code0 code1 code2 code3 code4 done clk en
 * cycle 1 starts at the clk edge of 24 us; eight cycles end at 56 us.
 .control
 set num_threads=1
-tran 20n 56.5u
+tran 20n 56.5u 0 10n
 let w = (time ge 24e-6) * (time le 56e-6)
 let pw = -i(Vdd) * v(pvdd)[0] * w
 let e = integ(pw)

@@ -17,7 +17,13 @@
 //
 // Not built yet: forced range (frc) and test-mode steering (tm); the inputs
 // are present and unused, toin, topin and dsel are held low.
-`timescale 1ns / 1ps
+// Time unit and precision 10 ns: ngspice's Icarus shim takes the simulation
+// precision as its tick, and reports an error when the analog solver steps
+// back by more than one tick after the logic has moved on (it does, by up to
+// a 10 ns step, when it rejects a step after a logic event). The logic has no
+// delays, so the tick only quantises when its outputs move: by at most one
+// tick after lclk, far inside the 50 ns before p1e.
+`timescale 10ns / 10ns
 module ctrl (
     input  logic       lclk,   // logic clock, from clkgen
     input  logic       clk,    // phase clock: high = phase 1

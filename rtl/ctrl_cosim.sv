@@ -1,7 +1,7 @@
 // ctrl as ngspice's d_cosim sees it: one input vector and one output vector,
 // bit 0 first in the instance's bracket lists (spice/sukdecade.spice).
 // Synthesis takes ctrl itself; this wrapper only renames ports.
-`timescale 1ns / 1ps
+`timescale 10ns / 10ns  // as rtl/ctrl.sv: the shim's tick
 module ctrl_cosim (
     input  logic [9:0]  din,   // {ovr, cmp, frc[2:0], tm[1:0], en, clk, lclk}
     output logic [17:0] dout   // {dsel[4:0], topin, toin, done, code[4:0], sel[4:0]}

@@ -91,13 +91,44 @@ throw-away deck outside the project.
   capacitance; VOUT is 1 pF behind the OTA, VTHR an ideal source), so the
   comparator read "above" 60 mV below the threshold; the host, which samples
   VOUT at DONE falling, the same edge, would read the kick too. The cmp bench
-  drove both inputs from ideal sources and could not see it. First fix tried:
-  equal 15 kohm poly resistors in both inputs (the kick common mode on the
-  gates): cmp passed at ss_cold (cmp_tres_ns 7.99), but conv at tt still froze
-  on R1 (VOUT 0.235 V at DONE falling), since the VOUT side and the reference
-  side are not alike behind the resistors. A hold switch with floating gates
-  failed (the gates follow the common source; no decision at tt). Open: see
-  the comparators' second cut and docs/review.md.
+  drove both inputs from ideal sources and could not see it. Tried first:
+  equal 15 kohm poly resistors in both inputs (conv, tt, 63 nA still froze on
+  R1 with VOUT 0.235 V at DONE falling: the VOUT side and the reference side
+  are not alike behind them), and hold switches with the gates floating (the
+  gates follow the common source, no decision at tt). Fix: a continuous-time
+  preamplifier in front of each StrongARM (cmp: lvt PMOS pair 10/4 with
+  ~420 kohm poly loads and 100 fF; cmpn: NMOS pair 10/2 with poly loads and
+  lvt clamps), so the latch's kick lands on two equal preamp outputs; the
+  StrongARM pairs shrink to 8/1 and 4/0.5. The cmp bench now drives inp like
+  VOUT (1 kohm, 1 pF) and on one shared node for both comparators. Shown by:
+  cmp, kick_both_mv 0.36 / 0.17 / 0.17 / 0.63 mV at tt / ss_cold / ss_hot /
+  ff_hot, every decision right; conv, tt, 63 nA: range 4, 5 decisions,
+  VOUT 0.363 V.
+- **cmpn kick at the rail.** cmpn_kick_mv 3.1 mV at ff_hot: the long tail
+  acts as a resistor, its current nearly doubles with inp at the rail, all of
+  it on one load, which put the pair device in triode, and the preamp output's
+  kick reached inp through its channel. Fix: lvt diode clamps on the loads.
+  Shown by: cmp, ff_hot, cmpn_kick_mv 0.67.
+- **cmp offset ~5 mV sigma at ss_hot** with a 4/0.5 StrongARM pair behind a
+  preamp gain of ~2.3 (12 scratch samples). Fix: StrongARM pair 8/1. Shown by:
+  scratch, ss_hot, 2.26 mV sigma (tt 2.05 mV; cmpn 1.23 / 1.46 mV).
+- **Shared-node kick at ff_hot** (7.4 mV with both comparators on one node):
+  with inp far above VTHR the preamp device is off, and its gate-to-well
+  capacitance (well on the common source) tied inp to the node the StrongARM
+  kicks. Fix: the preamp pair's well on vdd. Shown by: cmp, ff_hot,
+  kick_both_mv 0.63.
+- **A held StrongARM flipped in the whole-circuit run.** conv at tt froze on
+  a range too low at 630 nA (R2, VOUT 0.219 V), 196 nA and 1.96 uA (R1, VOUT
+  0.206 V): the comparator decided right, then 20 to 45 ns later, still in
+  evaluation, the StrongARM's outputs swapped within one simulator step of 4
+  to 8 ns and the SR latch took the swap. The same deck with steps capped at
+  2 ns held the decision, so the swap comes from the trapezoidal rule's free
+  step growth in the held, stiff latch. Fixes: the strobe shortened from 62 to
+  ~23 ns (clkgen's ramp S; the comparators decide in under 5 ns at ss_cold),
+  and the whole-circuit benches (conv, power, loadstep) run Gear with steps of
+  at most 10 ns. Shown by: conv, tt, 1.96 uA: range 3, 4 decisions, VOUT
+  0.791 V (it had been range 1). Open: a self-timed reset of the StrongARM
+  after its decision would take the held state out of the simulation's way.
 
 ## clkgen and bias
 
