@@ -37,12 +37,13 @@ def main(argv):
         print(f"conv: {err}", file=sys.stderr)
         return 2
     cmd = ["signoff", "sim", "signoff/sukdecade.toml", "conv", "--corner", "tt",
-           "--at", f"iin={text.strip()}"]
+           "--at", f"iin={text.strip()}", "--samples", "0"]
     print("running:", " ".join(cmd), flush=True)
     proc = subprocess.run(cmd, capture_output=True, text=True)
     out = proc.stdout + proc.stderr
     figures = {}
-    for name, value in re.findall(r"\b([a-z_0-9]+)=(-?[0-9.eE+-]+)", out):
+    first = out.splitlines()[0] if out else ""
+    for name, value in re.findall(r"\b([a-z_0-9]+)=(-?[0-9.eE+-]+)(?=[,\s]|$)", first):
         figures[name] = float(value)
     need = ("range", "vout_v", "decisions", "vin_max_mv", "code_ok")
     if proc.returncode != 0 or any(k not in figures for k in need):

@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 """Copy signoff's table of the specification into README.md.
 
-Usage: python3 scripts/results_table.py [TABLE]   (default: the table of the
-last whole run, build/signoff/sukdecade/spec/table.md)
+Usage: python3 scripts/results_table.py [TABLE [LOG COMMIT]]
+  default: the table and log of the last whole run in this tree
+  (build/signoff/sukdecade/spec/table.md, build/signoff/sukdecade.log), run on
+  HEAD; or the table and log of a run made in a clean clone of COMMIT.
 
 The table goes between the README's markers `<!-- results:begin -->` and
 `<!-- results:end -->`, headed by the commit it was run on and the run's
@@ -20,18 +22,23 @@ BEGIN, END = "<!-- results:begin -->", "<!-- results:end -->"
 def main(argv):
     table_path = pathlib.Path(argv[1] if len(argv) > 1 else
                               "build/signoff/sukdecade/spec/table.md")
+    log = pathlib.Path(argv[2] if len(argv) > 2 else "build/signoff/sukdecade.log")
+    given_commit = argv[3] if len(argv) > 3 else None
     if not table_path.is_file():
         print(f"results_table: {table_path} is missing: run `make test` first",
               file=sys.stderr)
         return 1
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                           capture_output=True, text=True, check=True).stdout.strip()
-    if dirty:
-        print("results_table: the work tree has changes; commit first", file=sys.stderr)
-        return 1
-    commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"],
-                            capture_output=True, text=True, check=True).stdout.strip()
-    log = pathlib.Path("build/signoff/sukdecade.log")
+    if given_commit:
+        commit = subprocess.run(["git", "rev-parse", "--short=12", given_commit],
+                                capture_output=True, text=True, check=True).stdout.strip()
+    else:
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                               capture_output=True, text=True, check=True).stdout.strip()
+        if dirty:
+            print("results_table: the work tree has changes; commit first", file=sys.stderr)
+            return 1
+        commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"],
+                                capture_output=True, text=True, check=True).stdout.strip()
     verdict = ""
     if log.is_file():
         lines = [l for l in log.read_text().splitlines() if l.startswith("SIGNOFF ")]

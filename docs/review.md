@@ -2,19 +2,19 @@
 
 Each finding of the plan's design review (DR-1 to DR-10), the run that shows
 its fix, and its status. Figures name their bench and corner; unless named
-otherwise they come from the whole sign-off run recorded in the README
-(`make test`, commit named there), on the schematic: no block is drawn yet.
+otherwise they come from `make test` (the whole sign-off) on commit 08acfe4,
+on the schematic: no block is drawn yet.
 The second review's cases are in doc/design_review.rst.
 
 | finding | run that shows the fix | status |
 |---|---|---|
-| DR-1 comparator strobe polarity | cmp bench: q right for 1 mV and held through reset and an input step 20 ns after strb (rows cmp_hold, cmpn_hold, every corner); conv at 630 uA ends on R0 (row mid_code) | FIGS_DR1 |
-| DR-2 reset step kicked into iin | clkgen: p1e rises >= 100 ns after clk and p2 falls >= 150 ns after p1e (rows clk_p1e, clk_p2_after_p1e); conv vin_max_mv at 196 nA, 1.96 uA and 2 mA (row input_node) | FIGS_DR2 |
+| DR-1 comparator strobe polarity | cmp bench: q right for 1 mV and held through reset and an input step 20 ns after strb (rows cmp_hold, cmpn_hold, every corner); conv at 630 uA ends on R0 (row mid_code) | met: cmp_hold_ok = cmpn_hold_ok = 1 at every corner; conv at 630 uA ends on R0 (range 0) at every corner |
+| DR-2 reset step kicked into iin | clkgen: p1e rises >= 100 ns after clk and p2 falls >= 150 ns after p1e (rows clk_p1e, clk_p2_after_p1e); conv vin_max_mv at 196 nA, 1.96 uA and 2 mA (row input_node) | met: vin_max_mv at 196 nA / 1.96 uA / 2 mA: tt 21.5 / 30.8 / 23.7; ss_cold 20.3 / 38.0 / 18.9; ss_hot 19.2 / 19.3 / 35.1; ff_hot 24.2 / 29.2 / 27.4 mV (limit 50); p1e at 147 to 165 ns, p2 falls 246 to 271 ns after it |
 | DR-3 DONE marks an invalid VOUT | ctrl_tb: no_done_while_p1e, code_held_a_frame, the frame checks; clkgen: lclk falls after p1e (row clk_lclk_fall); conv reads vout_v at DONE falling; planted fault tests/faults/done_ignores_lclk.patch is caught | met for the search; the forced-range sequence and the tm/frc restart wait for the test-mode logic (pending test_mode) |
-| DR-4 2 mA margin without wiring resistance | bank: r0_ohm <= 18 (row bank_r0); conv at 2 mA, every corner (row input_node); scamp gain at 40 mV and flat_pct (row scamp_flatness) | FIGS_DR4; the wiring figure waits for the layout (pending layout_core) |
-| DR-5 R4 never settles; the model must carry it | conv prints vin_sample_mv at 63 nA, against I x (R4 or 1 Mohm) with R4 from the bank bench at the same corner; scamp ped_mv (row scamp_pedestal) | FIGS_DR5; the model waits for the model issue (pending model) |
-| DR-6 trim curvature budget | bank: curv_pct <= 1.5% (row bank_curvature), L >= 2.5 um on R0..R2 | FIGS_DR6; the trim row waits for the model (pending) |
-| DR-7 load step while a high range is held | loadstep bench, steps in cycles 6 and 8 (rows loadstep_*); ctrl_tb overrange_restart; itest steers with NMOS only | FIGS_DR7 |
+| DR-4 2 mA margin without wiring resistance | bank: r0_ohm <= 18 (row bank_r0); conv at 2 mA, every corner (row input_node); scamp gain at 40 mV and flat_pct (row scamp_flatness) | met on the schematic: r0_ohm 17.3 ohm at ss_hot (11.75 at tt); conv at 2 mA, ss_hot: vin_max_mv 35.1 mV, VOUT 1.041 V; flat_pct at most 0.037%; the wiring figure waits for the layout (pending layout_core) |
+| DR-5 R4 never settles; the model must carry it | conv prints vin_sample_mv at 63 nA, against I x (R4 or 1 Mohm) with R4 from the bank bench at the same corner; scamp ped_mv (row scamp_pedestal) | shown: vin_sample_mv at 63 nA is below I x (R4 or 1 Mohm) by 3.5% at tt (6.75 against 6.99 mV), 4.4% at ss_cold, 6.3% at ss_hot, 3.4% at ff_hot; ped_mv -0.37 to -1.84 mV (limit +/- 3, nominal; not run under mismatch); the model waits for the model issue (pending model) |
+| DR-6 trim curvature budget | bank: curv_pct <= 1.5% (row bank_curvature), L >= 2.5 um on R0..R2 | met: curv_pct at most 1.46% (ss_cold); the trim row waits for the model (pending) |
+| DR-7 load step while a high range is held | loadstep bench, steps in cycles 6 and 8 (rows loadstep_*); ctrl_tb overrange_restart; itest steers with NMOS only | met at every corner: step in cycle 6: ovr_restarts 1, kept_wrong 0, final_ok 1; step in cycle 8: the one result with DONE discarded by the host's rule, kept_wrong 0, final_ok 1 |
 | DR-8 power-up and enable | ctrl_tb: en_low_clears_without_clock, release_two_flops, x_free_after_en; conv and power start from vdd = 0 with en low for 3 cycles | met |
-| DR-9 PMOS input headroom at ss_cold | ota_op tail_vsd_v (row ota_tail_headroom); cmp_op preamp tail |Vds| (rows cmp_headroom, cmpn_headroom) | FIGS_DR9 |
-| DR-10 noise budget sized the wrong capacitor | scamp: Cc = 3.0 pF MIM; noise bench (stretch row noise) | Cc met; noise FIGS_DR10 |
+| DR-9 PMOS input headroom at ss_cold | ota_op tail_vsd_v (row ota_tail_headroom); cmp_op preamp tail |Vds| (rows cmp_headroom, cmpn_headroom) | met: OTA tail Vsd 0.62 V at ss_cold; cmp preamp tail |Vds| 548 mV, cmpn 465 mV at ss_cold |
+| DR-10 noise budget sized the wrong capacitor | scamp: Cc = 3.0 pF MIM; noise bench (stretch row noise) | Cc met; noise met: cmp_hold_ok = cmpn_hold_ok = 1 at every corner; conv at 630 uA ends on R0 (range 0) at every corner0 |
