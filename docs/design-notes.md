@@ -148,6 +148,22 @@ throw-away deck outside the project.
 
 ## logic and benches
 
+- **Where the logic differs from the architecture's pin table, and why.**
+  CODE is registered at the lclk edge that starts cycle 8 (the fifth decision
+  froze the range by cycle 6), not by a flop clocked on DONE, so that ctrl.sv
+  has one clock and CODE is stable before DONE rises. DONE is done_q and not
+  clk and not lclk, so it rises when lclk falls, after p1e (see clkgen below);
+  ctrl_tb's no_done_while_p1e and the planted fault done_ignores_lclk guard it.
+  The overrange comparator is cmpn (NMOS input), a second block beside cmp.
+- **Time reversal in the Icarus shim voided runs.** make test on 8aa8f89:
+  21 of 60 conv runs gave no value ("Error: time reversal ... in Icarus Shim
+  VPI", ss_cold and others, at lclk edges): the analog solver rejected a step
+  after a logic event and stepped back by up to ~0.9 ns, more than the shim's
+  tick, which is the simulation precision (1 ps). Fix: ctrl.sv and its wrapper
+  at `timescale 10ns/10ns`; the logic has no delays, so the tick only delays its
+  outputs by at most 10 ns after lclk, well before p1e. Shown by: make test on
+  08acfe4, every conv run measured.
+
 - **d_cosim's bit order.** With ctrl_cosim's vectors listed bit 0 first, the
   logic's outputs never moved (a pass-through module showed the order): ivlng
   takes the first name of each bracket list as the highest bit. Fix:
