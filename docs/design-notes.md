@@ -101,9 +101,9 @@ throw-away deck outside the project.
   lvt clamps), so the latch's kick lands on two equal preamp outputs; the
   StrongARM pairs shrink to 8/1 and 4/0.5. The cmp bench now drives inp like
   VOUT (1 kohm, 1 pF) and on one shared node for both comparators. Shown by:
-  cmp, kick_both_mv 0.36 / 0.17 / 0.17 / 0.63 mV at tt / ss_cold / ss_hot /
-  ff_hot, every decision right; conv, tt, 63 nA: range 4, 5 decisions,
-  VOUT 0.363 V.
+  make test on 08acfe4: cmp, kick_both_mv 0.38 / 0.21 / 0.20 / 0.63 mV at tt /
+  ss_cold / ss_hot / ff_hot, every decision right; conv, tt, 63 nA: range 4,
+  5 decisions, VOUT 0.363 V.
 - **cmpn kick at the rail.** cmpn_kick_mv 3.1 mV at ff_hot: the long tail
   acts as a resistor, its current nearly doubles with inp at the rail, all of
   it on one load, which put the pair device in triode, and the preamp output's
