@@ -48,7 +48,9 @@ amplified while DONE is high; the clk edge that ends DONE is the first to
 strobe OVR on that VOUT, so the host reads code R4 with VOUT near the rail.
 
 *Held.* Yes, in the logic's bench (``cycle8_step_marked_by_rule``: code R4,
-VOUT above VOVR at DONE falling).
+VOUT above VOVR at DONE falling), and on transistors: ``benches/loadstep.sp``
+with the step in cycle 8 gives one result with DONE, code above R0 and VOUT
+above VOVR, at every corner (``discarded = 1``; make test on 08acfe4).
 
 *Fix.* The pin table (README) states the host's rule: a result with CODE
 above R0 and VOUT above VOVR is an overrange and is discarded; the next frame
