@@ -87,6 +87,11 @@ XPDG dgb rg vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=1 nf=1  $ detector: long L 
 XNDG dgb rg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1
 XPDG2 dg dgb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 XNDG2 dg dgb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
+* ---- logic gates and buffers below: L = 0.15 um; NMOS 0.42 um, PMOS 0.84 um
+* (about twice, for equal rise and fall), series stacks 1.68..2.5 um wide so a
+* stack switches like one device; each phase output ends in a 3.4/1.7 um
+* inverter that drives the scamp's switch gates or both comparators' strobe
+* inputs in about 1 ns. The delays come from the ramps, not from these gates.
 * strb = clk and not ds
 XPSNa snm clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1
 XPSNb strbx ds snm vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1

@@ -109,10 +109,11 @@ From `make test` (signoff run of the whole specification) on commit `08acfe4c765
 | model and trim | not built | pending: model, sukdecade:spec:trim, sukdecade:spec:model |
 | test mode, forced range | not built | pending: test_mode |
 
-Run times on this machine (8 cores), commit 08acfe4: the whole sign-off
-(`bash .ci/run` on a clean clone, apt set-up included) took 48 min 54 s of
-wall time, 384 min of CPU; one conversion at the typical corner (`make`,
-6.3 uA) takes 2 min 23 s, which is over the first-cut issue's two-minute aim:
+Run times on this machine (8 cores): the whole sign-off (`bash .ci/run` on a
+clean clone, apt set-up included) took 48 min 54 s of wall time and 384 min of
+CPU on commit 08acfe4, and 40 min 45 s on 49afe22; one conversion at the
+typical corner (`make`, 6.3 uA, the circuit and benches of 08acfe4 with the
+make script of 49afe22) takes 2 min 23 s, which is over the first-cut issue's two-minute aim:
 the whole-circuit benches run Gear with steps of at most 10 ns, against a
 numerical flip of the held comparator latch (docs/design-notes.md).
 
