@@ -8,7 +8,11 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 
 RTL := rtl/ctrl.sv
-.PHONY: all conv rtl lint ctrl-tb signoff results test clean
+PDK_ROOT ?= /opt/pdk
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE := bank scamp
+.PHONY: all conv rtl lint ctrl-tb layout signoff results test clean
 
 all: conv
 
@@ -20,6 +24,14 @@ rtl: build/rtl/ctrl_cosim.vvp
 build/rtl/ctrl_cosim.vvp: $(RTL) rtl/ctrl_cosim.sv
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 -o $@ $^
+
+# The drawn core: each layout/CELL.tcl runs in Magic (batch, from the kit's
+# device generators) in build/layout/ and writes CELL.mag and CELL.gds there.
+layout: $(CORE:%=build/layout/%.gds)
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null >$*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	test -s $@ || { echo "layout: $@ was not written (see build/layout/$*.log)"; exit 1; }
 
 lint:
 	verilator --lint-only -Wall $(RTL)

@@ -52,7 +52,7 @@ Cout  vout 0 1p
 * Gear, and steps of at most 10 ns: with ngspice's trapezoidal rule and its
 * free step growth, a comparator's StrongARM held after its decision flipped
 * under a 4 to 8 ns step (conv, tt, 630 nA and 1.96 uA froze on a range too
-* low) and did not with 2 ns steps; see docs/design-notes.md.
+* low) and did not with 2 ns steps; see doc/design-notes.md.
 .options method=gear
 
 *---- DUT ----

@@ -3,8 +3,8 @@ Second review of the plan: cases and their outcome
 
 Cases found by reading the plan and the specification, each checked by the
 shortest run that shows it. The project's first review (DR-1 to DR-10) is in
-``docs/review.md``; design failures met on the way are in
-``docs/design-notes.md``.
+``doc/review.md``; design failures met on the way are in
+``doc/design-notes.md``.
 
 1. R0's turn-on edge was outside the input-node window
 ------------------------------------------------------

@@ -115,7 +115,7 @@ CPU on commit 08acfe4, and 40 min 45 s on 49afe22; one conversion at the
 typical corner (`make`, 6.3 uA, the circuit and benches of 08acfe4 with the
 make script of 49afe22) takes 2 min 23 s, which is over the first-cut issue's two-minute aim:
 the whole-circuit benches run Gear with steps of at most 10 ns, against a
-numerical flip of the held comparator latch (docs/design-notes.md).
+numerical flip of the held comparator latch (doc/design-notes.md).
 
 ## Use
 
@@ -167,6 +167,6 @@ frame restarts from R0. benches/loadstep.sp applies the rule.
 One conversion is a frame of 8 cycles (32 us): cycle 1 selects R0, and the
 decision at the start of each cycle steps to the next resistor while VOUT is
 below VTHR, else freezes the range; OVR on a range above R0 returns to R0 and
-restarts the frame. Timing, blocks and budgets: docs/review.md lists the design
-review's findings and the run that shows each; docs/design-notes.md keeps each
+restarts the frame. Timing, blocks and budgets: doc/review.md lists the design
+review's findings and the run that shows each; doc/design-notes.md keeps each
 design failure met, with its cause and fix.

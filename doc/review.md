@@ -16,5 +16,5 @@ The second review's cases are in doc/design_review.rst.
 | DR-6 trim curvature budget | bank: curv_pct <= 1.5% (row bank_curvature), L >= 2.5 um on R0..R2 | met: curv_pct at most 1.46% (ss_cold); the trim row waits for the model (pending) |
 | DR-7 load step while a high range is held | loadstep bench, steps in cycles 6 and 8 (rows loadstep_*); ctrl_tb overrange_restart; itest steers with NMOS only | met at every corner: step in cycle 6: ovr_restarts 1, kept_wrong 0, final_ok 1; step in cycle 8: the one result with DONE discarded by the host's rule, kept_wrong 0, final_ok 1 |
 | DR-8 power-up and enable | ctrl_tb: en_low_clears_without_clock, release_two_flops, x_free_after_en; conv and power start from vdd = 0 with en low for 3 cycles | met |
-| DR-9 PMOS input headroom at ss_cold | ota_op tail_vsd_v (row ota_tail_headroom); cmp_op preamp tail |Vds| (rows cmp_headroom, cmpn_headroom) | met: OTA tail Vsd 0.62 V at ss_cold; cmp preamp tail |Vds| 548 mV, cmpn 465 mV at ss_cold |
-| DR-10 noise budget sized the wrong capacitor | scamp: Cc = 3.0 pF MIM; noise bench (stretch row noise) | Cc met; noise met: cmp_hold_ok = cmpn_hold_ok = 1 at every corner; conv at 630 uA ends on R0 (range 0) at every corner0 |
+| DR-9 PMOS input headroom at ss_cold | ota_op tail_vsd_v (row ota_tail_headroom); cmp_op preamp tail \|Vds\| (rows cmp_headroom, cmpn_headroom) | met: OTA tail Vsd 0.62 V at ss_cold; cmp preamp tail \|Vds\| 548 mV, cmpn 465 mV at ss_cold |
+| DR-10 noise budget sized the wrong capacitor | scamp: Cc = 3.0 pF MIM with gm1 ~0.5 mS (ota_op gbw_mhz); noise bench at every corner (stretch row noise) | Cc and gm1 met; the stretch noise row is missed: rms_pct 1.72% at tt, 1.53% at ss_cold, 1.12% at ss_hot, 2.01% at ff_hot against 1.5% (noise bench, make test on 08acfe4); pending (stretch_noise) |
