@@ -45,6 +45,16 @@ throw-away deck outside the project.
   (2.2 pA at L = 0.15 against 36 pA at L = 0.5 for W/L 40, scratch, ff_hot);
   shrinking to 4/0.5 instead starved the 1 mA decade at ss_cold. Fix: 8/0.15.
   Shown by: itest, ff_hot, leak_pa 2.37 pA; ss_cold i0 1032.5 uA.
+- **The itest bench took 110 s a corner** (13 instances through three
+  30 us transients, signoff sim, tt, on eae4876). Cause: the 13-instance
+  operating point did not converge (entry above), so every figure waited for
+  a transient. Fix (FC-5): one instance, set up case by case with `alter`
+  between operating points (five decades to the pin, five into iin at 0, 12.5
+  and 25 mV, three off cases): 2 s a corner. Every figure agrees with the
+  transient bench at every corner to the printed digits, but leak_pa at tt
+  (0.055 pA against 0.31 pA: the transient's residual charging current at
+  30 us). Shown by: itest at tt, ss_cold, ss_hot, ff_hot on 77413a2's
+  circuit, both decks.
 
 ## scamp
 
