@@ -1,22 +1,35 @@
-* ota_op: scamp's OTA alone - operating point (DR-9), open-loop gain, GBW, phase margin, current
-* The OTA (scamp_ota, in spice/scamp.spice) runs open loop for AC with a
-* DC-stabilising feedback: 1 GH from out to inm closes the loop at DC, 1 F
-* from the AC source to inm opens it above a fraction of a hertz. The + input
-* sits at VRST = 0.2 V, so the input common mode is 0.2 V as in the amplifier.
-* Load as in phase 1 (S3 closed, out = x): Cs = 1.2 pF (plate a held by iin)
-* and 1 pF on the output. T = -v(out)/v(inm) is then the phase-1
-* unity-feedback loop gain.
+* ota_op: scamp's OTA in its phase-1 loop - operating point (DR-9), loop gain, GBW, phase margin, current
+* The OTA (scamp_ota, in spice/scamp.spice) sits in the amplifier's phase-1
+* loop, built of the same devices as spice/scamp.spice: out drives the load
+* of vout (the ADC's 1 pF and both comparators, static in reset as in the
+* scamp bench) and S3, the real nfet at its phase-1 gate voltage (p1e = vdd),
+* into x; x carries the whole Cs array (24 MIM units, plate a through S1, on
+* at p1 = vdd, to iin held at 0 V by an ideal source; S2 off with its
+* junction on a), Cf back to out, S3's half-size dummy (gate p1eb = 0 in
+* phase 1) and the OTA's inm gate. The + input sits at VRST = 0.2 V. The
+* operating point is the closed phase-1 loop itself (x = out = VRST + Vos).
+* The loop is broken at the OTA's inm pin, between x and the gate (node xi),
+* by double injection (Middlebrook): run 1 a series voltage Vbrk (x to xi),
+* Tv = -v(x)/v(xi); run 2 a current into x, Ti = -i_x/i_xi (i_xi: the current
+* through Vbrk into the gate side, i_x = i_xi - injected); then
+* T = (Tv Ti - 1)/(Tv + Ti + 2), exact for a single loop whatever the
+* impedances on each side of the break (S3's on-resistance against x's
+* capacitance included).
 * Figures: tail_vsd_v (Vsd of the tail M5 at the operating point), a0_db
 * (|T| at 1 Hz), gbw_mhz (|T| x f at 1 MHz, on the -20 dB/decade slope: the
 * gain-bandwidth product that sets phase-2 settling), ugf_mhz (0 dB crossing
 * of T), pm_deg (180 deg + phase of T at the crossing), iq_ua (all current
-* from vdd, the 10 uA reference diode at ib included).
+* from vdd, the 10 uA reference diode at ib included; the comparators and the
+* dummy's p1eb have their own sources).
+* The OTA here is the schematic's (spice/scamp.spice): the extracted scamp is
+* flat, with no scamp_ota inside to instance alone.
 * signoff includes a cell's file only for a deck that instances the cell, so a
 * parked scamp (static reset, its own supply, not measured) brings
 * spice/scamp.spice in with scamp_ota.
 
 *---- include ----
-* models, .temp, the vdd parameter and spice/scamp.spice come from signoff
+* models, .temp, the vdd parameter, spice/scamp.spice, spice/cmp.spice and
+* spice/cmpn.spice come from signoff
 
 *---- options ----
 .options reltol=1e-4
@@ -29,14 +42,34 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vrst inp 0 {vrst}
 Iib ib 0 10u
-Lfb out inm 1G
-Cin inm src 1
-Vsrc src 0 dc 0 ac 1
+* phase 1: p1 and p1e high, p2 low; p1eb (the dummy's gate) low
+Vp1 p1 0 {vdd}
+Vp1e p1e 0 {vdd}
+Vp2 p2 0 0
+Vp1eb p1eb 0 0
+Viin iin 0 0
+* the break (AC sources set in the control section)
+Vbrk xi x dc 0 ac 0
+Iinj 0 x dc 0 ac 0
+* comparators on vout: references, own supply, strb low (reset)
+Vthr vthr 0 0.26
+Vovr vovr 0 1.15
+Vcdd cvdd 0 {vdd}
+Vstrb strb 0 0
 
 *---- DUT ----
-Xota inm inp out ib vdd vss scamp_ota
-Ccs out 0 1.2p
+Xota xi inp out ib vdd vss scamp_ota
+* the phase-1 network of spice/scamp.spice, device for device
+XCs x a sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=24
+XCf x out sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XS1 iin p1 a vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS2 a p2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS3 out p1e x vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS3D x p1eb x vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* vout's load, as in the scamp bench
 Cload out 0 1p
+Xcmp out vthr strb qthr cvdd vss cmp
+Xcmpn out vovr strb qovr cvdd vss cmpn
 * parked scamp (see the header): phase 1 held, own supply
 Vpkdd pkvdd 0 {vdd}
 Vpkr pkvrst 0 {vrst}
@@ -49,10 +82,11 @@ Xpark pkiin pkout pkvrst pkp1 pkp1e pkp2 pkib pkvdd 0 scamp
 
 *---- measures ----
 * in .control (no meas: it would print more "name = value" lines): the
-* operating point, then T on the AC grid, searched and interpolated.
+* operating point, then T on the AC grid from the two runs, searched and
+* interpolated.
 
 *---- probe ----
-.save v(out) v(inm) v(vdd) v(xota.tail) i(Vdd)
+.save v(out) v(x) v(xi) v(vdd) v(xota.tail) i(Vdd) i(Vbrk)
 
 *---- control ----
 .control
@@ -62,10 +96,22 @@ let vsd = v(vdd) - v(xota.tail)
 let iq = -i(Vdd) * 1e6
 echo "tail_vsd_v = $&vsd"
 echo "iq_ua = $&iq"
+* run 1: voltage injection
+alter @vbrk[acmag] = 1
+alter @iinj[acmag] = 0
 ac dec 40 0.1 1G
+let tv = -v(x)/v(xi)
+* run 2: current injection into x
+alter @vbrk[acmag] = 0
+alter @iinj[acmag] = 1
+ac dec 40 0.1 1G
+let ib2 = -i(Vbrk)
+let ia2 = ib2 - 1
+let ti = -ia2/ib2
+let tt = (ac1.tv * ti - 1)/(ac1.tv + ti + 2)
 let fr = real(frequency)
-let ag = vdb(out) - vdb(inm)
-let ph = 180/pi * cph(-v(out)/v(inm))
+let ag = db(tt)
+let ph = 180/pi * cph(tt)
 let n = length(fr)
 let k = 0
 let i1 = -1

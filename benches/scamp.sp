@@ -15,7 +15,15 @@
 *   cycle 7  t0 = 45.9 us  V_IN = 40 mV, 20 us amplify phase -> v40l at 67.9 us
 * "End of a 2 us phase" is the next clk rising edge (t0 + 4 us, 1.985 us after
 * p2 rises), when the comparators strobe and the host samples VOUT.
-* Load: 1 pF plus two comparator input gates (~15 fF each).
+* Load: the ADC's 1 pF and both comparators themselves on vout (cmp against
+* VTHR, cmpn against VOVR, on their own supply so that iq_ua stays the
+* amplifier's), so that vout sees their real input over its swing: the
+* preamplifier pairs (cmp lvt PMOS 10/4, cmpn NMOS 10/2) in whatever state
+* vout puts them. Static: strb held low. In the system strb is high only for
+* ~23 ns after clk rising, in the next phase 1, after VOUT has been read; the
+* whole amplify phase, which gain and settle_pct judge, sees the comparators
+* in reset, as here. Their strobe kick on vout is the cmp bench's figure
+* (cmp.kick_both_mv).
 
 *---- include ----
 * models, .temp, the vdd parameter and spice/scamp.spice come from signoff
@@ -59,6 +67,11 @@ Vu2 u2 0 PWL(
 + 21917n 1  24150n 1  24152n 0  25915n 0  25917n 1  46150n 1
 + 46152n 0  47915n 0  47917n 1
 + )
+* the comparators' references and supply (strb held low: reset)
+Vthr vthr 0 0.26
+Vovr vovr 0 1.15
+Vcdd cvdd 0 {vdd}
+Vstrb strb 0 0
 Vin iin 0 PWL(
 + 0n 0  2900n 0  2901n 0  6900n 0  6901n 0.025  10900n 0.025
 + 10901n 0  14900n 0  14901n 0.04  18900n 0.04  18901n 0.0025  22900n 0.0025
@@ -68,7 +81,9 @@ Vin iin 0 PWL(
 
 *---- DUT ----
 Xdut iin vout vrst p1 p1e p2 ib vdd vss scamp
-Cload vout 0 1.03p
+Cload vout 0 1p
+Xcmp vout vthr strb qthr cvdd vss cmp
+Xcmpn vout vovr strb qovr cvdd vss cmpn
 
 *---- measures ----
 * in .control after the transient: VOUT at the end of each cycle (above),

@@ -10,8 +10,8 @@
 * Switches are NMOS: a swings 0..50 mV, x sits at 0.2 V.
 * Key sizes: Cu = MIM 5 x 5 um (53 fF) sets kT/C noise and the 1.27 pF that
 * iin shares; S3 = 1/0.15 um keeps its pedestal small against Cf, its
-* half-size dummy (driven by p1e inverted) takes its channel charge back:
-* the step at p1e falling is 0.3 to 1.2 mV (scamp bench, ped_mv - reset_mv).
+* near-half-size dummy (driven by p1e inverted) takes its channel charge
+* back: the pedestal is centred on zero over the corners (FC-3).
 
 .subckt scamp iin vout vrst p1 p1e p2 ib vdd vss
 * ---- OTA: + input at vrst, - input at x ----
@@ -55,9 +55,13 @@ XS2 a p2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58
 * S3 (p1e): vout to x. W/L = 1/0.15: its Ron with Cs stays well above the
 * phase-1 loop's crossover; channel charge ~1 fC (hand estimate), half on x.
 XS3 vout p1e x vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* S3 dummy: half width, drain and source on x, gate p1e inverted: absorbs the
-* charge S3 leaves on x (pedestal <= 3 mV against Cf = 53 fF, DR-5).
-XS3D x p1eb x vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* S3 dummy: drain and source on x, gate p1e inverted: absorbs the charge S3
+* leaves on x (pedestal <= 3 mV against Cf = 53 fF, DR-5). W = 0.465, a bit
+* under half: S3's channel splits unequally (the OTA's low-impedance output
+* takes more than half), so the half-size dummy (0.5) over-cancelled, ped_mv
+* -0.40 to -2.01 mV; 0.465 centres it (scamp bench, schematic: -0.42 ff_hot
+* to +0.49 ss_cold, 0.00 tt), leaving layout coupling room both ways (FC-3).
+XS3D x p1eb x vss sky130_fd_pr__nfet_01v8 w=0.465 l=0.15 nf=1 ad=0.135 as=0.135 pd=1.51 ps=1.51
 * p1e inverter for the dummy: minimum devices, off all but at edges.
 XI1P p1eb p1e vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 XI1N p1eb p1e vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1

@@ -64,6 +64,27 @@ throw-away deck outside the project.
   SKY130. Fix: scratch decks take the same setting; sizes redone. Shown by:
   ota_op through signoff matching the scratch figures.
 
+- **Benches that flattered the amplifier (FC-6).** scamp.sp loaded vout with
+  1.03 pF (~15 fF a comparator) while the comparators' preamplifier pairs are
+  40 and 20 um2; ota_op took the phase-1 margin with 1.2 pF straight on the
+  OTA's output, without S3's on-resistance and x's capacitance (OTA gate,
+  dummy, junctions): pm_deg 65.9 at ff_hot. Fix: scamp.sp instances cmp and
+  cmpn on vout (static, strb low: the state of the whole amplify phase);
+  ota_op builds the phase-1 loop of the same devices (S3 on at p1e = vdd, Cs
+  through S1 to iin, Cf, the dummy, vout with 1 pF and both comparators) and
+  breaks it at the OTA's inm pin by double injection. Shown by: ota_op,
+  pm_deg 71.4 / 82.6 / 71.8 / 58.2 at tt / ss_cold / ss_hot / ff_hot (the
+  honest margin is 7.6 deg lower at ff_hot, still met); scamp, gain 23.98 to
+  23.99 and settle_pct at most 0.12% at every corner.
+- **Pedestal off centre (FC-3).** ped_mv -1.25 / -0.40 / -0.57 / -2.01 mV at
+  tt / ss_cold / ss_hot / ff_hot (scamp, schematic, comparators on vout):
+  all one side of zero, so ~0.03 fF of phase-line coupling onto x (37 mV per
+  fF on Cf at 1.98 V) would have used the rest of the 3 mV. Cause: the
+  half-size dummy assumes half of S3's channel goes to x, but the OTA's
+  low-impedance output takes more, so the dummy over-cancels. Fix: dummy
+  W 0.5 -> 0.465 (0.42, 0.44 and 0.46 tried: +1.6, +0.9 and +0.2 mV centres).
+  Shown by: scamp, ped_mv 0.00 / +0.49 / +0.37 / -0.42 mV.
+
 ## cmp and cmpn
 
 - **cmpn read 1 at +/- 1 mV (tt).** The SR latch's gates hung on the
