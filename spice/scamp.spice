@@ -61,7 +61,7 @@ XS3 vout p1e x vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.
 * takes more than half), so the half-size dummy (0.5) over-cancelled, ped_mv
 * -0.40 to -2.01 mV; 0.465 centres it (scamp bench, schematic: -0.42 ff_hot
 * to +0.49 ss_cold, 0.00 tt), leaving layout coupling room both ways (FC-3).
-XS3D x p1eb x vss sky130_fd_pr__nfet_01v8 w=0.465 l=0.15 nf=1 ad=0.135 as=0.135 pd=1.51 ps=1.51
+XS3D x p1eb x vss sky130_fd_pr__nfet_01v8 w=0.47 l=0.15 nf=1 ad=0.136 as=0.136 pd=1.52 ps=1.52
 * p1e inverter for the dummy: minimum devices, off all but at edges.
 XI1P p1eb p1e vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 XI1N p1eb p1e vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
@@ -74,10 +74,10 @@ XI1N p1eb p1e vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 * load. Ports: inm, inp, out, ib (10 uA sunk by the bias block), vdd, vss.
 * Currents from vdd (ota_op, tt): 10 uA reference, ~5 uA cascode bias, ~63 uA
 * tail, 2 x ~8 uA folded branches, ~30 uA second stage: 122 uA in all, the
-* reference included (116 to 126 uA over the four corners).
-* gm1 ~0.5 mS (31 uA a side) over Cc = 3.0 pF: GBW 24 MHz at tt, 19 MHz at
-* ss_hot; Rz moves the Miller zero into the left half plane (PM 66 to 93 deg
-* with the phase-1 load).
+* reference included (115 to 127 uA over the four corners).
+* gm1 ~0.5 mS (31 uA a side) over Cc = 3.0 pF: GBW 24.6 MHz at tt, 19.2 MHz
+* at ss_hot; Rz moves the Miller zero into the left half plane (PM 58 to 82
+* deg in the real phase-1 loop: S3, x's capacitance, vout's load).
 .subckt scamp_ota inm inp out ib vdd vss
 * ---- bias ----
 * MB: the 10 uA reference diode; W/L = 10/1 a 10 uA unit keeps the mirrors'
@@ -86,10 +86,11 @@ XI1N p1eb p1e vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 XMB vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2
 XRB vbp ib vss sky130_fd_pr__res_high_po w=0.69 l=50
 * MBN: half a unit (~5 uA) into RA (~46 kohm) and the sink replica MNB (one
-* sink finger): vbn = Vgs of the sinks at their density, vcn = vbn + ~0.25 V.
+* sink finger, L = 4 as the sinks): vbn = Vgs of the sinks at their density,
+* vcn = vbn + ~0.25 V.
 XMBN vcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1
 XRA vcn vbn vss sky130_fd_pr__res_high_po w=0.35 l=50
-XMNB vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1.74 l=2 nf=1
+XMNB vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1.725 l=4 nf=1
 * ---- input pair: lvt for the tail's Vsd at ss_cold 1.62 V (DR-9) ----
 * M5 tail: 6 units, ~63 uA. Pair W/L = 240/0.8 at ~31 uA a side: moderate
 * inversion, gm ~0.5 mS (gm1 >= 0.38 mS, DR-10); n-well on vdd: the body
@@ -99,10 +100,13 @@ XM5 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=12
 XM1 fa inm tail vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=0.8 nf=24
 XM2 fb inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=0.8 nf=24
 * ---- folded cascode ----
-* sinks: 8 fingers of MNB's, ~39 uA = pair + ~8 uA branch; L = 2 for output
-* resistance and matching. They are the largest noise source (noise bench).
-XM11 fa vbn vss vss sky130_fd_pr__nfet_01v8 w=13.8 l=2 nf=8
-XM12 fb vbn vss vss sky130_fd_pr__nfet_01v8 w=13.8 l=2 nf=8
+* sinks: 8 fingers of MNB's, ~39 uA = pair + ~8 uA branch. L = 4 (was 2):
+* half the gm/I at the same current, so their thermal noise against gm1 drops
+* and their 1/f with the doubled area (noise, tt: rms_pct 1.72 -> 1.55%); the
+* fold nodes rise with their Vgs, the pair keeps 0.26 V of Vsd at ff_hot
+* (0.09 V Vdsat) and the sinks 0.46 V (0.32 V Vdsat).
+XM11 fa vbn vss vss sky130_fd_pr__nfet_01v8 w=13.8 l=4 nf=4
+XM12 fb vbn vss vss sky130_fd_pr__nfet_01v8 w=13.8 l=4 nf=4
 * NMOS cascodes, wide for gm against the pair's output conductance at the
 * fold (less signal current lost): fold nodes 0.3 to 0.4 V.
 XM13 c1 vcn fa vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4
@@ -120,6 +124,6 @@ XM6 out n1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4
 XM7 out vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=1 nf=5
 * ---- compensation: Cc = 3.0 pF MIM (DR-10), Rz ~3.6 kohm poly ----
 * Rz at 2.9 kohm gave PM 55.0 deg at ff_hot (res low); 3.6 kohm: 66 deg.
-XCc cz out sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
+XCc cz out sky130_fd_pr__cap_mim_m3_1 w=19.3 l=19.3 m=4
 XRz n1 cz vss sky130_fd_pr__res_high_po w=0.69 l=7
 .ends scamp_ota

@@ -85,6 +85,35 @@ throw-away deck outside the project.
   W 0.5 -> 0.465 (0.42, 0.44 and 0.46 tried: +1.6, +0.9 and +0.2 mV centres).
   Shown by: scamp, ped_mv 0.00 / +0.49 / +0.37 / -0.42 mV.
 
+- **Stretch noise row missed: three attempts** (noise.rms_pct against 1.5%,
+  from 1.72 / 1.53 / 1.12 / 2.01% at tt / ss_cold / ss_hot / ff_hot; noise
+  bench, schematic, every other row rerun each time). Where it goes (.noise
+  with per-device totals, scratch, tt): the phase-1 stored OTA noise is white
+  at ~13 nV/rtHz to ~20 MHz and rolls off by ~100 MHz; the folded-cascode
+  sinks gave 36% of it, the pair 13%, and at ff_hot the output stage (M6 21%,
+  Rz 14%, M7 5%) and S3 (10%) lead: output-node noise above the loop's
+  crossover, sampled through S3 onto x.
+  1. Sinks M11/M12 (and their replica MNB) at L = 4 instead of 2, same W and
+     current: half their gm/I, twice their area. rms_pct 1.55 / 1.37 / 1.01 /
+     1.84%; ota_op pm_deg 71.0 / 82.1 / 71.3 / 58.1, gbw_mhz 24.6 / 24.2 /
+     19.2 / 25.5, a0_db >= 86.4, iq_ua <= 126.8; pair Vsd at ff_hot 0.26 V
+     over 0.09 V Vdsat. Kept: every row met, noise down at every corner.
+  2. On top of 1, Cc 3.0 -> 3.45 pF (gm1 unchanged): rms_pct 1.52 / 1.35 /
+     0.99 / 1.79%; gbw_mhz 21.4 / 21.1 / 16.8 / 22.2, pm_deg 62.8 at ff_hot.
+     Not kept: 0.03 to 0.05 points of noise, no corner brought under 1.5%
+     that was not already, for 3 MHz of the GBW row's margin at ss_cold
+     (21.1 against 20).
+  3. On top of 2, M6 16/0.5 -> 24/0.5 (more gm6 against the output stage's
+     noise): rms_pct 1.53 / 1.36 / 0.99 / 1.77%, pm_deg 66.4 at ff_hot. Not
+     kept: no noise gained (0.01 to 0.02 points), only phase margin.
+  Left missed: tt 1.55% and ff_hot 1.84% (attempt 1). Halving the stored
+  noise power takes Cc and gm1 both up by ~2x (noise ~ kT/Cc at a fixed GBW),
+  which the 130 uA row does not leave room for (127 uA at ff_hot now). The
+  bench's estimate counts the OTA's 1/f twice (it cancels between the phases);
+  its share is 12% of the phase-1 part at tt and 5% at ff_hot (46% of the
+  small phase-2 part), so a corrected estimate would not reach 1.5% at ff_hot
+  either; the bench is left as it is.
+
 ## cmp and cmpn
 
 - **cmpn read 1 at +/- 1 mV (tt).** The SR latch's gates hung on the
