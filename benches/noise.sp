@@ -23,8 +23,9 @@
 * from the operating point of run 1.
 
 *---- include ----
-* models, .temp, the vdd parameter, spice/bank.spice and spice/scamp.spice
-* come from signoff
+* models, .temp, the vdd parameter, spice/bank.spice and scamp (extracted
+* once drawn) come from signoff; scamp_ota for run 2 from the schematic file
+.include $ROOT/spice/scamp.spice
 
 *---- options ----
 .options reltol=1e-4

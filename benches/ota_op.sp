@@ -28,8 +28,9 @@
 * spice/scamp.spice in with scamp_ota.
 
 *---- include ----
-* models, .temp, the vdd parameter, spice/scamp.spice, spice/cmp.spice and
-* spice/cmpn.spice come from signoff
+* models, .temp, the vdd parameter, spice/cmp.spice and spice/cmpn.spice come
+* from signoff; scamp_ota from the schematic itself (see the header)
+.include $ROOT/spice/scamp.spice
 
 *---- options ----
 .options reltol=1e-4
@@ -65,21 +66,11 @@ XCf x out sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XS1 iin p1 a vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS2 a p2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS3 out p1e x vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS3D x p1eb x vss sky130_fd_pr__nfet_01v8 w=0.47 l=0.15 nf=1 ad=0.136 as=0.136 pd=1.52 ps=1.52
+XS3D x p1eb x vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 nf=1 ad=0.151 as=0.151 pd=1.62 ps=1.62
 * vout's load, as in the scamp bench
 Cload out 0 1p
 Xcmp out vthr strb qthr cvdd vss cmp
 Xcmpn out vovr strb qovr cvdd vss cmpn
-* parked scamp (see the header): phase 1 held, own supply
-Vpkdd pkvdd 0 {vdd}
-Vpkr pkvrst 0 {vrst}
-Vpk1 pkp1 0 {vdd}
-Vpk1e pkp1e 0 {vdd}
-Vpk2 pkp2 0 0
-Vpkin pkiin 0 0
-Ipkib pkib 0 10u
-Xpark pkiin pkout pkvrst pkp1 pkp1e pkp2 pkib pkvdd 0 scamp
-
 *---- measures ----
 * in .control (no meas: it would print more "name = value" lines): the
 * operating point, then T on the AC grid from the two runs, searched and

@@ -12,7 +12,7 @@
 #           terminal reaches its trunk on metal2 (from the east) or metal4
 #           (from the west), so nothing crosses on one layer.
 #   east    the device stack, one device a row: S2, S1, the p1e inverter,
-#           M6, MNB, the sinks M11/M12 (one 8-finger array, ABBA), the
+#           M6, MNB, the sinks M11/M12 (one 16-finger array, ABBA), the
 #           cascodes M13 and M14, S3's dummy, the input pair M1/M2 (one
 #           48-finger array, ABBA: interdigitated, common source), S3, the
 #           PMOS cascodes M17 and M18, the mirror M15/M16 (ABBA), and the
@@ -91,7 +91,7 @@ proc toTrunkM2 {net x0 yc h} {
     global XT
     set xt $XT($net)
     R metal2 [expr {$xt-0.32}] [expr {$yc-$h/2.0}] $x0 [expr {$yc+$h/2.0}]
-    V via2 $xt $yc 0.4
+    R via2 [expr {$xt-0.2}] [expr {$yc-0.2}] [expr {$xt+0.2}] [expr {$yc+0.2}]
 }
 # metal4 from an element (x0) east to its trunk, with via3 on the trunk
 proc toTrunkM4 {net x0 yc} {
@@ -217,10 +217,10 @@ proc xcen {l nf} {
     global XD
     return [expr {$XD + ($nf/2.0)*($l+0.29) + 0.7}]
 }
-# the pair fixes the stack's east edge
+# the sinks' array (16 fingers at L = 4) fixes the stack's east edge
 set PAIRHW [expr {24*1.09 + 0.7}]
 set XPAIR [expr {$XD + $PAIRHW}]
-set XX [expr {$XPAIR + $PAIRHW + 1.2}]
+set XX [expr {$XD + 2*(8*4.29 + 0.7) + 1.2}]
 set XRVDD [expr {$XX + 2.0}]
 set XRVSS [expr {$XX + 3.2}]
 
@@ -230,10 +230,10 @@ set Y(i1n) [nextrow 0.42]
 set Y(i1p) [nextrow 0.84]
 set Y(m6) [nextrow 4]
 set Y(mnb) [nextrow 1.725]
-set Y(sink) [nextrow 3.45]
+set Y(sink) [nextrow 1.725]
 set Y(m13) [nextrow 5]
 set Y(m14) [nextrow 5]
-set Y(s3d) [nextrow 0.465]
+set Y(s3d) [nextrow 0.52]
 set Y(pair) [nextrow 10]
 set Y(s3) [nextrow 1]
 set Y(m17) [nextrow 5]
@@ -250,7 +250,8 @@ mosrow i1n sky130_fd_pr__nfet_01v8 0.42 0.15 1 [xcen 0.15 1] $Y(i1n) {p1eb vss} 
 mosrow i1p sky130_fd_pr__pfet_01v8 0.84 0.15 1 [xcen 0.15 1] $Y(i1p) {p1eb vdd} p1e vdd
 mosrow m6 sky130_fd_pr__nfet_01v8 4 0.5 4 [xcen 0.5 4] $Y(m6) {vss vout vss vout vss} n1 vss
 mosrow mnb sky130_fd_pr__nfet_01v8 1.725 4 1 [xcen 4 1] $Y(mnb) {vbn vss} vbn vss
-mosrow sink sky130_fd_pr__nfet_01v8 3.45 4 8 [xcen 4 8] $Y(sink) {fa vss fb vss fa vss fb vss fa} vbn vss
+mosrow sink sky130_fd_pr__nfet_01v8 1.725 4 16 [xcen 4 16] $Y(sink) \
+    {fa vss fb vss fa vss fb vss fa vss fb vss fa vss fb vss fa} vbn vss
 mosrow m13 sky130_fd_pr__nfet_01v8 5 0.5 4 [xcen 0.5 4] $Y(m13) {fa c1 fa c1 fa} vcn vss
 mosrow m14 sky130_fd_pr__nfet_01v8 5 0.5 4 [xcen 0.5 4] $Y(m14) {fb n1 fb n1 fb} vcn vss
 mosrow m17 sky130_fd_pr__pfet_01v8_lvt 5 0.5 4 [xcen 0.5 4] $Y(m17) {p1o c1 p1o c1 p1o} ib vdd
@@ -264,7 +265,7 @@ mosrow pmir sky130_fd_pr__pfet_01v8_lvt 5 1 20 [xcen 1 20] $Y(pmir) \
 # strips face the x column.
 set XS3 [expr {$XX - 2.2}]
 mosrow s3 sky130_fd_pr__nfet_01v8 1 0.15 1 $XS3 $Y(s3) {vout x} p1e vss b
-mosrow s3d sky130_fd_pr__nfet_01v8 0.47 0.15 1 $XS3 $Y(s3d) {x x} p1eb vss b
+mosrow s3d sky130_fd_pr__nfet_01v8 0.52 0.15 1 $XS3 $Y(s3d) {x x} p1eb vss b
 
 # ---- the input pair: 48 fingers, ABBA; A = M1 (gate x, drain fa), B = M2
 # (gate vrst, drain fb), sources on tail ----

@@ -61,7 +61,7 @@ XS3 vout p1e x vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.
 * takes more than half), so the half-size dummy (0.5) over-cancelled, ped_mv
 * -0.40 to -2.01 mV; 0.465 centres it (scamp bench, schematic: -0.42 ff_hot
 * to +0.49 ss_cold, 0.00 tt), leaving layout coupling room both ways (FC-3).
-XS3D x p1eb x vss sky130_fd_pr__nfet_01v8 w=0.47 l=0.15 nf=1 ad=0.136 as=0.136 pd=1.52 ps=1.52
+XS3D x p1eb x vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 nf=1 ad=0.151 as=0.151 pd=1.62 ps=1.62
 * p1e inverter for the dummy: minimum devices, off all but at edges.
 XI1P p1eb p1e vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 XI1N p1eb p1e vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
@@ -105,8 +105,8 @@ XM2 fb inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=0.8 nf=24
 * and their 1/f with the doubled area (noise, tt: rms_pct 1.72 -> 1.55%); the
 * fold nodes rise with their Vgs, the pair keeps 0.26 V of Vsd at ff_hot
 * (0.09 V Vdsat) and the sinks 0.46 V (0.32 V Vdsat).
-XM11 fa vbn vss vss sky130_fd_pr__nfet_01v8 w=13.8 l=4 nf=4
-XM12 fb vbn vss vss sky130_fd_pr__nfet_01v8 w=13.8 l=4 nf=4
+XM11 fa vbn vss vss sky130_fd_pr__nfet_01v8 w=13.8 l=4 nf=8
+XM12 fb vbn vss vss sky130_fd_pr__nfet_01v8 w=13.8 l=4 nf=8
 * NMOS cascodes, wide for gm against the pair's output conductance at the
 * fold (less signal current lost): fold nodes 0.3 to 0.4 V.
 XM13 c1 vcn fa vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4
