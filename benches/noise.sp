@@ -21,6 +21,10 @@
 * sampling); this estimate counts it in both runs, so it errs high.
 * rms_pct = total rms / V_IN x 100, with V_IN = 63 nA x (R4 || 1 Mohm) read
 * from the operating point of run 1.
+* Runs 1 and 1b hold scamp itself, so they simulate its extraction once it is
+* drawn; run 2 holds the OTA alone, which the flat extraction has no subcircuit
+* for: it stays the schematic's scamp_ota, from spice/scamp.spice included
+* below (signoff keeps that file's scamp_ota and drops its scamp).
 
 *---- include ----
 * models, .temp, the vdd parameter, spice/bank.spice and scamp (extracted

@@ -66,7 +66,7 @@ XCf x out sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XS1 iin p1 a vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS2 a p2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS3 out p1e x vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS3D x p1eb x vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 nf=1 ad=0.151 as=0.151 pd=1.62 ps=1.62
+XS3D x p1eb x vss sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 nf=1 ad=0.157 as=0.157 pd=1.66 ps=1.66
 * vout's load, as in the scamp bench
 Cload out 0 1p
 Xcmp out vthr strb qthr cvdd vss cmp

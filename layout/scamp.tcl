@@ -233,7 +233,7 @@ set Y(mnb) [nextrow 1.725]
 set Y(sink) [nextrow 1.725]
 set Y(m13) [nextrow 5]
 set Y(m14) [nextrow 5]
-set Y(s3d) [nextrow 0.52]
+set Y(s3d) [nextrow 0.54]
 set Y(pair) [nextrow 10]
 set Y(s3) [nextrow 1]
 set Y(m17) [nextrow 5]
@@ -265,7 +265,7 @@ mosrow pmir sky130_fd_pr__pfet_01v8_lvt 5 1 20 [xcen 1 20] $Y(pmir) \
 # strips face the x column.
 set XS3 [expr {$XX - 2.2}]
 mosrow s3 sky130_fd_pr__nfet_01v8 1 0.15 1 $XS3 $Y(s3) {vout x} p1e vss b
-mosrow s3d sky130_fd_pr__nfet_01v8 0.52 0.15 1 $XS3 $Y(s3d) {x x} p1eb vss b
+mosrow s3d sky130_fd_pr__nfet_01v8 0.54 0.15 1 $XS3 $Y(s3d) {x x} p1eb vss b
 
 # ---- the input pair: 48 fingers, ABBA; A = M1 (gate x, drain fa), B = M2
 # (gate vrst, drain fb), sources on tail ----

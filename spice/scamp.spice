@@ -10,8 +10,9 @@
 * Switches are NMOS: a swings 0..50 mV, x sits at 0.2 V.
 * Key sizes: Cu = MIM 5 x 5 um (53 fF) sets kT/C noise and the 1.27 pF that
 * iin shares; S3 = 1/0.15 um keeps its pedestal small against Cf, its
-* near-half-size dummy (driven by p1e inverted) takes its channel charge
-* back: the pedestal is centred on zero over the corners (FC-3).
+* dummy (driven by p1e inverted) takes its channel charge back: the pedestal
+* is centred on zero over the corners on the drawn cell (FC-3). Drawn by
+* layout/scamp.tcl.
 
 .subckt scamp iin vout vrst p1 p1e p2 ib vdd vss
 * ---- OTA: + input at vrst, - input at x ----
@@ -56,12 +57,13 @@ XS2 a p2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58
 * phase-1 loop's crossover; channel charge ~1 fC (hand estimate), half on x.
 XS3 vout p1e x vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * S3 dummy: drain and source on x, gate p1e inverted: absorbs the charge S3
-* leaves on x (pedestal <= 3 mV against Cf = 53 fF, DR-5). W = 0.465, a bit
-* under half: S3's channel splits unequally (the OTA's low-impedance output
-* takes more than half), so the half-size dummy (0.5) over-cancelled, ped_mv
-* -0.40 to -2.01 mV; 0.465 centres it (scamp bench, schematic: -0.42 ff_hot
-* to +0.49 ss_cold, 0.00 tt), leaving layout coupling room both ways (FC-3).
-XS3D x p1eb x vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 nf=1 ad=0.151 as=0.151 pd=1.62 ps=1.62
+* leaves on x (pedestal <= 3 mV against Cf = 53 fF, DR-5). Not half size: S3's
+* channel splits unequally (the OTA's low-impedance output takes more than
+* half), and the drawn cell adds coupling onto x; W = 0.54 centres the
+* pedestal on the extracted cell with both comparators on vout (scamp bench,
+* extracted: -1.93 ss_hot to +2.14 ff_hot, -0.42 tt). The half-size 0.5 gave
+* -0.40 to -2.01 mV on the schematic (FC-3).
+XS3D x p1eb x vss sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 nf=1 ad=0.157 as=0.157 pd=1.66 ps=1.66
 * p1e inverter for the dummy: minimum devices, off all but at edges.
 XI1P p1eb p1e vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 XI1N p1eb p1e vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
@@ -100,7 +102,9 @@ XM5 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=12
 XM1 fa inm tail vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=0.8 nf=24
 XM2 fb inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=0.8 nf=24
 * ---- folded cascode ----
-* sinks: 8 fingers of MNB's, ~39 uA = pair + ~8 uA branch. L = 4 (was 2):
+* sinks: 8 fingers of MNB's each (drawn as one 16-finger ABBA array, fingers
+* of MNB's width: a wider finger moved the ratio, +6 uA of OTA current at tt),
+* ~39 uA = pair + ~8 uA branch. L = 4 (was 2):
 * half the gm/I at the same current, so their thermal noise against gm1 drops
 * and their 1/f with the doubled area (noise, tt: rms_pct 1.72 -> 1.55%); the
 * fold nodes rise with their Vgs, the pair keeps 0.26 V of Vsd at ff_hot
@@ -123,6 +127,7 @@ XM18 n1 ib p2 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4
 XM6 out n1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4
 XM7 out vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=1 nf=5
 * ---- compensation: Cc = 3.0 pF MIM (DR-10), Rz ~3.6 kohm poly ----
+* Cc is four 19.3 um MIMs in parallel: the kit's MIM generator stops at 30 um.
 * Rz at 2.9 kohm gave PM 55.0 deg at ff_hot (res low); 3.6 kohm: 66 deg.
 XCc cz out sky130_fd_pr__cap_mim_m3_1 w=19.3 l=19.3 m=4
 XRz n1 cz vss sky130_fd_pr__res_high_po w=0.69 l=7

@@ -74,16 +74,18 @@ throw-away deck outside the project.
   through S1 to iin, Cf, the dummy, vout with 1 pF and both comparators) and
   breaks it at the OTA's inm pin by double injection. Shown by: ota_op,
   pm_deg 71.4 / 82.6 / 71.8 / 58.2 at tt / ss_cold / ss_hot / ff_hot (the
-  honest margin is 7.6 deg lower at ff_hot, still met); scamp, gain 23.98 to
-  23.99 and settle_pct at most 0.12% at every corner.
+  honest margin is 7.6 deg lower at ff_hot, still met; 58.4 at ff_hot with
+  the final sizes); scamp, schematic, gain 23.98 to 23.99 and settle_pct at
+  most 0.12% at every corner.
 - **Pedestal off centre (FC-3).** ped_mv -1.25 / -0.40 / -0.57 / -2.01 mV at
   tt / ss_cold / ss_hot / ff_hot (scamp, schematic, comparators on vout):
   all one side of zero, so ~0.03 fF of phase-line coupling onto x (37 mV per
   fF on Cf at 1.98 V) would have used the rest of the 3 mV. Cause: the
   half-size dummy assumes half of S3's channel goes to x, but the OTA's
   low-impedance output takes more, so the dummy over-cancels. Fix: dummy
-  W 0.5 -> 0.465 (0.42, 0.44 and 0.46 tried: +1.6, +0.9 and +0.2 mV centres).
-  Shown by: scamp, ped_mv 0.00 / +0.49 / +0.37 / -0.42 mV.
+  W 0.5 -> 0.465 on the schematic (0.42, 0.44 and 0.46 tried: +1.6, +0.9 and
+  +0.2 mV centres): scamp, schematic, ped_mv 0.00 / +0.49 / +0.37 / -0.42 mV.
+  Set again on the drawn cell, 0.54 (below, "pedestal on the extraction").
 
 - **Stretch noise row missed: three attempts** (noise.rms_pct against 1.5%,
   from 1.72 / 1.53 / 1.12 / 2.01% at tt / ss_cold / ss_hot / ff_hot; noise
@@ -106,13 +108,59 @@ throw-away deck outside the project.
   3. On top of 2, M6 16/0.5 -> 24/0.5 (more gm6 against the output stage's
      noise): rms_pct 1.53 / 1.36 / 0.99 / 1.77%, pm_deg 66.4 at ff_hot. Not
      kept: no noise gained (0.01 to 0.02 points), only phase margin.
-  Left missed: tt 1.55% and ff_hot 1.84% (attempt 1). Halving the stored
+  Left missed: tt 1.55% and ff_hot 1.84% (attempt 1, schematic); on the
+  drawn cell (noise runs 1 and 1b on the extraction, run 2 on the schematic
+  OTA) 1.58 / 1.39 / 1.03 / 1.88%. Halving the stored
   noise power takes Cc and gm1 both up by ~2x (noise ~ kT/Cc at a fixed GBW),
   which the 130 uA row does not leave room for (127 uA at ff_hot now). The
   bench's estimate counts the OTA's 1/f twice (it cancels between the phases);
   its share is 12% of the phase-1 part at tt and 5% at ff_hot (46% of the
   small phase-2 part), so a corrected estimate would not reach 1.5% at ff_hot
   either; the bench is left as it is.
+
+- **The kit's generators draw at the origin.** Every device of a first
+  layout/scamp.tcl landed on (0, 0) whatever the box: `mos_draw` and
+  `cap_draw` set `box values 0 0 0 0` first. Fix: one small cell a device
+  (dev_*), placed with `getcell ... child 0 0 parent X Y`. Shown by: make
+  build/layout/scamp.gds, the devices in their rows (doc/scamp-layout.png).
+- **A channel shifted by the missing bottom contact.** Magic DRC: metal1
+  width and spacing errors on the via pads of the small switches (I1N, S1).
+  Cause: with `botc 0` the generator moves the channel down by 0.155 um
+  (nfet) or 0.18 um (pfet) to keep the top gate contact; the bars were drawn
+  about the cell's origin. Fix: bars and gate bars about the shifted channel.
+  Shown by: Magic full DRC, 0 errors.
+- **MIMs too close to the next unit's bottom plate.** 541 errors of capm.11
+  (MIM 1.34 um from unrelated metal3) with the array at 7.4 x 6.4 um and
+  metal3 bridges between the plates. Fix: pitch 8.1 x 6.6 um; the Cs plates
+  join only on their strip side (1.36 um from the MIM) and through one
+  metal3 line in each of two 3.5 um gaps (rows 0/1 and 5/6); Cc's units
+  23 x 21 um apart, joined through their own strips on metal4. Shown by:
+  signoff run signoff/scamp.toml, drc passed (KLayout and Magic).
+- **Dummy W off the generator's grid.** LVS: XS3D W = 0.465 in the
+  schematic, 0.47 drawn (the generator rounds to 0.01 um). Fix: widths on
+  the 0.01 grid. Shown by: signoff run signoff/scamp.toml, lvs passed.
+- **Sink replica ratio moved by the finger width.** Sinks drawn as 4 fingers
+  of 3.45 um against the 1.725 um replica MNB: ota_op iq_ua 127.7 tt, 130.8
+  ff_hot (over 130): the narrow-width effect is not the same at both widths.
+  Fix: the sinks as one 16-finger array of 1.725 um fingers (three bars fit
+  in 1.725 um). Shown by: ota_op, iq_ua 122.4 tt, 127.5 ff_hot.
+- **Pedestal on the extraction.** With the drawn cell (scamp_ped, 1.3 pF
+  load) ped_mv went to +3.74 mV at ff_hot (dummy 0.47), and the scamp bench
+  with both comparators on vout reads ~1.4 mV higher at ff_hot than the
+  1.3 pF stand-in: the drawn switch pair, its wiring and the vout load move
+  S3's charge split. Fix: dummy W 0.47 -> 0.52 -> 0.55 -> 0.54, each run on
+  the extraction. Shown by: scamp bench, extracted, ped_mv -0.42 / -1.54 /
+  -1.93 / +2.14 mV at tt / ss_cold / ss_hot / ff_hot; scamp_ped (signoff
+  run signoff/scamp.toml) -1.20 / -1.89 / -2.28 / +0.66 mV.
+- **Gain 1.6% low on the extraction (open, met).** scamp bench, extracted:
+  gain 23.55 / 23.61 / 23.59 / 23.47 against 23.98 to 23.99 on the
+  schematic. The extraction carries 76 fF from x to a (~3.2 fF a Cs unit)
+  and 4.2 fF from x to vout (Cf's unit): top-plate metal4 over the
+  bottom-plate metal3 outside the MIM, which the MIM model does not hold.
+  Cf's share is ~1 fF above a Cs unit's, which is the 1.6%. Met (23.28 is
+  the floor) with 0.8% left at ff_hot; not fixed in this cut: the x wiring
+  over Cf (its metal2 vout exit under column 3's metal4, Cf's strip beside
+  x) is where to look.
 
 ## cmp and cmpn
 
