@@ -21,11 +21,10 @@
 * of T), pm_deg (180 deg + phase of T at the crossing), iq_ua (all current
 * from vdd, the 10 uA reference diode at ib included; the comparators and the
 * dummy's p1eb have their own sources).
-* The OTA here is the schematic's (spice/scamp.spice): the extracted scamp is
-* flat, with no scamp_ota inside to instance alone.
-* signoff includes a cell's file only for a deck that instances the cell, so a
-* parked scamp (static reset, its own supply, not measured) brings
-* spice/scamp.spice in with scamp_ota.
+* The OTA and the loop's devices here are the schematic's: the extracted
+* scamp is flat, with no scamp_ota inside to instance alone, so the deck
+* includes spice/scamp.spice for scamp_ota (signoff keeps it; scamp itself is
+* not instanced). These rows (ota_*) are judged on the schematic OTA.
 
 *---- include ----
 * models, .temp, the vdd parameter, spice/cmp.spice and spice/cmpn.spice come

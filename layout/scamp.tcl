@@ -21,16 +21,17 @@
 #           edge.
 # x (the summing node: Cs and Cf top plates, the pair's inm gates, S3 and
 # its dummy) never enters the channel: the top plates join on metal4 inside
-# the array, x leaves it on metal4 between rows 5 and 6, crosses the channel
-# on metal5 over a metal4 vss shield, and comes down on its own metal3
-# column east of the pair, where S3 (above the pair) and its dummy (below
-# it) sit as a mirrored pair. The Cs bottom plates (a) and Cf's (vout) sit
+# the array, x leaves it on metal4 between rows 5 and 6, goes up to metal5
+# east of the array, runs east over a metal4 vss shield (over the resistors,
+# the channel and the stack) and north along the stack's east side, and comes
+# down at the foot of its own metal3 column east of the pair, where S3 (above
+# the pair) and its dummy (below it) sit as a mirrored pair. The Cs bottom plates (a) and Cf's (vout) sit
 # under x's metal4 and leave southwards on metal2, under the plates; no
 # phase line runs near x.
 # Ports: labels on the metal3 trunks at the bottom edge (iin vout vrst p1
 # p1e p2 ib vdd vss); x and a are labelled too. vss: one ground; S2's source
-# reaches the vss trunk, whose foot at the bottom edge is where the bank's
-# vss meets scamp's, at one point.
+# (the bottom row) reaches the vss trunk, whose foot on the bottom edge
+# (x = 89 um, y = 0) is where the bank's vss meets scamp's, at one point.
 
 set SNAP [snap]
 foreach f [glob -nocomplain dev_*.mag scamp.mag] { file delete -force $f }
