@@ -1,4 +1,9 @@
-bank: decade resistances, curvature, leakage, make-before-break and the R4 -> R0 kick
+bank: decade resistances, curvature, leakage, make-before-break and R0's turn-on kick from every range
+
+* One bank under test (xt). Its DC figures come from the same instance:
+* between analyses the bench alters the sources' DC values (selects, en,
+* supply) and closes a forcing path onto iin; the transient then runs on the
+* sources' PWL waves with the forcing path open.
 
 * ---- include ----
 * signoff supplies the corner's models, .temp, the param vdd and the cell bank.
@@ -7,90 +12,108 @@ bank: decade resistances, curvature, leakage, make-before-break and the R4 -> R0
 .options method=gear reltol=1e-4
 
 * ---- parameters ----
-* isig: the 196 nA frame end on R4 (iin ~22 mV); ibig: full scale on R0
-.param isig=196n ibig=2m
-
+* top of each range (~30 mV on R_k || 1 Mohm at tt): R1 240 uA, R2 24 uA,
+* R3 2.4 uA, R4 240 nA; ibig: full scale on R0
+.param i1=240u i2=24u i3=2.4u i4=240n ibig=2m
 * ---- force ----
-Vdd vdd 0 {vdd}
-* transient DUT (xt): the specification's source model, ideal current || 1 Mohm || 5 pF
-Isrc 0 iin PWL(0 {isig} 22u {isig} 22.1u {ibig} 30u {ibig})
+Vdd vdd 0 dc {vdd}
+* the supply's value as a node the control section reads
+Vpv pvdd 0 {vdd}
+* the specification's source model, ideal current || 1 Mohm || 5 pF (its DC
+* value is 0: the DC analyses force iin through Rf instead)
+Isrc 0 iin dc 0 PWL(0 {i4} 3.5u {i4} 3.6u {ibig} 4.5u {ibig} 4.6u {i1}
++ 8u {i1} 8.1u {i2} 12u {i2} 12.1u {i3} 16.5u {i3} 16.6u {i4} 25u {i4})
 Rsrc iin 0 1Meg
 Csrc iin 0 5p
-* select sequence (one-hot, old falls and new rises at the same instant, 100 ps edges):
-*  0..10u R4 at 196 nA (settled) | 10u R4->R0 (the kick case) | 12u R0->R1 | 13u R1->R2
-*  14u R2->R3 | 15u R3->R4 | 20u en falls (R4->R0 by en) | 20.5u sel4->sel0 | 21u en rises
-*  22u..22.1u current to 2 mA on R0
-Vs0 s0 0 PWL(0 0 10u 0 10.0001u {vdd} 12u {vdd} 12.0001u 0 20.5u 0 20.5001u {vdd})
-Vs1 s1 0 PWL(0 0 12u 0 12.0001u {vdd} 13u {vdd} 13.0001u 0)
-Vs2 s2 0 PWL(0 0 13u 0 13.0001u {vdd} 14u {vdd} 14.0001u 0)
-Vs3 s3 0 PWL(0 0 14u 0 14.0001u {vdd} 15u {vdd} 15.0001u 0)
-Vs4 s4 0 PWL(0 {vdd} 10u {vdd} 10.0001u 0 15u 0 15.0001u {vdd} 20.5u {vdd} 20.5001u 0)
-Ven en 0 PWL(0 {vdd} 20u {vdd} 20.0001u 0 21u 0 21.0001u {vdd})
-* DC DUTs (xd0..xd4): one per range, range k selected, iin forced by Vd through
-* an ammeter each
-Vd id 0 dc 12m
-Va0 id id0 0
-Va1 id id1 0
-Va2 id id2 0
-Va3 id id3 0
-Va4 id id4 0
-* leakage DUT (xl): supply off, every gate at vss, iin at 25 mV (the four off
-* resistors of an R4 selection plus R4 itself off: at least the leakage asked for)
-Vl il 0 dc 25m
+* selects, one-hot, old falls and new rises at the same instant (100 ps edges).
+* Step-ups are the search's own (R0 -> R1 -> ... one range at a time); each
+* Rk -> R0 edge starts from Rk settled at the top of its range, and has 2 us
+* to itself (R0's segments take up to ~1 us to come up, at ss_hot):
+*  0      R4 at 240 nA (settled by the operating point), en high
+*  1u     en falls: R4 -> R0 by en      | 2.5u sel4 -> sel0 | 3u en rises
+*  3.5u   2 mA on R0 (vin2m_mv)         | 4.5u 240 uA
+*  5u     R0 -> R1 | 6u R1 -> R0 (kick_r1)                           | 8u 24 uA
+*  8.5u   R0 -> R1 | 9u R1 -> R2 | 10u R2 -> R0 (kick_r2)            | 12u 2.4 uA
+*  12.5u  R0 -> R1 | 13u R1 -> R2 | 13.5u R2 -> R3 | 14.5u R3 -> R0 (kick_r3) | 16.5u 240 nA
+*  17u    R0 -> R1 | 17.5u R1 -> R2 | 18u R2 -> R3 | 18.5u R3 -> R4 | 23u R4 -> R0 (kick_r4)
+Vs0 s0 0 dc 0 PWL(0 0 2.5u 0 2.5001u {vdd} 5u {vdd} 5.0001u 0 6u 0 6.0001u {vdd}
++ 8.5u {vdd} 8.5001u 0 10u 0 10.0001u {vdd} 12.5u {vdd} 12.5001u 0 14.5u 0 14.5001u {vdd}
++ 17u {vdd} 17.0001u 0 23u 0 23.0001u {vdd})
+Vs1 s1 0 dc 0 PWL(0 0 5u 0 5.0001u {vdd} 6u {vdd} 6.0001u 0 8.5u 0 8.5001u {vdd}
++ 9u {vdd} 9.0001u 0 12.5u 0 12.5001u {vdd} 13u {vdd} 13.0001u 0
++ 17u 0 17.0001u {vdd} 17.5u {vdd} 17.5001u 0)
+Vs2 s2 0 dc 0 PWL(0 0 9u 0 9.0001u {vdd} 10u {vdd} 10.0001u 0 13u 0 13.0001u {vdd}
++ 13.5u {vdd} 13.5001u 0 17.5u 0 17.5001u {vdd} 18u {vdd} 18.0001u 0)
+Vs3 s3 0 dc 0 PWL(0 0 13.5u 0 13.5001u {vdd} 14.5u {vdd} 14.5001u 0 18u 0 18.0001u {vdd}
++ 18.5u {vdd} 18.5001u 0)
+Vs4 s4 0 dc 0 PWL(0 {vdd} 2.5u {vdd} 2.5001u 0 18.5u 0 18.5001u {vdd} 23u {vdd} 23.0001u 0)
+Ven en 0 dc 0 PWL(0 {vdd} 1u {vdd} 1.0001u 0 3u 0 3.0001u {vdd})
+* DC forcing path: Vd onto iin through Rf, 1 Tohm (open) in the transient and
+* 1 mohm (closed) in the DC analyses; Vam measures the bank's own current
+Vd fd 0 dc 0
+Rf fd iin 1T
+Vam iin iinb 0
 
 * ---- DUT ----
-xt  iin s0 s1 s2 s3 s4 en vdd 0 bank
-xd0 id0 vdd 0 0 0 0 vdd vdd 0 bank
-xd1 id1 0 vdd 0 0 0 vdd vdd 0 bank
-xd2 id2 0 0 vdd 0 0 vdd vdd 0 bank
-xd3 id3 0 0 0 vdd 0 vdd vdd 0 bank
-xd4 id4 0 0 0 0 vdd vdd vdd 0 bank
-xl  il 0 0 0 0 0 0 0 0 bank
+xt iinb s0 s1 s2 s3 s4 en vdd 0 bank
 
 * ---- measures ----
-* in .control: .op and .dc per range, then the transient
+* in .control: leakage (.op), resistance and curvature per range (.dc), then
+* the transient
 
 * ---- probe ----
-.save v(iin) v(vdd) v(xt.g0) v(xt.g1) v(xt.g2) v(xt.g3) v(xt.g4) i(vl) i(va0) i(va1) i(va2) i(va3) i(va4)
+.save v(iin) v(pvdd) v(xt.g0) v(xt.g1) v(xt.g2) v(xt.g3) v(xt.g4) i(vam)
 
 * ---- control ----
+* A measure that fails leaves its vector unset or stale: each one's result is
+* checked and the run stops (quit 1) with a message and no figure.
 .control
 set num_threads=1
-* leakage of the unpowered bank at 25 mV on iin, and the supply value
+alter rf resistance = 1m
+* leakage of the unpowered bank (supply, en and every select at 0, so every
+* gate is at vss) with iin at 25 mV
+alter vdd dc = 0
+alter vd dc = 25m
 op
-let leak = -i(vl)*1e9
-let vdd_v = v(vdd)
-set leak_s = "$&leak"
-set vdd_s = "$&vdd_v"
-* resistance at 12 mV and curvature R(25 mV)/R(2.5 mV) - 1 of each range
-dc vd 2.5m 25m 0.5m
+let vdv = v(pvdd)
+set vdv = "$&vdv"
+let leak = i(vam)*1e9
+echo "leak_na = $&leak"
+alter vdd dc = $vdv
+alter ven dc = $vdv
+* resistance at 12 mV and curvature R(25 mV)/R(2.5 mV) - 1, range k selected;
+* each .dc makes a new plot, so the results travel in shell variables
+foreach k 0 1 2 3 4
+  alter vs0 dc = 0
+  alter vs1 dc = 0
+  alter vs2 dc = 0
+  alter vs3 dc = 0
+  alter vs4 dc = 0
+  alter vs$k dc = $vdv
+  dc vd 2.5m 25m 0.5m
+  let vi = v(iin)
+  let ib = i(vam)
+  if length(vi) < 46
+    echo "bank: the DC sweep of range $k stopped early"
+    quit 1
+  end
+  let r12 = vi[19] / ib[19]
+  let cv = 100 * ((vi[45] / ib[45]) / (vi[0] / ib[0]) - 1)
+  set r$k = "$&r12"
+  set c$k = "$&cv"
+end
 let rr = vector(5)
 let cc = vector(5)
-let k = 0
-while k < 5
-  let ik = i(va0)
-  if k = 1
-    let ik = i(va1)
-  end
-  if k = 2
-    let ik = i(va2)
-  end
-  if k = 3
-    let ik = i(va3)
-  end
-  if k = 4
-    let ik = i(va4)
-  end
-  let i12 = 0
-  let i25 = 0
-  let i2p5 = 0
-  meas dc i12 find ik at=12m > /dev/null
-  meas dc i25 find ik at=25m > /dev/null
-  meas dc i2p5 find ik at=2.5m > /dev/null
-  let rr[k] = 12m / i12
-  let cc[k] = 100 * ((25m / i25) / (2.5m / i2p5) - 1)
-  let k = k + 1
-end
+let rr[0] = $r0
+let rr[1] = $r1
+let rr[2] = $r2
+let rr[3] = $r3
+let rr[4] = $r4
+let cc[0] = $c0
+let cc[1] = $c1
+let cc[2] = $c2
+let cc[3] = $c3
+let cc[4] = $c4
 let rat = vector(4)
 let rat[0] = rr[1] / rr[0]
 let rat[1] = rr[2] / rr[1]
@@ -99,65 +122,121 @@ let rat[3] = rr[4] / rr[3]
 let ratio_min = vecmin(rat)
 let ratio_max = vecmax(rat)
 let curv = vecmax(cc)
-let r0 = rr[0]
-let r1 = rr[1]
-let r2 = rr[2]
-let r3 = rr[3]
-let r4 = rr[4]
-echo "r0_ohm = $&r0"
-echo "r1_ohm = $&r1"
-echo "r2_ohm = $&r2"
-echo "r3_ohm = $&r3"
-echo "r4_ohm = $&r4"
+echo "r0_ohm = $r0"
+echo "r1_ohm = $r1"
+echo "r2_ohm = $r2"
+echo "r3_ohm = $r3"
+echo "r4_ohm = $r4"
 echo "ratio_min = $&ratio_min"
 echo "ratio_max = $&ratio_max"
 echo "curv_pct = $&curv"
-echo "leak_na = $leak_s"
-* transient: edges, kick, 2 mA
-tran 0.2n 24u 0 2n
-let vth = 0.9 * $vdd_s
-meas tran vpre find v(iin) at=9.99u > /dev/null
-meas tran vpk1 max v(iin) from=10u to=11u > /dev/null
-meas tran vpre2 find v(iin) at=19.99u > /dev/null
-meas tran vpk2 max v(iin) from=20u to=21u > /dev/null
-meas tran vmax max v(iin) from=0 to=24u > /dev/null
-meas tran vmin min v(iin) from=0 to=24u > /dev/null
-meas tran v2m avg v(iin) from=23.5u to=24u > /dev/null
-* make-before-break: new gate above 90% vdd to old gate below 90% vdd
-meas tran ta_on  when v(xt.g0)=$&vth rise=1 from=10u > /dev/null
-meas tran ta_off when v(xt.g4)=$&vth fall=1 from=10u > /dev/null
-meas tran tb_on  when v(xt.g1)=$&vth rise=1 from=12u > /dev/null
-meas tran tb_off when v(xt.g0)=$&vth fall=1 from=12u > /dev/null
-meas tran tc_on  when v(xt.g2)=$&vth rise=1 from=13u > /dev/null
-meas tran tc_off when v(xt.g1)=$&vth fall=1 from=13u > /dev/null
-meas tran td_on  when v(xt.g3)=$&vth rise=1 from=14u > /dev/null
-meas tran td_off when v(xt.g2)=$&vth fall=1 from=14u > /dev/null
-meas tran te_on  when v(xt.g4)=$&vth rise=1 from=15u > /dev/null
-meas tran te_off when v(xt.g3)=$&vth fall=1 from=15u > /dev/null
-meas tran tf_on  when v(xt.g0)=$&vth rise=1 from=20u > /dev/null
-meas tran tf_off when v(xt.g4)=$&vth fall=1 from=20u > /dev/null
-let ov = vector(6)
-let ov[0] = ta_off - ta_on
-let ov[1] = tb_off - tb_on
-let ov[2] = tc_off - tc_on
-let ov[3] = td_off - td_on
-let ov[4] = te_off - te_on
-let ov[5] = tf_off - tf_on
-let overlap = vecmin(ov) * 1e9
-let kick1 = (vpk1 - vpre) * 1e3
-let kick2 = (vpk2 - vpre2) * 1e3
-let kick = kick1
-if kick2 > kick1
-  let kick = kick2
+* transient on the PWL waves, forcing path open
+alter rf resistance = 1T
+tran 0.2n 25u 0 2n
+let vh = 0.9 * v(pvdd)[0]
+let tt = time
+let vi = v(iin)
+* kick: the largest rise of v(iin) above the lowest value it has had since
+* the edge (each segment of R0 can lift iin above a
+* level that the segments before it have lowered; a rise above the level at
+* the edge alone would hide that)
+let te = vector(5)
+let te[0] = 1u
+let te[1] = 6u
+let te[2] = 10u
+let te[3] = 14.5u
+let te[4] = 23u
+let kk = vector(5)
+let vb = vector(5)
+let n = length(tt)
+let j = 0
+while j < 5
+  let tj = te[j]
+  let i = mean(tt le tj) * n - 1
+  let ie = mean(tt le tj + 1.95u) * n
+  if ie - i < 10
+    echo "bank: no samples after the edge at $&tj s"
+    quit 1
+  end
+  let vb[j] = vi[i]
+  let lo = vi[i]
+  let rise = 0
+  while i < ie
+    let x = vi[i]
+    if x < lo
+      let lo = x
+    end
+    if x - lo > rise
+      let rise = x - lo
+    end
+    let i = i + 1
+  end
+  let kk[j] = rise * 1e3
+  let j = j + 1
 end
+let kick_en = kk[0]
+let kick_r1 = kk[1]
+let kick_r2 = kk[2]
+let kick_r3 = kk[3]
+let kick_r4 = kk[4]
+let kick = vecmax(kk)
+* make-before-break: the new gate above 90% of vdd to the old gate below 90%,
+* each edge; a crossing that never happens leaves 1 s and fails the row
+* make-before-break on each of the 15 edges at time ea: the first sample in
+* the edge's window with the new gate (en) above 90% of vdd, and the first with
+* the old gate (eo) below it; windows end before the next edge (0.45 us on
+* step-ups, 1.95 us on R0 turn-on). A crossing that never happens fails the row.
+* edges: en R4->R0, R0->R1, R1->R0, R0->R1, R1->R2, R2->R0, R0->R1, R1->R2,
+* R2->R3, R3->R0, R0->R1, R1->R2, R2->R3, R3->R4, R4->R0
+compose ea values 1u 5u 6u 8.5u 9u 10u 12.5u 13u 13.5u 14.5u 17u 17.5u 18u 18.5u 23u
+compose en values 0 1 0 1 2 0 1 2 3 0 1 2 3 4 0
+compose eo values 4 0 1 0 1 2 0 1 2 3 0 1 2 3 4
+let g0 = v(xt.g0)
+let g1 = v(xt.g1)
+let g2 = v(xt.g2)
+let g3 = v(xt.g3)
+let g4 = v(xt.g4)
+let ov = vector(15)
+let m = 0
+while m < 15
+  let ta = ea[m]
+  let kn = en[m]
+  let ko = eo[m]
+  let gn = g0*(kn eq 0) + g1*(kn eq 1) + g2*(kn eq 2) + g3*(kn eq 3) + g4*(kn eq 4)
+  let go = g0*(ko eq 0) + g1*(ko eq 1) + g2*(ko eq 2) + g3*(ko eq 3) + g4*(ko eq 4)
+  let tw = 0.45u + 1.5u*(kn eq 0)
+  let w = (tt ge ta) * (tt le ta + tw)
+  let c = w * (gn gt vh)
+  let ton = vecmin(tt * c + (1 - c))
+  let c = w * (go lt vh)
+  let toff = vecmin(tt * c + (1 - c))
+  let ov[m] = (toff - ton) * 1e9
+  if ton > 0.5
+    let ov[m] = -1e9
+  end
+  if toff > 0.5
+    let ov[m] = -1e9
+  end
+  let m = m + 1
+end
+let overlap = vecmin(ov)
+let overlap_max = vecmax(ov)
+* both ends printed under one name, so the row judges every edge
 echo "overlap_ns = $&overlap"
-let vpre_mv = vpre * 1e3
-let vmax_mv = vmax * 1e3
-let v2m_mv = v2m * 1e3
+echo "overlap_ns = $&overlap_max"
+let vpre_mv = vb[4] * 1e3
+let vmax_mv = vecmax(vi) * 1e3
+let vmin_mv = vecmin(vi) * 1e3
+let w = (tt ge 4.3u) * (tt le 4.5u)
+let v2m_mv = mean(vi * w) / mean(w) * 1e3
 echo "vpre_mv = $&vpre_mv"
+echo "kick_en_mv = $&kick_en"
+echo "kick_r1_mv = $&kick_r1"
+echo "kick_r2_mv = $&kick_r2"
+echo "kick_r3_mv = $&kick_r3"
+echo "kick_r4_mv = $&kick_r4"
 echo "kick_mv = $&kick"
 echo "vin_max_mv = $&vmax_mv"
-let vmin_mv = vmin * 1e3
 echo "vin_min_mv = $&vmin_mv"
 echo "vin2m_mv = $&v2m_mv"
 .endc

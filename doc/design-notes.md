@@ -21,6 +21,7 @@ throw-away deck outside the project.
   R0's threshold, slow through it, then a strong finish) and an 18 x 18 um MIM
   from iin to R0's buffered command that cancels the charge. Shown by: bank,
   kick_mv 0.12 / 0.12 / 0.12 / 0.48 mV at tt / ss_cold / ss_hot / ff_hot.
+  (Held from R4 only; replaced, see "R0's turn-on from R1, R2 and R3" below.)
 - **Kick at ff_hot.** kick_mv 13.7 mV (bank, ff_hot). Cause: the fast phase
   (0.42/0.15 PMOS at 1.98 V) drove R0 into conduction at about 20 V/us. Fix:
   the fast pair at L = 0.3 and the MIM grown from 16 to 18 um square. Shown by:
@@ -33,6 +34,46 @@ throw-away deck outside the project.
   and L > 20 um has no bin. Fix: series devices (itest's 100 nA top is
   0.6/20 + 0.6/17) and R4 as one 0.5/15.4 device. Shown by: bank and itest run
   at ss_cold and ss_hot.
+
+- **R0's turn-on from R1, R2 and R3 (FC-1).** conv, ss_cold, 2.4 uA: frame
+  2's R3 -> R0 edge dipped iin to -50 mV and overshot to 41.6 mV on 27 mV; the
+  slim bank bench, which now turns R0 on from each range at the top of it,
+  gave 15.2 mV from R2 at tt, 14.7 mV from R3 at ss_cold and 22.4 mV from R2 at
+  ff_hot (scratch, schematic, the old drive). Cause: the cancel MIM's charge
+  came at R0's command and decayed through the old resistor (~10 ns on R2,
+  ~80 ns on R3) before R0 drew its own, and at ff_hot the replica detector let
+  the fast phase run to 0.66 V, past R0's threshold. Neither a shorter R0 (L =
+  1.5 um: curvature 1.53% at ss_cold) nor an lvt one (L = 1 um: 2.4 nA of
+  leakage at ff_hot) holds the other rows (scratch, single device). Fix: R0 in
+  segments on their own gates, turned on in sequence by limited currents, so
+  that each segment joins a node already held by the ones before it; no cancel
+  cap. Shown by: bank at every corner, kick_mv 1.27 / 0.76 / 1.20 / 2.01 mV at
+  tt / ss_cold / ss_hot / ff_hot (worst of the four edges and en); conv,
+  vin_max_mv 27.7 mV at ss_cold 2.4 uA (27.1 mV sampled), 9.65 mV at ff_hot
+  6.3 uA (9.1 mV steady), 3.32 mV at ff_hot 19.6 uA.
+- **Three segments hid a bump behind the kick figure.** With R0 as 4, 50 and
+  700 um the bank bench gave 0.68 mV from R2 at ff_hot, but conv at ff_hot,
+  6.3 uA, read 26.6 mV on 9.1 mV steady. Cause: kick_mv was the rise above the
+  level at the edge; at the top of a range the first segment pulls iin down
+  before the last one (14x wider than the two before it) lifts it by ~19 mV,
+  so the rise stayed under the level at the edge. Fix: kick_mv is now the
+  largest rise above the lowest value since the edge, and R0 has five segments
+  at ~3.5x (4, 16, 49, 171, 512 um; ideal ramps gave 1.5 mV at ff_hot, 10 V/us).
+  Shown by: the bank and conv runs of the entry above.
+- **Make-before-break on the segmented R0 at ss_cold.** overlap_ns -52 ns on
+  every R0 turn-on edge (scratch bank bench, ss_cold): the high-threshold
+  inverter xh that releases the old resistor trips at ~0.8 V at ss_cold (its
+  PMOS runs out of drive at vdd - |Vtp|), long before g0 reaches 90% of vdd on
+  its limited current. Fix: r0ok rises on xh through a 0.42/8 PMOS into a 5/5
+  PMOS gate capacitor (~40 to 200 ns), and a 2/0.5 finisher completes g0 once
+  xh falls. Shown by: bank, overlap_ns 47.0 to 154 ns over the 15 edges at the
+  four corners.
+- **g0a kicked above vdd.** 1.74 V on g0a at ss_hot (vdd 1.62 V) at R0's
+  turn-off (scratch): the first segment's long pull-up (then 0.42/8) had its
+  gate on n0b, whose rising edge coupled through the long gate onto g0a
+  before the delayed pull-down came on. Fix: the long device's gate on vss, switched by a short
+  PMOS at its vdd end. Shown by: scratch bank bench, every gate within vdd +
+  25 mV at ff_hot and ss_hot (g0b, 2.005 V at ff_hot).
 
 ## itest
 
