@@ -26,8 +26,9 @@ build/rtl/ctrl_cosim.vvp: $(RTL) rtl/ctrl_cosim.sv
 	$(IVERILOG) -g2012 -o $@ $^
 
 # The drawn core: each layout/CELL.tcl runs in Magic (batch, from the kit's
-# device generators) in build/layout/ and writes CELL.mag and CELL.gds there.
-layout: $(CORE:%=build/layout/%.gds)
+# device generators) in build/layout/ and writes CELL.mag and CELL.gds there;
+# `make layout` draws every core cell whose script is present.
+layout: $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard $(CORE:%=layout/%.tcl)))
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null >$*.log 2>&1 || { tail -20 $*.log; exit 1; }
@@ -56,3 +57,6 @@ test: lint ctrl-tb signoff
 
 clean:
 	rm -rf build spec
+
+# the layout script reads the schematic for its devices and nets
+build/layout/bank.gds: spice/bank.spice
