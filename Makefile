@@ -60,3 +60,7 @@ clean:
 
 # the layout script reads the schematic for its devices and nets
 build/layout/bank.gds: spice/bank.spice
+
+# the layout's picture in doc/ (committed; the GDS is not)
+doc/%-layout.png: build/layout/%.gds scripts/layout_png.py
+	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@

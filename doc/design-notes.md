@@ -75,6 +75,22 @@ throw-away deck outside the project.
   PMOS at its vdd end. Shown by: scratch bank bench, every gate within vdd +
   25 mV at ff_hot and ss_hot (g0b, 2.005 V at ff_hot).
 
+- **Layout: gate vias under the wide vss strap.** Magic's full DRC, 18
+  errors of met2.3b (metal2 wider than 3 um needs 0.28 um to other metal2):
+  each power gate's via on its metal1 bus sat 0.15 um under the vss strap.
+  Fix: buses 0.6 um tall, the via 0.45 um under the strap. Shown by: `signoff
+  run signoff/bank.toml -j 2`, drc passed (KLayout deck and Magic's full rules).
+- **Layout: wiring 2.7 ohm in Magic's resistance extraction.** bank_wiring
+  (scripts/bank_wiring.py, tt) with iin and vss ported on metal5 at the left
+  edge: extresist tied each port to the far end of its 240 um strap through
+  one resistor of the strap's whole length (0.65 ohm each), then spread R0's
+  fingers back along it. Fix: ports on the straps' metal2 (1.30 ohm), the vss
+  strap continued as a metal4 and metal5 plate over the logic rows, where
+  those layers are free (1.11 ohm), and iin ported on the top edge over the
+  middle of R0 (0.87 ohm). Shown by: signoff run of signoff/bank.toml,
+  wiring_ohm 0.871 to 0.885 ohm at the four corners (Magic's nominal sheet
+  and via values at each).
+
 ## itest
 
 - **Operating point of the 13-instance bench.** `.op` fell back silently to a
