@@ -45,7 +45,7 @@ build/rtl/ctrl_tb.vvp: $(RTL) benches/ctrl_tb.sv
 	$(IVERILOG) -g2012 -o $@ $^
 
 # signoff's last line is the verdict; only SIGNOFF PASS is signed off.
-signoff: rtl
+signoff: rtl layout
 	mkdir -p build/signoff
 	signoff run signoff/sukdecade.toml 2>&1 | tee build/signoff/sukdecade.log; exit $${PIPESTATUS[0]}
 
