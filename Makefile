@@ -1,7 +1,7 @@
 # sukdecade: autoranging transimpedance front end on SKY130.
 #   make            one conversion at the typical corner (IIN=6.3u by default)
 #   make IIN=630n   the same at another current, 20 nA to 2 mA
-#   make test       the logic's bench, then the whole sign-off
+#   make test       the logic's bench, the drawn core, then the whole sign-off
 SHELL := /bin/bash
 IIN ?= 6.3u
 IVERILOG ?= iverilog
@@ -12,7 +12,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE := bank scamp
-.PHONY: all conv rtl lint ctrl-tb layout signoff results test clean
+.PHONY: all conv rtl lint ctrl-tb layout pictures signoff results test clean
 
 all: conv
 
@@ -43,10 +43,19 @@ build/rtl/ctrl_tb.vvp: $(RTL) benches/ctrl_tb.sv
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 -o $@ $^
 
-# signoff's last line is the verdict; only SIGNOFF PASS is signed off.
-signoff: rtl
+# The sign-off: the drawn blocks' own configurations (DRC, LVS, extraction
+# and a row on each block alone), then the whole specification on the
+# extracted core. Each run's last line is its verdict; only SIGNOFF PASS is
+# signed off. Every configuration runs even when one before it fails.
+CONFIGS := $(CORE) sukdecade
+signoff: rtl layout
 	mkdir -p build/signoff
-	signoff run signoff/sukdecade.toml 2>&1 | tee build/signoff/sukdecade.log; exit $${PIPESTATUS[0]}
+	rc=0; for c in $(CONFIGS); do \
+	  signoff run signoff/$$c.toml 2>&1 | tee build/signoff/$$c.log; \
+	  s=$${PIPESTATUS[0]}; [ $$s -eq 0 ] || rc=$$s; \
+	done; \
+	echo "== verdicts"; for c in $(CONFIGS); do tail -n 1 build/signoff/$$c.log; done; \
+	exit $$rc
 
 # README's table of results, from the last `make test` on a committed tree.
 results:
@@ -56,3 +65,11 @@ test: lint ctrl-tb signoff
 
 clean:
 	rm -rf build spec
+
+# the layout script reads the schematic for its devices and nets
+build/layout/bank.gds: spice/bank.spice
+
+# the layouts' pictures in doc/ (committed; the GDS is not)
+pictures: $(CORE:%=doc/%-layout.png)
+doc/%-layout.png: build/layout/%.gds scripts/layout_png.py
+	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@
