@@ -9,19 +9,29 @@
 # and writes bank.mag and bank.gds here (flat: one cell, bank).
 #
 # Floorplan (y up):
-#   top     power row: R0 (five segments), R1..R4, gates down. Each source
-#           column (vss) and drain column (iin) is a 1.2 um metal1 strip
-#           over its diffusion; a vss strap (bottom half of the row) and an
-#           iin strap (top half) run the whole row on metal2 to metal5,
-#           joined by via arrays. A p-tap strip under the gate buses.
-#   channel P: one metal1 track for each power gate (g0a..g0d, g0, g1..g4).
+#   top     power row: R0 (five segments), R1..R4, gates down, side by side
+#           0.6 um apart, each device's end column on the same net as its
+#           neighbour's (the two metal1 strips merge). Each source column
+#           (vss) and drain column (iin) is a 1.2 um metal1 strip over its
+#           diffusion; a vss strap (bottom half of the row) and an iin strap
+#           (top half) run the whole row on metal2 to metal5, joined by via
+#           arrays. A p-tap strip under the gate buses.
+#   channel P: metal1 tracks for the power gates (g0a..g0d, g0, g1..g4).
 #   row A   R0's select logic and gate drivers; row B: the drivers of
-#           R1..R4. PMOS on the left in an n-well under a vdd tap rail,
-#           NMOS on the right under a vss tap rail; gates down.
-#   channels A and B: one metal1 track for each net of the row above;
-#           each terminal drops to its track on a metal2 stub.
-#   risers: metal3, right of the rows (a net on more than one channel, and
-#           the input pins), and one for vdd on the left.
+#           R1..R4. Devices gates down in groups, one group a function (the
+#           select, each segment's drive, the delay, the interlock, each
+#           R1..R4 driver), each group's PMOS and NMOS side by side and the
+#           next group mirrored, so that the n-wells pair up and a group's
+#           nets stay within it. One tap rail a row over its devices: vdd
+#           over the PMOS (n-well), vss over the NMOS; a metal2 vdd bus along
+#           the rail's upper half (via1 on the vdd pieces), and via stacks
+#           from the vss pieces up to the metal4 vss plate.
+#   channels A and B: metal1 tracks for the nets of the row above; each
+#           terminal drops to its net's track on a metal2 stub. Nets whose
+#           spans do not overlap share a track (left-edge packing).
+#   risers: metal3, one for each net on more than one channel and for each
+#           input pin, at a free place (no other net's stub near it) close
+#           to the middle of its terminals; vdd's on the left edge.
 # Pins: vss on the left edge of the power row, iin on its top edge over the
 #   middle of R0 (metal2 of the straps): the scamp sits to the left, and its
 #   S2 vss meets the bank's vss there, at one point (x = 0, the vss strap);
@@ -30,8 +40,15 @@
 
 snap internal
 set ROOT ../..
+# a cell left by an earlier run would be loaded instead of drawn anew
+foreach f [glob -nocomplain d_*.mag bank.mag bank_h.mag] { file delete -force $f }
 proc U {x} { return [expr {round($x * 200.0)}] }
+# DRY: lay out in x only (nothing painted), to learn the rows' stubs before
+# the channels are sized
+set DRY 0
 proc bx {layer x1 y1 x2 y2} {
+    global DRY
+    if {$DRY} return
     box values [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]
     paint $layer
 }
@@ -133,9 +150,12 @@ proc devcell {type w l nf} {
 }
 
 # ---------------------------------------------------------------- drawing state
-# terminal anchors: list of {net channel x y} for stubs; rails; risers
+# stubs: {net channel x y}, a terminal's via1 that drops on metal2 to its
+# net's track in the channel under its row
 set stubs {}
 proc place {cell x y} {
+    global DRY
+    if {$DRY} return
     box values $x $y $x $y
     getcell $cell child 0 0 parent $x $y
 }
@@ -145,20 +165,27 @@ proc via1 {x y} {
     bx metal2 [expr {$x-26}] [expr {$y-32}] [expr {$x+26}] [expr {$y+32}]
     bx via1 [expr {$x-26}] [expr {$y-26}] [expr {$x+26}] [expr {$y+26}]
 }
+proc pwidth {d} {
+    set nf [dict get $d nf]
+    return [expr {round([dict get $d w] / double($nf) * 200.0) / 200.0}]
+}
 
 # ---------------------------------------------------------------- logic rows
-# A row: devices gates down, diffusion tops 0.6 um under the tap rail; PMOS
-# first (left) in an n-well under a vdd rail, then NMOS under a vss rail.
-# Each terminal not on the rail's net gets a via1 and a stub to its track.
+# A row: devices gates down, diffusion tops 0.6 um under the tap rail; a well
+# change costs 1.6 um between the last stub of one kind and the first column
+# of the other. Columns alternate drain and source (left = drain); a terminal
+# on the rail's net rises to the rail on metal1, any other gets a via1 and a
+# stub. Gates of several fingers are joined by a metal1 bar along their
+# contacts. Returns {x_end y_bottom stubs rails}.
 set PITCH 88 ;# 0.44 um between stubs
 proc drawrow {ch yrail names} {
-    global dev geo stubs rowx PITCH rails
-    set x $rowx
+    global dev geo PITCH
+    set x [U 3.0]
     set prevtype ""
-    set pend {}
     set ytop [expr {$yrail - [U 0.6]}]
     set ybot $ytop
     set seg {}
+    set st {}
     foreach n $names {
         set d $dev($n)
         set type [dict get $d type]
@@ -170,7 +197,8 @@ proc drawrow {ch yrail names} {
         set cN [lindex $cols end 0]
         set ptype [string range $type 0 0]
         if {$prevtype ne "" && $ptype ne $prevtype} {
-            # n-well edge: 1.6 um between the last PMOS stub and the first NMOS
+            # well edge: 1.6 um between the last stub of one kind and the
+            # first column of the other
             lappend seg [list $prevtype $segx0 [expr {$x - [U 0.3]}]]
             set x [expr {$x + [U 1.6]}]
             set segx0 $x
@@ -183,40 +211,45 @@ proc drawrow {ch yrail names} {
         place $cell $ox $oy
         set ybot [expr {min($ybot, $oy + [lindex [dict get $g all] 1])}]
         set rail [expr {$ptype eq "p" ? "vdd" : "vss"}]
-        # columns: left = d, right = s (nf = 1)
         set k 0
         foreach c $cols {
             lassign $c cx cy my1 my2
-            set net [dict get $d [expr {$k == 0 ? "d" : "s"}]]
+            set net [dict get $d [expr {$k % 2 == 0 ? "d" : "s"}]]
             set X [expr {$ox + $cx}]
             if {$net eq $rail} {
                 bx metal1 [expr {$X-23}] [expr {$oy+$my1}] [expr {$X+23}] $yrail
             } else {
                 set Y [expr {$oy + $cy}]
                 via1 $X $Y
-                lappend stubs [list $net $ch $X $Y]
+                lappend st [list $net $ch $X $Y]
             }
             incr k
         }
         # gate: at its contact when L >= 0.6 um, else jogged on metal1 to
-        # 0.44 um right of the last column
-        lassign [lindex [dict get $g gates] 0] gx gy ga gb gc gd
+        # 0.44 um right of the last column; several fingers' contacts are
+        # joined by a metal1 bar
+        set gs [dict get $g gates]
+        lassign [lindex $gs 0] gx gy ga gb gc gd
+        set gc [lindex $gs end 4]
         set net [dict get $d g]
         set Y [expr {$oy + $gy}]
         if {$l >= 0.6} {
-            set X [expr {$ox + $gx}]
+            set X [expr {$ox + [lindex $gs [expr {[llength $gs] / 2}] 0]}]
+            if {[llength $gs] > 1} { bx metal1 [expr {$ox + $ga}] [expr {$oy + $gb}] [expr {$ox + $gc}] [expr {$oy + $gd}] }
             set xnext [expr {$ox + $cN + $PITCH}]
         } else {
             set X [expr {$ox + $cN + $PITCH}]
             bx metal1 [expr {$ox + $ga}] [expr {$Y-23}] $X [expr {$Y+23}]
             set xnext [expr {$X + $PITCH}]
         }
+        if {$net eq $rail} { error "$n: gate on its own rail" }
         via1 $X $Y
-        lappend stubs [list $net $ch $X $Y]
+        lappend st [list $net $ch $X $Y]
         set x [expr {max($xnext, $ox + $cN + [U 0.6])}]
     }
     lappend seg [list $prevtype $segx0 [expr {$x - [U 0.3]}]]
-    # tap rails and the n-well
+    # tap rail pieces and the n-wells
+    set rl {}
     foreach s $seg {
         lassign $s pt x1 x2
         set x1 [expr {$x1 - [U 0.5]}]
@@ -226,25 +259,42 @@ proc drawrow {ch yrail names} {
         bx $tc [expr {$x1+20}] [expr {$yrail-17}] [expr {$x2-20}] [expr {$yrail+17}]
         bx locali [expr {$x1+20}] [expr {$yrail-34}] [expr {$x2-20}] [expr {$yrail+34}]
         bx viali [expr {$x1+40}] [expr {$yrail-17}] [expr {$x2-40}] [expr {$yrail+17}]
-        bx metal1 $x1 [expr {$yrail-46}] $x2 [expr {$yrail+46}]
+        # (the rail's metal1 reaches up to carry the vdd bus's via1 and the
+        # vss stacks' via1 above the tap)
+        bx metal1 $x1 [expr {$yrail-60}] $x2 [expr {$yrail+100}]
         if {$pt eq "p"} {
             bx nwell [expr {$x1-[U 0.3]}] [expr {$ybot-[U 0.2]}] [expr {$x2+[U 0.3]}] [expr {$yrail+[U 0.45]}]
         }
-        lappend rails [list [expr {$pt eq "p" ? "vdd" : "vss"}] $x1 $x2 $yrail]
+        lappend rl [list [expr {$pt eq "p" ? "vdd" : "vss"}] $x1 $x2 $yrail]
     }
-    return [list $x $ybot]
+    return [list $x $ybot $st $rl]
+}
+# the row's devices in their groups: {PMOS NMOS} each, every other group
+# mirrored (NMOS first) so that like wells meet
+proc grouprow {groups} {
+    set names {}
+    set k 0
+    foreach gr $groups {
+        lassign $gr ps ns
+        if {$k % 2 == 0} { lappend names {*}$ps {*}$ns } else { lappend names {*}$ns {*}$ps }
+        incr k
+    }
+    return $names
 }
 
 # ---------------------------------------------------------------- power row
 # Devices side by side, gates down, diffusion bottoms at yb; contact columns
-# alternate vss (even) and iin (odd). Returns the gate stubs' anchors.
+# alternate vss and iin, and each device starts on the net its neighbour
+# ends on, its first column 0.6 um from that one (their metal1 strips merge).
+# Returns the first and last column and the vss columns.
 set HS [U 5.5]   ;# vss strap: yb .. yb+5.5 um; iin strap: yb+6.1 .. yb+12.2 um
 set HI0 [U 6.1]
 set HT [U 12.2]
 proc powerrow {x yb names} {
-    global dev geo stubs HS HI0 HT gbus
+    global dev geo HS HI0 HT gbus
     set xfirst $x
     set vsscols {}
+    set first 0 ;# 0: the next column is vss
     foreach n $names {
         set d $dev($n)
         set nf [dict get $d nf]
@@ -255,7 +305,7 @@ proc powerrow {x yb names} {
         set oy [expr {$yb - [lindex [dict get $g diff] 1]}]
         place $cell $ox $oy
         set dtop [expr {$oy + [lindex [dict get $g diff] 3]}]
-        set k 0
+        set k $first
         foreach c $cols {
             set X [expr {$ox + [lindex $c 0]}]
             if {$k % 2 == 0} {
@@ -270,89 +320,52 @@ proc powerrow {x yb names} {
             }
             incr k
         }
-        # gate bus: metal1 along the gate contacts, 0.6 um tall; one stub
+        set first [expr {($k - 1) % 2}]
+        # gate bus: metal1 along the gate contacts, 0.6 um tall (its stub's
+        # via 0.45 um under the vss strap: wide-metal2 spacing)
         set gs [dict get $g gates]
         set ga [expr {$ox + [lindex $gs 0 2]}]
         set gc [expr {$ox + [lindex $gs end 4]}]
         set gt [expr {$oy + [lindex $gs 0 5]}]
-        # (its via 0.45 um under the vss strap: wide-metal2 spacing)
         bx metal1 $ga [expr {$gt-120}] $gc $gt
-        set gx [expr {$ox + [lindex $gs [expr {[llength $gs]/2}] 0]}]
-        via1 $gx [expr {$gt-90}]
-        lappend stubs [list [dict get $d g] P $gx [expr {$gt-90}]]
-        lappend gbus [list [dict get $d g] $ga [expr {$gt-120}] $gt]
-        set x [expr {$ox + [lindex $cols end 0] + [U 2.79]}]
+        lappend gbus [list [dict get $d g] $ga $gc [expr {$gt-120}] $gt]
+        set x [expr {$ox + [lindex $cols end 0] + [U 0.6]}]
     }
-    set xlast [expr {$x - [U 2.79]}]
+    set xlast [expr {$x - [U 0.6]}]
     return [list $xfirst $xlast $vsscols]
-}
-
-# ---------------------------------------------------------------- channels
-# Each channel: one metal1 track (0.26 um, pitch 0.42 um) for each net with a
-# stub in it, in order of first use; ytop is the centre of the first track.
-set TP 84
-proc chantracks {ch ytop} {
-    global stubs track TP
-    set k 0
-    foreach s $stubs {
-        lassign $s net c
-        if {$c ne $ch || [info exists track($ch,$net)]} continue
-        set track($ch,$net) [expr {$ytop - $k * $TP}]
-        incr k
-    }
-    return [expr {$ytop - ($k - 1) * $TP}]
 }
 
 # ---------------------------------------------------------------- the cell
 # every kind of device first (each is drawn in a cell of its own), then the
 # top cell
-proc pwidth {d} {
-    set nf [dict get $d nf]
-    return [expr {round([dict get $d w] / double($nf) * 200.0) / 200.0}]
-}
 foreach n $devs {
     set d $dev($n)
     devcell [dict get $d type] [pwidth $d] [dict get $d l] [dict get $d nf]
 }
 load bank_h
-set rowx [U 3.0]
 
-# power row: R0 from the left edge (nearest the pins), then R0's smaller
-# segments, then R1..R4
 set PNAMES {XR0 XR0D XR0C XR0B XR0A XR1 XR2 XR3 XR4}
-lassign [powerrow [U 3.0] 0 $PNAMES] pxa pxb vsscols
-set pxl [expr {$pxa - [U 0.6]}]
-set pxr [expr {$pxb + [U 0.6]}]
-# p-tap strip under the gate buses, joined to the vss strap by metal2 links
-set ytap [U -1.2]
-bx psubdiff $pxl [expr {$ytap-50}] $pxr [expr {$ytap+50}]
-bx psc [expr {$pxl+20}] [expr {$ytap-17}] [expr {$pxr-20}] [expr {$ytap+17}]
-bx locali [expr {$pxl+20}] [expr {$ytap-34}] [expr {$pxr-20}] [expr {$ytap+34}]
-bx viali [expr {$pxl+40}] [expr {$ytap-17}] [expr {$pxr-40}] [expr {$ytap+17}]
-bx metal1 $pxl [expr {$ytap-46}] $pxr [expr {$ytap+46}]
-foreach X $vsscols {
-    set clear 1
-    foreach s $stubs { if {abs([lindex $s 2] - $X) < [U 1.0]} { set clear 0 } }
-    if {!$clear} continue
-    via1 $X $ytap
-    bx metal2 [expr {$X-60}] [expr {$ytap-32}] [expr {$X+60}] 10
+# row A: the select; the delay of R0's fall; each segment's drive (a..e);
+# the interlock r0ok
+set AGROUPS {
+    {{XPEN XPO1 XPO2 XPO3 XPO4 XPN1 XPN2 XPN3 XPB1 XPB2}
+     {XNB2 XNB1 XNN3 XNN2 XNN1 XNEN XNO1 XNO2 XNO3 XNO4}}
+    {{XPD0 XPE0} {XND0 XCD0 XNE0}}
+    {{XPA0A XPA0B XPXA} {XNXA XNA0A XNA0B}}
+    {{XPB0A XPB0B XPXB} {XNXB XNB0A XNB0B}}
+    {{XPC0A XPC0B XPXC} {XNXC XNC0A XNC0B}}
+    {{XPD0A XPD0B XPXD} {XNXD XND0A XND0B}}
+    {{XPE0A XPE0B XPXH XPF0A XPF0B} {XNXH XNG0A XNG0B}}
+    {{XPK1 XPK2 XCK} {XNK1 XNK2}}
 }
-set yP [chantracks P [U -1.85]]
-
-# logic rows
-set ANAMES {XPEN XPO1 XPO2 XPO3 XPO4 XPN1 XPN2 XPN3 XPB1 XPB2
-    XPA0A XPA0B XPXA XPB0A XPB0B XPXB XPC0A XPC0B XPXC XPD0A XPD0B XPXD
-    XPE0A XPE0B XPXH XPF0A XPF0B XPD0 XPE0 XPK1 XPK2 XCK
-    XNEN XNO1 XNO2 XNO3 XNO4 XNN1 XNN2 XNN3 XNB1 XNB2
-    XNXA XNXB XNXC XNXD XNXH XNA0A XNA0B XNB0A XNB0B XNC0A XNC0B
-    XND0A XND0B XNG0A XNG0B XND0 XCD0 XNE0 XNK1 XNK2}
-set BNAMES {}
-set BN {}
+# row B: the drivers of R1..R4
+set BGROUPS {}
 foreach k {1 2 3 4} {
-    lappend BNAMES XPS${k}A XPS${k}B XPD$k XPE$k XPG${k}A XPG${k}B
-    lappend BN XNS${k}A XNS${k}B XND$k XNH$k XCD$k XNE$k XNG${k}A XNG${k}B
+    lappend BGROUPS [list [list XPS${k}A XPS${k}B XPD$k XPE$k XPG${k}A XPG${k}B] \
+        [list XNG${k}A XNG${k}B XNS${k}A XNS${k}B XNH$k XND$k XCD$k XNE$k]]
 }
-set BNAMES [concat $BNAMES $BN]
+set ANAMES [grouprow $AGROUPS]
+set BNAMES [grouprow $BGROUPS]
 # every device is placed once
 set placed [concat $PNAMES $ANAMES $BNAMES]
 foreach n $devs {
@@ -360,48 +373,215 @@ foreach n $devs {
 }
 if {[llength $placed] != [llength $devs]} { error "a device is placed twice" }
 
-set rails {}
-set yA [expr {$yP - [U 0.85]}]
-lassign [drawrow A $yA $ANAMES] axr aybot
-set yAb [chantracks A [expr {$aybot - [U 0.45]}]]
-set yB [expr {$yAb - [U 0.85]}]
-lassign [drawrow B $yB $BNAMES] bxr bybot
-set yBb [chantracks B [expr {$bybot - [U 0.45]}]]
-set ybottom [expr {$yBb - [U 0.6]}]
+# ---- in x first: the rows' stubs (their x does not depend on y)
+set DRY 1
+set gbus {}
+lassign [powerrow [U 3.0] 0 $PNAMES] pxa pxb vsscols
+lassign [drawrow A 0 $ANAMES] axr - ast
+lassign [drawrow B 0 $BNAMES] bxr - bst
+set DRY 0
+set pxl [expr {$pxa - [U 0.6]}]
+set pxr [expr {$pxb + [U 0.6]}]
+set xend [expr {max($axr, $bxr)}]
+if {$xend > $pxr} { error "the logic rows run past the power row" }
 
 # ---------------------------------------------------------------- risers
-# A net with tracks in more than one channel, or an input pin, gets a metal3
-# riser right of the rows; vdd's is left of them. vss's riser lands on both
-# vss rails and reaches up into the vss strap of the power row.
+# A net with stubs in more than one channel (the power gates: channel P and
+# their driver's), an input pin, or vss under a row gets a metal3 riser:
+# at a free place (no other net's stub within 0.5 um in a channel where it
+# lands, no other riser within 0.7 um), as close as can be to the middle of
+# its stubs. A power gate's stub on its bus is then put over its riser.
 set PINS {sel0 sel1 sel2 sel3 sel4 en}
-set chans {P A B}
-set rnets {}
-foreach key [lsort [array names track]] {
-    lassign [split $key ,] ch net
-    dict lappend chof $net $ch
+set CHANS {P A B}
+set xstubs [concat $ast $bst]
+foreach b $gbus {
+    lassign $b net x1 x2
+    dict lappend chof $net P
+    set busof($net) [list $x1 $x2]
 }
+foreach s $xstubs {
+    lassign $s net ch X
+    if {![dict exists $chof $net] || [lsearch -exact [dict get $chof $net] $ch] < 0} {
+        dict lappend chof $net $ch
+    }
+    lappend sx($net) $X
+}
+set rnets {}
 foreach net [dict keys $chof] {
     if {[llength [dict get $chof $net]] > 1 || [lsearch -exact $PINS $net] >= 0 || $net eq "vss"} {
         lappend rnets $net
     }
 }
-if {[lsearch -exact $rnets vss] < 0} { lappend rnets vss }
-foreach p $PINS { if {[lsearch -exact $rnets $p] < 0} { error "pin $p has no track" } }
-set xr0 [expr {max($axr, $bxr) + [U 1.0]}]
-if {$xr0 + [llength $rnets] * 140 > $pxr - [U 1.0]} { error "risers run past the power row" }
-set k 0
-foreach net $rnets {
-    set riser($net) [expr {$xr0 + $k * 140}]
-    incr k
+foreach p $PINS { if {[lsearch -exact $rnets $p] < 0} { error "pin $p has no stub" } }
+# a riser's span of channels: index of its top and bottom channel (pins: 3,
+# the bottom edge)
+proc rspan {net} {
+    global chof CHANS PINS
+    set ix {}
+    foreach c [dict get $chof $net] { lappend ix [lsearch -exact $CHANS $c] }
+    set ix [lsort -integer $ix]
+    set lo [lindex $ix 0]; set hi [lindex $ix end]
+    if {[lsearch -exact $PINS $net] >= 0} { set hi 3 }
+    return [list $lo $hi]
 }
-set riser(vdd) [U 1.2]
+set RCLR 100  ;# riser landing (0.4 um metal2) to another net's stub
+set RPITCH 140 ;# riser to riser (metal3)
+proc rfree {net X} {
+    global xstubs chof RCLR RPITCH riser rext
+    set lands [dict get $chof $net]
+    foreach s $xstubs {
+        lassign $s n c x
+        if {$n ne $net && [lsearch -exact $lands $c] >= 0 && abs($x - $X) < $RCLR} { return 0 }
+    }
+    lassign [rspan $net] lo hi
+    foreach r [array names riser] {
+        lassign $rext($r) rlo rhi
+        if {$rlo <= $hi && $lo <= $rhi && abs($riser($r) - $X) < $RPITCH} { return 0 }
+    }
+    return 1
+}
+# the most constrained first: longest span, then fewest stubs
+set order {}
+foreach net $rnets {
+    lassign [rspan $net] lo hi
+    set n [expr {[info exists sx($net)] ? [llength $sx($net)] : 0}]
+    lappend order [list $net [expr {$hi - $lo}] $n]
+}
+set order [lsort -integer -index 2 $order]
+set order [lsort -integer -decreasing -index 1 $order]
+set xlo [U 2.0]
+foreach o $order {
+    set net [lindex $o 0]
+    # the middle of its stubs (a power gate: of its driver's stubs, drawn
+    # into its bus)
+    set xs [expr {[info exists sx($net)] ? $sx($net) : {}}]
+    if {$xs eq ""} { error "riser $net has no stub in a row" }
+    set xs [lsort -integer $xs]
+    set want [lindex $xs [expr {[llength $xs] / 2}]]
+    if {[info exists busof($net)]} {
+        lassign $busof($net) b1 b2
+        set want [expr {($want + max($b1, min($b2, $want))) / 2}]
+    }
+    set best ""
+    for {set dx 0} {$dx < $xend} {incr dx 10} {
+        foreach X [list [expr {$want - $dx}] [expr {$want + $dx}]] {
+            if {$X < $xlo || $X > $xend} continue
+            if {[rfree $net $X]} { set best $X; break }
+        }
+        if {$best ne ""} break
+    }
+    if {$best eq ""} { error "no place for the riser of $net" }
+    set riser($net) $best
+    set rext($net) [rspan $net]
+}
+# power gate stubs on their buses, over their risers where the bus reaches,
+# clear of the other risers that land in channel P
+set pst {}
+foreach b $gbus {
+    lassign $b net x1 x2 yb1 yb2
+    set want [expr {max($x1 + 60, min($x2 - 60, $riser($net)))}]
+    set best ""
+    for {set dx 0} {$dx < $x2 - $x1} {incr dx 10} {
+        foreach X [list [expr {$want - $dx}] [expr {$want + $dx}]] {
+            if {$X < $x1 + 60 || $X > $x2 - 60} continue
+            set ok 1
+            foreach r [array names riser] {
+                if {$r ne $net && [lindex $rext($r) 0] == 0 && abs($riser($r) - $X) < $RCLR} { set ok 0 }
+            }
+            if {$ok} { set best $X; break }
+        }
+        if {$best ne ""} break
+    }
+    if {$best eq ""} { error "no place for the stub of $net on its bus" }
+    lappend pst [list $net P $best [expr {$yb2 - 90}]]
+}
 
+# ---------------------------------------------------------------- channels
+# Left-edge packing: each net's span in the channel (its stubs and its riser)
+# goes on the highest track where it clears the last span by 0.5 um.
+# Tracks 0.26 um, pitch 0.42 um; returns the number of tracks and sets
+# tslot(ch,net) (0 = top).
+set TP 84
+proc packtracks {ch st} {
+    global tslot riser chof
+    set span [dict create]
+    foreach s $st {
+        lassign $s net c X
+        if {$c ne $ch} continue
+        dict lappend span $net $X
+    }
+    set iv {}
+    foreach net [dict keys $span] {
+        set xs [dict get $span $net]
+        if {[info exists riser($net)]} { lappend xs $riser($net) }
+        set xs [lsort -integer $xs]
+        lappend iv [list $net [lindex $xs 0] [lindex $xs end]]
+    }
+    set iv [lsort -integer -index 1 $iv]
+    set ends {}
+    foreach v $iv {
+        lassign $v net lo hi
+        set t 0
+        while {$t < [llength $ends] && [lindex $ends $t] + 100 > $lo} { incr t }
+        if {$t == [llength $ends]} { lappend ends $hi } else { lset ends $t $hi }
+        set tslot($ch,$net) $t
+    }
+    return [llength $ends]
+}
+set nP [packtracks P $pst]
+set nA [packtracks A $ast]
+set nB [packtracks B $bst]
+
+# ---------------------------------------------------------------- in y
+set ytap [U -1.2]
+set yP0 [U -1.85]
+set yA [expr {$yP0 - ($nP - 1) * $TP - [U 0.9]}]
+set stubs $pst
+set rails {}
+set gbus {}
+lassign [powerrow [U 3.0] 0 $PNAMES] pxa pxb vsscols
+lassign [drawrow A $yA $ANAMES] axr aybot st rl
+lappend stubs {*}$st; lappend rails {*}$rl
+set yA0 [expr {$aybot - [U 0.45]}]
+set yB [expr {$yA0 - ($nA - 1) * $TP - [U 0.9]}]
+lassign [drawrow B $yB $BNAMES] bxr bybot st rl
+lappend stubs {*}$st; lappend rails {*}$rl
+set yB0 [expr {$bybot - [U 0.45]}]
+set ybottom [expr {$yB0 - ($nB - 1) * $TP - [U 0.6]}]
+foreach ch {P A B} y0 [list $yP0 $yA0 $yB0] {
+    foreach key [array names tslot $ch,*] {
+        set track($key) [expr {$y0 - $tslot($key) * $TP}]
+    }
+}
+if {[info exists ::env(BANKDBG)]} {
+    foreach s $stubs { puts "STUB $s" }
+    foreach r [array names riser] { puts "RISER $r $riser($r) $rext($r)" }
+    foreach k [array names track] { puts "TRACK $k $track($k)" }
+}
+puts "bank: tracks P $nP, A $nA, B $nB; rows A [expr {$axr/200.0}] um, B [expr {$bxr/200.0}] um, power [expr {$pxr/200.0}] um"
+
+# p-tap strip under the gate buses, joined to the vss strap by metal2 links
+bx psubdiff $pxl [expr {$ytap-50}] $pxr [expr {$ytap+50}]
+bx psc [expr {$pxl+20}] [expr {$ytap-17}] [expr {$pxr-20}] [expr {$ytap+17}]
+bx locali [expr {$pxl+20}] [expr {$ytap-34}] [expr {$pxr-20}] [expr {$ytap+34}]
+bx viali [expr {$pxl+40}] [expr {$ytap-17}] [expr {$pxr-40}] [expr {$ytap+17}]
+bx metal1 $pxl [expr {$ytap-46}] $pxr [expr {$ytap+46}]
+foreach X $vsscols {
+    set clear 1
+    foreach s $pst { if {abs([lindex $s 2] - $X) < [U 1.0]} { set clear 0 } }
+    if {!$clear} continue
+    via1 $X $ytap
+    bx metal2 [expr {$X-60}] [expr {$ytap-32}] [expr {$X+60}] 10
+}
+foreach s $pst { via1 [lindex $s 2] [lindex $s 3] }
+
+# ---------------------------------------------------------------- wiring
 proc landing {x y} {
     bx metal2 [expr {$x-40}] [expr {$y-40}] [expr {$x+40}] [expr {$y+40}]
     bx via1 [expr {$x-26}] [expr {$y-26}] [expr {$x+26}] [expr {$y+26}]
     bx via2 [expr {$x-28}] [expr {$y-28}] [expr {$x+28}] [expr {$y+28}]
 }
-# tracks and stubs
+# tracks, stubs and landings
 foreach key [array names track] {
     lassign [split $key ,] ch net
     set yt $track($key)
@@ -414,29 +594,63 @@ foreach key [array names track] {
         bx via1 [expr {$X-26}] [expr {$yt-26}] [expr {$X+26}] [expr {$yt+26}]
     }
     if {[info exists riser($net)]} {
-        lappend xs $riser($net)
-        landing $riser($net) $yt
+        set X $riser($net)
+        landing $X $yt
         lappend ylands($net) $yt
+        # an own stub close by: one metal2 piece with the landing
+        foreach x $xs {
+            if {abs($x - $X) < $RCLR} { bx metal2 $x [expr {$yt-40}] $X [expr {$yt+40}] }
+        }
+        lappend xs $X
     }
     set xs [lsort -integer $xs]
     bx metal1 [expr {[lindex $xs 0]-32}] [expr {$yt-26}] [expr {[lindex $xs end]+32}] [expr {$yt+26}]
 }
-# rails on their risers
-foreach r $rails {
-    lassign $r net x1 x2 y
-    set X $riser($net)
-    bx metal1 [expr {min($x1,$X-32)}] [expr {$y-46}] [expr {max($x2,$X+32)}] [expr {$y+46}]
-    landing $X $y
-    lappend ylands($net) $y
-}
+# risers: from their top landing to their bottom one, pins to the bottom
+# edge; vss's lands on the metal4 plate through via3 at each landing
 foreach net [array names ylands] {
     set X $riser($net)
     set ys [lsort -integer $ylands($net)]
     set y1 [lindex $ys 0]
     set y2 [lindex $ys end]
-    if {[lsearch -exact [concat $PINS vdd] $net] >= 0} { set y1 $ybottom }
-    if {$net eq "vss"} { set y2 [U 1.0] }
-    bx metal3 [expr {$X-40}] [expr {$y1-40}] [expr {$X+40}] [expr {$y2+40}]
+    if {[lsearch -exact $PINS $net] >= 0} { set y1 $ybottom }
+    # (one landing alone: 0.5 um square, metal3's least area)
+    set h [expr {$y1 == $y2 ? 50 : 40}]
+    bx metal3 [expr {$X-$h}] [expr {$y1-$h}] [expr {$X+$h}] [expr {$y2+$h}]
+    if {$net eq "vss"} {
+        foreach y $ys { bx via3 [expr {$X-32}] [expr {$y-32}] [expr {$X+32}] [expr {$y+32}] }
+    }
+}
+# rails: a metal2 vdd bus along each row's rail (upper half), via1 onto the
+# vdd pieces, and to vdd's riser on the left edge; the vss pieces up to the
+# metal4 plate through via stacks (lower half), clear of the risers
+set riser(vdd) [U 1.2]
+set yvdd {}
+foreach yr [list $yA $yB] xr [list $axr $bxr] {
+    bx metal2 [expr {$riser(vdd)-60}] [expr {$yr+40}] $xr [expr {$yr+102}]
+    bx via2 [expr {$riser(vdd)-28}] [expr {$yr+43}] [expr {$riser(vdd)+28}] [expr {$yr+99}]
+    lappend yvdd $yr
+}
+bx metal3 [expr {$riser(vdd)-40}] [expr {$ybottom-40}] [expr {$riser(vdd)+40}] [expr {$yA+130}]
+foreach r $rails {
+    lassign $r net x1 x2 y
+    for {set X [expr {$x1 + 60}]} {$X <= $x2 - 60} {incr X [U 2.0]} {
+        if {$net eq "vdd"} {
+            bx via1 [expr {$X-26}] [expr {$y+46}] [expr {$X+26}] [expr {$y+98}]
+            continue
+        }
+        set ok 1
+        foreach rn [array names riser] {
+            if {abs($riser($rn) - $X) < 150} { set ok 0 }
+        }
+        if {!$ok} continue
+        set yc [expr {$y - 30}]
+        bx metal2 [expr {$X-40}] [expr {$yc-40}] [expr {$X+40}] [expr {$yc+40}]
+        bx via1 [expr {$X-26}] [expr {$yc-26}] [expr {$X+26}] [expr {$yc+26}]
+        bx via2 [expr {$X-28}] [expr {$yc-28}] [expr {$X+28}] [expr {$yc+28}]
+        bx metal3 [expr {$X-50}] [expr {$yc-50}] [expr {$X+50}] [expr {$yc+50}]
+        bx via3 [expr {$X-32}] [expr {$yc-32}] [expr {$X+32}] [expr {$yc+32}]
+    }
 }
 
 # ---------------------------------------------------------------- straps
@@ -459,9 +673,9 @@ foreach {net y1 y2 m5a m5b} [list vss 0 $HS 0 [U 5.2] iin $HI0 $HT [U 6.8] $HT] 
 }
 
 # metal4 and metal5 are free over the logic rows: the vss strap goes on down
-# over them as a plate (to channel A's last track), so that R0's source
-# current spreads over ~35 um of height instead of 5.5 um
-set yv [expr {$yAb - [U 0.5]}]
+# over them as a plate to the bottom edge, so that R0's source current
+# spreads over the whole height, and the vss rails' stacks land on it
+set yv $ybottom
 bx metal4 $sx1 $yv $sx2 $HS
 bx metal5 $sx1 $yv $sx2 [U 5.2]
 for {set x $sx1} {$x + [U 2.5] <= $sx2} {incr x [U 3.0]} {
@@ -483,7 +697,8 @@ proc pin {name layer x1 y1 x2 y2 idx} {
 # to the far end of its strap through one resistor of the strap's whole
 # length (2.7 ohm of wiring, against 1.3 ohm with the same ports on metal2;
 # the strap is the same metal2 to metal5 stack either way)
-set xi [expr {($pxa + $pxb) / 2 - [U 30]}]
+lassign [lindex $gbus 0] - r0a r0b
+set xi [expr {($r0a + $r0b) / 2}]
 pin iin metal2 [expr {$xi - [U 0.5]}] [expr {$HT - [U 1.0]}] [expr {$xi + [U 0.5]}] $HT 1
 set i 2
 foreach p $PINS {
@@ -495,7 +710,7 @@ set X $riser(vdd)
 pin vdd metal3 [expr {$X-40}] [expr {$ybottom-40}] [expr {$X+40}] [expr {$ybottom+40}] 8
 pin vss metal2 0 20 [U 1.0] [expr {$HS - 20}] 9
 foreach b $gbus {
-    lassign $b net x1 y1 y2
+    lassign $b net x1 x2 y1 y2
     box values $x1 $y1 [expr {$x1 + 60}] $y2
     label $net c metal1
 }
