@@ -46,6 +46,7 @@ proc U {x} { return [expr {round($x * 200.0)}] }
 # DRY: lay out in x only (nothing painted), to learn the rows' stubs before
 # the channels are sized
 set DRY 0
+set FINAL 0
 proc bx {layer x1 y1 x2 y2} {
     global DRY
     if {$DRY} return
@@ -178,6 +179,7 @@ proc pwidth {d} {
 # stub. Gates of several fingers are joined by a metal1 bar along their
 # contacts. Returns {x_end y_bottom stubs rails}.
 set PITCH 88 ;# 0.44 um between stubs
+set WELLGAP 0.9
 proc drawrow {ch yrail names} {
     global dev geo PITCH
     set x [U 3.0]
@@ -186,8 +188,22 @@ proc drawrow {ch yrail names} {
     set ybot $ytop
     set seg {}
     set st {}
+    # a short-channel device of several fingers is drawn as that many
+    # one-finger devices side by side (the kit's generator staggers the gate
+    # contacts of short fingers above and below the diffusion)
+    set units {}
     foreach n $names {
         set d $dev($n)
+        set nf [dict get $d nf]
+        if {$nf > 1 && [dict get $d l] < 0.6} {
+            dict set d w [expr {[pwidth $d]}]
+            dict set d nf 1
+            for {set k 0} {$k < $nf} {incr k} { lappend units $n $d }
+        } else {
+            lappend units $n $d
+        }
+    }
+    foreach {n d} $units {
         set type [dict get $d type]
         set l [dict get $d l]; set nf [dict get $d nf]
         set cell [devcell $type [pwidth $d] $l $nf]
@@ -200,7 +216,7 @@ proc drawrow {ch yrail names} {
             # well edge: 1.6 um between the last stub of one kind and the
             # first column of the other
             lappend seg [list $prevtype $segx0 [expr {$x - [U 0.3]}]]
-            set x [expr {$x + [U 1.6]}]
+            set x [expr {$x + [U $::WELLGAP]}]
             set segx0 $x
         }
         if {$prevtype eq ""} { set segx0 $x }
@@ -340,29 +356,39 @@ proc powerrow {x yb names} {
 # top cell
 foreach n $devs {
     set d $dev($n)
-    devcell [dict get $d type] [pwidth $d] [dict get $d l] [dict get $d nf]
+    set nf [dict get $d nf]
+    if {$nf > 1 && [dict get $d l] < 0.6} { set nf 1 }
+    devcell [dict get $d type] [pwidth $d] [dict get $d l] $nf
 }
 load bank_h
 
-set PNAMES {XR0 XR0D XR0C XR0B XR0A XR1 XR2 XR3 XR4}
-# row A: the select; the delay of R0's fall; each segment's drive (a..e);
-# the interlock r0ok
-set AGROUPS {
-    {{XPEN XPO1 XPO2 XPO3 XPO4 XPN1 XPN2 XPN3 XPB1 XPB2}
-     {XNB2 XNB1 XNN3 XNN2 XNN1 XNEN XNO1 XNO2 XNO3 XNO4}}
-    {{XPD0 XPE0} {XND0 XCD0 XNE0}}
-    {{XPA0A XPA0B XPXA} {XNXA XNA0A XNA0B}}
-    {{XPB0A XPB0B XPXB} {XNXB XNB0A XNB0B}}
-    {{XPC0A XPC0B XPXC} {XNXC XNC0A XNC0B}}
-    {{XPD0A XPD0B XPXD} {XNXD XND0A XND0B}}
-    {{XPE0A XPE0B XPXH XPF0A XPF0B} {XNXH XNG0A XNG0B}}
-    {{XPK1 XPK2 XCK} {XNK1 XNK2}}
-}
-# row B: the drivers of R1..R4
+set PNAMES {XR1 XR0A XR0B XR0C XR0 XR0D XR2 XR3 XR4}
+# power row: R1, then R0's segments a, b and c, R0, segment d, R2, R3, R4,
+# so that each gate bus lies over or near its driver
+# row A: the delay of R0's fall; segments a and b; the select (en's
+# inverter, the NOR3, the buffers); segments c, d and e; the interlock
+# r0ok. A group is a few devices, so that the nets that cross from its PMOS
+# to its NMOS are few.
+set AGROUPS [list \
+    {{XPD0 XPE0} {XND0 XCD0 XNE0}} \
+    {{XPA0A XPA0B XPXA} {XNXA XNA0A XNA0B}} \
+    {{XPB0A XPB0B XPXB} {XNXB XNB0A XNB0B}} \
+    {{XPEN} {XNEN}} \
+    {{XPN1 XPN2 XPN3} {XNN3 XNN2 XNN1}} \
+    {{XPB1 XPB2} {XNB1 XNB2}} \
+    {{XPC0A XPC0B XPXC} {XNXC XNC0A XNC0B}} \
+    {{XPD0A XPD0B XPXD} {XNXD XND0A XND0B}} \
+    {{XPE0A XPE0B XPXH XPF0A XPF0B} {XNXH XNG0A XNG0B}} \
+    {{XPK1 XPK2 XCK} {XNK1 XNK2}}]
+# row B: the drivers of R1..R4, each as its NAND of sel and en, its delay,
+# and its output NAND; the NOR4 of sel1..sel4 in the middle, among the
+# selects' other loads
 set BGROUPS {}
 foreach k {1 2 3 4} {
-    lappend BGROUPS [list [list XPS${k}A XPS${k}B XPD$k XPE$k XPG${k}A XPG${k}B] \
-        [list XNG${k}A XNG${k}B XNS${k}A XNS${k}B XNH$k XND$k XCD$k XNE$k]]
+    lappend BGROUPS [list [list XPS${k}A XPS${k}B] [list XNS${k}A XNS${k}B]]
+    lappend BGROUPS [list [list XPD$k XPE$k] [list XNH$k XND$k XCD$k XNE$k]]
+    lappend BGROUPS [list [list XPG${k}A XPG${k}B] [list XNG${k}A XNG${k}B]]
+    if {$k == 2} { lappend BGROUPS {{XPO1 XPO2 XPO3 XPO4} {XNO4 XNO3 XNO2 XNO1}} }
 }
 set ANAMES [grouprow $AGROUPS]
 set BNAMES [grouprow $BGROUPS]
@@ -385,6 +411,41 @@ set pxr [expr {$pxb + [U 0.6]}]
 set xend [expr {max($axr, $bxr)}]
 if {$xend > $pxr} { error "the logic rows run past the power row" }
 
+# ---------------------------------------------------------------- channels
+# Left-edge packing: each net's span in the channel (its stubs and its riser)
+# goes on the highest track where it clears the last span by 0.5 um.
+# Tracks 0.17 um (0.26 at a via), pitch 0.36 um; returns the number of tracks and sets
+# tslot(ch,net) (0 = top).
+set TP 72
+proc packtracks {ch st} {
+    global tslot riser chof plen
+    set span [dict create]
+    foreach s $st {
+        lassign $s net c X
+        if {$c ne $ch} continue
+        dict lappend span $net $X
+    }
+    set iv {}
+    foreach net [dict keys $span] {
+        set xs [dict get $span $net]
+        if {[info exists riser($net)]} { lappend xs $riser($net) }
+        set xs [lsort -integer $xs]
+        lappend iv [list $net [lindex $xs 0] [lindex $xs end]]
+    }
+    set iv [lsort -integer -index 1 $iv]
+    set ends {}
+    set plen 0
+    foreach v $iv {
+        lassign $v net lo hi
+        incr plen [expr {$hi - $lo}]
+        set t 0
+        while {$t < [llength $ends] && [lindex $ends $t] + 100 > $lo} { incr t }
+        if {$t == [llength $ends]} { lappend ends $hi } else { lset ends $t $hi }
+        set tslot($ch,$net) $t
+        if {[info exists ::env(BANKDBG)] && $::FINAL} { puts "SPAN $ch $t $net [expr {$lo/200.0}] [expr {$hi/200.0}]" }
+    }
+    return [llength $ends]
+}
 # ---------------------------------------------------------------- risers
 # A net with stubs in more than one channel (the power gates: channel P and
 # their driver's), an input pin, or vss under a row gets a metal3 riser:
@@ -458,10 +519,6 @@ foreach o $order {
     if {$xs eq ""} { error "riser $net has no stub in a row" }
     set xs [lsort -integer $xs]
     set want [lindex $xs [expr {[llength $xs] / 2}]]
-    if {[info exists busof($net)]} {
-        lassign $busof($net) b1 b2
-        set want [expr {($want + max($b1, min($b2, $want))) / 2}]
-    }
     set best ""
     for {set dx 0} {$dx < $xend} {incr dx 10} {
         foreach X [list [expr {$want - $dx}] [expr {$want + $dx}]] {
@@ -473,6 +530,43 @@ foreach o $order {
     if {$best eq ""} { error "no place for the riser of $net" }
     set riser($net) $best
     set rext($net) [rspan $net]
+}
+# then each riser in turn moved to the free place that needs the fewest
+# tracks in all (the shortest wiring among equals), twice over
+proc pstubs {} {
+    global gbus riser
+    set r {}
+    foreach b $gbus {
+        lassign $b net x1 x2
+        lappend r [list $net P [expr {max($x1 + 60, min($x2 - 60, $riser($net)))}] 0]
+    }
+    return $r
+}
+proc layoutcost {} {
+    global ast bst plen
+    set len 0
+    set n 0
+    foreach ch {P A B} st [list [pstubs] $ast $bst] {
+        incr n [packtracks $ch $st]
+        incr len $plen
+    }
+    return [expr {$n * 1000000 + $len}]
+}
+for {set pass 0} {$pass < 2} {incr pass} {
+    foreach o $order {
+        set net [lindex $o 0]
+        set best $riser($net)
+        set bc [layoutcost]
+        unset riser($net)
+        for {set X $xlo} {$X <= $xend} {incr X 100} {
+            if {![rfree $net $X]} continue
+            set riser($net) $X
+            set c [layoutcost]
+            unset riser($net)
+            if {$c < $bc} { set bc $c; set best $X }
+        }
+        set riser($net) $best
+    }
 }
 # power gate stubs on their buses, over their risers where the bus reaches,
 # clear of the other risers that land in channel P
@@ -496,38 +590,7 @@ foreach b $gbus {
     lappend pst [list $net P $best [expr {$yb2 - 90}]]
 }
 
-# ---------------------------------------------------------------- channels
-# Left-edge packing: each net's span in the channel (its stubs and its riser)
-# goes on the highest track where it clears the last span by 0.5 um.
-# Tracks 0.26 um, pitch 0.42 um; returns the number of tracks and sets
-# tslot(ch,net) (0 = top).
-set TP 84
-proc packtracks {ch st} {
-    global tslot riser chof
-    set span [dict create]
-    foreach s $st {
-        lassign $s net c X
-        if {$c ne $ch} continue
-        dict lappend span $net $X
-    }
-    set iv {}
-    foreach net [dict keys $span] {
-        set xs [dict get $span $net]
-        if {[info exists riser($net)]} { lappend xs $riser($net) }
-        set xs [lsort -integer $xs]
-        lappend iv [list $net [lindex $xs 0] [lindex $xs end]]
-    }
-    set iv [lsort -integer -index 1 $iv]
-    set ends {}
-    foreach v $iv {
-        lassign $v net lo hi
-        set t 0
-        while {$t < [llength $ends] && [lindex $ends $t] + 100 > $lo} { incr t }
-        if {$t == [llength $ends]} { lappend ends $hi } else { lset ends $t $hi }
-        set tslot($ch,$net) $t
-    }
-    return [llength $ends]
-}
+set FINAL 1
 set nP [packtracks P $pst]
 set nA [packtracks A $ast]
 set nB [packtracks B $bst]
@@ -592,19 +655,28 @@ foreach key [array names track] {
         lappend xs $X
         bx metal2 [expr {$X-26}] [expr {$yt-32}] [expr {$X+26}] [expr {$Y+32}]
         bx via1 [expr {$X-26}] [expr {$yt-26}] [expr {$X+26}] [expr {$yt+26}]
+        bx metal1 [expr {$X-32}] [expr {$yt-26}] [expr {$X+32}] [expr {$yt+26}]
     }
     if {[info exists riser($net)]} {
         set X $riser($net)
-        landing $X $yt
-        lappend ylands($net) $yt
-        # an own stub close by: one metal2 piece with the landing
+        # an own stub close by: one metal2 piece with the landing, whose
+        # via1 is then the stub's
+        set near 0
         foreach x $xs {
-            if {abs($x - $X) < $RCLR} { bx metal2 $x [expr {$yt-40}] $X [expr {$yt+40}] }
+            if {abs($x - $X) < $RCLR} { bx metal2 $x [expr {$yt-40}] $X [expr {$yt+40}]; set near 1 }
         }
+        if {$near} {
+            bx metal2 [expr {$X-40}] [expr {$yt-40}] [expr {$X+40}] [expr {$yt+40}]
+            bx via2 [expr {$X-28}] [expr {$yt-28}] [expr {$X+28}] [expr {$yt+28}]
+        } else {
+            landing $X $yt
+            bx metal1 [expr {$X-32}] [expr {$yt-26}] [expr {$X+32}] [expr {$yt+26}]
+        }
+        lappend ylands($net) $yt
         lappend xs $X
     }
     set xs [lsort -integer $xs]
-    bx metal1 [expr {[lindex $xs 0]-32}] [expr {$yt-26}] [expr {[lindex $xs end]+32}] [expr {$yt+26}]
+    bx metal1 [expr {[lindex $xs 0]-32}] [expr {$yt-17}] [expr {[lindex $xs end]+32}] [expr {$yt+17}]
 }
 # risers: from their top landing to their bottom one, pins to the bottom
 # edge; vss's lands on the metal4 plate through via3 at each landing

@@ -104,8 +104,8 @@ XPD0B g0d xc g0dp vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15
 XPXD  xd g0d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XNXD  xd g0d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2
 * seg e (g0): 3/1 pull-up (~33 to 95 uA into ~11 pF) once xd is low
-XPE0A g0p n0b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1
-XPE0B g0 xd g0p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
+XPE0A g0p n0b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 nf=2
+XPE0B g0 xd g0p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2
 * xh = !g0 with a high threshold (~1.2 V at tt, ~0.8 V at ss_cold): g0 up
 XPXH  xh g0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 XNXH  xh g0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2
@@ -128,7 +128,7 @@ XNG0B g0n d0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
 * (~0.2 pF), ~50 ns at tt
 XPD0  a0 n0b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XND0  a0 n0b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16
-XCD0  vss a0 vss vss sky130_fd_pr__nfet_01v8 w=5 l=5
+XCD0  vss a0 vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 nf=2
 XPE0  d0 a0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XNE0  d0 a0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
@@ -141,7 +141,7 @@ XNE0  d0 a0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * devices' threshold while g0 finishes
 XPK1  r0ok n0x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XPK2  r0ok xh vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8
-XCK   vdd r0ok vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=5
+XCK   vdd r0ok vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=5 nf=2
 XNK1  r0ok n0x r0m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XNK2  r0m xh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
@@ -153,7 +153,7 @@ XNS1B n1m en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 XPD1  a1 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XND1  a1 n1 a1h vss sky130_fd_pr__nfet_01v8 w=0.5 l=16
 XNH1  a1h r0ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XCD1  vss a1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=5
+XCD1  vss a1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 nf=2
 XPE1  d1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XNE1  d1 a1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPG1A g1 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
@@ -169,7 +169,7 @@ XNS2B n2m en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 XPD2  a2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XND2  a2 n2 a2h vss sky130_fd_pr__nfet_01v8 w=0.5 l=16
 XNH2  a2h r0ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XCD2  vss a2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=5
+XCD2  vss a2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 nf=2
 XPE2  d2 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XNE2  d2 a2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPG2A g2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
@@ -185,7 +185,7 @@ XNS3B n3m en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 XPD3  a3 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XND3  a3 n3 a3h vss sky130_fd_pr__nfet_01v8 w=0.5 l=16
 XNH3  a3h r0ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XCD3  vss a3 vss vss sky130_fd_pr__nfet_01v8 w=5 l=5
+XCD3  vss a3 vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 nf=2
 XPE3  d3 a3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XNE3  d3 a3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPG3A g3 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
@@ -201,7 +201,7 @@ XNS4B n4m en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 XPD4  a4 n4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XND4  a4 n4 a4h vss sky130_fd_pr__nfet_01v8 w=0.5 l=16
 XNH4  a4h r0ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XCD4  vss a4 vss vss sky130_fd_pr__nfet_01v8 w=5 l=5
+XCD4  vss a4 vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 nf=2
 XPE4  d4 a4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XNE4  d4 a4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPG4A g4 n4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
