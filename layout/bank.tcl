@@ -598,18 +598,18 @@ set nB [packtracks B $bst]
 # ---------------------------------------------------------------- in y
 set ytap [U -1.2]
 set yP0 [U -1.85]
-set yA [expr {$yP0 - ($nP - 1) * $TP - [U 0.9]}]
+set yA [expr {$yP0 - ($nP - 1) * $TP - [U 0.85]}]
 set stubs $pst
 set rails {}
 set gbus {}
 lassign [powerrow [U 3.0] 0 $PNAMES] pxa pxb vsscols
 lassign [drawrow A $yA $ANAMES] axr aybot st rl
 lappend stubs {*}$st; lappend rails {*}$rl
-set yA0 [expr {$aybot - [U 0.45]}]
-set yB [expr {$yA0 - ($nA - 1) * $TP - [U 0.9]}]
+set yA0 [expr {$aybot - [U 0.3]}]
+set yB [expr {$yA0 - ($nA - 1) * $TP - [U 0.85]}]
 lassign [drawrow B $yB $BNAMES] bxr bybot st rl
 lappend stubs {*}$st; lappend rails {*}$rl
-set yB0 [expr {$bybot - [U 0.45]}]
+set yB0 [expr {$bybot - [U 0.3]}]
 set ybottom [expr {$yB0 - ($nB - 1) * $TP - [U 0.6]}]
 foreach ch {P A B} y0 [list $yP0 $yA0 $yB0] {
     foreach key [array names tslot $ch,*] {
@@ -769,7 +769,7 @@ proc pin {name layer x1 y1 x2 y2 idx} {
 # to the far end of its strap through one resistor of the strap's whole
 # length (2.7 ohm of wiring, against 1.3 ohm with the same ports on metal2;
 # the strap is the same metal2 to metal5 stack either way)
-lassign [lindex $gbus 0] - r0a r0b
+lassign [lsearch -inline -index 0 $gbus g0] - r0a r0b
 set xi [expr {($r0a + $r0b) / 2}]
 pin iin metal2 [expr {$xi - [U 0.5]}] [expr {$HT - [U 1.0]}] [expr {$xi + [U 0.5]}] $HT 1
 set i 2
