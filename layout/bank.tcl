@@ -9,20 +9,21 @@
 # and writes bank.mag and bank.gds here (flat: one cell, bank).
 #
 # Floorplan (y up):
-#   top     power row: R0 (five segments), R1..R4, gates down, side by side
-#           0.6 um apart, each device's end column on the same net as its
-#           neighbour's (the two metal1 strips merge). Each source column
+#   top     power row: R1, R0's segments a, b and c, R0, segment d, R2, R3,
+#           R4 (each gate bus over or near its driver), gates down, side by
+#           side 0.6 um apart, each device's end column on the same net as
+#           its neighbour's (the two metal1 strips merge). Each source column
 #           (vss) and drain column (iin) is a 1.2 um metal1 strip over its
 #           diffusion; a vss strap (bottom half of the row) and an iin strap
 #           (top half) run the whole row on metal2 to metal5, joined by via
 #           arrays. A p-tap strip under the gate buses.
 #   channel P: metal1 tracks for the power gates (g0a..g0d, g0, g1..g4).
 #   row A   R0's select logic and gate drivers; row B: the drivers of
-#           R1..R4. Devices gates down in groups, one group a function (the
-#           select, each segment's drive, the delay, the interlock, each
-#           R1..R4 driver), each group's PMOS and NMOS side by side and the
-#           next group mirrored, so that the n-wells pair up and a group's
-#           nets stay within it. One tap rail a row over its devices: vdd
+#           R1..R4 and the NOR4 of the selects. Devices gates down in small
+#           groups, one group a function (en's inverter, the NOR3, each
+#           segment's drive, ...), each group's PMOS and NMOS side by side
+#           and every other group mirrored, so that like wells meet and few
+#           nets cross a group. One tap rail a row over its devices: vdd
 #           over the PMOS (n-well), vss over the NMOS; a metal2 vdd bus along
 #           the rail's upper half (via1 on the vdd pieces), and via stacks
 #           from the vss pieces up to the metal4 vss plate.
@@ -30,8 +31,10 @@
 #           terminal drops to its net's track on a metal2 stub. Nets whose
 #           spans do not overlap share a track (left-edge packing).
 #   risers: metal3, one for each net on more than one channel and for each
-#           input pin, at a free place (no other net's stub near it) close
-#           to the middle of its terminals; vdd's on the left edge.
+#           input pin, at a free place (no other net's stub near it) where
+#           the channels need the fewest tracks; vdd's on the left edge.
+#   over the logic: the vss strap's metal4 and metal5 go on down to the
+#           bottom edge as a plate (R0's source current spreads over it).
 # Pins: vss on the left edge of the power row, iin on its top edge over the
 #   middle of R0 (metal2 of the straps): the scamp sits to the left, and its
 #   S2 vss meets the bank's vss there, at one point (x = 0, the vss strap);
@@ -46,7 +49,6 @@ proc U {x} { return [expr {round($x * 200.0)}] }
 # DRY: lay out in x only (nothing painted), to learn the rows' stubs before
 # the channels are sized
 set DRY 0
-set FINAL 0
 proc bx {layer x1 y1 x2 y2} {
     global DRY
     if {$DRY} return
@@ -402,7 +404,7 @@ if {[llength $placed] != [llength $devs]} { error "a device is placed twice" }
 # ---- in x first: the rows' stubs (their x does not depend on y)
 set DRY 1
 set gbus {}
-lassign [powerrow [U 3.0] 0 $PNAMES] pxa pxb vsscols
+lassign [powerrow [U 1.0] 0 $PNAMES] pxa pxb vsscols
 lassign [drawrow A 0 $ANAMES] axr - ast
 lassign [drawrow B 0 $BNAMES] bxr - bst
 set DRY 0
@@ -413,9 +415,11 @@ if {$xend > $pxr} { error "the logic rows run past the power row" }
 
 # ---------------------------------------------------------------- channels
 # Left-edge packing: each net's span in the channel (its stubs and its riser)
-# goes on the highest track where it clears the last span by 0.5 um.
-# Tracks 0.17 um (0.26 at a via), pitch 0.36 um; returns the number of tracks and sets
-# tslot(ch,net) (0 = top).
+# goes on the highest track where it clears the last span by 0.5 um. Nothing
+# else constrains the order: every stub comes down from the row above and
+# ends on its own track. Tracks 0.17 um (0.26 um at a via), pitch 0.36 um.
+# Returns the number of tracks, sets tslot(ch,net) (0 = top) and plen (the
+# spans' total length).
 set TP 72
 proc packtracks {ch st} {
     global tslot riser chof plen
@@ -442,16 +446,17 @@ proc packtracks {ch st} {
         while {$t < [llength $ends] && [lindex $ends $t] + 100 > $lo} { incr t }
         if {$t == [llength $ends]} { lappend ends $hi } else { lset ends $t $hi }
         set tslot($ch,$net) $t
-        if {[info exists ::env(BANKDBG)] && $::FINAL} { puts "SPAN $ch $t $net [expr {$lo/200.0}] [expr {$hi/200.0}]" }
     }
     return [llength $ends]
 }
 # ---------------------------------------------------------------- risers
 # A net with stubs in more than one channel (the power gates: channel P and
-# their driver's), an input pin, or vss under a row gets a metal3 riser:
-# at a free place (no other net's stub within 0.5 um in a channel where it
-# lands, no other riser within 0.7 um), as close as can be to the middle of
-# its stubs. A power gate's stub on its bus is then put over its riser.
+# their driver's), an input pin, or vss under a row gets a metal3 riser at a
+# free place: no other net's stub within 0.5 um in a channel where it lands,
+# no other riser within 0.75 um. First as close as can be to the middle of
+# its stubs, then moved to where the channels need the fewest tracks. A
+# power gate's stub on its bus is then put over its riser where the bus
+# reaches.
 set PINS {sel0 sel1 sel2 sel3 sel4 en}
 set CHANS {P A B}
 set xstubs [concat $ast $bst]
@@ -486,7 +491,7 @@ proc rspan {net} {
     return [list $lo $hi]
 }
 set RCLR 100  ;# riser landing (0.4 um metal2) to another net's stub
-set RPITCH 140 ;# riser to riser (metal3)
+set RPITCH 150 ;# riser to riser (metal3 0.3 um apart, a lone landing's pad 0.5 um)
 proc rfree {net X} {
     global xstubs chof RCLR RPITCH riser rext
     set lands [dict get $chof $net]
@@ -513,8 +518,7 @@ set order [lsort -integer -decreasing -index 1 $order]
 set xlo [U 2.0]
 foreach o $order {
     set net [lindex $o 0]
-    # the middle of its stubs (a power gate: of its driver's stubs, drawn
-    # into its bus)
+    # the middle of its stubs in the rows
     set xs [expr {[info exists sx($net)] ? $sx($net) : {}}]
     if {$xs eq ""} { error "riser $net has no stub in a row" }
     set xs [lsort -integer $xs]
@@ -590,7 +594,6 @@ foreach b $gbus {
     lappend pst [list $net P $best [expr {$yb2 - 90}]]
 }
 
-set FINAL 1
 set nP [packtracks P $pst]
 set nA [packtracks A $ast]
 set nB [packtracks B $bst]
@@ -602,7 +605,7 @@ set yA [expr {$yP0 - ($nP - 1) * $TP - [U 0.85]}]
 set stubs $pst
 set rails {}
 set gbus {}
-lassign [powerrow [U 3.0] 0 $PNAMES] pxa pxb vsscols
+lassign [powerrow [U 1.0] 0 $PNAMES] pxa pxb vsscols
 lassign [drawrow A $yA $ANAMES] axr aybot st rl
 lappend stubs {*}$st; lappend rails {*}$rl
 set yA0 [expr {$aybot - [U 0.3]}]
@@ -615,11 +618,6 @@ foreach ch {P A B} y0 [list $yP0 $yA0 $yB0] {
     foreach key [array names tslot $ch,*] {
         set track($key) [expr {$y0 - $tslot($key) * $TP}]
     }
-}
-if {[info exists ::env(BANKDBG)]} {
-    foreach s $stubs { puts "STUB $s" }
-    foreach r [array names riser] { puts "RISER $r $riser($r) $rext($r)" }
-    foreach k [array names track] { puts "TRACK $k $track($k)" }
 }
 puts "bank: tracks P $nP, A $nA, B $nB; rows A [expr {$axr/200.0}] um, B [expr {$bxr/200.0}] um, power [expr {$pxr/200.0}] um"
 
@@ -697,11 +695,9 @@ foreach net [array names ylands] {
 # vdd pieces, and to vdd's riser on the left edge; the vss pieces up to the
 # metal4 plate through via stacks (lower half), clear of the risers
 set riser(vdd) [U 1.2]
-set yvdd {}
 foreach yr [list $yA $yB] xr [list $axr $bxr] {
     bx metal2 [expr {$riser(vdd)-60}] [expr {$yr+40}] $xr [expr {$yr+102}]
     bx via2 [expr {$riser(vdd)-28}] [expr {$yr+43}] [expr {$riser(vdd)+28}] [expr {$yr+99}]
-    lappend yvdd $yr
 }
 bx metal3 [expr {$riser(vdd)-40}] [expr {$ybottom-40}] [expr {$riser(vdd)+40}] [expr {$yA+130}]
 foreach r $rails {

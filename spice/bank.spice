@@ -103,7 +103,8 @@ XPD0A g0dp n0b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1
 XPD0B g0d xc g0dp vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15
 XPXD  xd g0d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XNXD  xd g0d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2
-* seg e (g0): 3/1 pull-up (~33 to 95 uA into ~11 pF) once xd is low
+* seg e (g0): 3/1 pull-up (~33 to 95 uA into ~11 pF) once xd is low (both in
+* two fingers, as tall as the row's other devices)
 XPE0A g0p n0b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 nf=2
 XPE0B g0 xd g0p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2
 * xh = !g0 with a high threshold (~1.2 V at tt, ~0.8 V at ss_cold): g0 up
@@ -125,7 +126,8 @@ XND0B g0dn d0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 XNG0A g0 n0b g0n vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
 XNG0B g0n d0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
 * delay of R0's fall: a0 discharges through W/L = 0.5/16 into a MOS cap W/L = 5/5
-* (~0.2 pF), ~50 ns at tt
+* (~0.2 pF), ~50 ns at tt; the caps here and below in two fingers of 2.5 x 5 um
+* (the drawn rows are as tall as their tallest device)
 XPD0  a0 n0b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XND0  a0 n0b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16
 XCD0  vss a0 vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 nf=2
