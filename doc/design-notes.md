@@ -90,6 +90,38 @@ throw-away deck outside the project.
   middle of R0 (0.87 ohm). Shown by: signoff run of signoff/bank.toml,
   wiring_ohm 0.871 to 0.885 ohm at the four corners (Magic's nominal sheet
   and via values at each).
+- **Layout: over its area target.** bank.area_um2 15,432 um2 (signoff run of
+  signoff/bank.toml; with the scamp's 22,906, 38,338 against the core's
+  30,000). Cause: each net had a track of its own across each channel (P 9,
+  A 42, B 34: 31 of the cell's 64 um of height); a row's PMOS all on its left
+  and its NMOS on its right, so nearly every net crossed the row; rows 6.1 um
+  tall for the 5 x 5 um MOS caps; a 50 um empty strip beside the logic rows,
+  under the 240 um power row. Fix: small groups (one function each), PMOS and
+  NMOS side by side, every other group mirrored; tracks packed left-edge
+  (pitch 0.36 um); each riser moved to the free place where the channels need
+  the fewest tracks; the NOR4 of the selects among the R1..R4 drivers; the
+  power row in its drivers' order, devices 0.6 um apart; the MOS caps, PE0A
+  and PE0B in two fingers (same W and L; schematic bank bench: kick within
+  0.1 mV at every corner). Shown by: signoff run of signoff/bank.toml, PASS,
+  bank.area_um2 6,590 (220.9 x 29.8 um; tracks P 2, A 8, B 8); wiring_ohm
+  0.735 / 0.733 / 0.743 / 0.736 at tt / ss_cold / ss_hot / ff_hot (0.70 to
+  0.71 before: R0 now starts 36 um from the vss pin); bank bench on the
+  extraction, kick_mv 1.26 / 0.81 / 1.19 / 2.01 mV (1.50 / 0.79 / 1.22 /
+  2.18 before), overlap_ns 53 to 213, curv_pct 1.46% at ss_cold as before.
+- **Layout: a rerun drew over the old cell.** After the script changed, `make
+  layout` printed the old bounding box: Magic loaded the bank_h.mag left in
+  build/layout by the last run and painted the new cell over it. Fix: the
+  script deletes its .mag files first. Shown by: make layout, bbox 220.9 x
+  29.8 um.
+- **Layout: DRC while compacting** (Magic's rules, printed by the script).
+  The kit's generator staggers the gate contacts of a short-channel device of
+  two fingers above and below its diffusion (licon, li and var errors on
+  PE0B): such a device is drawn as one-finger devices side by side. via1 on a
+  0.17 um track lacked its metal1 overlap (via.5a): a 0.32 x 0.26 um pad at
+  each via. A riser's landing beside a stub of its own net left a 0.03 um
+  metal2 notch: one metal2 piece, the stub's via1 serving both. Shown by:
+  signoff run of signoff/bank.toml, drc passed (KLayout deck and Magic's full
+  rules).
 
 ## itest
 
