@@ -1,4 +1,4 @@
-sukdecade cmp/cmpn: 1 mV decisions, hold through reset, overrange at the rail, power, offset, kick on VOUT
+sukdecade cmp/cmpn: 1 mV decisions, hold through reset, overrange at the rail, power, offset, kick on VOUT, wrong decisions over many strobes
 
 * ---- include ----
 * (models, .temp, param vdd and the cells cmp and cmpn are supplied by signoff)
@@ -224,5 +224,77 @@ let cmpn_vos = (1.138 + 0.024*(tn - 1e-6)/24e-6 - 1.15)*1e3
 
 echo "cmp_vos_mv = $&cmp_vos"
 echo "cmpn_vos_mv = $&cmpn_vos"
+
+* -- wrong decisions under the whole-circuit decks' settings (FC-2): the
+* trapezoidal rule, reltol 1e-3, trtol 1 (the value ngspice takes for
+* benches/conv.sp, which holds XSPICE devices), KLU, TSTEP 100 ns, no step
+* cap. 24 strobes 4 us apart, 24 ns high (clkgen's strb is 23 to 26 ns), at
+* +/- 1, 10 and 100 mV about VTHR (cmp) and VOVR (cmpn), small and large in
+* turn and both signs repeated; each input (1 kohm, 1 pF, as VOUT) steps
+* 1 us before its strobe. A cycle is wrong when q, from 15 ns after strb
+* rises until the next strobe, is ever on the wrong side of vdd/2.
+option method=trap reltol=1e-3 trtol=1 klu
+let vd = v(vddp)[0]
+let nsq = 24
+let sq = vector(24)
+compose sq values (-1) (1) (-1) (10) (-10) (100) (-100) (1) (1) (-1) (-1) (10) (10) (-10) (-10) (100) (100) (-100) (-100) (1) (-100) (-1) (100) (10)
+let pwp = vector(4*nsq)
+let pwn = vector(4*nsq)
+let k = 0
+while k lt nsq
+  let ta = k*4e-6
+  let tb = k*4e-6 + 4e-6 - 1e-9
+  if k gt 0
+    let ta = k*4e-6 + 1e-9
+  end
+  let pwp[4*k] = ta
+  let pwp[4*k+1] = 0.26 + sq[k]*1e-3
+  let pwp[4*k+2] = tb
+  let pwp[4*k+3] = 0.26 + sq[k]*1e-3
+  let pwn[4*k] = ta
+  let pwn[4*k+1] = 1.15 + sq[k]*1e-3
+  let pwn[4*k+2] = tb
+  let pwn[4*k+3] = 1.15 + sq[k]*1e-3
+  let k = k + 1
+end
+alter @vstrb[pulse] = [ 0 $&vd 1u 0.3n 0.3n 24n 4u ]
+alter @vinp[pwl] = pwp
+alter @vinpn[pwl] = pwn
+tran 100n 97u
+* (a new plot: the sequence again, for the count)
+let nsq = 24
+let sq = vector(24)
+compose sq values (-1) (1) (-1) (10) (-10) (100) (-100) (1) (1) (-1) (-1) (10) (10) (-10) (-10) (100) (100) (-100) (-100) (1) (-100) (-1) (100) (10)
+let tim = time
+let half = v(vddp)[0]/2
+let cmp_wrong = 0
+let cmpn_wrong = 0
+let k = 0
+while k lt nsq
+  let tk = 1e-6 + k*4e-6
+  let w = (tim ge tk + 15e-9) * (tim le tk + 4e-6 - 1e-9)
+  let qpmin = vecmin(v(qp)*w + 9*(1-w))
+  let qpmax = vecmax(v(qp)*w)
+  let qnmin = vecmin(v(qn)*w + 9*(1-w))
+  let qnmax = vecmax(v(qn)*w)
+  if sq[k] gt 0
+    if qpmin lt half
+      let cmp_wrong = cmp_wrong + 1
+    end
+    if qnmin lt half
+      let cmpn_wrong = cmpn_wrong + 1
+    end
+  else
+    if qpmax gt half
+      let cmp_wrong = cmp_wrong + 1
+    end
+    if qnmax gt half
+      let cmpn_wrong = cmpn_wrong + 1
+    end
+  end
+  let k = k + 1
+end
+echo "cmp_wrong = $&cmp_wrong"
+echo "cmpn_wrong = $&cmpn_wrong"
 .endc
 .end

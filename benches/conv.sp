@@ -1,9 +1,11 @@
 * conv: one whole conversion of sukdecade, from power-up, at the current {iin}
 *
 * Figures (rows input_node, decisions, mid_code, mid_window, mismatch_*):
-*   vin_max_mv  highest v(iin) from en release to the end of cycle 2 of the
-*               second frame: the whole first conversion, then the edge that
-*               turns R0 on again from the final range (second review, case 1)
+*   vin_max_mv  highest v(iin) from en release to 2 us after DONE falls:
+*               the whole first conversion, then the edge that turns R0 on
+*               again from the final range at the start of the second frame
+*               (second review, case 1; its peak comes ~150 ns after DONE
+*               falls and is over within 0.6 us) and phase 1 of that cycle
 *   decisions   comparator decisions before the range is final: the range
 *               changes from cycle 1 to DONE, plus one
 *   range       index of the final one-hot code read at DONE falling
@@ -49,11 +51,19 @@ Vitst itest 0 0
 Cout  vout 0 1p
 
 *---- options ----
-* Gear, and steps of at most 10 ns: with ngspice's trapezoidal rule and its
-* free step growth, a comparator's StrongARM held after its decision flipped
-* under a 4 to 8 ns step (conv, tt, 630 nA and 1.96 uA froze on a range too
-* low) and did not with 2 ns steps; see doc/design-notes.md.
-.options method=gear
+* Settings (doc/design-notes.md, "Simulation settings", has the runs):
+* - ngspice's default integration, the trapezoidal rule, with its default
+*   truncation tolerance (trtol 1, which ngspice sets for decks with XSPICE
+*   devices); the comparators hold no regenerated state, so no step cap.
+*   Gear with steps of at most 10 ns, which this deck had against a held
+*   StrongARM that flipped, gives the same figures in twice the time.
+* - KLU, ngspice's sparse solver for large circuits: the same figures, the
+*   matrix factored in ~60% of the time.
+* - TSTEP 100 ns, which also bounds the step (ngspice takes min(TSTEP,
+*   span/50)): no figure moves against 20 ns, and 1 us moved VOUT at 196 nA.
+* - Not taken: trtol 2 to 7 (VOUT 1 to 13 mV off at 196 nA, vin_max 2.5 mV
+*   low at 630 nA) and device bypass (196 nA froze on R3).
+.options klu
 
 *---- DUT ----
 Xdut iin itest vout code0 code1 code2 code3 code4 done clk en
@@ -70,7 +80,7 @@ Xdut iin itest vout code0 code1 code2 code3 code4 done clk en
 * leaves its time at 1 s, and the run stops with a message, no figure.
 .control
 set num_threads=1
-tran 20n 60.2u 0 10n
+tran 100n 54.1u
 let tclk = 4e-6
 let ten = 12.06e-6
 let vh = v(pvdd)[0]/2
@@ -87,8 +97,12 @@ if tdf gt 0.5
 end
 let idf = mean(time lt tdf) * n
 let tc1 = tdf - 8*tclk
-let tend = tdf + 2*tclk
-* the highest v(iin) from en release to the end of cycle 2 of frame 2
+let tend = tdf + tclk/2
+if tend gt time[n-1] + 1e-9
+  echo "conv: the run ends before 2 us after DONE falls"
+  quit 1
+end
+* the highest v(iin) from en release to 2 us after DONE falls
 let w = (time ge ten) * (time le tend)
 let vin_max_mv = vecmax(v(iin)*w - (1-w)) * 1000
 echo "vin_max_mv = $&vin_max_mv"

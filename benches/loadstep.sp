@@ -1,4 +1,4 @@
-* loadstep: 20 nA, frozen on R4, then a step to 2 mA in cycle {stepcyc} of the second frame
+* loadstep: 20 nA, frozen on R4, then a step to 2 mA in cycle {stepcyc} of the first frame
 *
 * DR-7 and the second review's case 3. The sense source here carries the
 * sense mirror's compliance, a diode from iin to vdd, since the bare 1 Mohm
@@ -19,12 +19,20 @@
 
 *---- parameters ----
 * {stepcyc} (6 or 8) from the row's `at` list: the step comes 0.5 us into
-* phase 1 of that cycle of the second frame (frame 1: cycles from 24 us).
-.param tclk=4u ten=13u
-.param tstep={24u + 8*tclk + (stepcyc-1)*tclk + 0.5u}
+* phase 1 of that cycle of the first frame (cycles from 20 us). At 20 nA the
+* range steps up at the starts of cycles 2 to 5 and the decision that starts
+* cycle 6 freezes it on R4, so the step meets a frozen R4, as in any later
+* frame. The run ends 0.5 us after the DONE of the frame that follows the
+* step's: the restarted frame (cycle 6: OVR at the start of cycle 7) or the
+* next one (cycle 8).
+.param tclk=4u ten=12.06u
+.param tstep={20u + (stepcyc-1)*tclk + 0.5u}
+.csparam tstop={20u + (stepcyc+8)*tclk + 0.5u}
 
 *---- force ----
-Vdd   vdd 0 PWL(0 0 1u {vdd})
+* as benches/conv.sp: vdd ramps up in 50 ns; en is held low for 3 cycles
+* after that and rises just before the lclk edge of 12.09 us.
+Vdd   vdd 0 PWL(0 0 50n {vdd})
 Vss   vss 0 0
 Vclk  clk 0 PULSE(0 {vdd} 0 2n 2n {tclk/2-2n} {tclk})
 Ven   en 0 PWL(0 0 {ten} 0 {ten+2n} {vdd})
@@ -49,11 +57,9 @@ Vptst ptst 0 {tstep}
 Vpcyc pcyc 0 {stepcyc}
 
 *---- options ----
-* Gear, and steps of at most 10 ns: with ngspice's trapezoidal rule and its
-* free step growth, a comparator's StrongARM held after its decision flipped
-* under a 4 to 8 ns step (conv, tt, 630 nA and 1.96 uA froze on a range too
-* low) and did not with 2 ns steps; see doc/design-notes.md.
-.options method=gear
+* The settings of benches/conv.sp (doc/design-notes.md, "Simulation
+* settings"): the default trapezoidal rule, KLU, TSTEP 100 ns.
+.options klu
 
 *---- DUT ----
 Xdut iin itest vout code0 code1 code2 code3 code4 done clk en
@@ -68,7 +74,7 @@ Xdut iin itest vout code0 code1 code2 code3 code4 done clk en
 * that finds nothing gives 1 s.
 .control
 set num_threads=1
-tran 20n 124u 0 10n
+tran 100n $&tstop
 let vh = v(pvdd)[0]/2
 let ts = v(ptst)[0]
 let n = length(time)

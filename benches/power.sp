@@ -2,9 +2,9 @@
 *
 * Figure (row power, at tt):
 *   supply_mw  average power drawn from vdd over one whole frame (the eight
-*              cycles from cycle 1), the 10 uA into ibias included (its source hangs
-*              on vdd); test source off (tm = 00); the sense current comes
-*              from its own source and is not in it.
+*              cycles from cycle 1 to DONE falling), the 10 uA into ibias
+*              included (its source hangs on vdd); test source off (tm = 00);
+*              the sense current comes from its own source and is not in it.
 * Not in it: the range-search logic, which runs in d_cosim with ideal
 * bridges and draws no supply current in this deck; the bank's and itest's
 * gate drivers, the comparators and clkgen are transistors and are in it.
@@ -13,10 +13,12 @@
 .include $ROOT/spice/sukdecade.spice
 
 *---- parameters ----
-.param tclk=4u ten=13u isns=6.3u
+.param tclk=4u ten=12.06u isns=6.3u
 
 *---- force ----
-Vdd   vdd 0 PWL(0 0 1u {vdd})
+* as benches/conv.sp: vdd ramps up in 50 ns; en is held low for 3 cycles
+* after that and rises just before the lclk edge of 12.09 us.
+Vdd   vdd 0 PWL(0 0 50n {vdd})
 Vss   vss 0 0
 Vclk  clk 0 PULSE(0 {vdd} 0 2n 2n {tclk/2-2n} {tclk})
 Ven   en 0 PWL(0 0 {ten} 0 {ten+2n} {vdd})
@@ -37,30 +39,40 @@ Cout  vout 0 1p
 Vpvdd pvdd 0 {vdd}
 
 *---- options ----
-* Gear, and steps of at most 10 ns: with ngspice's trapezoidal rule and its
-* free step growth, a comparator's StrongARM held after its decision flipped
-* under a 4 to 8 ns step (conv, tt, 630 nA and 1.96 uA froze on a range too
-* low) and did not with 2 ns steps; see doc/design-notes.md.
-.options method=gear
+* The settings of benches/conv.sp (doc/design-notes.md, "Simulation
+* settings"): the default trapezoidal rule, KLU, TSTEP 100 ns.
+.options klu
 
 *---- DUT ----
 Xdut iin itest vout code0 code1 code2 code3 code4 done clk en
 +    tm0 tm1 frc0 frc1 frc2 vrst vthr vovr ibias vdd vss sukdecade
 
 *---- probe ----
-.save i(Vdd) v(pvdd)
+.save i(Vdd) v(pvdd) v(done)
 
 *---- control ----
-* The frame: en rises at 13 us, passes two lclk flops (16 and 20 us), and
-* cycle 1 starts at the clk edge of 24 us; eight cycles end at 56 us.
+* The frame: en rises at 12.06 us, passes two lclk flops (12.09 and
+* 16.09 us), and cycle 1 starts at the clk edge of 20 us; the frame ends when
+* DONE falls, at the clk edge of 52 us. The window is taken from DONE
+* falling, so a frame that does not end gives no figure.
 .control
 set num_threads=1
-tran 20n 56.5u 0 10n
-let w = (time ge 24e-6) * (time le 56e-6)
+tran 100n 52.2u
+let tclk = 4e-6
+let vh = v(pvdd)[0]/2
+let c = v(done) gt vh
+let tdr = vecmin(time*c + (1-c))
+let c = (time gt tdr) * (v(done) lt vh)
+let tdf = vecmin(time*c + (1-c))
+if tdf gt 0.5
+  echo "power: DONE never fell"
+  quit 1
+end
+let w = (time ge tdf - 8*tclk) * (time le tdf)
 let pw = -i(Vdd) * v(pvdd)[0] * w
 let e = integ(pw)
 let n = length(e)
-let supply_mw = e[n-1] / 32e-6 * 1000
+let supply_mw = e[n-1] / (8*tclk) * 1000
 echo "supply_mw = $&supply_mw"
 .endc
 .end

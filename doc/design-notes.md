@@ -123,12 +123,52 @@ throw-away deck outside the project.
   evaluation, the StrongARM's outputs swapped within one simulator step of 4
   to 8 ns and the SR latch took the swap. The same deck with steps capped at
   2 ns held the decision, so the swap comes from the trapezoidal rule's free
-  step growth in the held, stiff latch. Fixes: the strobe shortened from 62 to
-  ~23 ns (clkgen's ramp S; the comparators decide in under 5 ns at ss_cold),
-  and the whole-circuit benches (conv, power, loadstep) run Gear with steps of
-  at most 10 ns. Shown by: conv, tt, 1.96 uA: range 3, 4 decisions, VOUT
-  0.791 V (it had been range 1). Open: a self-timed reset of the StrongARM
-  after its decision would take the held state out of the simulation's way.
+  step growth in the held, stiff latch. First fixes: the strobe shortened from
+  62 to ~23 ns (clkgen's ramp S), and the whole-circuit benches on Gear with
+  steps of at most 10 ns. They hid it: a held-out conversion under mismatch at
+  tt still froze at R3 (FC-2). Fixed at the cause by the next three entries.
+  Shown by: conv, tt, trapezoidal rule, TSTEP 20 ns, no step cap (the run on
+  08acfe4's comparators froze 196 nA on R2, VOUT 0.206 V, in a scratch run of
+  that deck); with the comparators below, 630 nA R3 / VOUT 0.388 V, 196 nA
+  R4 / 0.710 V, 1.96 uA R3 / 0.792 V, every one code_ok 1, and the hold
+  nodes of both comparators change only at decisions, 3 to 5 ns after strb.
+- **Held state taken out (FC-2).** Both StrongARMs are self-timed: they
+  evaluate from strb rising until their decision is in the hold latch, then
+  reset while strb is still high (cmp at ~3 ns, cmpn at ~4.5 ns, tt). The
+  evaluation gate is strb and not "done"; "done" is a dynamic node set when
+  the hold latch agrees with the StrongARM's buffered outputs and cleared by
+  strb low. Every device has its junction areas (W x 0.29 um), so the latch
+  nodes carry their diffusion capacitance. Shown by: cmp at the four corners,
+  every row met (resolve 1.8 to 6.2 ns, kick_both 0.19 to 0.64 mV, power 0.93
+  to 3.24 uW), and the new count of wrong decisions (24 strobes at +/- 1, 10,
+  100 mV, the whole-circuit settings) 0 for both at every corner.
+- **A NOR SR latch of minimum gates flipped with both inputs at rest.** With
+  the StrongARM self-timed, conv at tt, 630 nA, trapezoidal rule, TSTEP 20 ns
+  (scratch deck): cmp's latch went from q = 0 to q = 1 in one ~1.4 ns step,
+  20 ns after strb rose, in almost every cycle, with oad and obd both at 0,
+  where the steps collapse as clkgen's strobe ramp switches. The same with
+  the completion gate off its nodes, with KLU, gmin 1e-10 or xmu 0.4; not
+  with Gear or reltol 1e-4 or chgtol 1e-16 (each twice the run time); 18 fF
+  on each node made it rarer. Cause: nodes of a few fF and strong feedback
+  make a latch whose every time step, once steps far exceed its ~50 ps time
+  constant, is a bistable equation; a disturbed Newton solve lands in the
+  other state. Fix: the hold latch written by strong devices (0.84/0.15,
+  1.68/0.15) onto 50 fF MIM a node and held by weak 0.42/4 inverters.
+  Shown by: the three conversions above.
+- **The completion latch lost its state under longer steps.** conv at tt,
+  2.4 uA, trapezoidal rule with trtol 7 (scratch): cmpn's "done" latch (a
+  static gate with a keeper) fell with all its inputs at rest, 20 ns into the
+  strobe, so the StrongARM evaluated again and read "above" on R2: an OVR
+  restart at 44 us, and DONE never fell. The trigger: a node between two off
+  PMOS of that gate jumped to -5.2 V in one step (the trapezoidal rule keeps
+  driving the current a node last carried into its few fF). With Gear and
+  trtol 7 the same latch fell too (at 36 us + 17.6 ns). Fix: "done" as a
+  dynamic node without feedback (precharged by strb low, switched once, 20 fF
+  MIM), decision devices at the top of its stack so that at rest it shares no
+  charge. Shown by: conv, tt, trapezoidal rule, trtol 7 (scratch): 2.4 uA R2,
+  VOUT 0.272 V, and 20 nA, 196 nA, 630 nA, 1.96 uA, 6.3 uA and 2 mA all on
+  the expected range, the hold nodes moving only at decisions. (trtol 7 is
+  not taken for the benches: see "Simulation settings" below.)
 
 ## clkgen and bias
 
@@ -172,11 +212,38 @@ throw-away deck outside the project.
 - **Timestep control with the logic in the deck.** ngspice cuts trtol to 1
   when XSPICE devices are present; raising it back (xtrtol 3 to 7) halved
   conv's run time but made ngspice step back across logic events ("time
-  reversal in Icarus Shim VPI", conv, tt), which voids a run. Kept: ngspice's
-  default for XSPICE decks.
+  reversal in Icarus Shim VPI", conv, tt), which voids a run. With the 10 ns
+  tick no run stepped back at xtrtol 7 (eight scratch conversions at tt), but
+  the figures moved: see "Simulation settings". Kept: ngspice's default for
+  XSPICE decks.
 - **Precision.** With reltol 1e-3 the comparator's 1 mV decisions under
   hundreds of mV of kick came out by chance (cmp, tt: hold_ok 0 on one run, 1
   on the next). The block benches carry reltol 1e-4 in their decks; conv,
   power and loadstep keep 1e-3 (60 mV margins) for run time.
+- **Simulation settings of the whole-circuit benches (FC-5).** conv, power
+  and loadstep run ngspice's default integration (the trapezoidal rule,
+  trtol 1 as ngspice sets it for decks with XSPICE devices, reltol 1e-3),
+  KLU, and TSTEP 100 ns, which also bounds the step; no other step cap.
+  conv stops 2 us after DONE falls (54.1 us, was 60.2 us), power reads the
+  frame from DONE falling, loadstep steps in the first frame (stops at 76.5
+  and 84.5 us, was 124 us). What each setting buys, from scratch runs of conv
+  at tt on the self-timed comparators (VOUT, vin_max_mv, CPU seconds with the
+  machine shared; the reference is this deck's old setting):
+
+  | setting | 196 nA | 630 nA |
+  |---|---|---|
+  | Gear, steps <= 10 ns, Sparse, 60.2 us (reference) | 0.709588 V, 21.880 mV, 82 s | 0.388370 V, 23.598 mV, 78 s |
+  | trapezoidal, KLU, TSTEP 100 ns, 60.2 us (taken) | 0.709607 V, 21.830 mV, 43 s | 0.388397 V, 23.605 mV, 43 s |
+  | as taken, TSTEP 1 us | 0.710198 V, 21.846 mV, 46 s | 0.388393 V, 23.684 mV, 43 s |
+  | as taken, trtol 2 | 0.710560 V, 21.815 mV, 32 s | 0.388527 V, 23.656 mV, 31 s |
+  | as taken, trtol 7 | 0.696665 V, 21.804 mV, 25 s | 0.388414 V, 21.151 mV, 18 s |
+  | as taken, device bypass | froze on R3, 0.258655 V | 0.395140 V, 23.679 mV |
+
+  KLU against ngspice's Sparse 1.3 at 6.3 uA (trapezoidal, TSTEP 100 ns, to
+  54 us): the same figures within 0.1 mV, 45 s against 60 s (factor time
+  5.9 s against 9.7 s). Gear in the same deck (Sparse): 14 402 time points
+  against 9 388, 76 s against 60 s. So: trtol 2 and 7 and device bypass move
+  VOUT by 1 to 13 mV or the code, and are not taken; TSTEP 1 us saves nothing
+  and moves VOUT by 0.6 mV at 196 nA.
 - **meas prints figures.** ngspice's meas prints `name = value`, which signoff
   reads as figures; the benches measure with vector expressions instead.
