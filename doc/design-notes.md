@@ -245,5 +245,15 @@ throw-away deck outside the project.
   against 9 388, 76 s against 60 s. So: trtol 2 and 7 and device bypass move
   VOUT by 1 to 13 mV or the code, and are not taken; TSTEP 1 us saves nothing
   and moves VOUT by 0.6 mV at 196 nA.
+  Run times at tt, bash `time` of `signoff sim ... --samples 0`, one run at a
+  time, the same load (two or three other ngspice runs on the machine) for
+  before (249c1cc) and after (17581e8), user CPU: conv at 6.3 uA 120 s ->
+  77 s (`make`; 38 s with the machine nearly idle), power 149 s -> 79 s,
+  loadstep at stepcyc 6 248 s -> 127 s, cmp 41 s -> 88 s (the 97 us
+  wrong-decision run is new). The spec check (`signoff run
+  signoff/sukdecade.toml --only spec -j 2`, tree of 17581e8): 54 of 56
+  items passed (trim and model not built), 94.6 CPU-minutes, 47.6 minutes
+  of wall time; conv's 80 runs 60.5 min of it, loadstep 12.0, bank 8.0,
+  itest 6.4, cmp 5.9.
 - **meas prints figures.** ngspice's meas prints `name = value`, which signoff
   reads as figures; the benches measure with vector expressions instead.
