@@ -177,7 +177,8 @@ throw-away deck outside the project.
      kept: no noise gained (0.01 to 0.02 points), only phase margin.
   Left missed: tt 1.55% and ff_hot 1.84% (attempt 1, schematic); on the
   drawn cell (noise runs 1 and 1b on the extraction, run 2 on the schematic
-  OTA) 1.58 / 1.39 / 1.03 / 1.88%. Halving the stored
+  OTA) 1.58 / 1.39 / 1.03 / 1.88%; on the compact layout (noise bench,
+  extracted) 1.55 / 1.37 / 1.01 / 1.83%. Halving the stored
   noise power takes Cc and gm1 both up by ~2x (noise ~ kT/Cc at a fixed GBW),
   which the 130 uA row does not leave room for (127 uA at ff_hot now). The
   bench's estimate counts the OTA's 1/f twice (it cancels between the phases);
@@ -219,15 +220,78 @@ throw-away deck outside the project.
   the extraction. Shown by: scamp bench, extracted, ped_mv -0.42 / -1.54 /
   -1.93 / +2.14 mV at tt / ss_cold / ss_hot / ff_hot; scamp_ped (signoff
   run signoff/scamp.toml) -1.20 / -1.89 / -2.28 / +0.66 mV.
-- **Gain 1.6% low on the extraction (open, met).** scamp bench, extracted:
-  gain 23.55 / 23.61 / 23.59 / 23.47 against 23.98 to 23.99 on the
-  schematic. The extraction carries 76 fF from x to a (~3.2 fF a Cs unit)
-  and 4.2 fF from x to vout (Cf's unit): top-plate metal4 over the
+- **Gain 1.6% low on the extraction (fixed in the compact layout).** scamp
+  bench, extracted: gain 23.55 / 23.61 / 23.59 / 23.47 against 23.98 to
+  23.99 on the schematic. The extraction carries 76 fF from x to a (~3.2 fF
+  a Cs unit) and 4.2 fF from x to vout (Cf's unit): top-plate metal4 over the
   bottom-plate metal3 outside the MIM, which the MIM model does not hold.
   Cf's share is ~1 fF above a Cs unit's, which is the 1.6%. Met (23.28 is
   the floor) with 0.8% left at ff_hot; not fixed in this cut: the x wiring
   over Cf (its metal2 vout exit under column 3's metal4, Cf's strip beside
-  x) is where to look.
+  x) is where to look. Fixed below ("Cf's stray").
+
+- **The drawn core over its area target.** scamp.area_um2 22,906 um2 (171 x
+  134 um; signoff run signoff/scamp.toml), bank + scamp 38,338 um2 against
+  the architecture's 30,000. Cause: one device a row across a stack as wide
+  as the 16-finger sink array (70 um), 2.9 um between rows, 22 trunks of
+  their own, two 3.5 um gaps in the array for a's joining lines, Cc beside
+  the resistors. Fix (layout/scamp.tcl, same devices and sizes): the array
+  at the minimum pitch with a joined on metal2 under rows 1 and 5; Cc above
+  it; the stack 28 um wide (the pair as two rows of 24 fingers, each ABBA,
+  the upper mirrored; the sinks as four ABBA rows of 4 with MNB abutted;
+  M13 | M14 and M17 | M18 abutted on one gate bar; rows 0.3 to 0.9 um
+  apart); S1, S2 and the p1e inverter west of the channel beside Rz; RB
+  and RA under the channel; trunks 0.8 um apart, nets that do not overlap in
+  height on one lane (17 lanes for 21 trunks). Shown by: `signoff run
+  signoff/scamp.toml -j 2`, PASS, scamp.area_um2 = 8,939 (101.9 x 87.7 um);
+  with the bank's 15,432 the core is 24,371 um2.
+- **Phase lines beside the amplifier's nodes (first compact cut).**
+  scamp_ped -4.98 to -12.23 mV over the four corners (signoff run
+  signoff/scamp.toml, extracted) with the lanes packed by height alone:
+  p1e's trunk ran beside fa's and fb's (4.6 fF each), p1eb's beside vout's
+  (3.7 fF). Fix: a fixed lane order, west to east vss, p1e, p1eb, p1, p2,
+  vdd (a shield), a, iin, vrst, then the amplifier's nets. The first grouped
+  order had iin beside p1e (5.7 fF, a kick on the input node at each p1e
+  edge) and a beside p2 (5.6 fF); a and iin now sit between vdd and vrst:
+  iin-p1e 0.08, iin-p1 0.47, a-p2 0.60 fF (first cut 0.07, 0.53, 0.54 fF).
+  x's metal4/metal5 way up sat 0.3 um from p1e's trunk (x-p1e 0.13 fF);
+  0.5 um more between the vss lane and the next: 0.087 fF (first cut
+  0.076). Shown by: the extraction of signoff run signoff/scamp.toml.
+- **Pedestal -3.6 mV without the first cut's p1e-vout coupling.** scamp_ped
+  -3.61 / -2.84 / -3.08 / -3.88 mV at tt / ss_cold / ss_hot / ff_hot, scamp
+  bench -3.17 mV at tt (extracted). Cause: the dummy's 0.54 um was centred
+  with S3's gate bar and vout bar side by side across the 70 um stack
+  (p1e-vout 4.5 fF, a kick on vout while S3 opens); the compact stack left
+  2.1 fF. In scratch copies of the extracted scamp_ped run at tt, +2.4 fF
+  p1e-vout moved ped_mv from -3.61 to -0.93 mV, +0.05 fF p1e-x to -2.05 and
+  +0.05 fF p1eb-x to -5.22; +20 fF on p1eb or +10 fF p1e-p1eb moved it by
+  0.15 mV at most (tt, ff_hot). Fix: S3's gate bar runs 0.15 um above its
+  vout bar as far as the vout trunk (p1e-vout 3.7 fF); nothing is added on
+  x, and the dummy keeps its size. Shown by: scamp_ped (signoff run
+  signoff/scamp.toml) -1.63 / -1.86 / -2.26 / -0.11 mV; scamp bench,
+  extracted, -1.00 / -1.60 / -1.98 / +1.14 mV.
+- **Cf's stray.** On the compact array vout leaves Cf east under row 3's Cs
+  plates (no vout under column 3's x): scamp bench, extracted, gain 23.85 at
+  tt (0.55% low), x-vout 3.43 fF against 3.11 fF for each Cs unit (x-a 74.7
+  fF / 24). A scratch extraction with every unit's bottom plate on a label
+  of its own gave 3.14 fF for each inner unit and for Cf's place, 2.77 to
+  3.31 fF for the units beside the dummies (the x line above row 5, the
+  dummies beside column 5 and below row 1), and 0.17 to 0.25 fF from S3's
+  own vout and x strips. Fix: Cf's bottom-plate contact strip (metal4 and
+  via3, which Cf does not use: vout leaves on metal2) cut to 1 um about its
+  centre; the MIM itself is the same unit. x-vout 3.11 fF against 74.66 /
+  24 = 3.11 fF. Shown by: scamp bench, extracted, gain 23.99 / 23.99 /
+  23.97 / 23.98 at tt / ss_cold / ss_hot / ff_hot (first cut 23.55 / 23.61 /
+  23.59 / 23.47; schematic 23.98 to 23.99).
+- **flat_pct within the bench's numerical floor.** On cuts of this layout
+  that differ by a few fF the scamp bench's flat_pct moved between 0.01 and
+  0.60% (0.27% at tt and 0.20% at ff_hot on one, 0.53% at tt with +2.4 fF
+  p1e-vout on another), the 2.5 mV point's 60 mV step against the deck's
+  reltol = 1e-4. The same netlists at reltol = 1e-5 (scratch copies of
+  signoff's run.sp) gave 0.001 to 0.17%; the first cut's 0.155% at tt was
+  0.021% at 1e-5. Not a circuit effect; the row is judged at the deck's
+  1e-4. Final layout: 0.19 / 0.04 / 0.08 / 0.14% (scamp bench, extracted,
+  as signed off), 0.024 / 0.050 / 0.039 / 0.072% at 1e-5 (scratch).
 
 ## cmp and cmpn
 
