@@ -29,7 +29,7 @@
 * models, .temp, the vdd parameter and spice/scamp.spice come from signoff
 
 *---- options ----
-.options method=gear vntol=1e-7 abstol=1e-13 reltol=1e-4
+.options method=gear vntol=1e-7 abstol=1e-13 reltol=1e-5
 
 *---- parameters ----
 .param vrst = 0.2

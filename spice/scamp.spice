@@ -61,8 +61,8 @@ XS3 vout p1e x vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.
 * channel splits unequally (the OTA's low-impedance output takes more than
 * half), and the drawn cell adds coupling onto x; W = 0.54 centres the
 * pedestal on the extracted cell with both comparators on vout (scamp bench,
-* extracted: -1.93 ss_hot to +2.14 ff_hot, -0.42 tt). The half-size 0.5 gave
-* -0.40 to -2.01 mV on the schematic (FC-3).
+* extracted, compact layout: -1.92 ss_hot to +1.33 ff_hot, -0.75 tt). The
+* half-size 0.5 gave -0.40 to -2.01 mV on the schematic (FC-3).
 XS3D x p1eb x vss sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 nf=1 ad=0.157 as=0.157 pd=1.66 ps=1.66
 * p1e inverter for the dummy: minimum devices, off all but at edges.
 XI1P p1eb p1e vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1

@@ -321,9 +321,12 @@ throw-away deck outside the project.
   p1e-vout on another), the 2.5 mV point's 60 mV step against the deck's
   reltol = 1e-4. The same netlists at reltol = 1e-5 (scratch copies of
   signoff's run.sp) gave 0.001 to 0.17%; the first cut's 0.155% at tt was
-  0.021% at 1e-5. Not a circuit effect; the row is judged at the deck's
-  1e-4. Final layout: 0.19 / 0.04 / 0.08 / 0.14% (scamp bench, extracted,
-  as signed off), 0.024 / 0.050 / 0.039 / 0.072% at 1e-5 (scratch).
+  0.021% at 1e-5. Not a circuit effect. Fix: the scamp bench runs at
+  reltol 1e-5 (~25 s a corner against ~20). Shown by: scamp bench,
+  extracted, compact layout, reltol 1e-5: flat_pct 0.010 / 0.013 / 0.037 /
+  0.036%, gain 23.99 / 23.99 / 23.97 / 23.98, ped_mv -0.75 / -1.63 / -1.92 /
+  +1.33 at tt / ss_cold / ss_hot / ff_hot (signoff sim on 8bc1096 with this
+  change).
 
 ## cmp and cmpn
 
