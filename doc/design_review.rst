@@ -23,6 +23,10 @@ cycle 2 of the second frame, so the locked ``input_node`` row judges that
 edge. The bank shapes R0's gate (fast to threshold, slow through it) and
 cancels the charge with a MIM from iin to R0's buffered command; the own row
 ``bank_kick`` holds the 5 mV edge budget on the R4 -> R0 edge at 196 nA.
+That cancellation held only from R4 (the first cut's review, FC-1): R0 is now
+five segments turned on in sequence, with no cancel capacitor, and
+``bank_kick`` judges R0's turn-on from each of R1 to R4 with iin at the top of
+that range and from R4 by en (``doc/review.md``, FC-1).
 
 2. A PMOS-input overrange comparator cannot decide at 1.15 V and 1.62 V
 ------------------------------------------------------------------------

@@ -519,5 +519,22 @@ throw-away deck outside the project.
   items passed (trim and model not built), 94.6 CPU-minutes, 47.6 minutes
   of wall time; conv's 80 runs 60.5 min of it, loadstep 12.0, bank 8.0,
   itest 6.4, cmp 5.9.
+- **Run time of the extracted conversion.** `make` (conv, tt, 6.3 uA) took
+  69 to 95 s of wall time on the idle machine once bank and scamp were drawn
+  (commit 7db5ca0), against the issue's aim of one minute. ngspice's rusage on
+  a scratch copy of signoff's deck, the machine shared: extracted core 113 s
+  of analysis, 45 657 iterations over 9 559 time points (2 710 rejected), load
+  86 s; the same deck on the schematic core 58 s, 46 013 iterations, load
+  41 s. The iterations are the same; the load per iteration doubles: the
+  extraction gives each finger its own device (bank 198 devices against 127,
+  scamp 171 against 52: 613 transistors in the circuit against 420) and adds
+  821 capacitors (the same deck with them removed, scratch only: 68 s
+  against 86 s). The time points crowd the 100 ns after each clk edge (about
+  170 a cycle: strb, the comparators' decisions, lclk and the logic at clk
+  rising; p1e, p1, p2 and the OTA's amplify step at clk falling). Not fixed:
+  the extraction is signoff's, and the settings that would cut iterations
+  (trtol above 1, device bypass) move the figures (entry above). Open as a
+  point of the issue; the whole CI stays within its CPU budget (125
+  CPU-minutes, README).
 - **meas prints figures.** ngspice's meas prints `name = value`, which signoff
   reads as figures; the benches measure with vector expressions instead.

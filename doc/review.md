@@ -4,7 +4,11 @@ Each finding of the plan's design review (DR-1 to DR-10), the run that shows
 its fix, and its status. Figures name their bench and corner; unless named
 otherwise they come from `make test` (the whole sign-off) on commit 08acfe4,
 on the schematic: no block is drawn yet.
-The second review's cases are in doc/design_review.rst.
+The second review's cases are in doc/design_review.rst. The first cut's
+review (FC-1 to FC-6) follows the DR table; its figures come from the clean
+clone's `bash .ci/run` on commit 7db5ca0 (SIGNOFF PASS for bank and scamp,
+SIGNOFF OPEN for sukdecade with only trim and model open), with bank and scamp
+drawn and simulated from their extraction.
 
 | finding | run that shows the fix | status |
 |---|---|---|
@@ -18,3 +22,13 @@ The second review's cases are in doc/design_review.rst.
 | DR-8 power-up and enable | ctrl_tb: en_low_clears_without_clock, release_two_flops, x_free_after_en; conv and power start from vdd = 0 with en low for 3 cycles | met |
 | DR-9 PMOS input headroom at ss_cold | ota_op tail_vsd_v (row ota_tail_headroom); cmp_op preamp tail \|Vds\| (rows cmp_headroom, cmpn_headroom) | met: OTA tail Vsd 0.62 V at ss_cold; cmp preamp tail \|Vds\| 548 mV, cmpn 465 mV at ss_cold |
 | DR-10 noise budget sized the wrong capacitor | scamp: Cc = 3.0 pF MIM with gm1 ~0.5 mS (ota_op gbw_mhz); noise bench at every corner (stretch row noise) | Cc and gm1 met; the stretch noise row is missed: rms_pct 1.72% at tt, 1.53% at ss_cold, 1.12% at ss_hot, 2.01% at ff_hot against 1.5% (noise bench, make test on 08acfe4); pending (stretch_noise) |
+
+| finding | run that shows the fix | status |
+|---|---|---|
+| FC-1 R0's turn-on kick cancelled only from R4 | bank bench: R0 turned on from each of R1 to R4 with iin at the top of that range (240 uA, 24 uA, 2.4 uA, 240 nA through 1 Mohm \|\| 5 pF) and from R4 by en (row bank_kick, every corner, extracted bank); conv vin_max_mv through frame 2's R0 edge (row input_node) | met: the cancel MIM is gone; R0 is five segments turned on in sequence (doc/design-notes.md, bank). kick_r1 / r2 / r3 / r4 / en: tt 0.45 / 0.79 / 1.14 / 1.26 / 1.26; ss_cold 0.32 / 0.23 / 0.62 / 0.80 / 0.81; ss_hot 0.51 / 0.61 / 1.02 / 1.19 / 1.19; ff_hot 0.56 / 1.42 / 1.81 / 2.01 / 2.01 mV (limit 5). conv: ss_cold 2.4 uA 27.6 mV (was 41.6), ff_hot 6.3 uA 9.6 mV (was 34.4), tt 19.6 uA 25.1 mV (was 40.4); input_node worst 35.06 mV at ss_hot, 2 mA |
+| FC-2 sign-off held by an integration setting | cmp bench: 24 strobes at +/- 1, 10 and 100 mV about each threshold on the whole-circuit decks' settings (rows cmp_wrong, cmpn_wrong); conv at tt, 630 nA, 196 nA and 1.96 uA on ngspice's default trapezoidal rule with no step cap | met: both StrongARMs reset themselves once their decision is held (doc/design-notes.md, cmp and cmpn); wrong decisions 0 for both at every corner; conv at tt: 630 nA R3, VOUT 0.3845 V; 196 nA R4, 0.7053 V; 1.96 uA R3, 0.7877 V (all code_ok 1, VTHR 0.26 V) |
+| FC-3 the pedestal has no room for layout coupling | scamp bench on the extracted scamp (row scamp_pedestal); scamp_ped in signoff/scamp.toml (row scamp_pedestal_drawn) | met: the dummy 0.54/0.15 and x shielded (metal5 over a vss metal4 shield, no phase line beside it); ped_mv -0.75 / -1.63 / -1.92 / +1.33 mV (scamp bench) and -1.63 / -1.86 / -2.26 / -0.11 mV (scamp_ped) at tt / ss_cold / ss_hot / ff_hot, limit +/- 3 |
+| FC-4 the plan's track time and node capacitance are not the circuit's | the model's bench prints its sampled input beside conv's | open: the model issue builds the model. The bank no longer has the 0.65 pF cancel MIM on iin (FC-1's fix), so the node capacitance the model must take from the extraction has changed; conv prints vin_sample_mv: 6.77 mV at tt, 63 nA, in the run above |
+| FC-5 the sign-off must fit CI on two cores | .ci/run prints make test's CPU time | met: 7,502 s (125 CPU-minutes) user + sys for the whole make test on 7db5ca0, 16.6 min of wall time on 8 cores, against 150; conv 43 s a run at tt on the schematic core with the machine shared (doc/design-notes.md, simulation settings: trapezoidal rule, KLU, TSTEP 100 ns, stops 2 us after DONE falls), loadstep steps in the first frame, one-instance bank and itest benches (95 s to 12 s; 110 s to 2 s). Open: `make` (one extracted conversion) takes 69 to 95 s, over its one-minute aim (doc/design-notes.md, "Run time of the extracted conversion") |
+| FC-6 two benches flatter their block | scamp bench with cmp and cmpn on vout (rows gain, settling); ota_op in the real phase-1 loop: S3 on, the 24 Cs units, Cf and the dummy on x, 1 pF and both comparators on vout, broken by double injection (row ota_phase_margin) | met: gain 23.99 / 23.99 / 23.97 / 23.98, settle_pct at most 0.20% (extracted scamp); pm_deg 71 to 83 deg, 58.35 at ff_hot (was 65.9 with the flattering load), limit 55 |
+
