@@ -28,6 +28,7 @@
 .param tclk=4u ten=12.06u
 .param tstep={20u + (stepcyc-1)*tclk + 0.5u}
 .csparam tstop={20u + (stepcyc+8)*tclk + 0.5u}
+.csparam tper={tclk}
 
 *---- force ----
 * as benches/conv.sp: vdd ramps up in 50 ns; en is held low for 3 cycles
@@ -67,7 +68,7 @@ Xdut iin itest vout code0 code1 code2 code3 code4 done clk en
 
 *---- probe ----
 .save v(iin) v(vout) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)
-+     v(xdut.sel0) v(pvdd) v(ptst)
++     v(xdut.sel0) v(xdut.sel4) v(pvdd) v(ptst)
 
 *---- control ----
 * Measures are vector expressions over the saved samples; an event search
@@ -78,6 +79,14 @@ tran 100n $&tstop
 let vh = v(pvdd)[0]/2
 let ts = v(ptst)[0]
 let n = length(time)
+* the premise: the range is frozen on R4 when the step comes (sel4 high
+* over the cycle before it); else the run proves nothing and gives no figure
+let c = (time ge ts - tper) * (time le ts)
+let s4min = vecmin(v(xdut.sel4)*c + 9*(1-c))
+if s4min lt vh
+  echo "loadstep: the range is not R4 in the cycle before the step"
+  quit 1
+end
 let tt = time[1,n-1]
 * falling edges of DONE and rising edges of sel0, as 0/1 over tt
 let d = v(done) gt vh

@@ -5,7 +5,7 @@
 * scamp bench) and S3, the real nfet at its phase-1 gate voltage (p1e = vdd),
 * into x; x carries the whole Cs array (24 MIM units, plate a through S1, on
 * at p1 = vdd, to iin held at 0 V by an ideal source; S2 off with its
-* junction on a), Cf back to out, S3's half-size dummy (gate p1eb = 0 in
+* junction on a), Cf back to out, S3's dummy (W 0.54, gate p1eb = 0 in
 * phase 1) and the OTA's inm gate. The + input sits at VRST = 0.2 V. The
 * operating point is the closed phase-1 loop itself (x = out = VRST + Vos).
 * The loop is broken at the OTA's inm pin, between x and the gate (node xi),

@@ -135,7 +135,7 @@ From `make test` on commit `7db5ca0c7d6e`: the three sign-off runs, each with it
 | schematic simulation | every transistor row met at every corner | the comparators, clkgen, itest and bias on their schematics; the stretch noise row is missed (signoff/pending) |
 | layout | bank and scamp drawn | layout/bank.tcl, layout/scamp.tcl (Magic, the kit's generators); `make layout`; pictures doc/bank-layout.png, doc/scamp-layout.png |
 | DRC, LVS | met | signoff/bank.toml and signoff/scamp.toml: KLayout's deck and Magic's full rules, netgen (SIGNOFF PASS for both in the run above) |
-| extraction | capacitance (signoff's, Magic) | the bank's wiring resistance from Magic's resistance extraction: 0.74 ohm against 1.5 (DR-4) |
+| extraction | capacitance (signoff's, Magic) | the bank's wiring resistance from Magic's resistance extraction: 0.74 ohm against 1.5 (DR-4; bank run above) |
 | extracted simulation | every row met at every corner | bank and scamp extracted in every bench that holds them: input_node, gain, settling and the bank and scamp rows |
 | model and trim | not built | pending: model, sukdecade:spec:trim, sukdecade:spec:model |
 | test mode, forced range | not built | pending: test_mode |
@@ -148,9 +148,11 @@ included) printed `make test took 996.138 s of wall time; CPU 7423.888 s user
 150 CPU-minutes that CI on two cores allows this issue (FC-5). One conversion
 at the typical corner (`make`, 6.3 uA, on the extracted core) took 69 s, 95 s
 and 75 s of wall time in three runs on the idle machine (06:17, 06:26 and
-06:51 UTC, 2026-12-22): over the aim of one minute. The same conversion on the
-schematic core took 58 s of ngspice time in a scratch rerun of signoff's deck
-(other runs on the machine); the extraction adds one device a finger (613
+06:51 UTC, 2026-12-22, on commits 8bc1096, 7db5ca0 and 7db5ca0, whose circuit
+and conv deck are the same): over the aim of one minute (pending:
+make_conversion_time). The same conversion on the schematic core took 58 s of
+ngspice time in a scratch rerun of signoff's deck on the same circuit (other
+runs on the machine); the extraction adds one device a finger (613
 transistors in the whole circuit against 420) and 821 capacitors, and the
 simulator's load time per iteration grows with both (doc/design-notes.md,
 "Run time of the extracted conversion").
@@ -181,9 +183,9 @@ KLayout, Python 3 and the SKY130 kit under `$PDK_ROOT`.
 | schematic, one block a file | spice/*.spice (top level spice/sukdecade.spice) | second cut |
 | range-search logic | rtl/ctrl.sv (d_cosim wrapper rtl/ctrl_cosim.sv) | search, overrange restart, frame, DONE, CODE; forced range and test mode not built |
 | benches | benches/*.sp (ngspice), benches/ctrl_tb.sv (Icarus) | |
-| layout of the core (bank, scamp) | layout/bank.tcl, layout/scamp.tcl; built into build/layout/ by `make layout` | drawn; DRC and LVS clean; bank 6,590 um2, scamp 8,939 um2 |
+| layout of the core (bank, scamp) | layout/bank.tcl, layout/scamp.tcl; built into build/layout/ by `make layout` | drawn; DRC and LVS clean; bank 6,590 um2, scamp 8,939 um2 (lvs of the runs above) |
 | extracted netlist | signoff's capacitance extraction of build/layout/*.gds (`signoff extract signoff/sukdecade.toml bank scamp` writes build/extracted/) | simulated by every bench that holds bank or scamp |
-| bank wiring resistance | scripts/bank_wiring.py (Magic's resistance extraction of the bank alone) | 0.74 ohm, iin at 2 mA with it 36.5 mV worst (ss_hot) |
+| bank wiring resistance | scripts/bank_wiring.py (Magic's resistance extraction of the bank alone) | 0.74 ohm, iin at 2 mA with it 36.5 mV worst (ss_hot; bank run above) |
 | real-number model | model/ | not built |
 
 ## Pins
