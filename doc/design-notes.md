@@ -536,5 +536,19 @@ throw-away deck outside the project.
   (trtol above 1, device bypass) move the figures (entry above). Open as a
   point of the issue; the whole CI stays within its CPU budget (125
   CPU-minutes, README).
+  Attempts on a992898 (a scratch copy of signoff's conv deck, tt, 6.3 uA,
+  extracted core; `make` itself took 68.6 s of wall time, 64.3 s of it
+  ngspice, on the idle machine): (1) the entry above: trtol above 1 and
+  device bypass move the figures; (2) itl4 = 30 against 10: 45 620
+  iterations, 6 800 accepted and 2 665 rejected points, the same as without
+  it, so no step is cut for a Newton failure and the rejections are the
+  truncation-error test's; (3) Gear with no step cap: 61 439 iterations,
+  10 186 accepted and 4 222 rejected points, 90.7 s against 63.3 s, the same
+  figures. Where the points go (the accepted ones, by time after the clk
+  edge in each cycle): 1 433 in the 10 ns after clk rising (strb and both
+  comparators' regeneration), 1 619 in the 20 ns after clk falling (p1e, p1,
+  p2, the amplify step), 800 around p1's rise 300 to 500 ns in; the circuit's
+  own edges, not the bench's. Left at 64 s of simulation: pending
+  (make_conversion_time).
 - **meas prints figures.** ngspice's meas prints `name = value`, which signoff
   reads as figures; the benches measure with vector expressions instead.
