@@ -11,12 +11,26 @@
 // VOUT and CODE at DONE falling (clk rising). CODE is registered at the start
 // of cycle 8, before DONE rises, and held until the next frame's cycle 8.
 //
-// en = 0 clears every flop at once (R0 on, test source off, DONE low, CODE
-// zero); its release passes two lclk flops, and the first lclk after that
-// starts cycle 1.
+// Forced range: frc = 0..4 forces R0..R4 for the whole frame (no decisions,
+// OVR ignored); the frame is the same, DONE in phase 2 of cycle 8 with CODE =
+// the forced range. frc = 5..7 is the automatic search. The test decade dsel
+// is the forced range. Test mode acts only with a forced range: tm = 01
+// steers the test current into iin (toin), tm = 10 to the itest pin (topin),
+// 00 and 11 steer it nowhere; with frc = 5..7 or en = 0, toin, topin and
+// dsel are low.
 //
-// Not built yet: forced range (frc) and test-mode steering (tm); the inputs
-// are present and unused, toin, topin and dsel are held low.
+// tm and frc pass two-flop synchronisers on lclk. A change of their
+// synchronised value restarts the frame at once: cycle 1 on the new range
+// and steering, DONE low until that frame's cycle 8. A pin change reaches the
+// logic at the third lclk after it, so at most one DONE of the old mode can
+// follow it; every later DONE is of a frame wholly in the new mode, whose
+// VOUT was sampled after the change (DR-3: the trim takes the second DONE
+// after each change).
+//
+// en = 0 clears every flop at once (R0 on, test source off, DONE low, CODE
+// zero, the synchronisers on the automatic search with tm = 00); its release
+// passes two lclk flops, and the first lclk after that starts cycle 1 in the
+// mode on the pins then.
 // Time unit and precision 10 ns: ngspice's Icarus shim takes the simulation
 // precision as its tick, and reports an error when the analog solver steps
 // back by more than one tick after the logic has moved on (it does, by up to
@@ -28,18 +42,16 @@ module ctrl (
     input  logic       lclk,   // logic clock, from clkgen
     input  logic       clk,    // phase clock: high = phase 1
     input  logic       en,     // 0: clear at once
-    /* verilator lint_off UNUSEDSIGNAL */  // tm and frc: not built yet
-    input  logic [1:0] tm,     // test mode (not built yet)
-    input  logic [2:0] frc,    // forced range (not built yet)
-    /* verilator lint_on UNUSEDSIGNAL */
+    input  logic [1:0] tm,     // test mode: 01 into iin, 10 to itest
+    input  logic [2:0] frc,    // forced range: 0..4 force R0..R4, 5..7 search
     input  logic       cmp,    // VOUT above VTHR at the last strobe
     input  logic       ovr,    // VOUT above VOVR at the last strobe
     output logic [4:0] sel,    // one-hot range to the bank, sel[0] = R0
     output logic [4:0] code,   // one-hot final range of the last conversion
     output logic       done,   // high in phase 2 of cycle 8 when final
-    output logic       toin,   // test current into iin (not built yet: 0)
-    output logic       topin,  // test current to the itest pin (not built yet: 0)
-    output logic [4:0] dsel    // test decade (not built yet: 0)
+    output logic       toin,   // test current into iin
+    output logic       topin,  // test current to the itest pin
+    output logic [4:0] dsel    // test decade, one-hot: the forced range
 );
   // en release: two flops, both cleared at once by en = 0.
   logic en_s1, rst_n;
@@ -47,11 +59,26 @@ module ctrl (
     if (!en) {rst_n, en_s1} <= 2'b00;
     else     {rst_n, en_s1} <= {en_s1, 1'b1};
 
+  // tm and frc: two-flop synchronisers, cleared by en to the automatic
+  // search with no test current.
+  logic [1:0] tm_s1, tm_s2;
+  logic [2:0] frc_s1, frc_s2;
+  always_ff @(posedge lclk or negedge en)
+    if (!en) {tm_s2, tm_s1, frc_s2, frc_s1} <= {2'b00, 2'b00, 3'd7, 3'd7};
+    else     {tm_s2, tm_s1, frc_s2, frc_s1} <= {tm_s1, tm, frc_s1, frc};
+
   logic       run;     // a frame is running (cycle 1 has started)
   logic [2:0] cyc;     // cycle of the frame, 0..7 for cycles 1..8
   logic [2:0] rng;     // range 0..4
   logic       frozen;  // the range is final
   logic       done_q;  // the result of this frame is valid
+  logic [1:0] tm_q;    // the mode of this frame: tm and frc as synchronised
+  logic [2:0] frc_q;   //   at its cycle 1
+
+  logic new_mode, frc_new, forced;
+  assign new_mode = (tm_s2 != tm_q) || (frc_s2 != frc_q);
+  assign frc_new  = (frc_s2 <= 3'd4);  // the synchronised frc forces a range
+  assign forced   = (frc_q <= 3'd4);   // this frame's range is forced
 
   always_ff @(posedge lclk or negedge rst_n) begin
     if (!rst_n) begin
@@ -61,14 +88,19 @@ module ctrl (
       frozen <= 1'b0;
       done_q <= 1'b0;
       code   <= 5'b00000;
-    end else if (!run || cyc == 3'd7) begin
-      // cycle 1 of a frame: R0, a new search
+      tm_q   <= 2'b00;
+      frc_q  <= 3'd7;
+    end else if (!run || cyc == 3'd7 || new_mode) begin
+      // cycle 1 of a frame, at the end of the last one or at once on a new
+      // mode: R0 and a new search, or the forced range, frozen from the start
       run    <= 1'b1;
       cyc    <= 3'd0;
-      rng    <= 3'd0;
-      frozen <= 1'b0;
+      rng    <= frc_new ? frc_s2 : 3'd0;
+      frozen <= frc_new;
       done_q <= 1'b0;
-    end else if (ovr && rng != 3'd0) begin
+      tm_q   <= tm_s2;
+      frc_q  <= frc_s2;
+    end else if (ovr && rng != 3'd0 && !forced) begin
       // overrange on a range above R0: back to R0, the frame restarts
       cyc    <= 3'd0;
       rng    <= 3'd0;
@@ -82,7 +114,8 @@ module ctrl (
       end
       if (cyc == 3'd6) begin
         // entering cycle 8: the fifth decision, at the start of cycle 6, froze
-        // the range at the latest, so it is final here
+        // the range at the latest, so it is final here (a forced range is
+        // frozen from cycle 1)
         done_q <= frozen;
         code   <= sel;
       end else begin
@@ -91,9 +124,10 @@ module ctrl (
     end
   end
 
+  // Steering only with a forced range; tm_q and frc_q are cleared with en.
   assign sel   = 5'b00001 << rng;
   assign done  = done_q & ~clk & ~lclk;
-  assign toin  = 1'b0;
-  assign topin = 1'b0;
-  assign dsel  = 5'b00000;
+  assign toin  = forced & (tm_q == 2'b01);
+  assign topin = forced & (tm_q == 2'b10);
+  assign dsel  = forced ? sel : 5'b00000;
 endmodule
