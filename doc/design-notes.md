@@ -538,3 +538,29 @@ throw-away deck outside the project.
   CPU-minutes, README).
 - **meas prints figures.** ngspice's meas prints `name = value`, which signoff
   reads as figures; the benches measure with vector expressions instead.
+
+## ctrl: test mode
+
+- **How a mode change reaches the frame.** tm and frc pass two lclk flops
+  (cleared by en to the search with tm = 00); the logic compares the
+  synchronised value with the mode of the running frame and, on a change,
+  starts cycle 1 at once in the new mode. A pin change therefore acts at the
+  third lclk after it; one DONE of the old mode can come before that (a
+  change in cycles 7 and 8), never two, and every later DONE ends a frame
+  wholly in the new mode. Shown by ctrl_tb's change_* checks at each phase of
+  each cycle and its every_done_one_mode monitor (143 passed, commit a4ef079).
+- **The planted fault done_ignores_lclk no longer applied.** Its hunk's
+  context held the old `assign toin = 1'b0` lines, which the test-mode logic
+  replaced, so the copy could not be patched. Fix: the patch regenerated on
+  the new ctrl.sv (same one-line bug). Shown by `signoff run
+  signoff/sukdecade.toml --only faults`: 2 of 2 caught.
+- **A false mixed DONE at 100 ns.** The first run of the new bench flagged
+  one DONE of two modes at 100 ns: DONE going from X to 0 when en first goes
+  low counts as a falling edge in Verilog. Cause in the bench, not the logic.
+  Fix: the DONE monitors act only on a fall from 1. Shown by: ctrl_tb, 143
+  passed, 0 failed.
+- **The bench catches what it should.** Mutants of ctrl.sv tried by hand
+  (scratch copies, not committed): frc ignored (87 fails), no restart on a
+  change (71), toin without a forced range (36), one synchroniser flop (80),
+  OVR obeyed on a forced range (5), no restart on a tm change (29), dsel
+  without a forced range (64), a forced range not frozen (31).
