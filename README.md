@@ -138,7 +138,7 @@ From `make test` on commit `b22c57fc6282`: the three sign-off runs, each with it
 | extraction | capacitance (signoff's, Magic) | the bank's wiring resistance from Magic's resistance extraction: 0.74 ohm against 1.5 (DR-4; bank run above) |
 | extracted simulation | every row met at every corner | bank and scamp extracted in every bench that holds them: input_node, gain, settling and the bank and scamp rows |
 | model and trim | not built | pending: model, sukdecade:spec:trim, sukdecade:spec:model |
-| test mode, forced range | not built | pending: test_mode |
+| test mode, forced range | logic built | rtl/ctrl.sv forces the range and steers the test current; the logic's bench checks each mode and each change (command bench ctrl, rows logic_failures and logic_checks; planted fault tests/faults/frc_ignored.patch); the transistor bench of test mode is not built (pending: test_mode) |
 | logic flow, datasheet | not built | pending: logic_flow, datasheet |
 
 Run times on this machine (8 cores, AMD EPYC, 24 GiB), commit b22c57f: the
@@ -182,7 +182,7 @@ KLayout, Python 3 and the SKY130 kit under `$PDK_ROOT`.
 | view | where | state |
 |---|---|---|
 | schematic, one block a file | spice/*.spice (top level spice/sukdecade.spice) | second cut |
-| range-search logic | rtl/ctrl.sv (d_cosim wrapper rtl/ctrl_cosim.sv) | search, overrange restart, frame, DONE, CODE; forced range and test mode not built |
+| range-search logic | rtl/ctrl.sv (d_cosim wrapper rtl/ctrl_cosim.sv) | search, overrange restart, frame, DONE, CODE, forced range and test-mode steering with their synchronisers |
 | benches | benches/*.sp (ngspice), benches/ctrl_tb.sv (Icarus) | |
 | layout of the core (bank, scamp) | layout/bank.tcl, layout/scamp.tcl; built into build/layout/ by `make layout` | drawn; DRC and LVS clean; bank 6,590 um2, scamp 8,939 um2 (lvs of the runs above) |
 | extracted netlist | signoff's capacitance extraction of build/layout/*.gds (`signoff extract signoff/sukdecade.toml bank scamp` writes build/extracted/) | simulated by every bench that holds bank or scamp |
@@ -194,14 +194,14 @@ KLayout, Python 3 and the SKY130 kit under `$PDK_ROOT`.
 | pin | dir | domain | meaning |
 |---|---|---|---|
 | iin | analog in | 0 to 50 mV | input node: sense current in, bank drains, S1 |
-| itest | analog out | near 0 V | test current (test mode, not built yet) |
+| itest | analog out | near 0 V | test current 1 mA / 10^k with tm = 10 and frc = k; the tester holds it near 0 V |
 | vout | analog out | 0.15 to 1.35 V | VRST + 24 V_IN, valid in phase 2; load 1 pF |
 | code0..code4 | out | vdd | one-hot final range of the last conversion, code0 = R0 (12.5 ohm); set at the start of cycle 8, before DONE rises, held a frame; zero until the first DONE after en |
 | done | out | vdd | high in phase 2 of cycle 8 when the range is final; the host samples VOUT and CODE at its falling edge (clk rising) |
 | clk | in | vdd | 250 kHz, 50%: phase 1 = clk high |
 | en | in | vdd | 0: every flop cleared at once, R0 on, test source off, DONE low; release passes two flops |
-| tm0, tm1 | in | vdd | test mode: present, not built yet (ignored) |
-| frc0..frc2 | in | vdd | forced range: present, not built yet (ignored; search always automatic) |
+| tm0, tm1 | in | vdd | test mode: 00 off, 01 test current into iin, 10 to the itest pin, 11 as 00; acts only with a forced range; two-flop synchroniser, a change restarts the frame (take the second DONE) |
+| frc0..frc2 | in | vdd | 0..4 force R0..R4 (no search, OVR ignored, test decade = frc); 5..7 automatic search; two-flop synchroniser, a change restarts the frame |
 | vrst, vthr, vovr | ref in | | 0.20 V reset level; 0.26 V threshold; 1.15 V overrange |
 | ibias | ref in | | 10 uA into an NMOS diode |
 | vdd, vss | supply | | 1.62 V to 1.98 V; one ground |
