@@ -12,7 +12,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE := bank scamp
-.PHONY: all conv rtl lint ctrl-tb layout pictures signoff results test clean
+.PHONY: all conv rtl lint ctrl-tb layout pictures signoff results test clean trim-ck
 
 all: conv
 
@@ -56,6 +56,13 @@ signoff: rtl layout
 	done; \
 	echo "== verdicts"; for c in $(CONFIGS); do tail -n 1 build/signoff/$$c.log; done; \
 	exit $$rc
+
+# The reading formula's c_k (model/trim_ck.txt, committed): the trim bench's
+# own fit at tt, on the model of the current tree.
+trim-ck: rtl layout
+	rm -rf build/trim_ck
+	signoff sim signoff/sukdecade.toml trim --corner tt --samples 0 --out build/trim_ck
+	python3 scripts/trim_ck.py build/trim_ck/spec/trim/tt/command.log $$(git rev-parse --short=12 HEAD)
 
 # README's table of results, from the last `make test` on a committed tree.
 results:

@@ -1,0 +1,175 @@
+#!/usr/bin/env python3
+"""model: the real-number model against the transistors at one corner.
+
+A command bench of signoff (cells bank, scamp, clkgen, itest, bias, cmp,
+cmpn through $SIGNOFF_HEADER and $SIGNOFF_NETLIST). At the corner it
+1. characterises the blocks (model/characterise.py: the bank's I(V), the input
+   node's capacitance, the test source, clkgen's edges, the amplifier's
+   transfer) and writes the model's parameter file;
+2. runs the model (model/sukdecade_rnm.sv with rtl/ctrl.sv, Icarus): an
+   automatic conversion at each mid-decade current, and each range forced at
+   both ends of its decade (range k at 20 nA x 10^(4-k) and ten times that);
+3. runs the transistors (bank, itest off, scamp, both comparators as VOUT's
+   load, clkgen, bias, the bench source 1 Mohm || 5 pF) with each case's
+   current on the model's final range, held, for three cycles from the
+   operating point: VOUT at the end of phase 2 of cycle 3, and v(iin) at p1e
+   falling in cycle 3 (the sample);
+and prints
+   dev_pct       largest |model - transistors| / transistors of VOUT - VRST at
+                 the five mid-decade currents, in %           (row model)
+   dev_ends_pct  the same at both ends of each decade        (row model_ends)
+   range_ok      1 when the model's final range at each mid-decade current is
+                 the range of that current by the nominal decades
+   vs_model_mv_I / vs_tran_mv_I   the sampled input at each mid-decade current
+                 I, model and transistors (FC-4, DR-5)
+   steady_mv     largest change of the transistors' VOUT from cycle 2 to 3:
+                 how far the held run is from its periodic state
+A failed simulation, an unread line or a missing DONE exits 1 with no figure.
+"""
+
+import os
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import characterise as ch  # noqa: E402
+
+MID = [63e-9, 630e-9, 6.3e-6, 63e-6, 630e-6]
+TAG = {63e-9: "63n", 630e-9: "630n", 6.3e-6: "6u3", 63e-6: "63u", 630e-6: "630u"}
+
+
+def nominal_range(i):
+    """The range of a current by the nominal decades (as conv's code_ok)."""
+    for k, lo in enumerate([200e-6, 20e-6, 2e-6, 200e-9]):
+        if i >= lo:
+            return k
+    return 4
+
+
+TRAN_NET = """
+* ---- force ----
+Vdd vdd 0 {vdd}
+Ibias vdd ibias 10u
+Xbias ibias ib_ota ib_it ib_clk vdd 0 bias
+Vclk clk 0 PULSE(0 {vdd} 0 2n 2n 1998n 4u)
+Ven en 0 {vdd}
+Vs0 s0 0 0
+Vs1 s1 0 0
+Vs2 s2 0 0
+Vs3 s3 0 0
+Vs4 s4 0 0
+Vlo lo 0 0
+Vrst vrst 0 0.2
+Vthr vthr 0 0.26
+Vovr vovr 0 1.15
+* the specification's bench source: ideal current || 1 Mohm || 5 pF
+Isns 0 iin dc 0
+Rsns iin 0 1Meg
+Csns iin 0 5p
+Vpin pin 0 0
+Cout vout 0 1p
+* ---- DUT: the chip's analog blocks, the range held, test source off ----
+Xclkg clk ib_clk p1 p1e p2 strb lclk vdd 0 clkgen
+Xbank iin s0 s1 s2 s3 s4 en vdd 0 bank
+Xitest iin pin ib_it lo lo lo lo lo lo lo en vdd 0 itest
+Xamp iin vout vrst p1 p1e p2 ib_ota vdd 0 scamp
+Xcmpa vout vthr strb cmpq vdd 0 cmp
+Xcmpb vout vovr strb ovrq vdd 0 cmpn
+* ---- options ----
+* Gear: under the trapezoidal rule with 100 ns steps, iin rings at the
+* charge-sharing edge on R4 and VOUT at 63 nA wandered 0.337 to 0.366 V from
+* cycle to cycle (tt); Gear holds it to 0.2 mV from cycle 2 on, in the same
+* time (doc/design-notes.md, "The model's transistor runs")
+.options klu method=gear
+.save v(vout) v(iin) v(p1e)
+"""
+
+
+def tran_deck(vdd, cases):
+    """One ngspice session: each case (current, range) in turn."""
+    v = repr(vdd)
+    ctl = [".control", "set num_threads=1"]
+    for n, (i, k) in enumerate(cases):
+        ctl += ["alter Vs%d dc = %s" % (j, v if j == k else "0") for j in range(5)]
+        ctl += ["alter Isns dc = %.6g" % i,
+                "tran 100n 12.1u",
+                "let n = length(time)",
+                "let vo = v(vout)",
+                "let i2 = mean(time lt 7.999u) * n - 1",
+                "let i3 = mean(time lt 11.999u) * n - 1",
+                "let vo2 = vo[i2]",
+                "let vo3 = vo[i3]",
+                # p1e falling in cycle 3 (clk falls at 10 us)
+                "let hi = v(p1e) gt %s" % repr(vdd / 2),
+                "let c = (time gt 10u) * (hi lt 0.5)",
+                "let tf = vecmin(time*c + (1-c))",
+                "let isf = mean(time lt tf) * n - 1",
+                "let vi = v(iin)",
+                "let vsa = vi[isf]",
+                'echo "ch:case %d $&vo2 $&vo3 $&vsa $&tf"' % n,
+                "destroy all"]
+    ctl += ['echo "ch:end"', ".endc"]
+    return TRAN_NET.replace("{vdd}", v) + "\n".join(ctl) + "\n"
+
+
+def main():
+    c = ch.corner()
+    d = c["dir"]
+    p = ch.characterise(c)
+    params = os.path.join(d, "params.txt")
+    ch.write_params(p, params)
+    vvp = ch.build_model(d)
+    vrst = p["vrst"]
+
+    # the model: automatic conversions at the mid currents, forced ends
+    ends = []
+    for k in range(5):
+        lo = 20e-9 * 10 ** (4 - k)
+        ends += [(lo, k), (10 * lo, k)]
+    jobs = ["conv %.6g" % i for i in MID] + ["force %d %.6g" % (k, i) for i, k in ends]
+    res = ch.run_model(d, vvp, params, jobs, "model_runs")
+    cases = []
+    mod = []
+    for r, i in zip(res[:5], MID):
+        cases.append((i, int(r[2])))
+        mod.append((float(r[3]), float(r[4])))
+    for r, (i, k) in zip(res[5:], ends):
+        if int(r[2]) != k:
+            raise ch.SimError("forced R%d read back range %s" % (k, r[2]))
+        cases.append((i, k))
+        mod.append((float(r[3]), float(r[4])))
+    for i, k in cases:
+        if k < 0:
+            raise ch.SimError("the model gave no one-hot range at %g A" % i)
+
+    # the transistors, each case on the model's final range
+    lines = ch.run_deck(c, "tran_cases", tran_deck(c["vdd"], cases))
+    tr = {int(r[0]): r[1:] for r in ch.fields(lines, "case")}
+    if sorted(tr) != list(range(len(cases))):
+        raise ch.SimError("transistor cases missing: %s" % sorted(tr))
+    dev = []
+    steady = 0.0
+    for n, ((i, k), (vm, vsm)) in enumerate(zip(cases, mod)):
+        vo2, vo3, vst, tf = tr[n]
+        if not (10e-6 < tf < 10.1e-6):
+            raise ch.SimError("case %d: p1e did not fall in cycle 3" % n)
+        steady = max(steady, abs(vo3 - vo2))
+        dev.append(100 * abs((vm - vrst) - (vo3 - vrst)) / abs(vo3 - vrst))
+        with open(os.path.join(d, "cases.csv"), "a") as f:
+            f.write("%g,%d,%.6g,%.6g,%.6g,%.6g,%.4g\n" % (i, k, vm, vo3, vsm, vst, dev[-1]))
+    range_ok = int(all(k == nominal_range(i) for (i, k) in cases[:5]))
+    print("dev_pct = %.4g" % max(dev[:5]))
+    print("dev_ends_pct = %.4g" % max(dev[5:]))
+    print("range_ok = %d" % range_ok)
+    for n, i in enumerate(MID):
+        print("vs_model_mv_%s = %.5g" % (TAG[i], 1000 * mod[n][1]))
+        print("vs_tran_mv_%s = %.5g" % (TAG[i], 1000 * tr[n][2]))
+    print("steady_mv = %.4g" % (1000 * steady))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except ch.SimError as e:
+        print("model: %s" % e)
+        sys.exit(1)

@@ -1,0 +1,367 @@
+"""Parameters of the real-number model at one corner, from short transistor
+runs of the blocks, and the model's runs in Icarus (sukdecade).
+
+The model and trim command benches (benches/model.py, benches/trim.py) call
+characterise() in their own run folder: each simulates the blocks itself
+through signoff's $SIGNOFF_HEADER (the corner's models, .temp, vdd) and
+$SIGNOFF_NETLIST (the listed blocks, the drawn ones extracted), and writes no
+cache. Every failed simulation raises SimError, and the bench exits non-zero.
+
+Runs, each one ngspice deck with one thread:
+  blocks_dc   bank + itest + scamp at DC: the bank's I(V) on each range (the
+              off devices' leakage and the off test source included), the test
+              source's current into iin (tm = 01) and into the itest pin held
+              at 0 V (tm = 10) for each decade; then AC at iin: the input
+              node's capacitance in phase 2 (Cs off iin) and in phase 1 (Cs on)
+  phases      bias + clkgen + scamp (+ both comparators as VOUT's load) on the
+              real clock, iin an ideal source stepped in each phase 2: clkgen's
+              edges after clk, and VOUT at the end of phase 2 against the
+              sampled V_IN (pedestal, gain, curvature, top rail)
+"""
+
+import os
+import re
+import subprocess
+
+# bank I(V) grid: fine over the in-range inputs, coarse up to the rail
+# (2 mV steps: linear interpolation errs < 0.05% of the current at 2 mV)
+V_FINE = [i * 2e-3 for i in range(0, 31)]                 # 0 .. 60 mV
+V_COARSE = [0.1 + i * 0.1 for i in range(0, 17)]          # 0.1 .. 1.7 V
+# scamp transfer: V_IN levels, one a cycle (the first cycle warms up)
+SCAMP_LEVELS = [0.0, 0.0, 2.5e-3, 10e-3, 25e-3, 45e-3, 0.2]
+TCLK = 4e-6
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+class SimError(Exception):
+    pass
+
+
+def corner():
+    """The corner signoff gives, from its environment."""
+    need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
+            "SIGNOFF_CORNER", "SIGNOFF_TEMP"]
+    miss = [n for n in need if not os.environ.get(n)]
+    if miss:
+        raise SimError("not run by signoff: %s unset" % ", ".join(miss))
+    return {
+        "name": os.environ["SIGNOFF_CORNER"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "dir": os.environ["SIGNOFF_DIR"],
+    }
+
+
+def run_deck(c, name, body, timeout=1800):
+    """Write DIR/name.sp (header, netlist, body) and run it in ngspice.
+    Returns the lines it echoed that start with 'ch:'."""
+    d = c["dir"]
+    init = os.path.join(d, "spice")
+    os.makedirs(init, exist_ok=True)
+    # some SKY130 bins stop on a fatal model check without hsa
+    with open(os.path.join(init, ".spiceinit"), "w") as f:
+        f.write("set ngbehavior=hsa\nset num_threads=1\n")
+    deck = os.path.join(d, name + ".sp")
+    with open(deck, "w") as f:
+        f.write("* %s (written by model/characterise.py)\n" % name)
+        f.write(".include %s\n.include %s\n" % (c["header"], c["netlist"]))
+        f.write(body)
+        f.write("\n.end\n")
+    env = dict(os.environ, SPICE_USERINIT_DIR=init)
+    log = os.path.join(d, name + ".log")
+    try:
+        p = subprocess.run(["ngspice", "-b", deck], cwd=d, env=env,
+                           capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SimError("%s: ngspice timed out" % name)
+    with open(log, "w") as f:
+        f.write(p.stdout)
+        f.write(p.stderr)
+    out = [l[3:].strip() for l in p.stdout.splitlines() if l.startswith("ch:")]
+    if p.returncode != 0 or re.search(r"^\s*(Error|error):", p.stdout + p.stderr, re.M):
+        raise SimError("%s: ngspice failed (exit %d), see %s" % (name, p.returncode, log))
+    if not out or out[-1] != "end":
+        raise SimError("%s: the deck stopped before its last line, see %s" % (name, log))
+    return out[:-1]
+
+
+def read_wrdata(path):
+    """(x, y) rows of an ngspice wrdata file with one vector."""
+    rows = []
+    try:
+        with open(path) as f:
+            head = f.readline()
+            for l in f:
+                w = l.split()
+                rows.append((float(w[0]), float(w[1])))
+    except (OSError, ValueError, IndexError) as e:
+        raise SimError("%s: %s" % (path, e))
+    if not rows:
+        raise SimError("%s: empty" % path)
+    return rows
+
+
+def fields(lines, tag):
+    """Rows 'tag a b c ...' as lists of floats."""
+    rows = []
+    for l in lines:
+        w = l.split()
+        if w and w[0] == tag:
+            try:
+                rows.append([float(x) for x in w[1:]])
+            except ValueError:
+                raise SimError("unparsed line: %r" % l)
+    if not rows:
+        raise SimError("no '%s' lines" % tag)
+    return rows
+
+
+BLOCKS_NET = """
+* ---- force: supply, bias reference, logic levels as DC sources ----
+Vdd vdd 0 {vdd}
+Ibias vdd ibias 10u
+Xbias ibias ib_ota ib_it ib_clk vdd 0 bias
+Ven en 0 {vdd}
+Vs0 s0 0 0
+Vs1 s1 0 0
+Vs2 s2 0 0
+Vs3 s3 0 0
+Vs4 s4 0 0
+Vd0 d0 0 0
+Vd1 d1 0 0
+Vd2 d2 0 0
+Vd3 d3 0 0
+Vd4 d4 0 0
+Vtoin toin 0 0
+Vtopin topin 0 0
+* scamp in phase 2 (S1 off iin) unless altered
+Vp1 p1 0 0
+Vp1e p1e 0 0
+Vp2 p2 0 {vdd}
+Vrst vrst 0 0.2
+* iin forced by Vf; Vbk and Vti measure the bank's and the test source's currents
+Vf iin 0 dc 0 ac 1
+Vbk iin ibk 0
+Vti iin iti 0
+* the tester's 0 V ammeter on the itest pin
+Vpin pin 0 0
+Cout vout 0 1p
+* ---- DUT ----
+Xbank ibk s0 s1 s2 s3 s4 en vdd 0 bank
+Xitest iti pin ib_it d0 d1 d2 d3 d4 toin topin en vdd 0 itest
+Xamp iin vout vrst p1 p1e p2 ib_ota vdd 0 scamp
+"""
+
+
+def blocks_deck(vdd):
+    """DC and AC runs of the input node's blocks, one range at a time."""
+    v = repr(vdd)
+
+    def only(prefix, k):
+        return "".join("alter %s%d dc = %s\n" % (prefix, j, v if j == k else "0")
+                       for j in range(5))
+
+    ctl = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for k in range(5):
+        # the bank's I(V) on range k, test source off
+        ctl += [only("Vs", k).rstrip(),
+                "dc Vf 0 0.06 0.002", "wrdata bankdc_a%d.txt i(Vbk)" % k,
+                "dc Vf 0.1 1.7 0.1", "wrdata bankdc_b%d.txt i(Vbk)" % k]
+    for k in range(5):
+        # decade k on forced range k: tm = 01 into iin at 0 and 25 mV,
+        # tm = 10 into the pin at 0 V
+        ctl += [only("Vs", k).rstrip(), only("Vd", k).rstrip(),
+                "alter Vtoin dc = %s" % v, "alter Vtopin dc = 0",
+                "dc Vf 0 0.025 0.025",
+                "let it = -i(Vti)", "let a = it[0]", "let b = it[1]",
+                'echo "ch:itin %d $&a $&b"' % k,
+                "alter Vtoin dc = 0", "alter Vtopin dc = %s" % v,
+                "dc Vf 0 0.025 0.025",
+                "let ip = i(Vpin)", "let a = ip[0]", "let b = ip[1]",
+                'echo "ch:itpin %d $&a $&b"' % k]
+    # input-node capacitance on R4 at 10 mV: phase 2 (Cs off iin), then
+    # phase 1 (S1 on, x held by the OTA through S3)
+    ctl += ["alter Vtopin dc = 0", only("Vd", -1).rstrip(), only("Vs", 4).rstrip(),
+            "alter Vf dc = 0.01",
+            "ac lin 1 1Meg 1Meg", "let c2 = -imag(i(Vf)) / (2*pi*1e6)",
+            'echo "ch:cnode2 $&c2"',
+            "alter Vp2 dc = 0", "alter Vp1 dc = %s" % v, "alter Vp1e dc = %s" % v,
+            "ac lin 1 1Meg 1Meg", "let c1 = -imag(i(Vf)) / (2*pi*1e6)",
+            'echo "ch:cnode1 $&c1"', 'echo "ch:end"', ".endc"]
+    return BLOCKS_NET.replace("{vdd}", v) + "\n".join(ctl) + "\n"
+
+
+def phases_deck(vdd):
+    """bias + clkgen + scamp on the real clock; iin an ideal source stepped
+    in each phase 2 (S1 open), one level a cycle."""
+    pwl = ["0 %g" % SCAMP_LEVELS[0]]
+    for n, lv in enumerate(SCAMP_LEVELS[1:], start=1):
+        # change 1 us before the cycle starts, in phase 2 of the cycle before
+        t = n * TCLK - 1e-6
+        pwl.append("%g %g %g %g" % (t, SCAMP_LEVELS[n - 1], t + 1e-9, lv))
+    tstop = len(SCAMP_LEVELS) * TCLK + 0.2e-6
+    return """
+* ---- force ----
+Vdd vdd 0 {vdd}
+Ibias vdd ibias 10u
+Xbias ibias ib_ota ib_it ib_clk vdd 0 bias
+Vclk clk 0 PULSE(0 {vdd} 0 2n 2n 1998n 4u)
+Vrst vrst 0 0.2
+Vthr vthr 0 0.26
+Vovr vovr 0 1.15
+Vin iin 0 PWL(%s)
+Cout vout 0 1p
+* ---- DUT: the phases from clkgen, VOUT loaded as on the chip ----
+Xclkg clk ib_clk p1 p1e p2 strb lclk vdd 0 clkgen
+Xamp iin vout vrst p1 p1e p2 ib_ota vdd 0 scamp
+Xcmpa vout vthr strb cmpq vdd 0 cmp
+Xcmpb vout vovr strb ovrq vdd 0 cmpn
+* Gear, as the model bench's transistor runs (the trapezoidal rule moved
+* VOUT by 0.4 mV here)
+.options klu method=gear
+.save v(clk) v(p1) v(p1e) v(p2) v(strb) v(lclk) v(vout) v(iin)
+.control
+set num_threads=1
+tran 10n %g
+let vh = {vdd}/2
+* edges of cycle 2 (clk rises at 4 us, falls at 6 us)
+let t0 = 4e-6
+let tf = 6e-6
+foreach s p1 p1e p2 strb lclk
+  let hi = v($s) gt vh
+  let w = (time gt t0) * (time lt t0 + 4e-6)
+  let n = length(time)
+  let up = (hi[1,n-1] - hi[0,n-2]) gt 0.5
+  let dn = (hi[0,n-2] - hi[1,n-1]) gt 0.5
+  let tt = time[1,n-1]
+  let ww = w[1,n-1]
+  let tup = vecmin(tt*up*ww + (1-up*ww)) - t0
+  let tdn = vecmin(tt*dn*ww + (1-dn*ww)) - t0
+  echo "ch:edge $s $&tup $&tdn"
+end
+* VOUT just before each clk rising edge (end of the cycle's phase 2)
+let n = length(time)
+let vo = v(vout)
+%s
+echo "ch:end"
+.endc
+""" % (" ".join(pwl), tstop, "\n".join(
+        "let ic = mean(time lt %g) * n - 1\nlet vx = vo[ic]\necho \"ch:vout %d $&vx\""
+        % (m * TCLK - 1e-9, m) for m in range(1, len(SCAMP_LEVELS) + 1)))
+
+
+def characterise(c):
+    """Run the two characterisation decks at corner c; return a dict."""
+    vdd = c["vdd"]
+    p = {"corner": c["name"], "vdd": vdd, "vrst": 0.2, "vthr": 0.26, "vovr": 1.15}
+    lines = run_deck(c, "blocks_dc", blocks_deck(vdd))
+    bank = {}
+    for k in range(5):
+        # i(Vbk) is the current from iin into the bank
+        pts = sorted(read_wrdata(os.path.join(c["dir"], "bankdc_a%d.txt" % k)) +
+                     read_wrdata(os.path.join(c["dir"], "bankdc_b%d.txt" % k)))
+        if len(pts) != len(V_FINE) + len(V_COARSE):
+            raise SimError("bank range %d: %d points" % (k, len(pts)))
+        bank[k] = pts
+    p["bank"] = bank
+    p["it_in"] = {int(r[0]): (r[1], r[2]) for r in fields(lines, "itin")}
+    p["it_pin"] = {int(r[0]): (r[1], r[2]) for r in fields(lines, "itpin")}
+    (c2,), = fields(lines, "cnode2")
+    (c1,), = fields(lines, "cnode1")
+    p["c_node"] = c2
+    p["c_share"] = c1 - c2
+    if not (0 < c2 < 50e-12 and 0 < c1 - c2 < 5e-12):
+        raise SimError("input-node capacitance out of reason: %g, %g" % (c2, c1))
+    lines = run_deck(c, "phases", phases_deck(vdd).replace("{vdd}", repr(vdd)))
+    edges = {}
+    for l in lines:
+        w = l.split()
+        if w[0] == "edge":
+            edges[w[1]] = (float(w[2]), float(w[3]))
+    if sorted(edges) != ["lclk", "p1", "p1e", "p2", "strb"]:
+        raise SimError("clkgen edges missing: %s" % sorted(edges))
+    for s, (u, d) in edges.items():
+        if not (0 <= u < TCLK and 0 <= d < TCLK):
+            raise SimError("clkgen edge %s not found in cycle 2" % s)
+    p["edges"] = edges
+    vo = {int(r[0]): r[1] for r in fields(lines, "vout")}
+    # cycle m samples level m - 1 (set in the phase 2 before it) and hands
+    # VOUT at its end; cycle 1 warms up, the last level drives VOUT to its rail
+    n = len(SCAMP_LEVELS)
+    pts = [(SCAMP_LEVELS[m - 1], vo[m] - 0.2) for m in range(2, n)]
+    p["scamp_pts"] = pts
+    p["vout_max"] = vo[n]
+    p["ped"], p["gain"], p["gain_curv"] = quad_fit(pts)
+    return p
+
+
+def quad_fit(pts):
+    """Least-squares y = a + b x + c x^2."""
+    import numpy as np
+    x = np.array([q[0] for q in pts])
+    y = np.array([q[1] for q in pts])
+    a = np.vstack([np.ones_like(x), x, x * x]).T
+    s, *_ = np.linalg.lstsq(a, y, rcond=None)
+    return float(s[0]), float(s[1]), float(s[2])
+
+
+def write_params(p, path):
+    """The model's parameter file: one 'name value' a line, then the bank's
+    tables. model/sukdecade_rnm.sv reads it in this order."""
+    e = p["edges"]
+    with open(path, "w") as f:
+        f.write("corner_%s 0\n" % p["corner"])
+        for name, val in [
+            ("vdd", p["vdd"]), ("vrst", p["vrst"]), ("vthr", p["vthr"]),
+            ("vovr", p["vovr"]), ("vout_max", p["vout_max"]),
+            ("c_node", p["c_node"]), ("c_share", p["c_share"]),
+            ("ped", p["ped"]), ("gain", p["gain"]), ("gain_curv", p["gain_curv"]),
+            ("t_strb_rise", e["strb"][0]), ("t_strb_fall", e["strb"][1]),
+            ("t_lclk_rise", e["lclk"][0]), ("t_lclk_fall", e["lclk"][1]),
+            ("t_p1e_rise", e["p1e"][0]), ("t_p1e_fall", e["p1e"][1]),
+            ("t_p2_fall", e["p2"][1]), ("t_p2_rise", e["p2"][0]),
+            ("t_p1_rise", e["p1"][0]), ("t_p1_fall", e["p1"][1])]:
+            f.write("%s %.9g\n" % (name, val))
+        for k in range(5):
+            f.write("it_in%d %.9g %.9g\n" % (k, p["it_in"][k][0], p["it_in"][k][1]))
+            f.write("it_pin%d %.9g\n" % (k, p["it_pin"][k][0]))
+        n = len(p["bank"][0])
+        f.write("bank_points %d\n" % n)
+        for j in range(n):
+            f.write("%.9g" % p["bank"][0][j][0])
+            for k in range(5):
+                f.write(" %.9g" % p["bank"][k][j][1])
+            f.write("\n")
+
+
+# ---- the model itself, in Icarus ----
+
+def build_model(d):
+    vvp = os.path.join(d, "rnm.vvp")
+    src = [os.path.join(ROOT, f) for f in
+           ("model/sukdecade_rnm.sv", "model/sukdecade_rnm_tb.sv", "rtl/ctrl.sv")]
+    p = subprocess.run(["iverilog", "-g2012", "-o", vvp] + src,
+                       capture_output=True, text=True)
+    if p.returncode != 0:
+        raise SimError("iverilog: " + p.stderr.strip())
+    return vvp
+
+
+def run_model(d, vvp, params, jobs, name):
+    """Run the model on a job list; return its result lines, split."""
+    jf = os.path.join(d, name + ".jobs")
+    with open(jf, "w") as f:
+        f.write("\n".join(jobs) + "\n")
+    p = subprocess.run(["vvp", "-n", vvp, "+params=" + params, "+jobs=" + jf],
+                       capture_output=True, text=True, cwd=d, timeout=1800)
+    with open(os.path.join(d, name + ".log"), "w") as f:
+        f.write(p.stdout + p.stderr)
+    lines = p.stdout.splitlines()
+    if p.returncode != 0 or "rnm_tb: end" not in lines:
+        raise SimError("%s: the model run failed, see %s.log" % (name, name))
+    res = [l.split() for l in lines if l.split() and l.split()[0] in ("conv", "force", "trim")]
+    if len(res) != len(jobs):
+        raise SimError("%s: %d results for %d jobs" % (name, len(res), len(jobs)))
+    return res

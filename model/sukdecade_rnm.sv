@@ -1,0 +1,238 @@
+// sukdecade_rnm: real-number model of sukdecade, with the chip's own logic
+// (rtl/ctrl.sv). Icarus (-g2012). Each term is one of the circuit's, with its
+// value at one corner read from a parameter file that model/characterise.py
+// writes from short transistor runs of the blocks at that corner:
+//
+//   input node   C dv/dt = i_sense + i_test(v) - I_k(v) - v / R_src
+//                C = C_src + C_node            (phase 2: Cs off iin)
+//                C = C_src + C_node + C_share  (phase 1: S1 puts Cs on iin)
+//     I_k(v)     the bank's DC current on range k, tabulated from the
+//                transistors (the off devices' leakage and the off test
+//                source included); R0 when en = 0 or no sel is high
+//     R_src, C_src  the specification's bench source: 1 Mohm || 5 pF
+//     C_node     the extracted input node (bank drains, S1, itest), AC
+//     C_share    what phase 1 adds (Cs through S1, x held by the OTA)
+//     i_test     the test source's current into iin (tm = 01), linear in v
+//   p1 rising    Cs, emptied to vss in phase 2, joins iin: charge sharing
+//                v <- v (C_src + C_node) / (C_src + C_node + C_share)
+//   p1e falling  S3 opens: the sample V_S = v (bottom-plate sampling)
+//   p2 rising    VOUT = VRST + ped + gain V_S + gain_curv V_S^2, clipped at
+//                vout_max: pedestal, finite gain (24 Cs/Cf less the OTA's
+//                loss) and curvature, all from the amplifier on clkgen's
+//                phases, read at the end of phase 2
+//   p1e rising   VOUT = VRST + ped (reset)
+//   strb rising  CMP = VOUT > VTHR, OVR = VOUT > VOVR
+//   clkgen       every edge after clk rising (or falling) by the delays that
+//                the transistor clkgen shows at the corner
+//   itest pin    the current that the tester's 0 V ammeter reads, tm = 10
+//
+// The input node is integrated exactly for a linear step: over each step h
+// (at most dt_max, and to every event), I_k is linearised about v and
+//   v <- v_inf + (v - v_inf) exp(-h G / C),  G = dI_k/dv + 1/R_src,
+//   v_inf = (i_sense + i_test - I_k(v) + v dI_k/dv) / G,
+// stable for R0's 60 ps and R4's 1 us time constants alike.
+`timescale 1ns / 1ps
+module sukdecade_rnm #(
+    parameter real R_SRC  = 1.0e6,     // bench source: 1 Mohm
+    parameter real C_SRC  = 5.0e-12,   // and 5 pF
+    parameter real DT_MAX = 5.0e-9     // largest integration step, s
+) (
+    input  real        i_sense,   // sense current into iin, A
+    input  logic       clk,       // 250 kHz, phase 1 = high
+    input  logic       en,
+    input  logic [1:0] tm,
+    input  logic [2:0] frc,
+    output real        vout,      // V
+    output real        v_iin,     // the input node, V
+    output real        v_sample,  // the last sample V_S, V
+    output real        i_itest,   // current into the itest pin (0 V), A
+    output logic [4:0] code,
+    output logic       done
+);
+  // ---- parameters at the corner (read from the file +params=FILE) ----
+  real vdd, vrst, vthr, vovr, vout_max;
+  real c_node, c_share, ped, gain, gain_curv;
+  real t_strb_rise, t_strb_fall, t_lclk_rise, t_lclk_fall;
+  real t_p1e_rise, t_p1e_fall, t_p2_fall, t_p2_rise, t_p1_rise, t_p1_fall;
+  real it_in0[0:4], it_in25[0:4], it_pin[0:4];
+  localparam int NB = 64;
+  real bv[0:NB-1];          // bank table: node voltage
+  real bi[0:4][0:NB-1];     // and current into range k
+  int nb;
+
+  `define RD(name) n = $fscanf(fd, "%s %f", key, x); \
+      if (n != 2 || key != `"name`") begin \
+        $display("rnm: %s: expected name, read %s", fname, key); $finish_and_return(1); end \
+      name = x;
+  task automatic read_params;
+    string fname, key;
+    int fd, n, k, j;
+    real x, i0, i1, i2, i3, i4;
+    if (!$value$plusargs("params=%s", fname)) begin
+      $display("rnm: no +params=FILE"); $finish_and_return(1);
+    end
+    fd = $fopen(fname, "r");
+    if (fd == 0) begin
+      $display("rnm: cannot open %s", fname); $finish_and_return(1);
+    end
+    n = $fscanf(fd, "%s %f", key, x);  // corner_NAME 0
+    `RD(vdd) `RD(vrst) `RD(vthr) `RD(vovr) `RD(vout_max)
+    `RD(c_node) `RD(c_share) `RD(ped) `RD(gain) `RD(gain_curv)
+    `RD(t_strb_rise) `RD(t_strb_fall) `RD(t_lclk_rise) `RD(t_lclk_fall)
+    `RD(t_p1e_rise) `RD(t_p1e_fall) `RD(t_p2_fall) `RD(t_p2_rise)
+    `RD(t_p1_rise) `RD(t_p1_fall)
+    for (k = 0; k < 5; k++) begin
+      n = $fscanf(fd, "%s %f %f", key, it_in0[k], it_in25[k]);
+      if (n != 3) begin $display("rnm: it_in%0d unread", k); $finish_and_return(1); end
+      n = $fscanf(fd, "%s %f", key, it_pin[k]);
+      if (n != 2) begin $display("rnm: it_pin%0d unread", k); $finish_and_return(1); end
+    end
+    n = $fscanf(fd, "%s %d", key, nb);
+    if (n != 2 || key != "bank_points" || nb > NB || nb < 2) begin
+      $display("rnm: bank table unread"); $finish_and_return(1);
+    end
+    for (j = 0; j < nb; j++) begin
+      n = $fscanf(fd, "%f %f %f %f %f %f", x, i0, i1, i2, i3, i4);
+      if (n != 6) begin $display("rnm: bank row %0d unread", j); $finish_and_return(1); end
+      bv[j] = x;
+      bi[0][j] = i0; bi[1][j] = i1; bi[2][j] = i2; bi[3][j] = i3; bi[4][j] = i4;
+    end
+    $fclose(fd);
+  endtask
+
+  // ---- clkgen: the phases from clk, with the transistor clkgen's delays ----
+  logic p1 = 0, p1e = 1, p2 = 1, strb = 0, lclk = 0;
+  always @(posedge clk) begin
+    fork
+      #(t_strb_rise * 1e9) strb = 1;
+      #(t_strb_fall * 1e9) strb = 0;
+      #(t_lclk_rise * 1e9) lclk = 1;
+      #(t_p1e_rise  * 1e9) p1e = 1;
+      #(t_p2_fall   * 1e9) p2 = 0;
+      #(t_p1_rise   * 1e9) p1 = 1;
+    join_none
+  end
+  // falling-edge delays are measured from clk rising too (clk falls at 2 us)
+  always @(negedge clk) begin
+    fork
+      #((t_p1e_fall  - 2.0e-6) * 1e9) p1e = 0;
+      #((t_p1_fall   - 2.0e-6) * 1e9) p1 = 0;
+      #((t_p2_rise   - 2.0e-6) * 1e9) p2 = 1;
+      #((t_lclk_fall - 2.0e-6) * 1e9) lclk = 0;
+    join_none
+  end
+
+  // ---- the logic, as on the chip ----
+  logic cmp = 0, ovr = 0;
+  logic [4:0] sel, dsel;
+  logic toin, topin;
+  ctrl u_ctrl (.lclk(lclk), .clk(clk), .en(en), .tm(tm), .frc(frc), .cmp(cmp),
+               .ovr(ovr), .sel(sel), .code(code), .done(done), .toin(toin),
+               .topin(topin), .dsel(dsel));
+
+  // ---- bank: I_k(v) by linear interpolation in the table ----
+  function automatic int range_on(input logic [4:0] s, input logic e);
+    // the bank's drivers: R0 when en = 0 or no sel is high
+    if (!e || s == 5'b0 || s[0]) return 0;
+    if (s[1]) return 1;
+    if (s[2]) return 2;
+    if (s[3]) return 3;
+    return 4;
+  endfunction
+
+  // current into range k at v, and its slope; below 0 V the bank is taken
+  // as odd-symmetric, like a resistor (its drains pass 0 V only in the
+  // charge-sharing dip's ringing, by millivolts)
+  task automatic bank_iv(input int k, input real v, output real i, output real g);
+    int j;
+    real u;
+    u = (v < 0.0) ? -v : v;
+    j = 0;
+    while (j < nb - 2 && u > bv[j+1]) j++;
+    g = (bi[k][j+1] - bi[k][j]) / (bv[j+1] - bv[j]);
+    i = bi[k][j] + g * (u - bv[j]);  // beyond the table: its last slope
+    if (v < 0.0) i = -i;
+  endtask
+
+  // ---- the input node ----
+  real v = 0.0;          // v(iin)
+  logic cs_on = 0;       // S1 on: Cs on iin
+  real t_last = 0.0;     // time of v, s
+  int  rng;              // the range on
+
+  function automatic real i_test_in(input real vv);
+    int k;
+    if (!(en && toin && !topin)) return 0.0;
+    for (k = 0; k < 5; k++)
+      if (dsel == (5'b1 << k))
+        return it_in0[k] + (it_in25[k] - it_in0[k]) * vv / 0.025;
+    return 0.0;
+  endfunction
+
+  task automatic advance;   // integrate v from t_last to now
+    real t, h, ik, gk, g, c, vinf;
+    t = $realtime * 1e-9;
+    while (t_last < t) begin
+      h = t - t_last;
+      if (h > DT_MAX) h = DT_MAX;
+      bank_iv(rng, v, ik, gk);
+      g = gk + 1.0 / R_SRC;
+      c = C_SRC + c_node + (cs_on ? c_share : 0.0);
+      vinf = (i_sense + i_test_in(v) - ik + gk * v) / g;
+      v = vinf + (v - vinf) * $exp(-h * g / c);
+      t_last = t_last + h;
+    end
+    v_iin = v;
+  endtask
+
+  // a tick keeps v_iin current for the benches that watch it
+  always #20 advance();
+
+  always @(sel or en) begin advance(); rng = range_on(sel, en); end
+  always @(i_sense or toin or topin or dsel) advance();
+
+  always @(posedge p1) begin
+    advance();
+    v = v * (C_SRC + c_node) / (C_SRC + c_node + c_share);  // charge sharing
+    v_iin = v;
+    cs_on = 1;
+  end
+  always @(negedge p1) begin advance(); cs_on = 0; end
+
+  // ---- the amplifier ----
+  real vs = 0.0;
+  always @(negedge p1e) begin
+    advance();
+    vs = v;                    // bottom-plate sample
+    v_sample = vs;
+  end
+  always @(posedge p2) begin  // amplify: charge of Cs onto Cf
+    vout = vrst + ped + gain * vs + gain_curv * vs * vs;
+    if (vout > vout_max) vout = vout_max;
+    if (vout < 0.0) vout = 0.0;
+  end
+  always @(posedge p1e) vout = vrst + ped;
+
+  // ---- comparators ----
+  always @(posedge strb) begin
+    cmp = vout > vthr;
+    ovr = vout > vovr;
+  end
+
+  // ---- the itest pin ----
+  always @* begin
+    int k;
+    i_itest = 0.0;
+    if (en && topin && !toin)
+      for (k = 0; k < 5; k++)
+        if (dsel == (5'b1 << k)) i_itest = it_pin[k];
+  end
+
+  initial begin
+    read_params();
+    rng = 0;
+    vout = vrst + ped;
+    v_iin = 0.0;
+    v_sample = 0.0;
+  end
+endmodule

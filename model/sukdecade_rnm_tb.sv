@@ -1,0 +1,117 @@
+// sukdecade_rnm_tb: runs the real-number model (model/sukdecade_rnm.sv, with
+// rtl/ctrl.sv) through a list of jobs, one a line in +jobs=FILE, and prints
+// one result line for each (read by benches/model.py and benches/trim.py):
+//
+//   conv I       en low for 3 cycles, the sense current I (A), automatic
+//                search; at DONE falling:
+//                "conv I RANGE VOUT V_SAMPLE VIN_MAX"
+//   force K I    the same with range K forced (frc = K, tm = 00):
+//                "force I RANGE VOUT V_SAMPLE VIN_MAX"
+//   trim K       the tester's sequence on range K, sense current off: frc = K
+//                with tm = 00, 10 and 01 in turn, each read at the second
+//                DONE after the change (architecture, Trim and reading):
+//                "trim K V0 I_PIN V1"
+//
+// A DONE that does not come within 40 cycles ends the run with exit 1.
+`timescale 1ns / 1ps
+module sukdecade_rnm_tb;
+  real i_sense = 0.0;
+  logic clk = 0, en = 0;
+  logic [1:0] tm = 2'b00;
+  logic [2:0] frc = 3'd7;
+  real vout, v_iin, v_sample, i_itest;
+  logic [4:0] code;
+  logic done;
+
+  sukdecade_rnm dut (.i_sense(i_sense), .clk(clk), .en(en), .tm(tm), .frc(frc),
+                     .vout(vout), .v_iin(v_iin), .v_sample(v_sample),
+                     .i_itest(i_itest), .code(code), .done(done));
+
+  always #2000 clk = ~clk;   // 250 kHz, phase 1 = clk high
+
+  real vin_max = 0.0;
+  logic watch = 0;
+  always @(v_iin) if (watch && v_iin > vin_max) vin_max = v_iin;
+
+  function automatic int onehot(input logic [4:0] c);
+    int k;
+    for (k = 0; k < 5; k++) if (c == (5'b1 << k)) return k;
+    return -1;
+  endfunction
+
+  // the n-th DONE falling edge from now
+  task automatic wait_done(input int n);
+    int m;
+    m = 0;
+    fork : w
+      begin
+        repeat (n) @(negedge done);
+        disable w;
+      end
+      begin
+        repeat (40 * n) @(posedge clk);
+        $display("rnm_tb: no DONE within %0d cycles", 40 * n);
+        $finish_and_return(1);
+      end
+    join
+  endtask
+
+  // en low for 3 cycles, released in phase 2 (clk low), as the decks do
+  task automatic restart;
+    en = 0;
+    repeat (3) @(posedge clk);
+    @(negedge clk);
+    #500 en = 1;
+  endtask
+
+  initial begin
+    string fname, op;
+    int fd, n, k;
+    real x, v0, v1, ip;
+    if (!$value$plusargs("jobs=%s", fname)) begin
+      $display("rnm_tb: no +jobs=FILE"); $finish_and_return(1);
+    end
+    fd = $fopen(fname, "r");
+    if (fd == 0) begin $display("rnm_tb: cannot open %s", fname); $finish_and_return(1); end
+    while (!$feof(fd)) begin
+      n = $fscanf(fd, "%s", op);
+      if (n != 1) break;
+      if (op == "conv") begin
+        n = $fscanf(fd, "%f", x);
+        if (n != 1) begin $display("rnm_tb: conv without a current"); $finish_and_return(1); end
+        tm = 2'b00; frc = 3'd7; i_sense = x;
+        restart();
+        vin_max = v_iin; watch = 1;
+        wait_done(1);
+        watch = 0;
+        $display("conv %g %0d %.9g %.9g %.9g", x, onehot(code), vout, v_sample, vin_max);
+      end else if (op == "force") begin
+        n = $fscanf(fd, "%d %f", k, x);
+        if (n != 2) begin $display("rnm_tb: force without a range and current"); $finish_and_return(1); end
+        tm = 2'b00; frc = k; i_sense = x;
+        restart();
+        vin_max = v_iin; watch = 1;
+        wait_done(1);
+        watch = 0;
+        $display("force %g %0d %.9g %.9g %.9g", x, onehot(code), vout, v_sample, vin_max);
+      end else if (op == "trim") begin
+        n = $fscanf(fd, "%d", k);
+        if (n != 1) begin $display("rnm_tb: trim without a range"); $finish_and_return(1); end
+        i_sense = 0.0; tm = 2'b00; frc = 3'd7;
+        restart();
+        frc = k; tm = 2'b00;
+        wait_done(2); v0 = vout;
+        tm = 2'b10;
+        wait_done(2); ip = i_itest;
+        tm = 2'b01;
+        wait_done(2); v1 = vout;
+        $display("trim %0d %.9g %.9g %.9g", k, v0, ip, v1);
+      end else begin
+        $display("rnm_tb: unknown job %s", op); $finish_and_return(1);
+      end
+    end
+    $fclose(fd);
+    $display("rnm_tb: end");
+    $finish;
+  end
+endmodule
