@@ -2,6 +2,7 @@
 #   make            one conversion at the typical corner (IIN=6.3u by default)
 #   make IIN=630n   the same at another current, 20 nA to 2 mA
 #   make test       the logic's bench, the drawn core, then the whole sign-off
+#   make flow       the logic through the OpenROAD flow (sky130hd) into build/flow/
 SHELL := /bin/bash
 IIN ?= 6.3u
 IVERILOG ?= iverilog
@@ -12,7 +13,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE := bank scamp
-.PHONY: all conv rtl lint ctrl-tb layout pictures signoff results test clean
+.PHONY: all conv rtl lint ctrl-tb layout pictures signoff results test clean flow
 
 all: conv
 
@@ -73,3 +74,27 @@ build/layout/bank.gds: spice/bank.spice
 pictures: $(CORE:%=doc/%-layout.png)
 doc/%-layout.png: build/layout/%.gds scripts/layout_png.py
 	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@
+
+# The logic through the OpenROAD flow scripts ($FLOW_HOME) on sky130hd, from
+# scratch, every run folder in build/flow/ (flow/config.mk, flow/constraint.sdc).
+# First the activity bench (flow/activity_tb.sv in Icarus) whose VCD gives the
+# switching activity of the flow's power figures (flow/power.tcl). Fails when
+# any step fails; scripts/flow_figures.py reads the flow's reports.
+# The recipe is silent (signoff reads this bench's output for figures): the
+# steps' output is in build/flow/*.log.
+FLOW_DIR := $(CURDIR)/build/flow
+flow:
+	@[ -n "$(FLOW_HOME)" ] && [ -f "$(FLOW_HOME)/Makefile" ] || { echo "flow: FLOW_HOME does not hold the OpenROAD flow scripts: '$(FLOW_HOME)'"; exit 1; }
+	@rm -rf $(FLOW_DIR) && mkdir -p $(FLOW_DIR)
+	@echo "flow: activity bench (flow/activity_tb.sv)"
+	@$(IVERILOG) -g2012 -DACTIVITY_VCD='"$(FLOW_DIR)/activity.vcd"' -o $(FLOW_DIR)/activity_tb.vvp $(RTL) flow/activity_tb.sv \
+	  > $(FLOW_DIR)/activity_tb.log 2>&1 && $(VVP) -n $(FLOW_DIR)/activity_tb.vvp >> $(FLOW_DIR)/activity_tb.log 2>&1 \
+	  || { tail -n 20 $(FLOW_DIR)/activity_tb.log | sed 's/=/:/g'; echo "flow: the activity bench failed (build/flow/activity_tb.log)"; exit 1; }
+	@python3 scripts/vcd_activity.py $(FLOW_DIR)/activity.vcd activity_tb.dut 4000 $(FLOW_DIR)/activity.tcl
+	@echo "flow: OpenROAD flow scripts on sky130hd (build/flow/flow.log)"
+	@cd $(FLOW_DIR) && $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	  FLOW_HOME=$(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+	  WORK_HOME=$(FLOW_DIR) RESULTS_DIR=$(FLOW_DIR)/results LOG_DIR=$(FLOW_DIR)/logs \
+	  REPORTS_DIR=$(FLOW_DIR)/reports OBJECTS_DIR=$(FLOW_DIR)/objects \
+	  finish > $(FLOW_DIR)/flow.log 2>&1 \
+	  || { grep -E 'ERROR|Error' $(FLOW_DIR)/flow.log | tail -n 10 | sed 's/=/:/g'; echo "flow: the OpenROAD flow failed (build/flow/flow.log)"; exit 1; }

@@ -578,3 +578,36 @@ throw-away deck outside the project.
   change (71), toin without a forced range (36), one synchroniser flop (80),
   OVR obeyed on a forced range (5), no restart on a tm change (29), dsel
   without a forced range (64), a forced range not frozen (31).
+
+## ctrl: OpenROAD flow
+
+Runs: `make flow` (flow/config.mk, sky130hd, slow and fast corners), and
+`signoff sim signoff/sukdecade.toml flow --corner tt --samples 0` for the
+bench, on the branch that adds flow/.
+
+- **Die too small.** Global placement stopped with GPL-0301, utilisation
+  112%: 1,663 um2 of cells (the logic with the port buffers that the flow
+  adds) in the first 40 um x 40 um core (1,506 um2). Fix: an 80 um x 80 um
+  die with a 60 um x 60 um core. Shown by: make flow, 186 cells with the
+  taps, 52% of the core, drc 0, antenna 0.
+- **Eight threads for 130 cells.** The first complete flow took 5.7
+  CPU-minutes (1 min 50 s of wall time on 8 cores); global placement alone
+  (steps 3_1 and 3_3) took 227 CPU-s of it on eight threads. Fix: NUM_CORES
+  = 1 in flow/config.mk; the same steps then took 2 CPU-s and the whole bench
+  1.6 to 1.8 CPU-minutes (three runs).
+- **Power without activity.** With only the inputs' activity set, OpenSTA's
+  propagation through the registers left the counter all but still (the
+  registers' switching power 0.07 nW at the slow corner, where cyc[0] alone
+  toggles each cycle); with `set_power_activity -global`, report_power gave
+  the first corner's power and zeros for the second (OpenROAD 26Q2, scratch
+  session on the routed design). Fix: simulated activity. flow/activity_tb.sv
+  runs 22 conversions from 20 nA to 2 mA, scripts/vcd_activity.py turns its
+  VCD into each input's and each register's activity, and flow/power.tcl
+  sets them before the final report. Shown by: make flow, power 1.85 uW slow
+  and 0.906 uW fast, both corners non-zero.
+- **The make recipe printed figures.** The first signoff run of the bench
+  read `flow_home`, `work_home` and `reports_dir` as figures (value none):
+  make echoed the flow's command line, with FLOW_HOME=... in it. Fix: a
+  silent recipe that prints one line a step and sends the steps' output to
+  build/flow/*.log. Shown by: the bench's next run, only the script's
+  figures.
