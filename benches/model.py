@@ -11,9 +11,9 @@ cmpn through $SIGNOFF_HEADER and $SIGNOFF_NETLIST). At the corner it
    both ends of its decade (range k at 20 nA x 10^(4-k) and ten times that);
 3. runs the transistors (bank, itest off, scamp, both comparators as VOUT's
    load, clkgen, bias, the bench source 1 Mohm || 5 pF) with each case's
-   current on the model's final range, held, for three cycles from the
-   operating point: VOUT at the end of phase 2 of cycle 3, and v(iin) at p1e
-   falling in cycle 3 (the sample);
+   current on the model's final range, held, from the operating point in
+   phase 1 through two whole cycles: VOUT at the end of the second (12 us),
+   and v(iin) at p1e falling in it (the sample);
 and prints
    dev_pct       largest |model - transistors| / transistors of VOUT - VRST at
                  the five mid-decade currents, in %           (row model)
@@ -22,8 +22,9 @@ and prints
                  the range of that current by the nominal decades
    vs_model_mv_I / vs_tran_mv_I   the sampled input at each mid-decade current
                  I, model and transistors (FC-4, DR-5)
-   steady_mv     largest change of the transistors' VOUT from cycle 2 to 3:
-                 how far the held run is from its periodic state
+   steady_mv     largest change of the transistors' VOUT from the first whole
+                 cycle to the second: how far the held run is from its
+                 periodic state
 A failed simulation, an unread line or a missing DONE exits 1 with no figure.
 """
 
@@ -51,7 +52,10 @@ TRAN_NET = """
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 10u
 Xbias ibias ib_ota ib_it ib_clk vdd 0 bias
-Vclk clk 0 PULSE(0 {vdd} 0 2n 2n 1998n 4u)
+* clk high first: the operating point is phase 1 with Cs on iin (S1, S3
+* closed), a state of the running circuit; clk falls at 2 us, and cycles
+* start at 4, 8 and 12 us
+Vclk clk 0 PULSE({vdd} 0 2u 2n 2n 1998n 4u)
 Ven en 0 {vdd}
 Vs0 s0 0 0
 Vs1 s1 0 0
@@ -99,7 +103,7 @@ def tran_deck(vdd, cases):
                 "let i3 = mean(time lt 11.999u) * n - 1",
                 "let vo2 = vo[i2]",
                 "let vo3 = vo[i3]",
-                # p1e falling in cycle 3 (clk falls at 10 us)
+                # p1e falling in the second whole cycle (clk falls at 10 us)
                 "let hi = v(p1e) gt %s" % repr(vdd / 2),
                 "let c = (time gt 10u) * (hi lt 0.5)",
                 "let tf = vecmin(time*c + (1-c))",
@@ -152,7 +156,7 @@ def main():
     for n, ((i, k), (vm, vsm)) in enumerate(zip(cases, mod)):
         vo2, vo3, vst, tf = tr[n]
         if not (10e-6 < tf < 10.1e-6):
-            raise ch.SimError("case %d: p1e did not fall in cycle 3" % n)
+            raise ch.SimError("case %d: p1e did not fall at 10 us" % n)
         steady = max(steady, abs(vo3 - vo2))
         dev.append(100 * abs((vm - vrst) - (vo3 - vrst)) / abs(vo3 - vrst))
         with open(os.path.join(d, "cases.csv"), "a") as f:
