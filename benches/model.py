@@ -22,9 +22,9 @@ and prints
                  the range of that current by the nominal decades
    vs_model_mv_I / vs_tran_mv_I   the sampled input at each mid-decade current
                  I, model and transistors (FC-4, DR-5)
-   steady_mv     largest change of the transistors' VOUT from the first whole
-                 cycle to the second: how far the held run is from its
-                 periodic state
+   steady_pct    largest change of the transistors' VOUT - VRST from the first
+                 whole cycle to the second, in % of it: how far the held run
+                 is from its periodic state
 A failed simulation, an unread line or a missing DONE exits 1 with no figure.
 """
 
@@ -157,7 +157,7 @@ def main():
         vo2, vo3, vst, tf = tr[n]
         if not (10e-6 < tf < 10.1e-6):
             raise ch.SimError("case %d: p1e did not fall at 10 us" % n)
-        steady = max(steady, abs(vo3 - vo2))
+        steady = max(steady, 100 * abs(vo3 - vo2) / abs(vo3 - vrst))
         dev.append(100 * abs((vm - vrst) - (vo3 - vrst)) / abs(vo3 - vrst))
         with open(os.path.join(d, "cases.csv"), "a") as f:
             f.write("%g,%d,%.6g,%.6g,%.6g,%.6g,%.4g\n" % (i, k, vm, vo3, vsm, vst, dev[-1]))
@@ -168,7 +168,7 @@ def main():
     for n, i in enumerate(MID):
         print("vs_model_mv_%s = %.5g" % (TAG[i], 1000 * mod[n][1]))
         print("vs_tran_mv_%s = %.5g" % (TAG[i], 1000 * tr[n][2]))
-    print("steady_mv = %.4g" % (1000 * steady))
+    print("steady_pct = %.4g" % steady)
 
 
 if __name__ == "__main__":
