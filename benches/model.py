@@ -16,15 +16,18 @@ cmpn through $SIGNOFF_HEADER and $SIGNOFF_NETLIST). At the corner it
    and v(iin) at p1e falling in it (the sample);
 and prints
    dev_pct       largest |model - transistors| / transistors of VOUT - VRST at
-                 the five mid-decade currents, in %           (row model)
+                 the five mid-decade currents, in %           (row model); the
+                 transistors' VOUT of both whole cycles is compared and the
+                 larger difference kept, so that the held run's distance from
+                 its periodic state counts against the model
    dev_ends_pct  the same at both ends of each decade        (row model_ends)
    range_ok      1 when the model's final range at each mid-decade current is
                  the range of that current by the nominal decades
    vs_model_mv_I / vs_tran_mv_I   the sampled input at each mid-decade current
                  I, model and transistors (FC-4, DR-5)
    steady_pct    largest change of the transistors' VOUT - VRST from the first
-                 whole cycle to the second, in % of it: how far the held run
-                 is from its periodic state
+                 whole cycle to the second, in % of it (printed, no row; it
+                 is inside dev_pct and dev_ends_pct already)
 A failed simulation, an unread line or a missing DONE exits 1 with no figure.
 """
 
@@ -158,7 +161,9 @@ def main():
         if not (10e-6 < tf < 10.1e-6):
             raise ch.SimError("case %d: p1e did not fall at 10 us" % n)
         steady = max(steady, 100 * abs(vo3 - vo2) / abs(vo3 - vrst))
-        dev.append(100 * abs((vm - vrst) - (vo3 - vrst)) / abs(vo3 - vrst))
+        # against both whole cycles: the reference's own drift counts
+        # against the model
+        dev.append(100 * max(abs(vm - vo3), abs(vm - vo2)) / abs(vo3 - vrst))
         with open(os.path.join(d, "cases.csv"), "a") as f:
             f.write("%g,%d,%.6g,%.6g,%.6g,%.6g,%.4g\n" % (i, k, vm, vo3, vsm, vst, dev[-1]))
     range_ok = int(all(k == nominal_range(i) for (i, k) in cases[:5]))

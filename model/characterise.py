@@ -298,13 +298,25 @@ def characterise(c):
 
 
 def quad_fit(pts):
-    """Least-squares y = a + b x + c x^2."""
-    import numpy as np
-    x = np.array([q[0] for q in pts])
-    y = np.array([q[1] for q in pts])
-    a = np.vstack([np.ones_like(x), x, x * x]).T
-    s, *_ = np.linalg.lstsq(a, y, rcond=None)
-    return float(s[0]), float(s[1]), float(s[2])
+    """Least-squares y = a + b x + c x^2 (normal equations, Cramer's rule)."""
+    m = [[sum(x ** (i + j) for x, _ in pts) for j in range(3)] for i in range(3)]
+    r = [sum(y * x ** i for x, y in pts) for i in range(3)]
+
+    def det(q):
+        return (q[0][0] * (q[1][1] * q[2][2] - q[1][2] * q[2][1])
+                - q[0][1] * (q[1][0] * q[2][2] - q[1][2] * q[2][0])
+                + q[0][2] * (q[1][0] * q[2][1] - q[1][1] * q[2][0]))
+
+    d = det(m)
+    if d == 0:
+        raise SimError("amplifier transfer: singular fit")
+    out = []
+    for k in range(3):
+        q = [row[:] for row in m]
+        for i in range(3):
+            q[i][k] = r[i]
+        out.append(det(q) / d)
+    return out[0], out[1], out[2]
 
 
 def write_params(p, path):
