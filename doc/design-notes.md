@@ -578,3 +578,70 @@ throw-away deck outside the project.
   change (71), toin without a forced range (36), one synchroniser flop (80),
   OVR obeyed on a forced range (5), no restart on a tm change (29), dsel
   without a forced range (64), a forced range not frozen (31).
+
+## testmode: the transistor bench of test mode
+
+Runs: `signoff sim signoff/sukdecade.toml testmode --corner C --samples 0`
+on the extracted core (bank and scamp; the other blocks on their schematics),
+the circuit of commit 0341f09, CPU time from bash `time` (user + sys).
+
+- **v(iin) on R4 read in the cycle after R0 turned off.** The first deck
+  read tm = 10 in the first cycle of the forced frame, one run per range
+  (frc as the rows' `at`). On R4 it printed v(iin) = -716 uV at tt: not a
+  test current but R0's turn-off, which pulls iin to -117 mV at the R0 -> R4
+  edge and relaxes on R4 || 1 Mohm (time constant 0.6 to 0.8 us). Fix: the R4 window on the
+  pin comes after R4's frame with the current into iin, so iin relaxes from
+  the 100 nA's 11 mV; it runs 3 cycles, and v(iin) is the mean over its last
+  whole clock cycle, over which S1's charge injection (+-0.15 mV on iin in
+  each cycle at tt) nets out. Shown by: tt, iin_off_r4_uv -0.88 uV.
+- **The ammeter's current rings from sample to sample.** i(vitst) swung
+  -1.25/+1.45 uA between samples in phase 1 around a 0.104 uA current (tt,
+  first deck): the trapezoidal rule's ringing of the pin's capacitance
+  current after a breakpoint. A single sample cannot be the reading. Fix:
+  the trapezoidal mean over the window's last phase 2, which is the charge
+  into the source over the time, as an ammeter averages it. Shown by: tt,
+  itest_r4_ua 0.10401 (a scratch dump of that run: 0.1040 to 0.1041 uA
+  in every 0.5 us from 88.5 us to the end).
+- **Two runs a corner did not fit the 10 CPU-minutes.** One range a run
+  (56.2 us) took 84 s of wall time at tt (82.8 s user); eight runs over the
+  corners would take 11 minutes or more at tt's pace. Fix: one run through both ranges
+  (window on the pin on R0, frame on R0, frame on R4, window on the pin on
+  R4; 100.1 us), with each pin change timed so that it reaches the logic at
+  a frame's end or restarts the frame at once (benches/testmode.sp, its
+  parameters). CPU time, one corner after the other with other sessions'
+  runs on the machine: tt 110.9 s, ss_cold 154.5 s, ss_hot 126.5 s,
+  ff_hot 146.9 s, 539 s in all; a rerun at tt with four other ngspice runs
+  beside it (load 5 of 8 cores) took 158.6 s, the same figures.
+- **The bench stopped on its own timing check.** The first full run stopped
+  with "the current was not on the itest pin before frame 1": the check
+  compared the window's end (24.10 us) with DONE falling minus 8 cycles
+  (24.01 us), but a frame starts at lclk, 90 ns after clk. Fix: the window
+  must end by the frame's start plus 0.2 us. Shown by: tt, every figure
+  printed.
+- **The itest pin current is 10.7 to 16.6% low at ss_cold and ss_hot
+  (not fixed).** testmode_itest_r0: 833.78 uA (16.6% low) at ss_cold,
+  888.38 uA (11.2%) at ss_hot; testmode_itest_r4: 89.031 nA (11.0%) and
+  89.286 nA (10.7%); tt 0.65% and 4.0%, ff_hot 3.2% and 2.9%. The itest
+  bench, on an ideal 10 uA sink, gives 1032.5 uA at ss_cold. Cause: bias's
+  ib_it sink (a self-cascode that copies 10 uA down to about 0.5 V at its
+  pin) pulls on itest's reference PMOS stack, whose node sits at vdd - 1.52 V
+  = 0.10 V at ss_cold with 10 uA; with the real sink it settles at 0.139 V
+  sinking 8.13 uA at ss_cold, 0.239 V and 8.95 uA at ss_hot, 0.612 V and
+  9.97 uA at ff_hot (scratch DC of bias and itest together, the run's models
+  at each corner; pin currents 833.78, 888.38 and 967.75 uA, the bench's
+  own figures). Each block's bench hides it: itest's sinks an ideal 10 uA,
+  and bias's holds its pins at vdd - 0.5 to 1.1 V. Not fixed here (the bench
+  was this issue's part): it needs a sink that holds 10 uA down to about
+  0.1 V at ss_cold (a weak-inversion NMOS output with a diode of its own),
+  or a reference node that sits higher (a lower current density or low-Vt
+  PMOS in itest's reference and every decade), and the bias bench must then
+  hold the itest pin where itest holds it. Pending:
+  sukdecade:spec:testmode_itest_r0 and _r4.
+- **What the no-test-current rows catch.** A scratch mutant of itest with
+  the iin switch driven by act (on with either steering), ff_hot: with
+  tm = 10 on R0, iin_off_r0_pct 42.2% and itest_r0_err_pct 48.8%, both
+  caught; on R4, 0.0948% against 0.1%: the tester's 0 V source holds the
+  switches' common node near 0 V, so with 100 nA only the switch's drop
+  (~10 uV) drives current into R4 || 1 Mohm. Codes, VOUT (within 0.1 mV)
+  and the sampled inputs were as without the mutant; the R0 rows are the
+  ones that see a steering fault.

@@ -14,7 +14,7 @@ drawn and simulated from their extraction.
 |---|---|---|
 | DR-1 comparator strobe polarity | cmp bench: q right for 1 mV and held through reset and an input step 20 ns after strb (rows cmp_hold, cmpn_hold, every corner); conv at 630 uA ends on R0 (row mid_code) | met: cmp_hold_ok = cmpn_hold_ok = 1 at every corner; conv at 630 uA ends on R0 (range 0) at every corner |
 | DR-2 reset step kicked into iin | clkgen: p1e rises >= 100 ns after clk and p2 falls >= 150 ns after p1e (rows clk_p1e, clk_p2_after_p1e); conv vin_max_mv at 196 nA, 1.96 uA and 2 mA (row input_node) | met: vin_max_mv at 196 nA / 1.96 uA / 2 mA: tt 21.5 / 30.8 / 23.7; ss_cold 20.3 / 38.0 / 18.9; ss_hot 19.2 / 19.3 / 35.1; ff_hot 24.2 / 29.2 / 27.4 mV (limit 50); p1e at 147 to 165 ns, p2 falls 246 to 271 ns after it |
-| DR-3 DONE marks an invalid VOUT | ctrl_tb: no_done_while_p1e, done_only_in_cycle8, code_held_a_frame, the frame checks; the forced-range sequence (forced_rK_tmT, ovr_ignored_forced, search_frcN_tmT) and the tm/frc restart at each phase of each cycle (change_*, to_search_*, to_forced_*, search_tm_*; every_done_one_mode, mode_follows_pins; rows logic_failures, logic_checks); clkgen: lclk falls after p1e (row clk_lclk_fall); conv reads vout_v at DONE falling; planted faults tests/faults/done_ignores_lclk.patch and frc_ignored.patch are caught | met: ctrl_tb 143 passed, 0 failed (commit a4ef079; signoff faults 2 of 2); a tm/frc change acts at the third lclk after it and restarts the frame, so at most one DONE of the old mode follows a change and the second DONE is always of a frame wholly in the new mode; the restart on the transistors waits for benches/testmode.sp (pending test_mode) |
+| DR-3 DONE marks an invalid VOUT | ctrl_tb: no_done_while_p1e, done_only_in_cycle8, code_held_a_frame, the frame checks; the forced-range sequence (forced_rK_tmT, ovr_ignored_forced, search_frcN_tmT) and the tm/frc restart at each phase of each cycle (change_*, to_search_*, to_forced_*, search_tm_*; every_done_one_mode, mode_follows_pins; rows logic_failures, logic_checks); clkgen: lclk falls after p1e (row clk_lclk_fall); conv reads vout_v at DONE falling; planted faults tests/faults/done_ignores_lclk.patch and frc_ignored.patch are caught | met: ctrl_tb 143 passed, 0 failed (commit a4ef079; signoff faults 2 of 2); a tm/frc change acts at the third lclk after it and restarts the frame, so at most one DONE of the old mode follows a change and the second DONE is always of a frame wholly in the new mode; on the transistors, benches/testmode.sp at every corner (signoff sim, circuit of 0341f09): a tm change restarts the frame at the third lclk after it, frc and tm changes that reach the logic at a frame's end start the next frame in the new mode, and each frame is checked in its mode from cycle 1 to DONE |
 | DR-4 2 mA margin without wiring resistance | bank: r0_ohm <= 18 (row bank_r0); conv at 2 mA, every corner (row input_node); scamp gain at 40 mV and flat_pct (row scamp_flatness) | met on the schematic: r0_ohm 17.3 ohm at ss_hot (11.75 at tt); conv at 2 mA, ss_hot: vin_max_mv 35.1 mV, VOUT 1.041 V; flat_pct at most 0.037%; the wiring figure waits for the layout (pending layout_core) |
 | DR-5 R4 never settles; the model must carry it | conv prints vin_sample_mv at 63 nA, against I x (R4 or 1 Mohm) with R4 from the bank bench at the same corner; scamp ped_mv (row scamp_pedestal) | shown: vin_sample_mv at 63 nA is below I x (R4 or 1 Mohm) by 3.5% at tt (6.75 against 6.99 mV), 4.4% at ss_cold, 6.3% at ss_hot, 3.4% at ff_hot; ped_mv -0.37 to -1.84 mV (limit +/- 3, nominal; not run under mismatch); the model waits for the model issue (pending model) |
 | DR-6 trim curvature budget | bank: curv_pct <= 1.5% (row bank_curvature), L >= 2.5 um on R0..R2 | met: curv_pct at most 1.46% (ss_cold); the trim row waits for the model (pending) |
