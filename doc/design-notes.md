@@ -678,3 +678,57 @@ the circuit of commit 0341f09, CPU time from bash `time` (user + sys).
   (~10 uV) drives current into R4 || 1 Mohm. Codes, VOUT (within 0.1 mV)
   and the sampled inputs were as without the mutant; the R0 rows are the
   ones that see a steering fault.
+
+## model and trim: the real-number model and its benches
+
+- **The held transistor runs rang under the trapezoidal rule.** The model
+  bench's first transistor runs (each compared current on its range, held,
+  bias + clkgen + bank + itest + scamp + both comparators, the deck settings
+  of conv.sp: trapezoidal rule, TSTEP 100 ns) gave VOUT at 63 nA on R4 of
+  0.3316, 0.3660, 0.3371, 0.3510, 0.3521, 0.3525 and 0.3664 V in seven
+  successive cycles (tt, scratch rerun of the bench's deck); iin dipped to
+  -1.3 mV in one phase 1 and not at all in the next. Cause: the trapezoidal
+  rule does not damp the step that S1's charge sharing puts on iin (1.4 pF
+  onto 6.4 pF) when the step size is large at that edge. Fix: Gear in the
+  model bench's transistor runs and in its amplifier run (the same CPU time:
+  24.7 s for seven cycles against 25.9 s for the trapezoidal rule at 10 ns);
+  VOUT then holds 0.3590 to 0.3596 V from the second cycle on. The
+  amplifier run moved by 0.43 mV between the two rules (ideal source on iin,
+  no charge sharing). conv.sp keeps the trapezoidal rule ("Simulation
+  settings" above: Gear at 10 ns gave the same conv figures); whether conv's
+  vout_v on R4 carries the same ringing was not checked by a Gear conv run
+  here.
+- **The first whole cycle of a held run started from a floating x.** With
+  clk low at t = 0 the operating point is phase 2, where S3 is open and x
+  floats; cycle 1 then dipped iin to -24 mV at p1 (tt) and at ss_hot VOUT on
+  R4 still moved 12 mV (3%) from cycle 2 to cycle 3. Fix: clk high at t = 0,
+  so that the operating point is phase 1 with S1 and S3 closed, a state of
+  the running circuit; the largest change from the first whole cycle to the
+  second is then 1.07 mV (ss_hot, R4, 200 nA, 0.14%) and 0.47 mV at
+  ss_cold on R1 at 20 uA (1.0% of its 45 mV). The bench compares the model
+  with both cycles and keeps the larger difference, so that what is left of
+  the approach counts against the model.
+- **The pedestal on clkgen's real phases is larger than on the scamp
+  bench's ideal ones.** The model's amplifier run (clkgen's phases, both
+  comparators on vout, Gear) reads VOUT - VRST with no input of -3.78 mV at
+  tt, -3.04 at ss_cold, -3.02 at ss_hot and -5.54 mV at ff_hot (params.txt
+  `ped` of the model bench runs on 4a697d5), against -0.75 / -1.63 / -1.92 /
+  +1.33 mV on scamp.sp's ideal phases (p1 falls 5 ns after p1e there, 13 ns
+  from clkgen at tt) and the architecture's 3 mV. The model carries it, the
+  trim removes it (V0_k), and the range boundaries move by it / 24 at the
+  input (0.23 mV of the 2.5 mV threshold at ff_hot). Not fixed; in
+  signoff/pending as scamp_pedestal_real_phases.
+- **What the model carries, and what it leaves out.** Parameters at each
+  corner from the bench's own transistor runs (model/characterise.py): the
+  bank's DC I(V) on each range with the off devices' and the off test
+  source's leakage, the input node's capacitance by AC in phase 2 and phase 1
+  (1.44 and 2.84 pF at tt: Cs adds 1.39 pF), the test source's currents into
+  iin and into the itest pin, clkgen's edges, and the amplifier's VOUT at the
+  end of phase 2 against V_IN (pedestal, gain 23.97 to 23.99, a quadratic
+  term). Left out: S1's charge injection onto iin (the model's samples at
+  20 nA on R4 sit ~1.3% below the transistors', 0.028 mV, the largest
+  disagreement at a decade end), the comparators' offsets (VOUT against
+  VTHR and VOVR exactly), the bank's switching transients (the range changes
+  at once) and noise. The trim, on the model, therefore measures the
+  formula's own error and the corners' curvature, not noise or the
+  transistors' offsets, as the specification's row reads ("on the model").
