@@ -695,9 +695,10 @@ the circuit of commit 0341f09, CPU time from bash `time` (user + sys).
   VOUT then holds 0.3590 to 0.3596 V from the second cycle on. The
   amplifier run moved by 0.43 mV between the two rules (ideal source on iin,
   no charge sharing). conv.sp keeps the trapezoidal rule ("Simulation
-  settings" above: Gear at 10 ns gave the same conv figures); whether conv's
-  vout_v on R4 carries the same ringing was not checked by a Gear conv run
-  here.
+  settings" above: Gear at 10 ns gave the same conv figures), and does not
+  show the ringing: conv at 63 nA, tt, gave vout_v 0.3591 V and
+  vin_sample_mv 6.771 (signoff sim on 9895821), against 0.3590 to 0.3596 V
+  for the held Gear run and 0.3582 V for the model.
 - **The first whole cycle of a held run started from a floating x.** With
   clk low at t = 0 the operating point is phase 2, where S3 is open and x
   floats; cycle 1 then dipped iin to -24 mV at p1 (tt) and at ss_hot VOUT on
