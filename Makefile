@@ -3,6 +3,7 @@
 #   make IIN=630n   the same at another current, 20 nA to 2 mA
 #   make test       the logic's bench, the drawn core, then the whole sign-off
 #   make flow       the logic through the OpenROAD flow (sky130hd) into build/flow/
+#   make datasheet  doc/datasheet.md and its curves from the last make test's runs
 SHELL := /bin/bash
 IIN ?= 6.3u
 IVERILOG ?= iverilog
@@ -13,7 +14,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE := bank scamp
-.PHONY: all conv rtl lint ctrl-tb layout pictures signoff results test clean trim-ck flow
+.PHONY: all conv rtl lint ctrl-tb layout pictures signoff results test clean trim-ck flow datasheet
 
 all: conv
 
@@ -70,6 +71,18 @@ results:
 	python3 scripts/results_table.py
 
 test: lint ctrl-tb signoff
+
+# The datasheet: scripts/datasheet.py writes doc/datasheet.md and its curves
+# (doc/datasheet-*.png) from the three sign-off runs in RUNS, made on COMMIT.
+# By default the last `make test` in this tree, on HEAD, which must then have
+# no changes (the generated files aside); RUNS=... COMMIT=... for a run made
+# elsewhere, such as a clean clone's build/signoff. It fails, writing nothing,
+# when any file or figure it needs is missing.
+RUNS ?= build/signoff
+datasheet:
+	@[ -n "$(COMMIT)" ] || [ -z "$$(git status --porcelain --untracked-files=no -- . ':!doc/datasheet*')" ] \
+	  || { echo "datasheet: the work tree has changes, so its runs name no commit; commit first, or give COMMIT="; exit 1; }
+	python3 scripts/datasheet.py $(RUNS) $(or $(COMMIT),HEAD)
 
 clean:
 	rm -rf build spec

@@ -1,0 +1,1100 @@
+#!/usr/bin/env python3
+"""Write the datasheet, doc/datasheet.md, and its curves from one sign-off run.
+
+    python3 scripts/datasheet.py RUNS COMMIT
+    make datasheet        RUNS = build/signoff, COMMIT = HEAD: after `make test`
+                          on a committed tree
+
+RUNS is the folder of `make test`'s three sign-off runs (signoff/sukdecade.toml,
+signoff/bank.toml, signoff/scamp.toml); COMMIT is the commit they ran on. Every
+figure of the datasheet is read from the run, and the datasheet and each curve
+name the run (bench, corner, commit). It reads:
+  RUNS/sukdecade/report.json, RUNS/bank/report.json, RUNS/scamp/report.json
+      each run's verdict (or the last SIGNOFF line of RUNS/NAME.log, which
+      `make signoff` writes); the lvs check's area of bank and scamp; the
+      hashes of each run's inputs, which must be COMMIT's files
+  RUNS/NAME/spec/values.csv and RUNS/NAME/spec/table.md (NAME = sukdecade,
+      bank, scamp): each row's values at every corner, point and sample, and
+      its status and worst point as signoff judged them
+  RUNS/sukdecade/spec/trim/CORNER/trim.csv and trim_table.csv: the model's
+      automatic search at 51 currents, read with the trim; the trim itself
+  RUNS/sukdecade/spec/model/CORNER/cases.csv: the model against the transistors
+  RUNS/sukdecade/spec/conv/CORNER_iin_X/run.log: vin_max_mv at the input_node
+      row's currents
+  RUNS/sukdecade/spec/scamp/tt/run.sp, run.log and RUNS/sukdecade/spice/
+      (.spiceinit): the scamp bench at tt, rerun with a wrdata line for the
+      step's waveform (in build/datasheet/scamp_tt/, never committed); the
+      rerun must print the run's own gain
+  RUNS/sukdecade/spec/flow/tt/command.log: the logic's power_uw_slow and
+      power_uw_fast
+  at COMMIT (git show): signoff/sukdecade.toml and the files it includes
+      (rows, limits, corners, currents), signoff/bank.toml, signoff/scamp.toml,
+      model/trim_ck.txt (the reading formula's c_k, which must be the c_k of
+      each corner's trim_table.csv), doc/bank-layout.png, doc/scamp-layout.png
+and writes doc/datasheet.md, doc/datasheet-vout.png,
+doc/datasheet-input-node.png, doc/datasheet-trim-error.png and
+doc/datasheet-scamp-step.png.
+
+When a file, a row's value at one of its corners or points, or a figure is
+missing, it writes nothing: it names each missing item and exits 1. A figure
+is never replaced by a blank or a zero.
+
+    python3 scripts/datasheet.py RUNS COMMIT --stand-in DIR
+writes the same files into DIR (never doc/) from a partial run folder, with
+each missing item written as "MISSING" in place and a banner saying that the
+datasheet is not from a sign-off run; it still lists what is missing and exits
+1 when anything is.
+"""
+import csv
+import hashlib
+import io
+import itertools
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# Rows of the electrical characteristics, by section: every row of the
+# specification (signoff/sukdecade.limits.toml) and the project's rows that a
+# user of the part reads; (config, row). The texts are the rows' own "about".
+SECTIONS = [
+    ("Conversion (the whole circuit on transistors)", [
+        ("sukdecade", "input_node"), ("sukdecade", "decisions"),
+        ("sukdecade", "mid_code"), ("sukdecade", "mid_window"),
+        ("sukdecade", "mismatch_code"), ("sukdecade", "mismatch_window"),
+        ("sukdecade", "noise")]),
+    ("Amplifier (scamp)", [
+        ("sukdecade", "gain"), ("sukdecade", "settling"),
+        ("sukdecade", "scamp_pedestal"), ("scamp", "scamp_pedestal_drawn"),
+        ("sukdecade", "scamp_flatness")]),
+    ("Trim and model (the real-number model)", [
+        ("sukdecade", "trim"), ("sukdecade", "trim_1pct"), ("sukdecade", "model")]),
+    ("Resistor bank and input node", [
+        ("sukdecade", "bank_r0"), ("bank", "bank_r0_pins"), ("bank", "bank_wiring"),
+        ("bank", "bank_iin_2ma"), ("sukdecade", "bank_ratio_min"),
+        ("sukdecade", "bank_ratio_max"), ("sukdecade", "bank_curvature"),
+        ("sukdecade", "bank_leakage"), ("sukdecade", "bank_overlap"),
+        ("sukdecade", "bank_kick")]),
+    ("Test current source (itest)", [
+        ("sukdecade", "itest_accuracy"), ("sukdecade", "itest_compliance"),
+        ("sukdecade", "itest_leakage")]),
+    ("Load step and the host's rule", [
+        ("sukdecade", "loadstep_no_wrong_result"), ("sukdecade", "loadstep_recovers"),
+        ("sukdecade", "loadstep_overrange_restart")]),
+    ("Logic (rtl/ctrl.sv)", [
+        ("sukdecade", "logic_failures"), ("sukdecade", "logic_checks"),
+        ("sukdecade", "flow_setup_slack"), ("sukdecade", "flow_hold_slack")]),
+]
+# the frame's edges (clkgen), in the timing section
+TIMING_ROWS = ["clk_lclk", "clk_p1e", "clk_p2_after_p1e", "clk_p1_after_p2",
+               "clk_p1_after_p1e", "clk_p2_after_p1", "clk_lclk_fall",
+               "clk_strobe_width", "clk_strobe_before_p1e"]
+# the power section's rows besides the supply power
+POWER_ROWS = ["power", "ota_current", "cmp_power", "cmpn_power", "clk_power"]
+
+PNG = {
+    "vout": "doc/datasheet-vout.png",
+    "input_node": "doc/datasheet-input-node.png",
+    "trim_error": "doc/datasheet-trim-error.png",
+    "step": "doc/datasheet-scamp-step.png",
+}
+LAYOUT_PNG = {"bank": "doc/bank-layout.png", "scamp": "doc/scamp-layout.png"}
+FIGSIZE, DPI = (6.0, 4.0), 100      # 600 x 400 pixels
+SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "M": 1e6, "G": 1e9}
+
+
+class Missing:
+    """What the run lacks. In a datasheet run any entry fails it; in a
+    stand-in each is written as MISSING in place."""
+
+    def __init__(self):
+        self.items = []
+
+    def add(self, what):
+        if what not in self.items:
+            self.items.append(what)
+        return "MISSING"
+
+
+miss = Missing()
+
+
+def fmt(x):
+    """A figure as the datasheet prints it: four significant digits, with no
+    exponent from 1e3 to 1e6."""
+    if x == int(x) and abs(x) < 1e4:
+        return "%d" % x
+    if 1e3 <= abs(x) < 1e6:
+        return "%.0f" % float("%.4g" % x)
+    return "%.4g" % x
+
+
+def si(text):
+    """'63n' -> 6.3e-8."""
+    m = re.fullmatch(r"([-+0-9.eE]+)([fpnumkMG]?)", str(text).strip())
+    if not m:
+        raise ValueError("not a number with an SI prefix: %r" % text)
+    return float(m.group(1)) * SI.get(m.group(2), 1.0)
+
+
+def folder_of(where):
+    """signoff's run folder of a point, e.g. 'tt iin=63n' -> 'tt_iin_63n'."""
+    return re.sub(r"[^\w.+-]", "_", where)
+
+
+# ---- the configuration at COMMIT ----
+
+def git(*args):
+    p = subprocess.run(["git", *args], cwd=ROOT, capture_output=True)
+    return p.returncode, p.stdout
+
+
+def at_commit(commit, path, binary=False):
+    rc, out = git("show", "%s:%s" % (commit, path))
+    if rc != 0:
+        miss.add("%s is not in commit %s" % (path, commit))
+        return None
+    return out if binary else out.decode()
+
+
+def config(commit, path, seen=()):
+    """A signoff configuration with its includes, as one dict of lists."""
+    text = at_commit(commit, path)
+    if text is None:
+        return {"spec": [], "corner": [], "bench": [], "cell": []}
+    try:
+        d = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as e:
+        miss.add("%s at %s is not TOML: %s" % (path, commit, e))
+        return {"spec": [], "corner": [], "bench": [], "cell": []}
+    inc = d.get("include", [])
+    out = {k: list(d.get(k, [])) for k in ("spec", "corner", "bench", "cell")}
+    out["kind"] = d.get("kind")
+    for p in [inc] if isinstance(inc, str) else inc:
+        if p in seen:
+            continue
+        sub = config(commit, p, seen + (path,))
+        for k in ("spec", "corner", "bench", "cell"):
+            out[k] += sub[k]
+        out["kind"] = out["kind"] or sub["kind"]
+    return out
+
+
+# ---- reading the run ----
+
+def read_text(path):
+    try:
+        with open(path) as f:
+            return f.read()
+    except OSError:
+        miss.add("%s is missing" % os.path.relpath(path, ROOT))
+        return None
+
+
+def read_csv(path, header):
+    """Rows of a CSV as lists of strings; with a header, it must be that one."""
+    text = read_text(path)
+    if text is None:
+        return None
+    rows = [r for r in csv.reader(io.StringIO(text)) if r]
+    if header is not None:
+        if not rows or rows[0] != header:
+            miss.add("%s: its header is not %s" % (rel(path), ",".join(header)))
+            return None
+        rows = rows[1:]
+    if not rows:
+        miss.add("%s holds no rows" % rel(path))
+        return None
+    return rows
+
+
+def rel(path):
+    return os.path.relpath(path, ROOT)
+
+
+def floats(rows, path, n):
+    try:
+        out = [[float(x) for x in r] for r in rows]
+    except ValueError:
+        miss.add("%s: a row that is not numbers" % rel(path))
+        return None
+    if any(len(r) != n or not all(map(math.isfinite, r)) for r in out):
+        miss.add("%s: a row without %d finite numbers" % (rel(path), n))
+        return None
+    return out
+
+
+def figures(text, path, names):
+    """The 'name = number' lines of a bench's log, for the names asked."""
+    got = {}
+    for l in (text or "").splitlines():
+        m = re.match(r"^(\w+) = (\S+)$", l.strip())
+        if m and m.group(1) in names:
+            try:
+                got.setdefault(m.group(1), []).append(float(m.group(2)))
+            except ValueError:
+                pass
+    out = {}
+    for n in names:
+        if text is not None and n not in got:
+            miss.add("%s prints no '%s = number' line" % (rel(path), n))
+        elif n in got:
+            out[n] = got[n]
+    return out
+
+
+class Run:
+    """One configuration's run: its values, table and verdict."""
+
+    def __init__(self, runs, name, cfg):
+        self.name = name
+        self.dir = os.path.join(runs, name)
+        self.cfg = cfg
+        self.rows = {r["name"]: r for r in cfg["spec"]}
+        self.benches = {b["name"]: b for b in cfg["bench"]}
+        self.corners = [c["name"] for c in cfg["corner"]]
+        self.values = {}
+        vpath = os.path.join(self.dir, "spec", "values.csv")
+        for r in read_csv(vpath, ["row", "where", "value", "unit", "netlist"]) or []:
+            if len(r) != 5:
+                miss.add("%s: a row of %d fields" % (rel(vpath), len(r)))
+                continue
+            try:
+                v = float(r[2])
+            except ValueError:
+                miss.add("%s: row %s at %s has no number" % (rel(vpath), r[0], r[1]))
+                continue
+            self.values.setdefault(r[0], []).append((r[1], v, r[3], r[4]))
+        self.table = {}
+        tpath = os.path.join(self.dir, "spec", "table.md")
+        for l in (read_text(tpath) or "").splitlines()[2:]:
+            cols = [c.strip().replace("\\|", "|") for c in re.split(r"(?<!\\)\|", l)[1:-1]]
+            if len(cols) == 8:
+                self.table[cols[0]] = dict(zip(
+                    ["about", "limit", "worst", "unit", "where", "least", "greatest", "status"], cols))
+        self.report = None
+        text = read_text(os.path.join(self.dir, "report.json"))
+        if text is not None:
+            try:
+                self.report = json.loads(text)
+            except json.JSONDecodeError:
+                miss.add("%s/report.json is not JSON" % rel(self.dir))
+
+    def check_inputs(self, commit):
+        """Each input that report.json hashed and COMMIT holds must be
+        COMMIT's file, or the run is not of that commit."""
+        if not self.report:
+            return
+        inputs = self.report.get("inputs")
+        if not isinstance(inputs, dict) or not inputs:
+            miss.add("%s/report.json lists no inputs" % rel(self.dir))
+            return
+        for path, digest in sorted(inputs.items()):
+            if os.path.isabs(path) or path.startswith("build/"):
+                continue
+            rc, data = git("show", "%s:%s" % (commit, path))
+            if rc != 0:
+                continue
+            if hashlib.sha256(data).hexdigest() != digest:
+                miss.add("run %s's input %s is not the file of commit %s: the run is not of "
+                         "that commit" % (self.name, path, commit))
+
+    def verdict(self):
+        """The run's last SIGNOFF line (RUNS/NAME.log), else report.json's verdict."""
+        log = self.dir + ".log"
+        if os.path.isfile(log):
+            lines = [l for l in open(log).read().splitlines() if l.startswith("SIGNOFF ")]
+            if lines:
+                return lines[-1]
+        if self.report and self.report.get("verdict"):
+            return "SIGNOFF %s %s (report.json)" % (self.report["verdict"], self.name)
+        return miss.add("the verdict of run %s (%s.log or report.json)" % (self.name, rel(self.dir)))
+
+    def area(self, cell):
+        key = "%s.area_um2" % cell
+        try:
+            lvs = self.report["checks"]["lvs"]
+            return float(lvs["figures"][key]["value"]), lvs["status"]
+        except (TypeError, KeyError, ValueError):
+            miss.add("%s/report.json holds no lvs figure %s" % (rel(self.dir), key))
+            return None, None
+
+    def expected(self, row):
+        """The points ('where' strings) a row must have values at; None for a
+        command bench that no corner bears on (any one point)."""
+        bench = self.benches.get(row["figure"].split(".")[0], {})
+        if bench.get("no_corners"):
+            return None
+        corners = row.get("corners") or self.corners
+        at = {k.lower(): (v if isinstance(v, list) else [v]) for k, v in sorted(row.get("at", {}).items())}
+        names = list(at)
+        return [" ".join([c] + ["%s=%s" % (n, v) for n, v in zip(names, combo)])
+                for c in corners for combo in itertools.product(*at.values())]
+
+    def row(self, name):
+        """(row, values, table entry) of a row, checking that it holds a value
+        at every corner and point (and every sample) it is judged at."""
+        row = self.rows.get(name)
+        if row is None:
+            miss.add("row %s is not in the %s configuration at this commit" % (name, self.name))
+            return None, [], None
+        vals = self.values.get(name, [])
+        exp = self.expected(row)
+        if exp is None:
+            if not vals:
+                miss.add("%s/spec/values.csv: row %s has no value" % (rel(self.dir), name))
+        else:
+            for w in exp:
+                if row.get("samples"):
+                    got = {v[0] for v in vals if v[0].startswith(w + " sample ")}
+                    if len(got) < row["samples"]:
+                        miss.add("%s/spec/values.csv: row %s has %d of %d samples at %s"
+                                 % (rel(self.dir), name, len(got), row["samples"], w))
+                elif not any(v[0] == w for v in vals):
+                    miss.add("%s/spec/values.csv: row %s has no value at %s" % (rel(self.dir), name, w))
+        entry = self.table.get(row.get("about", name))
+        if entry is None:
+            miss.add("%s/spec/table.md has no line for row %s" % (rel(self.dir), name))
+        elif vals and (entry["least"] != "%.5g" % min(v[1] for v in vals) or
+                       entry["greatest"] != "%.5g" % max(v[1] for v in vals)):
+            miss.add("%s/spec: table.md and values.csv disagree on row %s" % (rel(self.dir), name))
+        return row, vals, entry
+
+
+def limit_text(row):
+    lo, hi = row.get("min"), row.get("max")
+    if lo is not None and hi is not None:
+        return "%s to %s" % (fmt(lo), fmt(hi))
+    if hi is not None:
+        return "at most %s" % fmt(hi)
+    return "at least %s" % fmt(lo)
+
+
+def conditions(run, row):
+    exp = run.expected(row)
+    if exp is None:
+        return "no corner bears on it (%s)" % run.benches[row["figure"].split(".")[0]]["no_corners"].split(";")[0]
+    corners = row.get("corners") or run.corners
+    parts = [", ".join(corners) if len(corners) < len(run.corners) else "%d corners" % len(corners)]
+    for k, v in sorted(row.get("at", {}).items()):
+        v = v if isinstance(v, list) else [v]
+        parts.append("%s = %s" % (k, v[0]) if len(v) == 1 else "%d values of %s" % (len(v), k))
+    if row.get("samples"):
+        parts.append("%d mismatch samples" % row["samples"])
+    return "; ".join(parts)
+
+
+def char_line(run, name):
+    """One line of an electrical-characteristics table."""
+    row, vals, entry = run.row(name)
+    if row is None:
+        return "| %s | MISSING |  |  |  |  |  |  |  |" % name
+    nums = [v[1] for v in vals]
+    unit = row.get("unit", "")
+    if vals:
+        lo, hi = fmt(min(nums)), fmt(max(nums))
+        corners = row.get("corners") or run.corners
+        tt = [v[1] for v in vals if v[0].split()[0] == "tt"]
+        if run.expected(row) is None and not tt:
+            typ = "not run at tt"
+        elif "tt" not in corners:
+            typ = "not run at tt"
+        elif not tt:
+            typ = miss.add("%s: row %s at tt" % (run.name, name))
+        elif fmt(min(tt)) == fmt(max(tt)):
+            typ = fmt(tt[0])
+        else:
+            typ = "%s to %s" % (fmt(min(tt)), fmt(max(tt)))
+    else:
+        lo = hi = typ = "MISSING"      # named by run.row()
+    where = entry["where"] if entry else "MISSING"
+    status = entry["status"] if entry else "MISSING"
+    about = row.get("about", name).replace("|", "\\|")
+    stretch = ", stretch" if row.get("stretch") else ""
+    return "| %s (`%s`, %s bench%s) | %s | %s | %s | %s | %s | %s | %s | %s |" % (
+        about, name, row["figure"].split(".")[0], stretch, conditions(run, row), lo, typ, hi, unit, limit_text(row),
+        where, status)
+
+
+CHAR_HEAD = ("| Parameter (row) | Conditions | Min | Typ (tt) | Max | Unit | Limit | Worst at | Status |\n"
+             "|---|---|---|---|---|---|---|---|---|")
+
+
+# ---- curves ----
+
+def plt_module():
+    try:
+        import matplotlib
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as plt
+        return plt
+    except ImportError:
+        sys.exit("datasheet: matplotlib is missing (python3 -m pip install matplotlib)")
+
+
+def save(plt, fig, path, source):
+    fig.text(0.01, 0.01, source, fontsize=6.5, color="0.35", ha="left", va="bottom")
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    fig.savefig(path, dpi=DPI, metadata={"Software": None})
+    plt.close(fig)
+
+
+def style(ax):
+    ax.grid(True, which="both", lw=0.4, color="0.85")
+    ax.tick_params(labelsize=7.5)
+
+
+CORNER_COLOURS = {"tt": "tab:blue", "ss_cold": "tab:cyan", "ss_hot": "tab:red", "ff_hot": "tab:orange"}
+
+
+def colour(c):
+    return CORNER_COLOURS.get(c, None)
+
+
+def plot_vout(plt, trims, corners, commit, out):
+    fig, ax = plt.subplots(figsize=FIGSIZE)
+    ax2 = ax.twinx()
+    for c in corners:
+        if c not in trims:
+            continue
+        i = [r[0] for r in trims[c]]
+        ax.semilogx(i, [r[2] for r in trims[c]], "-", lw=1.2, color=colour(c), label="VOUT, " + c)
+        ax2.semilogx(i, [r[1] for r in trims[c]], ":", drawstyle="steps-mid", lw=1.0,
+                     color=colour(c))
+    ax.axhline(0.15, color="0.4", lw=0.6, ls="--")
+    ax.axhline(1.35, color="0.4", lw=0.6, ls="--")
+    ax.set_xlabel("sense current (A)", fontsize=8)
+    ax.set_ylabel("VOUT at DONE falling (V); window 0.15 to 1.35 V", fontsize=8)
+    ax2.set_ylabel("final range k (dotted): R_k = 12.5 ohm x 10^k", fontsize=8)
+    ax2.set_ylim(-0.5, 4.5)
+    ax2.set_yticks(range(5))
+    ax2.tick_params(labelsize=7.5)
+    style(ax)
+    ax.legend(fontsize=7, loc="upper right")
+    ax.set_title("VOUT and range against current, automatic search (real-number model)", fontsize=9)
+    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    save(plt, fig, out, "trim bench (model), spec/trim/CORNER/trim.csv, corners %s, commit %s"
+         % (", ".join(c for c in corners if c in trims), commit))
+
+
+def plot_input_node(plt, vin, corners, limit, commit, out, extracted):
+    fig, ax = plt.subplots(figsize=FIGSIZE)
+    for c in corners:
+        pts = sorted(vin.get(c, {}).items())
+        if pts:
+            ax.semilogx([p[0] for p in pts], [p[1] for p in pts], "o-", ms=3, lw=1.0,
+                        color=colour(c), label=c)
+    ax.axhline(limit, color="tab:red", lw=0.8, ls="--")
+    ax.text(0.98, limit / (limit * 1.1) - 0.045, "limit %s mV" % fmt(limit), fontsize=7,
+            color="tab:red", ha="right", transform=ax.transAxes)
+    ax.set_ylim(0, limit * 1.1)
+    ax.set_xlabel("sense current (A)", fontsize=8)
+    ax.set_ylabel("highest input-node voltage over a conversion (mV)", fontsize=8)
+    style(ax)
+    ax.legend(fontsize=7, loc="upper left")
+    ax.set_title("Input node against current (transistors, %s extracted)" % extracted, fontsize=9)
+    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    save(plt, fig, out, "conv bench, spec/conv/CORNER_iin_X/run.log (vin_max_mv), corners %s, commit %s"
+         % (", ".join(c for c in corners if vin.get(c)), commit))
+
+
+def plot_trim_error(plt, trims, corners, lim, lim_stretch, commit, out):
+    fig, ax = plt.subplots(figsize=FIGSIZE)
+    for c in corners:
+        if c in trims:
+            ax.semilogx([r[0] for r in trims[c]], [r[4] for r in trims[c]], "o-", ms=2.5, lw=1.0,
+                        color=colour(c), label=c)
+    # the scale follows the errors; a limit off that scale is named instead
+    top = 1.25 * max(abs(r[4]) for c in trims for r in trims[c])
+    top = max(top, 0.05)
+    off = []
+    for y, ls, name in ((lim, "--", "limit"), (lim_stretch, ":", "stretch")):
+        if y <= top:
+            ax.axhline(y, color="tab:red", lw=0.8, ls=ls)
+            ax.axhline(-y, color="tab:red", lw=0.8, ls=ls)
+        else:
+            off.append("%s +/-%s %%" % (name, fmt(y)))
+    ax.set_ylim(-top, top)
+    if off:
+        ax.text(0.02, 0.97, "off this scale: " + ", ".join(off), transform=ax.transAxes,
+                fontsize=7, color="tab:red", va="top")
+    ax.set_xlabel("sense current (A)", fontsize=8)
+    ax.set_ylabel("reading error after trim (%%); limit +/-%s (stretch +/-%s)"
+                  % (fmt(lim), fmt(lim_stretch)), fontsize=8)
+    style(ax)
+    ax.legend(fontsize=7, loc="lower right")
+    ax.set_title("Trimmed reading error against current, trimmed and read at each corner (model)",
+                 fontsize=9)
+    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    save(plt, fig, out, "trim bench (model), spec/trim/CORNER/trim.csv (err_pct), corners %s, commit %s"
+         % (", ".join(c for c in corners if c in trims), commit))
+
+
+def plot_step(plt, wave, vdd, commit, out, extracted):
+    import numpy as np
+    t, vo, p1e, p1, p2 = (np.array(wave[k]) for k in ("time", "v(vout)", "v(p1e)", "v(p1)", "v(p2)"))
+    # the deck's cycle 2: clk rises at 7.9 us, V_IN 25 mV; its VOUT at 11.9 us;
+    # the same input settled after a 20 us amplify phase at 45.9 us
+    v0 = float(np.interp(7.9e-6, t, vo))
+    vl = float(np.interp(45.9e-6, t, vo))
+    fig, (a, b) = plt.subplots(1, 2, figsize=FIGSIZE, gridspec_kw={"width_ratios": [3, 2]})
+    w = (t >= 7.8e-6) & (t <= 11.95e-6)
+    for sig, name, col in ((p1e, "p1e: S3 on (reset, offset stored)", "0.80"),
+                           (p1, "p1: S1 on (Cs tracks iin)", "#cfe3f5"),
+                           (p2, "p2: amplify", "#d8f0d0")):
+        hi = (sig > vdd / 2) & w
+        a.fill_between(t[w] * 1e6, 0, 1.0, where=hi[w], color=col, alpha=0.7, lw=0,
+                       transform=a.get_xaxis_transform(), label=name)
+    a.plot(t[w] * 1e6, vo[w], "-", color="tab:blue", lw=1.2, label="VOUT")
+    a.axhline(vl, color="0.3", lw=0.6, ls="--")
+    a.axvline(11.9, color="0.3", lw=0.6, ls=":")
+    a.text(11.85, 0.5 * (v0 + vl), "clk rises:\nVOUT read", fontsize=6.5, ha="right")
+    a.set_xlabel("time (us)", fontsize=8)
+    a.set_ylabel("VOUT (V)", fontsize=8)
+    a.set_title("One cycle, V_IN 0 -> 25 mV", fontsize=8.5)
+    a.legend(fontsize=6.5, loc="lower right")
+    style(a)
+    # the amplify phase: p2 high in the cycle, up to the next clk rising (11.9 us)
+    amp = (t >= 9.92e-6) & (t <= 11.9e-6)
+    err = np.abs(vo[amp] - vl)
+    b.semilogy((t[amp] - 9.917e-6) * 1e6, np.maximum(err, 1e-7) * 1e3, "-", color="tab:blue", lw=1.0)
+    b.axhline(0.01 * abs(vl - v0) * 1e3, color="tab:red", lw=0.8, ls="--")
+    b.text(0.05, 0.01 * abs(vl - v0) * 1e3 * 1.3, "1% of the step", fontsize=7, color="tab:red")
+    b.set_xlabel("time in the amplify phase (us)", fontsize=8)
+    b.set_ylabel("|VOUT - settled VOUT| (mV)", fontsize=8)
+    b.set_title("Settling in the 2 us phase", fontsize=8.5)
+    style(b)
+    fig.suptitle("Amplifier step at tt (scamp %s)" % extracted, fontsize=9)
+    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    save(plt, fig, out, "scamp bench at tt, rerun of spec/scamp/tt/run.sp with wrdata, commit %s" % commit)
+
+
+# ---- the scamp rerun ----
+
+def rerun_scamp(runs, commit):
+    """Rerun the scamp bench's tt deck with a wrdata line after its tran; return
+    the waveform (dict of lists) and vdd, or None."""
+    d = os.path.join(runs, "sukdecade", "spec", "scamp", "tt")
+    init = os.path.join(runs, "sukdecade", "spice")
+    deck = read_text(os.path.join(d, "run.sp"))
+    log = read_text(os.path.join(d, "run.log"))
+    if not os.path.isfile(os.path.join(init, ".spiceinit")):
+        miss.add("%s/.spiceinit is missing" % rel(init))
+        return None, None, None
+    if deck is None or log is None:
+        return None, None, None
+    want = figures(log, os.path.join(d, "run.log"), ["gain", "settle_pct"])
+    m = re.search(r"^\.param vdd=(\S+)", deck, re.M)
+    trans = re.findall(r"^\s*tran\s.*$", deck, re.M)
+    if not m or len(trans) != 1:
+        miss.add("%s/run.sp: no '.param vdd=' line or not one tran line" % rel(d))
+        return None, None, None
+    vdd = float(m.group(1))
+    out = os.path.join(ROOT, "build", "datasheet", "scamp_tt")
+    os.makedirs(out, exist_ok=True)
+    data = os.path.join(out, "step.txt")
+    if os.path.exists(data):
+        os.remove(data)
+    # relative includes are the run folder's (cells.spice)
+    deck = re.sub(r"^(\.include\s+)(?![/$])(\S+)",
+                  lambda k: k.group(1) + os.path.join(os.path.abspath(d), k.group(2)), deck, flags=re.M)
+    deck = deck.replace(trans[0], trans[0] + "\nset wr_singlescale\nset wr_vecnames\n"
+                        "wrdata %s v(vout) v(p1e) v(p1) v(p2)" % data, 1)
+    path = os.path.join(out, "run.sp")
+    with open(path, "w") as f:
+        f.write(deck)
+    env = dict(os.environ, SPICE_USERINIT_DIR=os.path.abspath(init))
+    try:
+        p = subprocess.run(["ngspice", "-b", path], cwd=out, env=env, capture_output=True,
+                           text=True, timeout=1800)
+    except (OSError, subprocess.TimeoutExpired) as e:
+        miss.add("the scamp rerun (%s) did not run: %s" % (rel(path), e))
+        return None, None, None
+    with open(os.path.join(out, "run.log"), "w") as f:
+        f.write(p.stdout + p.stderr)
+    got = figures(p.stdout, os.path.join(out, "run.log"), ["gain"])
+    if p.returncode != 0 or "gain" not in got:
+        miss.add("the scamp rerun failed (exit %d), see %s" % (p.returncode, rel(out) + "/run.log"))
+        return None, None, None
+    if "gain" in want and abs(got["gain"][0] / want["gain"][0] - 1) > 1e-4:
+        miss.add("the scamp rerun's gain %g is not the run's %g" % (got["gain"][0], want["gain"][0]))
+        return None, None, None
+    try:
+        with open(data) as f:
+            head = f.readline().split()
+            cols = [[float(x) for x in l.split()] for l in f if l.strip()]
+    except (OSError, ValueError) as e:
+        miss.add("the scamp rerun's waveform %s: %s" % (rel(data), e))
+        return None, None, None
+    need = ["time", "v(vout)", "v(p1e)", "v(p1)", "v(p2)"]
+    if head != need or not cols or any(len(r) != len(need) for r in cols) or cols[-1][0] < 46e-6:
+        miss.add("the scamp rerun's waveform %s is not %s to 46 us" % (rel(data), " ".join(need)))
+        return None, None, None
+    wave = {k: [r[j] for r in cols] for j, k in enumerate(need)}
+    return wave, vdd, want
+
+
+# ---- the datasheet ----
+
+PINS = """| pin | dir | domain | meaning |
+|---|---|---|---|
+| iin | analog in | 0 to 50 mV | input node: sense current in, bank drains, S1 |
+| itest | analog out | near 0 V | test current 1 mA / 10^k with tm = 10 and frc = k; the tester holds it near 0 V and measures it |
+| vout | analog out | 0.15 to 1.35 V | VRST + 24 V_IN, valid in phase 2; load 1 pF |
+| code0..code4 | out | vdd | one-hot final range of the last conversion, code0 = R0 (12.5 ohm, highest currents); set at the start of cycle 8, before DONE rises, held a frame; zero until the first DONE after en |
+| done | out | vdd | high in phase 2 of cycle 8 when the range is final; the host samples VOUT and CODE at its falling edge (clk rising) |
+| clk | in | vdd | 250 kHz, 50%: phase 1 = clk high, phase 2 = clk low |
+| en | in | vdd | 0: every flop cleared at once, R0 on, test source off, DONE low; release passes two flops |
+| tm0, tm1 | in | vdd | test mode: 00 off, 01 test current into iin, 10 to the itest pin, 11 as 00; acts only with a forced range; two-flop synchroniser, a change restarts the frame (take the second DONE) |
+| frc0..frc2 | in | vdd | 0..4 force R0..R4 (no search, OVR ignored, test decade = frc); 5..7 automatic search; two-flop synchroniser, a change restarts the frame |
+| vrst, vthr, vovr | ref in | | 0.20 V reset level; 0.26 V threshold (vrst + 60 mV); 1.15 V overrange (vrst + 0.95 V) |
+| ibias | ref in | | 10 uA into an NMOS diode |
+| vdd, vss | supply | | 1.62 V to 1.98 V; one ground |
+"""
+
+DIAGRAM = """```
+        iin (sense current; bench: ideal source || 1 Mohm || 5 pF)
+         |
+  +------+-----------------------------+-------------------+
+  | bank: R0..R4 = 12.5 ohm x 10^k     | itest: cascoded   |--- itest pin
+  | nfet_01v8 in triode, L >= 2.5 um   | decade source,    |    (tester ammeter
+  | on R0..R2; R0 in five segments     | 1 mA / 10^k,      |     near 0 V)
+  | turned on in sequence; make-before-| NMOS steering, en |
+  | break drivers, R0 on while en = 0  |                   |
+  +------+-----------------------------+-------------------+
+         | V_IN = I x R_k  (2.5 .. 25 mV in range)
+  +------v------------------------------------+   cmp:  PMOS-input StrongARM, VOUT vs VTHR -> CMP
+  | scamp: S1(p1) iin-Cs, S2(p2) Cs-vss,      |-->  cmpn: NMOS-input StrongARM, VOUT vs VOVR -> OVR
+  |  S3(p1e) out-x (+ dummy),                 |        (each behind a preamplifier; evaluates from
+  |  Cs = 24 Cu, Cf = Cu; Miller OTA, + at VRST|        strb rising, then resets itself)
+  +------+------------------------------------+
+         VOUT = VRST + 24 V_IN (valid in phase 2)
+  clkgen: clk -> p1 p1e p2 strb lclk           ctrl.sv (lclk): search, overrange
+  bias: ibias 10 uA -> OTA, itest, clkgen      restart, test mode, forced range,
+                                               frame -> sel, code, done
+```"""
+
+FRAME = """```
+           cycle 1    cycle 2    cycle 3          cycle 8    cycle 1 (next frame)
+clk        ~~~~____   ~~~~____   ~~~~____   ...   ~~~~____   ~~~~____
+            p1  p2     p1  p2     p1  p2           p1  p2     p1  p2
+range      R0         R0 or R1   ...              final      R0
+CODE       last result ...........................| final of this frame ......
+DONE       ________   ________   ________         ____~~~~   ________
+                                                          ^ clk rises, DONE falls:
+                                                            the host samples VOUT and CODE
+```
+(~ high, _ low.) At each clk rising edge both comparators judge the VOUT of
+the phase 2 just ended; lclk then moves the logic, p1e resets VOUT to VRST
+and p1 tracks iin; at clk falling the input is sampled and phase 2
+amplifies it."""
+
+
+def main(argv):
+    args = [a for a in argv[1:]]
+    stand_in = None
+    if "--stand-in" in args:
+        i = args.index("--stand-in")
+        if i + 1 >= len(args):
+            sys.exit("usage: datasheet.py RUNS COMMIT [--stand-in DIR]")
+        stand_in = args[i + 1]
+        del args[i:i + 2]
+    if len(args) != 2:
+        sys.exit("usage: datasheet.py RUNS COMMIT [--stand-in DIR]")
+    runs, commit_arg = os.path.abspath(args[0]), args[1]
+    rc, out = git("rev-parse", "--short=12", "--verify", commit_arg + "^{commit}")
+    if rc != 0:
+        sys.exit("datasheet: %s is not a commit of this repository" % commit_arg)
+    commit = out.decode().strip()
+    if not os.path.isdir(runs):
+        sys.exit("datasheet: %s is not a folder" % runs)
+    plt = plt_module()
+    # curves are drawn into a staging folder and moved into doc/ only when
+    # nothing is missing; a stand-in writes into its own folder
+    stage = os.path.abspath(stand_in) if stand_in else os.path.join(ROOT, "build", "datasheet", "doc")
+    os.makedirs(stage, exist_ok=True)
+
+    def dest(p):
+        return os.path.join(stage, os.path.basename(p))
+
+    cfgs = {"sukdecade": config(commit, "signoff/sukdecade.toml"),
+            "bank": config(commit, "signoff/bank.toml"),
+            "scamp": config(commit, "signoff/scamp.toml")}
+    run = {n: Run(runs, n, c) for n, c in cfgs.items()}
+    for r in run.values():
+        r.check_inputs(commit)
+    suk = run["sukdecade"]
+    corners = suk.corners or ["tt"]
+    spec_dir = os.path.join(runs, "sukdecade", "spec")
+    drawn = [c["name"] for c in cfgs["sukdecade"]["cell"] if c.get("layout")]
+    extracted = " and ".join(drawn) or "no block"
+    scamp_net = "extracted" if "scamp" in drawn else "on its schematic"
+
+    # -- trim (every corner) and the reading formula's c_k
+    trims, tables = {}, {}
+    for c in corners:
+        p = os.path.join(spec_dir, "trim", c, "trim.csv")
+        rows = read_csv(p, ["i_a", "range", "vout_v", "i_read_a", "err_pct"])
+        if rows is not None:
+            rows = floats(rows, p, 5)
+            if rows is not None and len(rows) < 50:
+                miss.add("%s holds %d currents, not 51" % (rel(p), len(rows)))
+            elif rows is not None:
+                trims[c] = rows
+        p = os.path.join(spec_dir, "trim", c, "trim_table.csv")
+        rows = read_csv(p, ["range", "v0_v", "i_test_a", "v1_v", "g_v_per_a", "c_per_v"])
+        if rows is not None:
+            rows = floats(rows, p, 6)
+            if rows is not None and [int(r[0]) for r in rows] != list(range(5)):
+                miss.add("%s does not hold ranges 0..4" % rel(p))
+            elif rows is not None:
+                tables[c] = rows
+    ck = {}
+    text = at_commit(commit, "model/trim_ck.txt")
+    if text is not None:
+        for l in text.splitlines():
+            w = l.split("#")[0].split()
+            if w:
+                try:
+                    ck[int(w[0])] = float(w[1])
+                except (ValueError, IndexError):
+                    miss.add("model/trim_ck.txt at %s: unread line %r" % (commit, l))
+        if sorted(ck) != list(range(5)):
+            miss.add("model/trim_ck.txt at %s holds ranges %s, not 0..4" % (commit, sorted(ck)))
+            ck = {}
+    for c, t in tables.items():
+        if ck and any(abs(r[5] - ck[int(r[0])]) > 1e-9 + 1e-4 * abs(ck[int(r[0])]) for r in t):
+            miss.add("spec/trim/%s/trim_table.csv used c_k %s, not model/trim_ck.txt's at %s: "
+                     "the run is not of this commit" % (c, [r[5] for r in t], commit))
+
+    # -- the model against the transistors (every corner)
+    cases = {}
+    for c in corners:
+        p = os.path.join(spec_dir, "model", c, "cases.csv")
+        rows = read_csv(p, None)
+        if rows is not None:
+            rows = floats(rows, p, 7)
+            if rows is not None:
+                cases[c] = rows
+
+    # -- the input node at the input_node row's currents (every corner)
+    vin = {}
+    node_row = suk.rows.get("input_node")
+    node_limit = node_row.get("max") if node_row else None
+    if node_row is None:
+        miss.add("row input_node is not in signoff/sukdecade.toml at %s" % commit)
+        currents = []
+    else:
+        currents = node_row["at"]["iin"]
+    for c in node_row.get("corners", corners) if node_row else []:
+        for x in currents:
+            p = os.path.join(spec_dir, "conv", folder_of("%s iin=%s" % (c, x)), "run.log")
+            f = figures(read_text(p), p, ["vin_max_mv"])
+            if "vin_max_mv" in f:
+                vin.setdefault(c, {})[si(x)] = f["vin_max_mv"][0]
+
+    # -- the logic's power (flow, one run)
+    p = os.path.join(spec_dir, "flow", "tt", "command.log")
+    flow_power = figures(read_text(p), p, ["power_uw_slow", "power_uw_fast"])
+
+    # -- areas of the drawn blocks (their own runs' lvs)
+    area = {b: run[b].area(b) for b in ("bank", "scamp")}
+
+    # -- layout pictures (committed)
+    for b, png in LAYOUT_PNG.items():
+        if git("cat-file", "-e", "%s:%s" % (commit, png))[0] != 0:
+            miss.add("%s is not in commit %s (make pictures)" % (png, commit))
+
+    # -- the amplifier's step
+    wave, vdd, scamp_figs = rerun_scamp(runs, commit)
+
+    # ---- curves ----
+    srcs = {}
+    trim_row = suk.rows.get("trim", {})
+    trim1_row = suk.rows.get("trim_1pct", {})
+    if trims:
+        plot_vout(plt, trims, corners, commit, dest(PNG["vout"]))
+        srcs["vout"] = True
+        if trim_row.get("max") is not None and trim1_row.get("max") is not None:
+            plot_trim_error(plt, trims, corners, trim_row["max"], trim1_row["max"], commit,
+                            dest(PNG["trim_error"]))
+            srcs["trim_error"] = True
+        else:
+            miss.add("rows trim and trim_1pct's limits at %s" % commit)
+    if vin and node_limit is not None:
+        plot_input_node(plt, vin, corners, node_limit, commit, dest(PNG["input_node"]), extracted)
+        srcs["input_node"] = True
+    if wave is not None:
+        plot_step(plt, wave, vdd, commit, dest(PNG["step"]), scamp_net)
+        srcs["step"] = True
+
+    def fig_ref(key, alt):
+        if key not in srcs:
+            return "MISSING: %s (%s)" % (alt, PNG[key])
+        return "![%s](%s)" % (alt, os.path.basename(PNG[key]))
+
+    # ---- text ----
+    L = []
+    w = L.append
+    w("# sukdecade datasheet")
+    w("")
+    if stand_in:
+        w("**STAND-IN: not from a sign-off run.** Written from the partial run folder `%s` "
+          "to try the generator; every item that run lacks reads MISSING. Do not commit it "
+          "as the datasheet." % os.path.relpath(runs, ROOT))
+        w("")
+    w("Generated by scripts/datasheet.py from the sign-off runs of commit `%s` (`make test`: "
+      "signoff/sukdecade.toml, signoff/bank.toml, signoff/scamp.toml); do not edit by hand. "
+      "Every figure below names its bench and corner; the commit is that one." % commit)
+    w("")
+    w("Verdicts of the runs:")
+    w("")
+    for n in ("sukdecade", "bank", "scamp"):
+        w("- %s: `%s`" % (n, run[n].verdict()))
+    w("")
+    w("## What it is")
+    w("")
+    w("An autoranging transimpedance front end on SKY130 (1.8 V devices) for a power-management "
+      "chip's load-current telemetry. A sense current of 20 nA to 2 mA flows into a bank of five "
+      "NMOS triode resistors, 12.5 ohm to 125 kohm in decades; a range search steps from the "
+      "lowest resistor up once a cycle while the output is below its threshold, in at most five "
+      "decisions, so the input node stays low at full load and the bottom decades keep their "
+      "signal. An offset-storing switched-capacitor amplifier with a gain of 24 hands the host "
+      "chip's ADC VOUT = VRST + 24 x I x R_k, between 0.15 V and 1.35 V, with a one-hot range "
+      "code and a done flag. A cascoded decade test-current source and a test mode let a tester "
+      "trim each range's gain and offset (see Trim).")
+    w("")
+    w("## Block diagram")
+    w("")
+    w(DIAGRAM)
+    w("")
+    w("The layout core is the bank and the switched-capacitor amplifier (scamp), drawn in Magic "
+      "from the kit's device generators (layout/bank.tcl, layout/scamp.tcl); every bench that "
+      "holds either simulates its capacitance extraction. The comparators, clkgen, itest and "
+      "bias are simulated on their schematics; signoff marks such rows \"on the schematic\".")
+    w("")
+    w("## Pins")
+    w("")
+    w(PINS)
+    # ---- timing
+    w("## Timing and the host's rules")
+    w("")
+    w("One conversion is a frame of 8 cycles of the 250 kHz clock (32 us, 31.25 kS/s). Cycle 1 "
+      "selects R0; the decision at the start of each cycle steps to the next resistor while VOUT "
+      "is below VTHR, else freezes the range; OVR on a range above R0 returns to R0 and restarts "
+      "the frame. DONE is high in phase 2 of cycle 8 when the range is final.")
+    w("")
+    w(FRAME)
+    w("")
+    w("The host:")
+    w("")
+    w("1. samples VOUT and CODE at DONE falling (clk rising); VOUT holds until p1e rises "
+      "(row `clk_p1e` below: clk rising to p1e rising);")
+    w("2. discards a result with CODE above R0 and VOUT above VOVR (1.15 V): an overrange caught "
+      "too late for the logic (a step in cycle 8's phase 1); the next frame restarts from R0 "
+      "(the loadstep bench applies this rule: rows `loadstep_*`);")
+    w("3. after en rises, reads CODE as zero until the first DONE; after a change of tm or frc, "
+      "takes the second DONE (the first may be of a frame in the old mode);")
+    w("4. reads the current as I = (VOUT - VRST) / (24 R_k) untrimmed, R_k = 12.5 ohm x 10^k for "
+      "CODE = R_k, or with the trim's reading formula (Trim).")
+    w("")
+    w("Edges of a cycle (clkgen on transistors, every corner; sukdecade run, spec/values.csv, "
+      "commit `%s`):" % commit)
+    w("")
+    w(CHAR_HEAD)
+    for name in TIMING_ROWS:
+        w(char_line(suk, name))
+    w("")
+    # ---- electrical characteristics
+    w("## Electrical characteristics")
+    w("")
+    w("Min and max over the corners (and the points and mismatch samples each row is judged at), "
+      "typ at tt, from each run's spec/values.csv; limit, worst point and status as signoff "
+      "judged them (spec/table.md), commit `%s`. Corners: %s." % (commit, "; ".join(
+          "%s (%s, %s V, %s C)" % (c["name"], c.get("process"), fmt(c.get("vdd")), fmt(c.get("temp")))
+          for c in cfgs["sukdecade"]["corner"]) or miss.add("corners of signoff/sukdecade.toml")))
+    w("Rows from signoff/bank.toml and signoff/scamp.toml are judged on the drawn block alone in "
+      "its own run; all others in the sukdecade run.")
+    w("")
+    for title, rows in SECTIONS:
+        w("### " + title)
+        w("")
+        w(CHAR_HEAD)
+        for cfg_name, name in rows:
+            w(char_line(run[cfg_name], name))
+        w("")
+    # ---- curves
+    w("## Curves")
+    w("")
+    w("VOUT and the final range against the sense current, the automatic search at 51 currents from "
+      "20 nA to 2 mA at each corner. This is the real-number model (model/sukdecade_rnm.sv with "
+      "rtl/ctrl.sv, its parameters characterised from the transistors at that corner), not a "
+      "transistor run: trim bench, spec/trim/CORNER/trim.csv, commit `%s`." % commit)
+    w("")
+    w(fig_ref("vout", "VOUT and range against current"))
+    w("")
+    w("The highest input-node voltage over a whole conversion at the input_node row's %d currents, "
+      "each corner, on transistors with %s extracted: conv bench, spec/conv/CORNER_iin_X/run.log "
+      "(vin_max_mv), commit `%s`." % (len(currents), extracted, commit))
+    w("")
+    w(fig_ref("input_node", "input node against current"))
+    w("")
+    w("The reading error after trim, trimmed and read at the same corner, at the same 51 currents "
+      "(model): trim bench, spec/trim/CORNER/trim.csv (err_pct), commit `%s`." % commit)
+    w("")
+    w(fig_ref("trim_error", "trimmed error against current"))
+    w("")
+    if scamp_figs is not None and "gain" in scamp_figs and "settle_pct" in scamp_figs:
+        gs = "gain %s and settle_pct %s %% in that run" % (
+            " / ".join(fmt(g) for g in scamp_figs["gain"]),
+            " / ".join(fmt(s) for s in scamp_figs["settle_pct"]))
+    else:
+        gs = miss.add("the scamp run's gain and settle_pct (spec/scamp/tt/run.log)")
+    w("The amplifier alone on ideal phases at tt (scamp %s; both comparators and 1 pF on vout): "
+      "one cycle with V_IN stepped from 0 to 25 mV, and the error against the same input settled "
+      "over a 20 us phase. The scamp bench's own tt deck (spec/scamp/tt/run.sp) rerun with a wrdata "
+      "line, commit `%s`; its printed gain matched the run's (%s)." % (scamp_net, commit, gs))
+    w("")
+    w(fig_ref("step", "amplifier step"))
+    w("")
+    # ---- model table
+    w("### The model against the transistors")
+    w("")
+    w("VOUT at the end of phase 2 of cycle 3, each case's current held on its final range; the "
+      "first five are the model row's mid-decade currents, the rest both ends of each decade. "
+      "Model bench at tt, spec/model/tt/cases.csv, commit `%s`." % commit)
+    w("")
+    w("| current (A) | range | VOUT model (V) | VOUT transistors (V) | sampled input, model (mV) | sampled input, transistors (mV) | deviation of VOUT - VRST (%) |")
+    w("|---|---|---|---|---|---|---|")
+    if "tt" in cases:
+        for r in cases["tt"]:
+            w("| %s | R%d | %s | %s | %s | %s | %s |" % (fmt(r[0]), int(r[1]), fmt(r[2]), fmt(r[3]),
+                                                       fmt(1e3 * r[4]), fmt(1e3 * r[5]), fmt(r[6])))
+    else:
+        w("| MISSING: spec/model/tt/cases.csv | | | | | | |")
+    w("")
+    # ---- power and area
+    w("## Power and area")
+    w("")
+    prow, pvals, _ = suk.row("power")
+    ptt = [v[1] for v in pvals if v[0].split()[0] == "tt"]
+    supply = ptt[0] if ptt else None
+    if supply is None:
+        miss.add("the power row's value at tt")
+    w("Supply power while converting at tt, on transistors, test source off, sense current "
+      "excluded (power bench, tt, commit `%s`): **%s mW**. The range-search logic runs in "
+      "d_cosim in that bench and draws nothing there; its own power comes from the OpenROAD flow "
+      "(sky130hd, rtl/ctrl.sv placed and routed, report_power with the activity its bench "
+      "simulated; flow bench, spec/flow/tt/command.log, commit `%s`): **%s uW** at the flow's "
+      "slow corner and **%s uW** at its fast corner." % (
+          commit, fmt(supply) if supply is not None else "MISSING", commit,
+          fmt(flow_power["power_uw_slow"][0]) if "power_uw_slow" in flow_power else "MISSING",
+          fmt(flow_power["power_uw_fast"][0]) if "power_uw_fast" in flow_power else "MISSING"))
+    if supply is not None and len(flow_power) == 2:
+        logic = max(flow_power["power_uw_slow"][0], flow_power["power_uw_fast"][0]) / 1000
+        w("Their sum, with the larger logic figure: **%s mW** (the power row's limit, %s mW, is on "
+          "the supply power alone)." % (fmt(supply + logic), fmt(prow["max"]) if prow else "MISSING"))
+    w("")
+    w(CHAR_HEAD)
+    for name in POWER_ROWS:
+        w(char_line(suk, name))
+    w("")
+    (ab, sb), (asc, ssc) = area["bank"], area["scamp"]
+    if ab is not None and asc is not None:
+        w("Area of the drawn core, from the lvs check of each block's own run (bank run and scamp "
+          "run, report.json, commit `{}`): bank {:,.0f} um2 (lvs {}) + scamp {:,.0f} um2 (lvs {}) = **{:,.0f} um2, "
+          "{} mm2**, against the architecture's target of 0.03 mm2.".format(
+              commit, ab, sb, asc, ssc, ab + asc, fmt((ab + asc) / 1e6)))
+    else:
+        w("Area of the drawn core: MISSING (report.json of the bank and scamp runs).")
+    w("")
+    w("The drawn core (pictures from `make pictures`, KLayout, of the layout that `make layout` "
+      "draws at this commit):")
+    w("")
+    w("![bank layout](bank-layout.png)")
+    w("")
+    w("![scamp layout](scamp-layout.png)")
+    w("")
+    # ---- trim
+    w("## Trim")
+    w("")
+    w("The tester trims each range once, with the sense current off (its input at zero current), "
+      "en high, the clock and references running, and the itest pin held near 0 V by its "
+      "ammeter. A change of tm or frc restarts the frame; each reading is taken at the second "
+      "DONE after the change, VOUT at DONE falling.")
+    w("")
+    w("For each range k = 0 to 4:")
+    w("")
+    w("1. set frc = k (R_k forced: no search, OVR ignored, test decade k) and tm = 00; at the "
+      "second DONE read VOUT = **V0_k**;")
+    w("2. set tm = 10 (the test current to the itest pin); at the second DONE read the itest "
+      "pin's current = **I_k** (about 1 mA / 10^k);")
+    w("3. set tm = 01 (the same test current into iin); at the second DONE read VOUT = **V1_k**;")
+    w("4. store V0_k, V1_k and **G_k = (V1_k - V0_k) / I_k**.")
+    w("")
+    w("Then set frc = 5 to 7 and tm = 00 for the automatic search. A result with CODE = R_k is read as")
+    w("")
+    w("    I = (VOUT - V0_k) / (G_k (1 + c_k (VOUT - V1_k)))")
+    w("")
+    w("where c_k (1/V) is a design constant of each range, the same for every part: the bank's "
+      "curvature left after the two-point trim (triode and velocity saturation). It is fitted by "
+      "the trim bench at tt on the model (`make trim-ck`) and committed in model/trim_ck.txt; at "
+      "commit `%s`:" % commit)
+    w("")
+    w("| range | c_k (1/V) |")
+    w("|---|---|")
+    for k in range(5):
+        w("| R%d | %s |" % (k, fmt(ck[k]) if k in ck else "MISSING"))
+    w("")
+    w("The trim the model gives at tt (trim bench, spec/trim/tt/trim_table.csv, commit `%s`):" % commit)
+    w("")
+    w("| range | V0_k (V) | I_k (A) | V1_k (V) | G_k (V/A) | c_k (1/V) |")
+    w("|---|---|---|---|---|---|")
+    if "tt" in tables:
+        for r in tables["tt"]:
+            w("| R%d | %s | %s | %s | %s | %s |" % (int(r[0]), fmt(r[1]), fmt(r[2]), fmt(r[3]),
+                                                   fmt(r[4]), fmt(r[5])))
+    else:
+        w("| MISSING: spec/trim/tt/trim_table.csv | | | | | |")
+    w("")
+    w("The largest reading error after this trim at each corner is the row `trim` above, and its "
+      "curve is in Curves. The test current reaches the itest pin (0 V) and iin (up to 25 mV) "
+      "alike to the row `itest_compliance`.")
+    w("")
+    # ---- sources
+    w("## Sources")
+    w("")
+    w("Runs: `%s/{sukdecade,bank,scamp}` of `make test` on commit `%s`. Generator: "
+      "scripts/datasheet.py (`make datasheet`). The curves: %s." % (
+          os.path.relpath(runs, ROOT), commit,
+          ", ".join(os.path.basename(PNG[k]) for k in PNG)))
+    w("")
+
+    text = "\n".join(L) + "\n"
+    for m in miss.items:
+        print("datasheet: %s" % m, file=sys.stderr)
+    if miss.items and not stand_in:
+        print("datasheet: %d items missing or not of this commit; nothing written to doc/"
+              % len(miss.items),
+              file=sys.stderr)
+        return 1
+    with open(dest("datasheet.md"), "w") as f:
+        f.write(text)
+    if stand_in:
+        print("datasheet: stand-in %s/datasheet.md with %d curves, %d items missing"
+              % (stand_in, len(srcs), len(miss.items)))
+        return 1 if miss.items else 0
+    for k in PNG:
+        os.replace(dest(PNG[k]), os.path.join(ROOT, PNG[k]))
+    os.replace(dest("datasheet.md"), os.path.join(ROOT, "doc", "datasheet.md"))
+    print("datasheet: wrote doc/datasheet.md and %d curves from the runs of %s" % (len(PNG), commit))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

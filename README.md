@@ -166,6 +166,7 @@ simulator's load time per iteration grows with both (doc/design-notes.md,
     make test       # lint, the logic's bench, the layout, then the three sign-off runs (what .ci/run calls)
     make results    # copies the last run's tables into this README
     make pictures   # remakes doc/bank-layout.png and doc/scamp-layout.png from the layout (KLayout)
+    make datasheet  # doc/datasheet.md and its curves (doc/datasheet-*.png) from the last make test's runs
 
 `make test` needs `signoff`, the sign-off command of this machine. The
 project's sign-off is its runs of signoff/bank.toml and signoff/scamp.toml
