@@ -96,13 +96,15 @@ doc/%-layout.png: build/layout/%.gds scripts/layout_png.py
 	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@
 
 # The logic through the OpenROAD flow scripts ($FLOW_HOME) on sky130hd, from
-# scratch, every run folder in build/flow/ (flow/config.mk, flow/constraint.sdc).
+# scratch, every run folder in FLOW_DIR (build/flow/ by default; the flow
+# bench gives each of its runs its own, since signoff runs a no_corners
+# command bench at every corner at once) (flow/config.mk, flow/constraint.sdc).
 # First the activity bench (flow/activity_tb.sv in Icarus) whose VCD gives the
 # switching activity of the flow's power figures (flow/power.tcl). Fails when
 # any step fails; scripts/flow_figures.py reads the flow's reports.
 # The recipe is silent (signoff reads this bench's output for figures): the
 # steps' output is in build/flow/*.log.
-FLOW_DIR := $(CURDIR)/build/flow
+FLOW_DIR ?= $(CURDIR)/build/flow
 flow:
 	@[ -n "$(FLOW_HOME)" ] && [ -f "$(FLOW_HOME)/Makefile" ] || { echo "flow: FLOW_HOME does not hold the OpenROAD flow scripts: '$(FLOW_HOME)'"; exit 1; }
 	@rm -rf $(FLOW_DIR) && mkdir -p $(FLOW_DIR)

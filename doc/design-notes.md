@@ -612,6 +612,14 @@ bench, on the branch that adds flow/.
   build/flow/*.log. Shown by: the bench's next run, only the script's
   figures.
 
+- **The flow bench's four runs emptied each other's folder.** signoff runs
+  a no_corners command bench at each of the four corners, at once; each run
+  of `make flow` began with `rm -rf build/flow`, and in a run of all four
+  three stopped in synthesis (found while writing the datasheet generator).
+  Fix: `make flow FLOW_DIR=$SIGNOFF_DIR/flow`, each run in its own folder.
+  Shown by: the flow bench at tt and ss_cold at once, both with failures 0,
+  setup 9.42 ns, hold 0.08 ns (signoff sim, 89 CPU-s each).
+
 ## testmode: the transistor bench of test mode
 
 Runs: `signoff sim signoff/sukdecade.toml testmode --corner C --samples 0`
