@@ -12,16 +12,25 @@ itest: decade test currents, output flatness, toin/topin match and off leakage
 * Each figure is a DC operating point of this one instance (13 instances
 * in one operating point once fell back to a wrong transient one, doc/design-notes.md).
 
+* itest is fed from the real bias block, as on the chip: the chip bench's
+* ideal 10 uA into bias's ibias, bias's ib_it sink on itest's reference node
+* ib, its other two outputs held at vdd - 0.8 V (mid of the bias bench's
+* range). An ideal 10 uA sink on ib hid that the sink ran out of headroom
+* there (doc/design-notes.md, itest).
+
 * ---- include ----
-* signoff supplies the corner's models, .temp, the param vdd and the cell itest.
+* signoff supplies the corner's models, .temp, the param vdd and the cells
+* itest and bias.
 
 * ---- options ----
 .options reltol=1e-4
 
 * ---- force ----
 Vdd vdd 0 {vdd}
-* the 10 uA reference, sunk out of ib as the bias block does
-Ib ib 0 10u
+* the 10 uA reference into bias, as the chip's benches give it
+Iref vdd ibias 10u
+Vota vdd ib_ota 0.8
+Vclk vdd ib_clk 0.8
 * iin held by Vi, itest held at 0 V by the tester's ammeter Vp
 Vi iin 0 0
 Vp tp 0 0
@@ -35,7 +44,10 @@ Vtoin toin 0 0
 Vtopin topin 0 0
 Ven en 0 {vdd}
 
-* ---- DUT ----
+* ---- DUT: bias and itest, as in spice/sukdecade.spice ----
+* Vib: a 0 V ammeter between itest's ib and the sink's pin
+xbias ibias ib_ota ibt ib_clk vdd 0 bias
+Vib ib ibt 0
 xdut iin tp ib d0 d1 d2 d3 d4 toin topin en vdd 0 itest
 
 * ---- control ----
@@ -44,6 +56,11 @@ set num_threads=1
 op
 let vh = v(vdd)
 set vh = "$&vh"
+* the reference node and the sink's current, with the source off
+let ibv = v(ib)
+let ibu = i(vib) * 1e6
+set ibv = "$&ibv"
+set ibu = "$&ibu"
 * the results live in the const plot: each op starts a plot of its own
 setplot const
 let inom = vector(5)
@@ -105,6 +122,8 @@ let i1u = ip[1] * 1e6
 let i2u = ip[2] * 1e6
 let i3u = ip[3] * 1e6
 let i4u = ip[4] * 1e6
+echo "ib_v = $ibv"
+echo "ib_ua = $ibu"
 echo "i0_ua = $&i0u"
 echo "i1_ua = $&i1u"
 echo "i2_ua = $&i2u"

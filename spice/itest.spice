@@ -5,51 +5,136 @@
 *        dsel0..dsel4  one-hot decade select; toin: current into iin; topin: to itest
 *        en     0: no current; toin = topin (both 0 or both 1) or no dsel: no current
 *        vdd vss
-* A self-biased low-voltage PMOS cascode: the reference stack (top W/L = 2/1 in
-* triode, cascode 8/1, both gates on ib) takes the 10 uA; each decade copies it
-* with the same current density in a top/cascode pair whose gates are switched
-* to ib (selected) or vdd (off: both devices off, no current). The cascode holds
-* the top device's drain: output current flat over 0..25 mV at the output.
+* A self-biased low-voltage PMOS cascode of low-Vt devices (pfet_01v8_lvt):
+* the reference stack (top W/L = 4/1, cascode 16/2, both gates on ib) takes
+* the 10 uA; each decade copies it with the same current density in a
+* top/cascode pair whose gates sit on ib all the time. Low Vt gives ib its
+* headroom: the bias block's ib_it sink (an NMOS self-cascode) holds 10 uA
+* within 1% only above about 0.4 V at its pin (scratch DC sweep, four
+* corners), and ib sits at vdd - 1.01 V (0.61 V) at ss_cold to vdd - 0.72 V
+* at ff_hot, inside the vdd - 0.5..1.1 V at which the bias bench holds its
+* pins (ib_v of the itest bench, which feeds itest from bias). The
+* standard-Vt stack sat at vdd - 1.52 V = 0.10 V at ss_cold and starved the
+* sink (8.1 uA; doc/design-notes.md, itest).
+* A decade is on when its NMOS switch XSDk joins its cascode's drain to the
+* sum node io: a low-Vt PMOS turned off by its gate at vdd leaks too much
+* for the 100 nA decade (105 nA from a 208/1 over 832/1 pair at ff_hot,
+* Vgs = 0, scratch DC). An off decade's drain rises to vdd and its stack
+* carries no current. The cascode holds the top device's drain: output
+* current flat over 0..25 mV at the output.
 * The sum node io reaches iin or itest through NMOS switches, and is pulled to
 * vss when the source is off, so the off iin switch sees |Vds| <= 25 mV only.
 
 .subckt itest iin itest ib dsel0 dsel1 dsel2 dsel3 dsel4 toin topin en vdd vss
 
 * ---- reference: the diode-connected self-cascode at ib (10 uA) ----
-XPRT  nr ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
-XPRC  ib ib nr vdd sky130_fd_pr__pfet_01v8 w=8 l=1
+* top 4/1: twice the W of a 2/1 top, ib 0.09 V higher at ss_cold (over an
+* 8/1 cascode, scratch DC). Cascode 16/2: a decade's drain sits near 0.1 V,
+* 0.5 to 1.2 V below the reference's (ib), and the cascode's DIBL passes
+* that to the top's Vsd; against an 8/1 cascode, a unit copy is +1.0..1.9%
+* high instead of +2.1..4.0%, and moves 0.038..0.050% over 25 mV at its
+* drain instead of 0.073..0.095% (scratch DC, four corners; an 8/2 cascode:
+* +1.1..2.0%, 0.040..0.056%, ib 0.045 V lower)
+XPRT  nr ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1
+XPRC  ib ib nr vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2
 
-* ---- decade branches: top and cascode gates on gk (ib when selected, else vdd) ----
-* I0 = 1 mA: 100 units (W +4% for the finger width, simulated)
-XPT0  nt0 g0 vdd vdd sky130_fd_pr__pfet_01v8 w=208 l=1 nf=40
-XPC0  io g0 nt0 vdd sky130_fd_pr__pfet_01v8 w=832 l=1 nf=80
+* ---- decade branches: top and cascode gates on ib; drain to io through XSDk ----
+* I0 = 1 mA: 100 units, in fingers of the reference's 4 and 16 um (its model bins)
+XPT0  nt0 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=1 nf=100
+XPC0  nd0 ib nt0 vdd sky130_fd_pr__pfet_01v8_lvt w=1600 l=2 nf=100
 * I1 = 100 uA: 10 units
-XPT1  nt1 g1 vdd vdd sky130_fd_pr__pfet_01v8 w=20.8 l=1 nf=4
-XPC1  io g1 nt1 vdd sky130_fd_pr__pfet_01v8 w=83.2 l=1 nf=8
+XPT1  nt1 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=10
+XPC1  nd1 ib nt1 vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=10
 * I2 = 10 uA: 1 unit, as the reference
-XPT2  nt2 g2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1
-XPC2  io g2 nt2 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1
-* I3 = 1 uA: L x 10, W +10% (simulated)
-XPT3  nt3 g3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=10 nf=1
-XPC3  io g3 nt3 vdd sky130_fd_pr__pfet_01v8 w=8.8 l=10 nf=1
-* I4 = 100 nA: top 0.6/20 + 0.6/17 in series (W = 0.6: the 0.42..0.55 um bin fails at ss)
-XPT4  nt4a g4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 nf=1
-XPT4B nt4 g4 nt4a vdd sky130_fd_pr__pfet_01v8 w=0.6 l=17 nf=1
-XPC4  io g4 nt4 vdd sky130_fd_pr__pfet_01v8 w=2.4 l=20 nf=1
+XPT2  nt2 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1
+XPC2  nd2 ib nt2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2
+* I3 = 1 uA: nine unit tops in series over nine unit cascodes in series.
+* Segments of the unit's L keep its short-channel threshold: the stack
+* carries 0.0987..0.0998 of a unit over the four corners, where one 4/10
+* over 16/20 carries 0.085..0.097 (scratch DC, drains at 0.1 V). Nine, not
+* ten: a stack of n carries less than 1/n of a unit.
+XPT301 pt3_1 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1
+XPT302 pt3_2 ib pt3_1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1
+XPT303 pt3_3 ib pt3_2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1
+XPT304 pt3_4 ib pt3_3 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1
+XPT305 pt3_5 ib pt3_4 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1
+XPT306 pt3_6 ib pt3_5 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1
+XPT307 pt3_7 ib pt3_6 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1
+XPT308 pt3_8 ib pt3_7 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1
+XPT309 nt3 ib pt3_8 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1
+XPC301 pc3_1 ib nt3 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2
+XPC302 pc3_2 ib pc3_1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2
+XPC303 pc3_3 ib pc3_2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2
+XPC304 pc3_4 ib pc3_3 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2
+XPC305 pc3_5 ib pc3_4 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2
+XPC306 pc3_6 ib pc3_5 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2
+XPC307 pc3_7 ib pc3_6 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2
+XPC308 pc3_8 ib pc3_7 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2
+XPC309 nd3 ib pc3_8 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2
+* I4 = 100 nA: 23 segments of 1/1 over 23 of 4/2 (a quarter of the unit's
+* W, the unit's L): 0.00975..0.01014 of a unit over the corners, where one
+* 0.8/20 over 1.6/20 carries 0.00932..0.00990 (scratch DC)
+XPT401 pt4_1 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+XPT402 pt4_2 ib pt4_1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+XPT403 pt4_3 ib pt4_2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+XPT404 pt4_4 ib pt4_3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+XPT405 pt4_5 ib pt4_4 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+XPT406 pt4_6 ib pt4_5 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+XPT407 pt4_7 ib pt4_6 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+XPT408 pt4_8 ib pt4_7 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+XPT409 pt4_9 ib pt4_8 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+XPT410 pt4_10 ib pt4_9 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+XPT411 pt4_11 ib pt4_10 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+XPT412 pt4_12 ib pt4_11 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+XPT413 pt4_13 ib pt4_12 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+XPT414 pt4_14 ib pt4_13 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+XPT415 pt4_15 ib pt4_14 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+XPT416 pt4_16 ib pt4_15 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+XPT417 pt4_17 ib pt4_16 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+XPT418 pt4_18 ib pt4_17 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+XPT419 pt4_19 ib pt4_18 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+XPT420 pt4_20 ib pt4_19 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+XPT421 pt4_21 ib pt4_20 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+XPT422 pt4_22 ib pt4_21 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+XPT423 nt4 ib pt4_22 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+XPC401 pc4_1 ib nt4 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+XPC402 pc4_2 ib pc4_1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+XPC403 pc4_3 ib pc4_2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+XPC404 pc4_4 ib pc4_3 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+XPC405 pc4_5 ib pc4_4 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+XPC406 pc4_6 ib pc4_5 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+XPC407 pc4_7 ib pc4_6 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+XPC408 pc4_8 ib pc4_7 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+XPC409 pc4_9 ib pc4_8 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+XPC410 pc4_10 ib pc4_9 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+XPC411 pc4_11 ib pc4_10 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+XPC412 pc4_12 ib pc4_11 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+XPC413 pc4_13 ib pc4_12 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+XPC414 pc4_14 ib pc4_13 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+XPC415 pc4_15 ib pc4_14 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+XPC416 pc4_16 ib pc4_15 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+XPC417 pc4_17 ib pc4_16 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+XPC418 pc4_18 ib pc4_17 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+XPC419 pc4_19 ib pc4_18 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+XPC420 pc4_20 ib pc4_19 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+XPC421 pc4_21 ib pc4_20 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+XPC422 pc4_22 ib pc4_21 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+XPC423 nd4 ib pc4_22 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
 
-* ---- gate switches: gk = ib through an NMOS pass (ib sits 0.1 V at ss_cold to
-* 0.6 V at ff_hot, simulated), else
-* pulled to vdd by a PMOS ----
-XNP0  g0 s0 ib vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XPU0  g0 s0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XNP1  g1 s1 ib vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XPU1  g1 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XNP2  g2 s2 ib vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XPU2  g2 s2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XNP3  g3 s3 ib vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XPU3  g3 s3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XNP4  g4 s4 ib vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XPU4  g4 s4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+* ---- decade select: NMOS from the cascode's drain to io, gate sk (on: vdd) ----
+* L = 0.15: an off switch sees vdd - io, and leaks least for its conductance
+* at the shortest L (ff_hot, source at 50 mV: 3.8 pA at 8/0.15 against 24 pA
+* at 24/0.5, scratch DC). The off switches' leakage reaches io: with XSD0 at
+* 24/0.15 the 100 nA decade moved 0.079% over 25 mV at ff_hot, at 8/0.15
+* 0.055% (scratch rerun of the itest bench). 8/0.15 passes 1 mA with ~0.1 V
+* (the 1 mA decade's own change over 25 mV, 0.068% at ss_cold, is 0.059%
+* at 24/0.15: the switches' drop grows with iin and adds to it); the others
+* as their currents need, at the least width
+XSD0  nd0 s0 io vss sky130_fd_pr__nfet_01v8 w=8 l=0.15
+XSD1  nd1 s1 io vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XSD2  nd2 s2 io vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XSD3  nd3 s3 io vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XSD4  nd4 s4 io vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
 * ---- steering: io to iin (ton) or to itest (tpn); io to vss when off ----
 * W/L = 8/0.15 each: ~0.1 V at 1 mA. L = 0.15 um because the off leakage at
