@@ -13,7 +13,9 @@ sukdecade bias: the three 10 uA sinks over their output range
 VDD vdd 0 {vdd}
 VSS vss 0 0
 Iref vdd ibias 10u
-* PMOS-diode-like loads: each output pin held at vdd - vload
+* PMOS-diode-like loads: each output pin held at vdd - vload, 0.5 to 1.1 V,
+* the range of the blocks' diodes (itest's reference: vdd - 0.72..1.01 V
+* over the corners, the itest bench's ib_v, which runs itest on this sink)
 VOTA vdd ib_ota {vload}
 VIT vdd ib_it {vload}
 VCLK vdd ib_clk {vload}

@@ -1,6 +1,13 @@
 itest: decade test currents, output flatness, toin/topin match and off leakage
 
-* One itest under test, set up case by case between operating points:
+* One itest under test, fed from the real bias block as on the chip: the
+* chip benches' ideal 10 uA into bias's ibias, bias's ib_it sink on itest's
+* reference node ib through the 0 V ammeter Vib, bias's other two outputs
+* held at vdd - 0.8 V (mid of the bias bench's range). An ideal 10 uA sink on
+* ib hid that the sink ran out of headroom there (doc/design-notes.md, itest).
+* Set up case by case between operating points:
+*   source off   ib_v: the reference node; ib_ua: the current that the sink
+*                draws from it
 *   to the pin   decade k to itest (topin), itest held at 0 V by the tester's
 *                ammeter: I_k, against 1 mA / 10^k (err_pct)
 *   into iin     decade k into iin (toin), iin held at 0, 12.5 and 25 mV:
@@ -9,14 +16,10 @@ itest: decade test currents, output flatness, toin/topin match and off leakage
 *   off          iin at 25 mV: (a) steering off (toin = topin = 0) with the
 *                1 mA decade selected, (b) en = 0 with toin and dsel0 high,
 *                (c) no dsel with toin high; the largest is leak_pa
-* Each figure is a DC operating point of this one instance (13 instances
-* in one operating point once fell back to a wrong transient one, doc/design-notes.md).
-
-* itest is fed from the real bias block, as on the chip: the chip bench's
-* ideal 10 uA into bias's ibias, bias's ib_it sink on itest's reference node
-* ib, its other two outputs held at vdd - 0.8 V (mid of the bias bench's
-* range). An ideal 10 uA sink on ib hid that the sink ran out of headroom
-* there (doc/design-notes.md, itest).
+* Each figure is a DC operating point of this one pair (13 instances in one
+* operating point once fell back to a wrong transient one,
+* doc/design-notes.md). 1.8 to 2.5 s of CPU a corner (signoff sim on the
+* circuit of 13161d9).
 
 * ---- include ----
 * signoff supplies the corner's models, .temp, the param vdd and the cells
@@ -27,7 +30,8 @@ itest: decade test currents, output flatness, toin/topin match and off leakage
 
 * ---- force ----
 Vdd vdd 0 {vdd}
-* the 10 uA reference into bias, as the chip's benches give it
+* the 10 uA reference into bias, as the chip's benches give it; bias's OTA
+* and clkgen outputs on PMOS-diode-like loads at vdd - 0.8 V
 Iref vdd ibias 10u
 Vota vdd ib_ota 0.8
 Vclk vdd ib_clk 0.8

@@ -1,7 +1,11 @@
 * bias: 10 uA reference mirrors of sukdecade
 * Ports: ibias (the bench sources 10 uA into an NMOS diode here), ib_ota,
 * ib_it, ib_clk (NMOS mirror drains, each SINKING 10 uA from a block's PMOS
-* diode at vdd - 0.5..1.1 V), vdd, vss.
+* diode at vdd - 0.5..1.1 V), vdd, vss. itest's low-Vt reference sits at
+* vdd - 1.01 V (0.61 V) at ss_cold to vdd - 0.72 V at ff_hot with this sink
+* on it (itest bench, which feeds itest from bias: ib_v, ib_ua 9.97 to
+* 10.03 uA); a standard-Vt one at 0.10 V starved the sink (doc/design-notes.md,
+* itest).
 * Each branch is a self-cascode: a long bottom device under a wide top device
 * whose gate is the same node. The top device holds the bottom's drain at
 * 0.18..0.26 V (bench bias, all corners), the same in the reference and in

@@ -132,13 +132,13 @@ From `make test` on commit `b22c57fc6282`: the three sign-off runs, each with it
 |---|---|---|
 | specification | locked | signoff/sukdecade.limits.toml, an equal copy of the lock |
 | schematic | second cut | every block; R0's turn-on from every range (FC-1) and comparators with no held state (FC-2); the top level runs the logic in d_cosim |
-| schematic simulation | every transistor row met at every corner but the test mode's itest pin current | the comparators, clkgen, itest and bias on their schematics; the stretch noise row is missed, and testmode_itest_r0 and _r4 at ss_cold and ss_hot (signoff/pending) |
+| schematic simulation | every transistor row met at every corner | the comparators, clkgen, itest and bias on their schematics; the stretch noise row is missed. testmode_itest_r0 and _r4, missed at ss_cold and ss_hot in the run above, are met at every corner since itest's low-Vt reference (13161d9: the itest, bias, testmode and power benches rerun, not the whole run; doc/design-notes.md, itest) |
 | layout | bank and scamp drawn | layout/bank.tcl, layout/scamp.tcl (Magic, the kit's generators); `make layout`; pictures doc/bank-layout.png, doc/scamp-layout.png |
 | DRC, LVS | met | signoff/bank.toml and signoff/scamp.toml: KLayout's deck and Magic's full rules, netgen (SIGNOFF PASS for both in the run above) |
 | extraction | capacitance (signoff's, Magic) | the bank's wiring resistance from Magic's resistance extraction: 0.74 ohm against 1.5 (DR-4; bank run above) |
-| extracted simulation | every row met at every corner but testmode_itest_r0 and _r4 at ss_cold and ss_hot | bank and scamp extracted in every bench that holds them: input_node, gain, settling, the bank and scamp rows and the test mode rows (the two missed there come from bias and itest, on their schematics; signoff/pending) |
+| extracted simulation | every row met at every corner | bank and scamp extracted in every bench that holds them: input_node, gain, settling, the bank and scamp rows and the test mode rows (testmode_itest_r0 and _r4 met since 13161d9, as above) |
 | model and trim | not built | pending: model, sukdecade:spec:trim, sukdecade:spec:model |
-| test mode, forced range | logic and transistor bench built | rtl/ctrl.sv forces the range and steers the test current; the logic's bench checks each mode and each change (command bench ctrl, rows logic_failures and logic_checks; planted fault tests/faults/frc_ignored.patch); benches/testmode.sp runs the whole chip (extracted core, logic in d_cosim) through tm = 10 and 01 on forced R0 and R4, one run a corner (539 CPU-seconds over the four, the machine shared): code, VOUT, sampled input and no test current in iin met at every corner; the itest pin current is 11 to 17% low at ss_cold and ss_hot against 10% (bias's ib_it sink out of headroom; doc/design-notes.md; pending) |
+| test mode, forced range | logic and transistor bench built | rtl/ctrl.sv forces the range and steers the test current; the logic's bench checks each mode and each change (command bench ctrl, rows logic_failures and logic_checks; planted fault tests/faults/frc_ignored.patch); benches/testmode.sp runs the whole chip (extracted core, logic in d_cosim) through tm = 10 and 01 on forced R0 and R4, one run a corner (539 CPU-seconds over the four, the machine shared): code, VOUT, sampled input and no test current in iin met at every corner; the itest pin current, 11 to 17% low at ss_cold and ss_hot when bias's ib_it sink ran out of headroom, is within 1.2 to 2.9% of 1 mA and 100 nA at every corner since itest's low-Vt reference (13161d9; 661 CPU-seconds over the four, the machine shared; doc/design-notes.md, itest) |
 | logic flow, datasheet | not built | pending: logic_flow, datasheet |
 
 Run times on this machine (8 cores, AMD EPYC, 24 GiB), commit b22c57f: the

@@ -145,6 +145,54 @@ throw-away deck outside the project.
   30 us). Shown by: itest at tt, ss_cold, ss_hot, ff_hot on 77413a2's
   circuit, both decks.
 
+- **The test current was 11 to 17% low on the chip at ss_cold and ss_hot;
+  the itest bench, on an ideal 10 uA sink, never saw it.** Seen by the
+  testmode bench (rows testmode_itest_r0 and _r4; section testmode below):
+  833.78 uA at ss_cold and 888.38 uA at ss_hot on forced R0, where the
+  itest bench gave 1032.5 uA at ss_cold. Cause: itest's reference, a
+  standard-Vt PMOS self-cascode (2/1 over 8/1), sat at vdd - 1.52 V = 0.10 V
+  at ss_cold, and bias's ib_it sink (an NMOS self-cascode) holds 10 uA within
+  1% only above about 0.4 V at its pin (scratch DC sweep of bias: 6.57 uA at
+  0.1 V, 9.50 uA at 0.2 V, 9.94 uA at 0.4 V at ss_cold); the pair settled at
+  0.139 V and 8.13 uA. A standard-Vt PMOS needs more than vdd - 0.4 V of
+  gate swing at ss_cold at any practical density (a single 2/1 at 10 uA:
+  1.44 V), and no sink holds 10 uA at 0.1 V with its own cascode. Fix:
+  - the bench: benches/itest.sp feeds itest from the real bias block (an
+    ideal 10 uA into ibias, as the chip's benches do; ib_it on ib through a
+    0 V ammeter) and prints the node and the sink's current (ib_v, ib_ua);
+  - the circuit: low-Vt PMOS (pfet_01v8_lvt) in the reference and every
+    decade, so ib sits at vdd - 1.01 V (0.609 V) at ss_cold to vdd - 0.72 V
+    at ff_hot, inside the vdd - 0.5..1.1 V at which the bias bench holds its
+    pins; the reference top 4/1 (ib 0.09 V higher than at 2/1). A low-Vt
+    decade cannot be turned off by its gate (105 nA at Vgs = 0 from a
+    208/1 over 832/1 pair at ff_hot, scratch), so the gates sit on ib and
+    each decade's drain reaches io through an NMOS switch (8/0.15 for the
+    1 mA decade); the gate switches are gone. The reference's drain (ib)
+    now sits 0.5 to 1.2 V above a decade's, and the cascode's DIBL carries
+    that to the top's Vsd: a 16/2 cascode holds a unit copy to +1.0..1.9%
+    and 0.038..0.050% over 25 mV, against +2.1..4.0% and 0.073..0.095% at
+    8/1 (scratch DC, four corners). The 1 uA and 100 nA decades are series
+    stacks of segments at the unit's L (9 x 4/1 over 9 x 16/2; 23 x 1/1 over
+    23 x 4/2), which keep the unit's short-channel threshold: 0.0987..0.0998
+    and 0.00975..0.01014 of a unit over the corners, where a single 4/10 over
+    16/20 carried 0.085..0.097 and a single 0.8/20 over 1.6/20
+    0.00932..0.00990 (scratch DC).
+  Shown by, on the circuit of 13161d9 (`signoff sim` with `--samples 0`;
+  tt / ss_cold / ss_hot / ff_hot): itest with bias, ib_v 0.938 / 0.609 /
+  0.750 / 1.256 V, ib_ua 10.004 / 9.970 / 9.986 / 10.029, err_pct 1.88 /
+  2.16 / 1.51 / 2.86% (limit 10), dv_pct 0.049 / 0.068 / 0.064 / 0.055%
+  (0.1), leak_pa 0.055 / 0.025 / 3.41 / 2.37 pA (10); bias err_pct 0.33 /
+  0.41 / 0.39 / 0.45% (2; bias unchanged); testmode (extracted core)
+  itest_r0_err_pct 1.44 / 1.16 / 1.15 / 1.80% and itest_r4_err_pct 1.88 /
+  2.16 / 1.51 / 2.86% (10), every other testmode row met; power at tt
+  0.27907 mW against 0.27893 in the README's run (b22c57f). CPU time of the
+  testmode runs (user + sys, bash `time`, two at a time, the machine shared
+  with another session's sign-off run): 167.3 / 157.0 / 165.1 / 171.5
+  s, 661 s over the four against 539 s on 0341f09 (itest has 54 more
+  devices, 77 in its current source and switches against 23; the load on
+  the machine differed, so the share of each is not known); the itest
+  bench 1.8 to 2.5 s a corner.
+
 ## scamp
 
 - **Open-loop gain too low.** A plain PMOS pair into an NMOS mirror gave
@@ -652,7 +700,7 @@ the circuit of commit 0341f09, CPU time from bash `time` (user + sys).
   must end by the frame's start plus 0.2 us. Shown by: tt, every figure
   printed.
 - **The itest pin current is 10.7 to 16.6% low at ss_cold and ss_hot
-  (not fixed).** testmode_itest_r0: 833.78 uA (16.6% low) at ss_cold,
+  (fixed since in itest: low-Vt reference and decades; section itest).** testmode_itest_r0: 833.78 uA (16.6% low) at ss_cold,
   888.38 uA (11.2%) at ss_hot; testmode_itest_r4: 89.031 nA (11.0%) and
   89.286 nA (10.7%); tt 0.65% and 4.0%, ff_hot 3.2% and 2.9%. The itest
   bench, on an ideal 10 uA sink, gives 1032.5 uA at ss_cold. Cause: bias's
