@@ -1,6 +1,13 @@
 itest: decade test currents, output flatness, toin/topin match and off leakage
 
-* One itest under test, set up case by case between operating points:
+* One itest under test, fed from the real bias block as on the chip: the
+* chip benches' ideal 10 uA into bias's ibias, bias's ib_it sink on itest's
+* reference node ib through the 0 V ammeter Vib, bias's other two outputs
+* held at vdd - 0.8 V (mid of the bias bench's range). An ideal 10 uA sink on
+* ib hid that the sink ran out of headroom there (doc/design-notes.md, itest).
+* Set up case by case between operating points:
+*   source off   ib_v: the reference node; ib_ua: the current that the sink
+*                draws from it
 *   to the pin   decade k to itest (topin), itest held at 0 V by the tester's
 *                ammeter: I_k, against 1 mA / 10^k (err_pct)
 *   into iin     decade k into iin (toin), iin held at 0, 12.5 and 25 mV:
@@ -9,19 +16,25 @@ itest: decade test currents, output flatness, toin/topin match and off leakage
 *   off          iin at 25 mV: (a) steering off (toin = topin = 0) with the
 *                1 mA decade selected, (b) en = 0 with toin and dsel0 high,
 *                (c) no dsel with toin high; the largest is leak_pa
-* Each figure is a DC operating point of this one instance (13 instances
-* in one operating point once fell back to a wrong transient one, doc/design-notes.md).
+* Each figure is a DC operating point of this one pair (13 instances in one
+* operating point once fell back to a wrong transient one,
+* doc/design-notes.md). 1.8 to 2.5 s of CPU a corner (signoff sim on the
+* circuit of 13161d9).
 
 * ---- include ----
-* signoff supplies the corner's models, .temp, the param vdd and the cell itest.
+* signoff supplies the corner's models, .temp, the param vdd and the cells
+* itest and bias.
 
 * ---- options ----
 .options reltol=1e-4
 
 * ---- force ----
 Vdd vdd 0 {vdd}
-* the 10 uA reference, sunk out of ib as the bias block does
-Ib ib 0 10u
+* the 10 uA reference into bias, as the chip's benches give it; bias's OTA
+* and clkgen outputs on PMOS-diode-like loads at vdd - 0.8 V
+Iref vdd ibias 10u
+Vota vdd ib_ota 0.8
+Vclk vdd ib_clk 0.8
 * iin held by Vi, itest held at 0 V by the tester's ammeter Vp
 Vi iin 0 0
 Vp tp 0 0
@@ -35,7 +48,10 @@ Vtoin toin 0 0
 Vtopin topin 0 0
 Ven en 0 {vdd}
 
-* ---- DUT ----
+* ---- DUT: bias and itest, as in spice/sukdecade.spice ----
+* Vib: a 0 V ammeter between itest's ib and the sink's pin
+xbias ibias ib_ota ibt ib_clk vdd 0 bias
+Vib ib ibt 0
 xdut iin tp ib d0 d1 d2 d3 d4 toin topin en vdd 0 itest
 
 * ---- control ----
@@ -44,6 +60,11 @@ set num_threads=1
 op
 let vh = v(vdd)
 set vh = "$&vh"
+* the reference node and the sink's current, with the source off
+let ibv = v(ib)
+let ibu = i(vib) * 1e6
+set ibv = "$&ibv"
+set ibu = "$&ibu"
 * the results live in the const plot: each op starts a plot of its own
 setplot const
 let inom = vector(5)
@@ -105,6 +126,8 @@ let i1u = ip[1] * 1e6
 let i2u = ip[2] * 1e6
 let i3u = ip[3] * 1e6
 let i4u = ip[4] * 1e6
+echo "ib_v = $ibv"
+echo "ib_ua = $ibu"
 echo "i0_ua = $&i0u"
 echo "i1_ua = $&i1u"
 echo "i2_ua = $&i2u"
