@@ -5,7 +5,7 @@
 * scamp bench) and S3, the real nfet at its phase-1 gate voltage (p1e = vdd),
 * into x; x carries the whole Cs array (24 MIM units, plate a through S1, on
 * at p1 = vdd, to iin held at 0 V by an ideal source; S2 off with its
-* junction on a), Cf back to out, S3's dummy (W 0.54, gate p1eb = 0 in
+* junction on a), Cf back to out, S3's dummy (W 0.42, gate p1eb = 0 in
 * phase 1) and the OTA's inm gate. The + input sits at VRST = 0.2 V. The
 * operating point is the closed phase-1 loop itself (x = out = VRST + Vos).
 * The loop is broken at the OTA's inm pin, between x and the gate (node xi),
@@ -65,7 +65,7 @@ XCf x out sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XS1 iin p1 a vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS2 a p2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS3 out p1e x vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS3D x p1eb x vss sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 nf=1 ad=0.157 as=0.157 pd=1.66 ps=1.66
+XS3D x p1eb x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * vout's load, as in the scamp bench
 Cload out 0 1p
 Xcmp out vthr strb qthr cvdd vss cmp

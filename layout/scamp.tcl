@@ -502,18 +502,18 @@ proc stack {} {
         5 $XD $Y(m13) vcn {fa c1 fb n1} vss
     # S3's dummy: strips {x x}, gate p1eb, its x strips facing the x column
     set XS3 [expr {$XX - 2.2}]
-    set Y(s3d) [nextrow [hhn 0.54] $GNN]
-    mosrow s3d $NF 0.54 0.15 1 $XS3 $Y(s3d) {x x} p1eb vss b
+    set Y(s3d) [nextrow [hhn 0.42] $GNN]
+    mosrow s3d $NF 0.42 0.15 1 $XS3 $Y(s3d) {x x} p1eb vss b
     set Y(paira) [nextrow [expr {10/2.0 + 0.915}] $GNP]
     set yxa [pairrow paira $XPAIR $Y(paira) 0]
     set Y(pairb) [nextrow [expr {10/2.0 + 0.915}] $GPP]
     set yxb [pairrow pairb $XPAIR $Y(pairb) 1]
     # S3: strips {vout x}, gate p1e. Its gate bar runs GP1E (0.15 um) above
-    # its vout bar from S3 to the vout trunk (p1e-vout 3.7 fF): the vout
-    # kick at p1e's fall is part of the charge balance that the dummy's
-    # 0.54 um was set with (4.5 fF in the first cut, where the two bars ran
-    # side by side across a 70 um stack); without it the pedestal sat at
-    # -3.6 mV at tt (scamp_ped, extracted)
+    # its vout bar from S3 to the vout trunk (p1e-vout 3.7 fF). It was drawn
+    # so for the benches' former 2 ns p1e edge, on which S3 still conducted
+    # while p1e's kick on vout reached x; on clkgen's 60 to 90 ps fall S3 is
+    # off first, and the 3.7 fF moves the pedestal by +0.27 mV only
+    # (scratch, tt, extracted). The dummy's 0.42 um is centred with it.
     set Y(s3) [nextrow [hhn 1] $GNP]
     mosrow s3 $NF 1 0.15 1 $XS3 $Y(s3) {vout x} p1e vss b [expr {$Y(s3) - 0.155 + 0.16 + $GP1E + 0.19}]
     set Y(m17) [nextrow [hhp 5] $GNP]

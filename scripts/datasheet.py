@@ -559,10 +559,12 @@ def plot_step(plt, wave, vdd, commit, out, extracted):
     a.set_title("One cycle, V_IN 0 -> 25 mV", fontsize=8.5)
     a.legend(fontsize=6.5, loc="lower right")
     style(a)
-    # the amplify phase: p2 high in the cycle, up to the next clk rising (11.9 us)
-    amp = (t >= 9.92e-6) & (t <= 11.9e-6)
+    # the amplify phase: from p2 rising in the cycle (clkgen's edge, read from
+    # the waveform) up to the next clk rising (11.9 us)
+    t2 = float(t[(t > 9.5e-6) & (t < 11.9e-6) & (p2 > vdd / 2)][0])
+    amp = (t >= t2) & (t <= 11.9e-6)
     err = np.abs(vo[amp] - vl)
-    b.semilogy((t[amp] - 9.917e-6) * 1e6, np.maximum(err, 1e-7) * 1e3, "-", color="tab:blue", lw=1.0)
+    b.semilogy((t[amp] - t2) * 1e6, np.maximum(err, 1e-7) * 1e3, "-", color="tab:blue", lw=1.0)
     b.axhline(0.01 * abs(vl - v0) * 1e3, color="tab:red", lw=0.8, ls="--")
     b.text(0.05, 0.01 * abs(vl - v0) * 1e3 * 1.3, "1% of the step", fontsize=7, color="tab:red")
     b.set_xlabel("time in the amplify phase (us)", fontsize=8)
@@ -955,7 +957,7 @@ def main(argv):
             " / ".join(fmt(s) for s in scamp_figs["settle_pct"]))
     else:
         gs = miss.add("the scamp run's gain and settle_pct (spec/scamp/tt/run.log)")
-    w("The amplifier alone on ideal phases at tt (scamp %s; both comparators and 1 pF on vout): "
+    w("The amplifier on clkgen's phases at tt (scamp %s; both comparators and 1 pF on vout): "
       "one cycle with V_IN stepped from 0 to 25 mV, and the error against the same input settled "
       "over a 20 us phase. The scamp bench's own tt deck (spec/scamp/tt/run.sp) rerun with a wrdata "
       "line, commit `%s`; its printed gain matched the run's (%s)." % (scamp_net, commit, gs))

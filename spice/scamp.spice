@@ -57,13 +57,15 @@ XS2 a p2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58
 * phase-1 loop's crossover; channel charge ~1 fC (hand estimate), half on x.
 XS3 vout p1e x vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * S3 dummy: drain and source on x, gate p1e inverted: absorbs the charge S3
-* leaves on x (pedestal <= 3 mV against Cf = 53 fF, DR-5). Not half size: S3's
-* channel splits unequally (the OTA's low-impedance output takes more than
-* half), and the drawn cell adds coupling onto x; W = 0.54 centres the
-* pedestal on the extracted cell with both comparators on vout (scamp bench,
-* extracted, compact layout: -1.92 ss_hot to +1.33 ff_hot, -0.75 tt). The
-* half-size 0.5 gave -0.40 to -2.01 mV on the schematic (FC-3).
-XS3D x p1eb x vss sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 nf=1 ad=0.157 as=0.157 pd=1.66 ps=1.66
+* leaves on x (pedestal <= 3 mV against Cf = 53 fF, DR-5). clkgen's p1e falls
+* in 60 to 90 ps (10-90%): S3 is off before p1e's kick on vout reaches x
+* through it, and p1eb rises after it is off, so the dummy's whole channel
+* comes from x. W = 0.42 (the kit's least) centres the pedestal on clkgen's
+* phases with both comparators on vout (scamp bench, extracted). The 0.54 of
+* the first drawn cut was centred on the benches' 2 ns p1e edge, on which S3
+* still conducts while p1e's kick on vout reaches x: -4.1 mV at tt on
+* clkgen's edge (doc/design-notes.md, scamp).
+XS3D x p1eb x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * p1e inverter for the dummy: minimum devices, off all but at edges.
 XI1P p1eb p1e vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 XI1N p1eb p1e vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1

@@ -21,7 +21,7 @@ stays under 50 mV.
          | V_IN = I x R_k  (2.5 .. 25 mV in range)
   +------v------------------------------------+   cmp:  PMOS-input StrongARM, VOUT vs VTHR -> CMP
   | scamp: S1(p1) iin-Cs, S2(p2) Cs-vss,      |-->  cmpn: NMOS-input StrongARM, VOUT vs VOVR -> OVR
-  |  S3(p1e) out-x (+ dummy, W 0.54/1),       |        (each behind a preamplifier; evaluates from
+  |  S3(p1e) out-x (+ dummy, W 0.42/1),       |        (each behind a preamplifier; evaluates from
   |                                           |         strb rising until its decision is held,
   |                                           |         then resets itself: no held StrongARM)
   |  Cs = 24 Cu, Cf = Cu; Miller OTA, + at VRST|
