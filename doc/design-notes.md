@@ -328,6 +328,49 @@ throw-away deck outside the project.
   +1.33 at tt / ss_cold / ss_hot / ff_hot (signoff sim on 8bc1096 with this
   change).
 
+- **Pedestal on clkgen's phases (FC-3, DR-5).** Seen: the model bench's
+  amplifier run (clkgen's phases, extracted scamp, both comparators on vout,
+  Gear) read VOUT - VRST with no input of -3.78 / -3.04 / -3.02 / -5.54 mV
+  at tt / ss_cold / ss_hot / ff_hot ("model and trim" below), against
+  -0.75 / -1.63 / -1.92 / +1.33 mV on the scamp bench's ideal phases (2 ns
+  edges). Cause: p1e's fall time. Scratch copies of the model bench's phases
+  deck at tt (signoff sim on 04d790c; V_IN = 0, the scamp bench's
+  tolerances: -4.14 mV on clkgen, -3.77 on the model bench's own), with PWL
+  phases at clkgen's timing in place of clkgen: every edge 2 ns -0.75 mV,
+  every edge 80 ps -4.09; p1e's fall alone at 80 ps -4.09, every edge but it
+  at 80 ps -0.75; p1 falling 5 ns after p1e instead of 12.3 ns, strb held
+  low, or the OTA's 10 uA from an ideal source instead of the bias block:
+  0.003 mV or less. p1e's fall time 0.08 / 0.3 / 0.6 / 1 / 2 / 4 ns gave
+  -4.09 / -3.77 / -3.26 / -2.49 / -0.75 / +1.96 mV; with the drawn p1e-vout
+  coupling (3.7 fF) taken out of the extraction, -4.36 / -4.73 / -5.08 /
+  -5.40 / -5.77 / -5.97 mV. On a slow fall S3 still conducts while p1e's kick
+  on vout (that coupling and S3's overlap) reaches x, and x keeps part of it
+  when S3 opens; clkgen's p1e falls in 65 / 76 / 89 / 59 ps (10-90%) and S3
+  is off first. The dummy's own drive does not count on a fast fall (p1eb
+  from an ideal source 0.15 or 3 ns after p1e, rising in 0.2 or 2 ns: -4.07
+  mV each; x floats when it turns on); on the 2 ns fall it did (+7.52 mV
+  with p1eb 0.15 ns after p1e, -0.84 mV 3 ns after). The dummy's 0.54 um
+  and S3's p1e-vout bar (above, "Pedestal on the extraction" and "Pedestal
+  -3.6 mV without the first cut's p1e-vout coupling") had been centred on
+  the benches' 2 ns edge. Fix: dummy W 0.54 -> 0.42, the kit's least nfet
+  width (scratch, clkgen's phases, the dummy's W changed in that
+  extraction: -0.19 / -0.03 / -0.04 / -0.41 mV at tt / ss_cold / ss_hot /
+  ff_hot, against -4.14 / -2.95 / -3.13 / -5.63 mV at 0.54), drawn in
+  layout/scamp.tcl; and the benches read the chip's phases: benches/scamp.sp
+  instances clkgen (schematic, own supply, strb to both comparators),
+  benches/scamp_ped.sp (scamp alone in signoff/scamp.toml) a PWL of
+  clkgen's tt edges. Shown by, on the circuit and benches of 92ea2d5 (the
+  drawn dummy): scamp bench, extracted, ped_mv -0.08 / +0.05 / +0.05 /
+  -0.28 mV at tt / ss_cold / ss_hot / ff_hot, gain 23.99 / 23.99 / 23.97 /
+  23.98, settle_pct at most 0.04 / 0.04 / 0.20 / 0.17%, flat_pct 0.022 /
+  0.012 / 0.038 / 0.047%, iq_ua 122.4 / 115.6 / 118.8 / 128.1; scamp_ped
+  (signoff run signoff/scamp.toml, SIGNOFF PASS) -0.07 / +0.09 / +0.05 /
+  -0.30 mV; model bench, params.txt ped +0.30 mV at tt and -0.18 mV at
+  ff_hot (dev_pct 0.56 and 0.59%); ota_op pm_deg 71.4 / 82.7 / 71.9 / 58.35,
+  gbw_mhz 24.5 / 24.0 / 19.1 / 25.6, iq_ua at most 127.5. The scamp bench
+  takes 75 to 80 CPU-seconds a corner on clkgen's edges (21 to 24 on the
+  ideal ones); scamp_ped 3.5 to 4.2.
+
 ## cmp and cmpn
 
 - **cmpn read 1 at +/- 1 mV (tt).** The SR latch's gates hung on the
@@ -725,8 +768,10 @@ the circuit of commit 0341f09, CPU time from bash `time` (user + sys).
   +1.33 mV on scamp.sp's ideal phases (p1 falls 5 ns after p1e there, 13 ns
   from clkgen at tt) and the architecture's 3 mV. The model carries it, the
   trim removes it (V0_k), and the range boundaries move by it / 24 at the
-  input (0.23 mV of the 2.5 mV threshold at ff_hot). Not fixed; in
-  signoff/pending as scamp_pedestal_real_phases.
+  input (0.23 mV of the 2.5 mV threshold at ff_hot). Fixed: the dummy
+  centred on clkgen's edges, and the scamp benches on clkgen's phases
+  (scamp, "Pedestal on clkgen's phases"); params.txt ped +0.30 mV at tt,
+  -0.18 mV at ff_hot (model bench on 92ea2d5's circuit).
 - **What the model carries, and what it leaves out.** Parameters at each
   corner from the bench's own transistor runs (model/characterise.py): the
   bank's DC I(V) on each range with the off devices' and the off test
