@@ -12,12 +12,13 @@ cmpn through $SIGNOFF_HEADER and $SIGNOFF_NETLIST). At the corner it
 3. runs the transistors (bank, itest off, scamp, both comparators as VOUT's
    load, clkgen, bias, the bench source 1 Mohm || 5 pF) with each case's
    current on the model's final range, held, from the operating point in
-   phase 1 through two whole cycles: VOUT at the end of the second (12 us),
-   and v(iin) at p1e falling in it (the sample);
+   phase 1: VOUT at the end of the last two samples (R4: 8 and 12 us; R0 to
+   R3, whose node settles within ns: 4 and 8 us), and v(iin) at p1e falling
+   in the last (the sample);
 and prints
    dev_pct       largest |model - transistors| / transistors of VOUT - VRST at
                  the five mid-decade currents, in %           (row model); the
-                 transistors' VOUT of both whole cycles is compared and the
+                 transistors' VOUT of both samples is compared and the
                  larger difference kept, so that the held run's distance from
                  its periodic state counts against the model
    dev_ends_pct  the same at both ends of each decade        (row model_ends)
@@ -25,9 +26,9 @@ and prints
                  the range of that current by the nominal decades
    vs_model_mv_I / vs_tran_mv_I   the sampled input at each mid-decade current
                  I, model and transistors (FC-4, DR-5)
-   steady_pct    largest change of the transistors' VOUT - VRST from the first
-                 whole cycle to the second, in % of it (printed, no row; it
-                 is inside dev_pct and dev_ends_pct already)
+   steady_pct    largest change of the transistors' VOUT - VRST between the
+                 two samples, in % of it (printed, no row; it is inside
+                 dev_pct and dev_ends_pct already)
 A failed simulation, an unread line or a missing DONE exits 1 with no figure.
 """
 
@@ -93,22 +94,29 @@ Xcmpb vout vovr strb ovrq vdd 0 cmpn
 
 
 def tran_deck(vdd, cases):
-    """One ngspice session: each case (current, range) in turn."""
+    """One ngspice session: each case (current, range) in turn. From the
+    operating point in phase 1, the whole cycles end at 4, 8 and 12 us. On
+    R0 to R3 the input node settles in well under 0.1 us (12.5 kohm at most
+    on ~8 pF), so the sample of the first half cycle (VOUT at 4 us) is
+    already a periodic one: 8.1 us, VOUT at 4 and 8 us, the sample at p1e
+    falling near 6 us. On R4 (about 1 us) the node is still approaching:
+    12.1 us, VOUT at 8 and 12 us, the sample near 10 us."""
     v = repr(vdd)
     ctl = [".control", "set num_threads=1"]
     for n, (i, k) in enumerate(cases):
+        t1, t2, tf = (8e-6, 12e-6, 10e-6) if k == 4 else (4e-6, 8e-6, 6e-6)
         ctl += ["alter Vs%d dc = %s" % (j, v if j == k else "0") for j in range(5)]
         ctl += ["alter Isns dc = %.6g" % i,
-                "tran 100n 12.1u",
+                "tran 100n %g" % (t2 + 0.1e-6),
                 "let n = length(time)",
                 "let vo = v(vout)",
-                "let i2 = mean(time lt 7.999u) * n - 1",
-                "let i3 = mean(time lt 11.999u) * n - 1",
+                "let i2 = mean(time lt %g) * n - 1" % (t1 - 1e-9),
+                "let i3 = mean(time lt %g) * n - 1" % (t2 - 1e-9),
                 "let vo2 = vo[i2]",
                 "let vo3 = vo[i3]",
-                # p1e falling in the second whole cycle (clk falls at 10 us)
+                # p1e falling in the last whole cycle (clk falls at tf)
                 "let hi = v(p1e) gt %s" % repr(vdd / 2),
-                "let c = (time gt 10u) * (hi lt 0.5)",
+                "let c = (time gt %g) * (hi lt 0.5)" % tf,
                 "let tf = vecmin(time*c + (1-c))",
                 "let isf = mean(time lt tf) * n - 1",
                 "let vi = v(iin)",
@@ -158,8 +166,9 @@ def main():
     steady = 0.0
     for n, ((i, k), (vm, vsm)) in enumerate(zip(cases, mod)):
         vo2, vo3, vst, tf = tr[n]
-        if not (10e-6 < tf < 10.1e-6):
-            raise ch.SimError("case %d: p1e did not fall at 10 us" % n)
+        tfe = 10e-6 if k == 4 else 6e-6
+        if not (tfe < tf < tfe + 0.1e-6):
+            raise ch.SimError("case %d: p1e did not fall in the last whole cycle" % n)
         steady = max(steady, 100 * abs(vo3 - vo2) / abs(vo3 - vrst))
         # against both whole cycles: the reference's own drift counts
         # against the model

@@ -24,9 +24,9 @@ import re
 import subprocess
 
 # bank I(V) grid: fine over the in-range inputs, coarse up to the rail
-# (2 mV steps: linear interpolation errs < 0.05% of the current at 2 mV)
-V_FINE = [i * 2e-3 for i in range(0, 31)]                 # 0 .. 60 mV
-V_COARSE = [0.1 + i * 0.1 for i in range(0, 17)]          # 0.1 .. 1.7 V
+# (2.5 mV steps: linear interpolation errs < 0.1% of the current at 2.5 mV)
+V_FINE = [i * 2.5e-3 for i in range(0, 25)]               # 0 .. 60 mV
+V_COARSE = [0.1 + i * 0.2 for i in range(0, 9)]           # 0.1 .. 1.7 V
 # scamp transfer: V_IN levels, one a cycle (the first cycle warms up)
 SCAMP_LEVELS = [0.0, 0.0, 2.5e-3, 10e-3, 25e-3, 45e-3, 0.2]
 TCLK = 4e-6
@@ -151,24 +151,27 @@ Cout vout 0 1p
 * ---- DUT ----
 Xbank ibk s0 s1 s2 s3 s4 en vdd 0 bank
 Xitest iti pin ib_it d0 d1 d2 d3 d4 toin topin en vdd 0 itest
-Xamp iin vout vrst p1 p1e p2 ib_ota vdd 0 scamp
+{amp}
 """
 
 
 def blocks_deck(vdd):
-    """DC and AC runs of the input node's blocks, one range at a time."""
+    """DC runs of the input node's blocks, one range at a time, then AC at
+    iin."""
     v = repr(vdd)
 
     def only(prefix, k):
         return "".join("alter %s%d dc = %s\n" % (prefix, j, v if j == k else "0")
                        for j in range(5))
 
-    ctl = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    # an operating point first: without it the first sweep's first point
+    # (R0 at 0 V) read -4 uA at ss_cold, an unsettled solution
+    ctl = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op"]
     for k in range(5):
         # the bank's I(V) on range k, test source off
         ctl += [only("Vs", k).rstrip(),
-                "dc Vf 0 0.06 0.002", "wrdata bankdc_a%d.txt i(Vbk)" % k,
-                "dc Vf 0.1 1.7 0.1", "wrdata bankdc_b%d.txt i(Vbk)" % k]
+                "dc Vf 0 0.06 0.0025", "wrdata bankdc_a%d.txt i(Vbk)" % k,
+                "dc Vf 0.1 1.7 0.2", "wrdata bankdc_b%d.txt i(Vbk)" % k]
     for k in range(5):
         # decade k on forced range k: tm = 01 into iin at 0 and 25 mV,
         # tm = 10 into the pin at 0 V
@@ -189,8 +192,14 @@ def blocks_deck(vdd):
             'echo "ch:cnode2 $&c2"',
             "alter Vp2 dc = 0", "alter Vp1 dc = %s" % v, "alter Vp1e dc = %s" % v,
             "ac lin 1 1Meg 1Meg", "let c1 = -imag(i(Vf)) / (2*pi*1e6)",
-            'echo "ch:cnode1 $&c1"', 'echo "ch:end"', ".endc"]
-    return BLOCKS_NET.replace("{vdd}", v) + "\n".join(ctl) + "\n"
+            'echo "ch:cnode1 $&c1"']
+    ctl += ['echo "ch:end"', ".endc"]
+    # the amplifier is in these DC runs too (S1 open): without it, the 100 nA
+    # decade's current into iin read 257 nA at tt against 102 nA at the pin,
+    # a false solution of its long series chains
+    return (BLOCKS_NET.replace("{vdd}", v)
+            .replace("{amp}", "Xamp iin vout vrst p1 p1e p2 ib_ota vdd 0 scamp")
+            + "\n".join(ctl) + "\n")
 
 
 def phases_deck(vdd):
@@ -268,6 +277,14 @@ def characterise(c):
     p["bank"] = bank
     p["it_in"] = {int(r[0]): (r[1], r[2]) for r in fields(lines, "itin")}
     p["it_pin"] = {int(r[0]): (r[1], r[2]) for r in fields(lines, "itpin")}
+    # one source, steered: into iin and into the pin it must agree within
+    # 1% (the architecture's transfer budget is 0.1%), and the pin's current
+    # must not move with iin; else the DC solution is not to be trusted
+    for k in range(5):
+        a, b = p["it_in"].get(k, (0, 0)), p["it_pin"].get(k, (0, 0))
+        if not (b[0] > 0 and abs(a[0] / b[0] - 1) < 0.01 and abs(b[1] / b[0] - 1) < 0.01):
+            raise SimError("test source decade %d: %g A into iin, %g and %g A into "
+                           "the pin: inconsistent DC solution" % (k, a[0], b[0], b[1]))
     (c2,), = fields(lines, "cnode2")
     (c1,), = fields(lines, "cnode1")
     p["c_node"] = c2
