@@ -87,7 +87,10 @@ Xcmpn vout vovr strb qovr cvdd vss cmpn
 *---- control ----
 .control
 set num_threads=1
-tran 1n 68u 0 5n
+* steps of at most 20 ns: against 5 ns, at ff_hot, gain, ped_mv and
+* settle_pct agree to 1e-4 of their value and flat_pct to 2% of its 0.048%,
+* in 56 s of CPU against 80 (signoff sim on 29ec6ee)
+tran 1n 68u 0 20n
 * values are read on a 1 ns grid (linearize), index = time in ns; ngspice's
 * meas would print extra "name = value" lines
 linearize v(vout) v(vrst) i(Vdd)
