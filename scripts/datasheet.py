@@ -967,8 +967,11 @@ def main(argv):
     # ---- model table
     w("### The model against the transistors")
     w("")
-    w("VOUT at the end of phase 2 of cycle 3, each case's current held on its final range; the "
-      "first five are the model row's mid-decade currents, the rest both ends of each decade. "
+    w("Each case's current held on its final range from the operating point in phase 1: "
+      "the transistors' VOUT at the end of the later of two samples (R4: 12 us; R0 to R3, "
+      "whose node settles within ns: 8 us), and the sampled input in it; the deviation is "
+      "the larger of the model's differences to the two samples. The first five are the "
+      "model row's mid-decade currents, the rest both ends of each decade. "
       "Model bench at tt, spec/model/tt/cases.csv, commit `%s`." % commit)
     w("")
     w("| current (A) | range | VOUT model (V) | VOUT transistors (V) | sampled input, model (mV) | sampled input, transistors (mV) | deviation of VOUT - VRST (%) |")
@@ -1071,9 +1074,14 @@ def main(argv):
     # ---- sources
     w("## Sources")
     w("")
-    w("Runs: `%s/{sukdecade,bank,scamp}` of `make test` on commit `%s`. Generator: "
+    where = os.path.relpath(runs, ROOT)
+    if where.startswith(".."):
+        src = "`build/signoff/{sukdecade,bank,scamp}` of a clean clone's `make test` (`bash .ci/run`)"
+    else:
+        src = "`%s/{sukdecade,bank,scamp}` of `make test`" % where
+    w("Runs: %s on commit `%s`. Generator: "
       "scripts/datasheet.py (`make datasheet`). The curves: %s." % (
-          os.path.relpath(runs, ROOT), commit,
+          src, commit,
           ", ".join(os.path.basename(PNG[k]) for k in PNG)))
     w("")
 
