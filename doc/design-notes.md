@@ -834,3 +834,33 @@ the circuit of commit 0341f09, CPU time from bash `time` (user + sys).
   at once) and noise. The trim, on the model, therefore measures the
   formula's own error and the corners' curvature, not noise or the
   transistors' offsets, as the specification's row reads ("on the model").
+- **The whole sign-off at 180 CPU-minutes.** The first clean-clone CI with
+  the model, trim, test mode and flow in (090fd5b) printed `CPU 10666.824 s
+  user + 135.391 s sys` (180.0 CPU-minutes, 24.5 minutes of wall time),
+  against this issue's 180. From the run folders' file times: conv 80 runs
+  of ~84 s, the model bench 238 s a corner (174 s of it its 15 held
+  transistor runs, 38 s its DC runs), loadstep 117 s a run, testmode 172 s,
+  the flow 98 s (run at each corner), scamp 87 s. Fixes, each checked
+  against the figures it could move: the held runs on R0 to R3 end at 8 us
+  instead of 12 (their node settles within ns, so the sample of the first
+  half cycle is already a periodic one); the bank's DC grid at 2.5 mV steps
+  (25 + 9 points a range instead of 31 + 17); the scamp bench's steps capped
+  at 20 ns instead of 5 (ff_hot: gain, ped_mv and settle_pct the same to
+  1e-4 of their value, flat_pct 0.0483 against 0.0475%; 56 s against 80).
+  The model bench then took 140 to 160 s a corner. The next CI (f9bec81)
+  printed `CPU 8640.430 s user + 123.550 s sys`: 146 CPU-minutes, 20 minutes
+  of wall time. The drop is larger than these fixes account for (about 8
+  CPU-minutes); whether the first run shared the machine with simulations
+  left from an earlier, stopped run was not checked.
+- **A false DC solution of the test source.** Taking the amplifier out of the
+  model's DC runs (it draws only S1's off leakage from iin) halved their
+  time, but the 100 nA decade's current into iin then read 257 nA at tt
+  against 102 nA at the itest pin, and the pin's current moved with iin:
+  a false solution of the decade's long series chains (the trim error at tt
+  went to 57% on R4). The first point of the first sweep (R0 at 0 V) also
+  read -4 uA at ss_cold with no operating point before it. Fix: the
+  amplifier stays in the DC runs, an operating point comes first, and the
+  bench stops with an error when the test source's current into iin and
+  into the pin differ by more than 1% or the pin's moves with iin. Shown by
+  the trim bench at tt and ss_cold: 0.037 and 0.26% (signoff sim on
+  8d856e5's tree before its commit).
