@@ -41,9 +41,9 @@ lint:
 ctrl-tb: build/rtl/ctrl_tb.vvp
 	$(VVP) -n $< | tee build/rtl/ctrl_tb.log
 	grep -Eq '^[0-9]+ passed, 0 failed$$' build/rtl/ctrl_tb.log
-build/rtl/ctrl_tb.vvp: $(RTL) benches/ctrl_tb.sv
+build/rtl/ctrl_tb.vvp: $(RTL) benches/ctrl_tb.sv benches/ctrl_standin.svh
 	mkdir -p build/rtl
-	$(IVERILOG) -g2012 -o $@ $^
+	$(IVERILOG) -g2012 -I benches -o $@ $(RTL) benches/ctrl_tb.sv
 
 # The sign-off: the drawn blocks' own configurations (DRC, LVS, extraction
 # and a row on each block alone), then the whole specification on the
@@ -109,7 +109,7 @@ flow:
 	@[ -n "$(FLOW_HOME)" ] && [ -f "$(FLOW_HOME)/Makefile" ] || { echo "flow: FLOW_HOME does not hold the OpenROAD flow scripts: '$(FLOW_HOME)'"; exit 1; }
 	@rm -rf $(FLOW_DIR) && mkdir -p $(FLOW_DIR)
 	@echo "flow: activity bench (flow/activity_tb.sv)"
-	@$(IVERILOG) -g2012 -DACTIVITY_VCD='"$(FLOW_DIR)/activity.vcd"' -o $(FLOW_DIR)/activity_tb.vvp $(RTL) flow/activity_tb.sv \
+	@$(IVERILOG) -g2012 -I benches -DACTIVITY_VCD='"$(FLOW_DIR)/activity.vcd"' -o $(FLOW_DIR)/activity_tb.vvp $(RTL) flow/activity_tb.sv \
 	  > $(FLOW_DIR)/activity_tb.log 2>&1 && $(VVP) -n $(FLOW_DIR)/activity_tb.vvp >> $(FLOW_DIR)/activity_tb.log 2>&1 \
 	  || { tail -n 20 $(FLOW_DIR)/activity_tb.log | sed 's/=/:/g'; echo "flow: the activity bench failed (build/flow/activity_tb.log)"; exit 1; }
 	@python3 scripts/vcd_activity.py $(FLOW_DIR)/activity.vcd activity_tb.dut 4000 $(FLOW_DIR)/activity.tcl

@@ -41,17 +41,7 @@ module ctrl_tb;
   // ---- the analog stand-in ----
   real iin = 0.0;        // sense current, A
   real vout_held = 0.0;  // VOUT of the last phase 2
-  function automatic integer rng_of(input logic [4:0] s);
-    rng_of = -1;
-    for (int k = 0; k < 5; k++) if (s == (5'b1 << k)) rng_of = k;
-  endfunction
-  function automatic real vout_of(input real i, input integer k);
-    real r, v;
-    r = 12.5 * (10.0 ** k);
-    r = r * 1.0e6 / (r + 1.0e6);
-    v = VRST + 24.0 * i * r;
-    vout_of = (v > 1.8) ? 1.8 : v;
-  endfunction
+  `include "ctrl_standin.svh"
   // The sample of cycle n is taken on the range selected in phase 1 of that
   // cycle and amplified in its phase 2.
   function automatic real itest_of(input logic [4:0] d);

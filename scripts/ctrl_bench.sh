@@ -9,7 +9,7 @@
 set -u
 dir=${SIGNOFF_DIR:-build/rtl/ctrl_bench}
 mkdir -p "$dir"
-iverilog -g2012 -o "$dir/ctrl_tb.vvp" rtl/ctrl.sv benches/ctrl_tb.sv \
+iverilog -g2012 -I benches -o "$dir/ctrl_tb.vvp" rtl/ctrl.sv benches/ctrl_tb.sv \
   > "$dir/ctrl_tb.build.log" 2>&1 || { cat "$dir/ctrl_tb.build.log"; echo "ctrl_bench: compile failed"; exit 1; }
 vvp -n "$dir/ctrl_tb.vvp" > "$dir/ctrl_tb.log" 2>&1
 rc=$?
