@@ -176,7 +176,11 @@ whole CI (`bash .ci/run` on a clean clone with an empty HOME, apt set-up
 included) printed `make test took 1200.368 s of wall time; CPU 8640.430 s
 user + 123.550 s sys`: 20 minutes of wall time and 146 CPU-minutes, within
 the 180 CPU-minutes that this issue allows (CI on two cores holds about
-200). One conversion at the typical corner (`make`, 6.3 uA, on the extracted
+200). The next clean-clone CI, on 965710d (the same circuits and benches;
+the logic's stand-in moved into an include), printed `make test took
+1379.237 s of wall time; CPU 10163.602 s user + 135.103 s sys`: 172
+CPU-minutes and 23 minutes, all three runs SIGNOFF PASS. The CPU time of
+the same work varies by about 15% from run to run on this machine. One conversion at the typical corner (`make`, 6.3 uA, on the extracted
 core) took 70.8 s of wall time on the idle machine (18:21 UTC, 2026-12-22,
 on f9bec81): over the aim of one minute (pending: make_conversion_time;
 doc/design-notes.md, "Run time of the extracted conversion").

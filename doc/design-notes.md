@@ -850,7 +850,11 @@ the circuit of commit 0341f09, CPU time from bash `time` (user + sys).
   The model bench then took 140 to 160 s a corner. The next CI (f9bec81)
   printed `CPU 8640.430 s user + 123.550 s sys`: 146 CPU-minutes, 20 minutes
   of wall time. The drop is larger than these fixes account for (about 8
-  CPU-minutes); whether the first run shared the machine with simulations
+  CPU-minutes): the run after it, on 965710d, with the same circuits and
+  benches, printed `CPU 10163.602 s user + 135.103 s sys`, 172
+  CPU-minutes. The same work's CPU time varies by about 15% from run to run
+  on this machine, so 180 CPU-minutes leaves no room at the top of that
+  spread; whether the first run also shared the machine with simulations
   left from an earlier, stopped run was not checked.
 - **A false DC solution of the test source.** Taking the amplifier out of the
   model's DC runs (it draws only S1's off leakage from iin) halved their

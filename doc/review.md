@@ -29,6 +29,6 @@ drawn and simulated from their extraction.
 | FC-2 sign-off held by an integration setting | cmp bench: 24 strobes at +/- 1, 10 and 100 mV about each threshold on the whole-circuit decks' settings (rows cmp_wrong, cmpn_wrong); conv at tt, 630 nA, 196 nA and 1.96 uA on ngspice's default trapezoidal rule with no step cap | met: both StrongARMs reset themselves once their decision is held (doc/design-notes.md, cmp and cmpn); wrong decisions 0 for both at every corner; conv at tt: 630 nA R3, VOUT 0.3845 V; 196 nA R4, 0.7053 V; 1.96 uA R3, 0.7877 V (all code_ok 1, VTHR 0.26 V) |
 | FC-3 the pedestal has no room for layout coupling | scamp bench on the extracted scamp (row scamp_pedestal); scamp_ped in signoff/scamp.toml (row scamp_pedestal_drawn) | met: the dummy 0.42/0.15, centred on clkgen's p1e edge (60 to 90 ps), and x shielded (metal5 over a vss metal4 shield, no phase line beside it); both benches on clkgen's phases (scamp instances clkgen; scamp_ped, scamp alone, a PWL of clkgen's edges); ped_mv -0.08 / +0.05 / +0.05 / -0.28 mV (scamp bench) and -0.07 / +0.09 / +0.05 / -0.30 mV (scamp_ped) at tt / ss_cold / ss_hot / ff_hot, limit +/- 3 (doc/design-notes.md, scamp, "Pedestal on clkgen's phases"; circuit of 92ea2d5) |
 | FC-4 the plan's track time and node capacitance are not the circuit's | the model bench prints its sampled input beside the transistors' at each mid-decade current (vs_model_mv_*, vs_tran_mv_*); its parameters take clkgen's edges and the input node's capacitance from transistor runs at the corner (extracted bank and scamp) | met: the node 1.44 pF with Cs off and 2.84 pF with Cs on at tt (AC, model bench); sampled input at 63 nA, model / transistors: 6.77 / 6.78 mV at tt, 6.26 / 6.30 at ss_cold, 9.75 / 9.80 at ss_hot, 7.01 / 7.03 at ff_hot; conv's vin_sample_mv at 63 nA: 6.68 mV at tt (make test on f9bec81) |
-| FC-5 the sign-off must fit CI on two cores | .ci/run prints make test's CPU time | met: 7,502 s (125 CPU-minutes) user + sys for the whole make test on 7db5ca0, 16.6 min of wall time on 8 cores, against 150; conv 43 s a run at tt on the schematic core with the machine shared (doc/design-notes.md, simulation settings: trapezoidal rule, KLU, TSTEP 100 ns, stops 2 us after DONE falls), loadstep steps in the first frame, one-instance bank and itest benches (95 s to 12 s; 110 s to 2 s). Open: `make` (one extracted conversion) takes 69 to 95 s, over its one-minute aim (doc/design-notes.md, "Run time of the extracted conversion"). Issue 7 (model, trim, test mode, flow in): `make test` took 146 CPU-minutes (8640 s user + 124 s sys) and 20 minutes of wall time on f9bec81, against 180; `make` 70.8 s on the idle machine (pending make_conversion_time) |
+| FC-5 the sign-off must fit CI on two cores | .ci/run prints make test's CPU time | met: 7,502 s (125 CPU-minutes) user + sys for the whole make test on 7db5ca0, 16.6 min of wall time on 8 cores, against 150; conv 43 s a run at tt on the schematic core with the machine shared (doc/design-notes.md, simulation settings: trapezoidal rule, KLU, TSTEP 100 ns, stops 2 us after DONE falls), loadstep steps in the first frame, one-instance bank and itest benches (95 s to 12 s; 110 s to 2 s). Open: `make` (one extracted conversion) takes 69 to 95 s, over its one-minute aim (doc/design-notes.md, "Run time of the extracted conversion"). Issue 7 (model, trim, test mode, flow in): `make test` took 146 CPU-minutes (8640 s user + 124 s sys) and 20 minutes of wall time on f9bec81, and 172 CPU-minutes (10164 s + 135 s) and 23 minutes on 965710d with the same circuits and benches, against 180; `make` 70.8 s on the idle machine (pending make_conversion_time) |
 | FC-6 two benches flatter their block | scamp bench with cmp and cmpn on vout (rows gain, settling); ota_op in the real phase-1 loop: S3 on, the 24 Cs units, Cf and the dummy on x, 1 pF and both comparators on vout, broken by double injection (row ota_phase_margin) | met: gain 23.99 / 23.99 / 23.97 / 23.98, settle_pct at most 0.20% (extracted scamp); pm_deg 71 to 83 deg, 58.35 at ff_hot (was 65.9 with the flattering load), limit 55 |
 
