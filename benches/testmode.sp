@@ -26,6 +26,10 @@
 *                     cycle 8): the test current on R_k || 1 Mohm, which
 *                     shows that it reached iin (VOUT with no input, VRST,
 *                     is inside the output window too)
+* and, over the whole run from en release:
+*   vin_min_mv        the lowest v(iin): the forced step from R0 to R4 at
+*                     frame 1's end (frc 0 -> 4 with tm = 01) releases R0's
+*                     channel charge into a node that R4 alone holds (RV-5)
 
 *---- include ----
 .include $ROOT/spice/sukdecade.spice
@@ -282,7 +286,12 @@ while f lt 2
   end
   let f = f + 1
 end
+* the lowest v(iin) from en release to the end (RV-5)
+let ten = 12.06e-6
+let w = time ge ten
+let vin_min_mv = vecmin(vi*w + (1-w)) * 1000
 * ---- figures ----
+echo "vin_min_mv = $&vin_min_mv"
 echo "itest_r0_ua = $&itest_r0_ua"
 echo "itest_r0_err_pct = $&itest_r0_err_pct"
 echo "iin_off_r0_uv = $&iin_off_r0_uv"
