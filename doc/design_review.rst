@@ -1,62 +1,146 @@
-Second review of the plan: cases and their outcome
-===================================================
+sukdecade: design review
+========================
 
-Cases found by reading the plan and the specification, each checked by the
-shortest run that shows it. The project's first review (DR-1 to DR-10) is in
-``doc/review.md``; design failures met on the way are in
-``doc/design-notes.md``.
+The project's one review table. Each finding, from the plan's review (DR-1 to
+DR-10), the second review of the plan (SR-1 to SR-3), the review of the first
+cut (FC-1 to FC-6) and the review of the signed-off design (RV-1 to RV-6):
+the failing case, its severity, the fix or the reason for none, and the row,
+test or run that covers it. Severity: *high*, a wrong result or a locked row
+missed; *medium*, a budget or a margin lost, or a figure that holds only on a
+bench's or model's flattery; *low*, a document or process fault. Figures are
+in the results (README, each named run) and in ``doc/design-notes.md``.
 
-1. R0's turn-on edge was outside the input-node window
-------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 7 27 7 30 29
 
-*Case.* From en release to frame end R0 only turns off, so the measured window
-closed before the edge that turns R0 on again from the final range, at every
-later frame's cycle 1. R0 is hundreds of micrometres wide; on R4 near a decade
-top (196 nA, iin about 22 mV behind R4 || 1 Mohm and about 6 pF) a fraction of
-its channel and overlap charge pushed into iin would pass 50 mV.
-
-*Held.* Yes: with a 1 ns gate edge, iin rose from 22 mV to 231 mV on that
-edge (bank bench, tt, first version).
-
-*Fix.* ``benches/conv.sp`` measures ``vin_max_mv`` from en release through
-cycle 2 of the second frame, so the locked ``input_node`` row judges that
-edge. The bank shapes R0's gate (fast to threshold, slow through it) and
-cancels the charge with a MIM from iin to R0's buffered command; the own row
-``bank_kick`` holds the 5 mV edge budget on the R4 -> R0 edge at 196 nA.
-That cancellation held only from R4 (the first cut's review, FC-1): R0 is now
-five segments turned on in sequence, with no cancel capacitor, and
-``bank_kick`` judges R0's turn-on from each of R1 to R4 with iin at the top of
-that range and from R4 by en (``doc/review.md``, FC-1).
-
-2. A PMOS-input overrange comparator cannot decide at 1.15 V and 1.62 V
-------------------------------------------------------------------------
-
-*Case.* At VOVR = 1.15 V and vdd = 1.62 V a PMOS pair has at most 0.47 V of
-source-gate voltage before any tail drop, against a threshold near 1 V; in an
-overrange VOUT is higher still. The latch would keep OVR = 0, and no locked row
-exercises OVR.
-
-*Held.* Yes, by the device figures; not simulated with a PMOS pair.
-
-*Fix.* The overrange comparator is ``cmpn``, an NMOS-input StrongARM with a
-NAND hold latch; ``cmp`` (PMOS input) stays on VTHR. ``benches/cmp.sp`` runs
-cmpn at 1.15 V +/- 1 mV and with VOUT at the rail; ``benches/loadstep.sp``
-steps 20 nA to 2 mA in cycle 6 and the own rows ``loadstep_overrange_restart``
-and ``loadstep_no_wrong_result`` judge it at every corner.
-
-3. A load step in cycle 8 gives a wrong result with DONE
----------------------------------------------------------
-
-*Case.* Frozen on R4 at 20 nA, a step to 2 mA during cycle 8's phase 1 is
-amplified while DONE is high; the clk edge that ends DONE is the first to
-strobe OVR on that VOUT, so the host reads code R4 with VOUT near the rail.
-
-*Held.* Yes, in the logic's bench (``cycle8_step_marked_by_rule``: code R4,
-VOUT above VOVR at DONE falling), and on transistors: ``benches/loadstep.sp``
-with the step in cycle 8 gives one result with DONE, code above R0 and VOUT
-above VOVR, at every corner (``discarded = 1``; make test on 08acfe4).
-
-*Fix.* The pin table (README) states the host's rule: a result with CODE
-above R0 and VOUT above VOVR is an overrange and is discarded; the next frame
-restarts from R0. ``benches/loadstep.sp`` steps in cycle 8 as well and applies
-that rule (``kept_wrong`` must be 0, ``final_ok`` 1).
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-1
+     - Comparator strobed on the wrong phase: every decision "below", every frame walks to R4, iin rails at 630 uA
+     - high
+     - Evaluates while strb is high; a latch holds q through reset
+     - rows cmp_hold, cmpn_hold; mid_code at 630 uA
+   * - DR-2
+     - Reset step on VOUT kicked into iin through S3 and S1 (55 to 64 mV on R4)
+     - high
+     - p1e resets VOUT >= 100 ns after clk while p2 holds Cs on vss; p2 falls >= 150 ns later
+     - rows clk_p1e, clk_p2_after_p1e, input_node (196 nA, 1.96 uA, 2 mA)
+   * - DR-3
+     - DONE high while VOUT sits at VRST; an old DONE read after a tm or frc change
+     - high
+     - DONE only in cycle 8's phase 2; host samples at DONE falling; a change restarts the frame, the second DONE is taken
+     - ctrl bench (logic_failures, logic_checks); row clk_lclk_fall; fault done_ignores_lclk
+   * - DR-4
+     - 2 mA at ss_hot: R0 plus unmodelled wiring past 50 mV
+     - high
+     - R0 <= 18 ohm, wiring <= 1.5 ohm from Magic's resistance extraction
+     - rows bank_r0, bank_wiring, bank_iin_2ma, input_node at 2 mA
+   * - DR-5
+     - R4 never settles and S3 injects a pedestal: a "settled" model misses the 3% row
+     - high
+     - Model carries charge sharing and relaxation phase by phase, pedestal and finite gain; S3 dummy
+     - rows model, model_ends, scamp_pedestal; conv's vin_sample_mv
+   * - DR-6
+     - Curvature left after a two-point trim exceeds the trim budget
+     - medium
+     - L >= 2.5 um on every resistor; fixed per-range c_k in the reading formula
+     - rows bank_curvature, trim, trim_1pct
+   * - DR-7
+     - Load step to 2 mA while R4 is held: a clipped result with DONE
+     - high
+     - Overrange comparator on VOVR restarts the frame from R0; NMOS steering in itest
+     - rows loadstep_*; ctrl bench overrange checks
+   * - DR-8
+     - Flops and test steering random until two clock edges after power-up
+     - medium
+     - en clears every flop at once and releases through two flops; benches hold en low 3 cycles
+     - ctrl bench (en and X checks); conv and power from power-up
+   * - DR-9
+     - PMOS input pairs out of headroom at ss_cold, 1.62 V
+     - medium
+     - Tail Vsd >= 0.25 V; low-Vt pairs where needed
+     - rows ota_tail_headroom, cmp_headroom, cmpn_headroom
+   * - DR-10
+     - Noise budget sized Cc wrong (~1.7% against 1.5)
+     - medium
+     - Cc = 3 pF with gm1 ~0.5 mS; the stretch row is still missed after three attempts
+     - stretch row noise (pending: stretch_noise)
+   * - SR-1
+     - R0's turn-on edge at the next frame's start lay outside the measured window
+     - high
+     - conv measures through frame 2's R0 edge; R0 in five segments turned on in sequence
+     - rows input_node, bank_kick
+   * - SR-2
+     - A PMOS-input overrange comparator cannot decide at 1.15 V and 1.62 V
+     - high
+     - Overrange comparator cmpn has an NMOS input pair
+     - rows cmpn_at_rail, cmpn_resolve, loadstep_overrange_restart
+   * - SR-3
+     - Load step in cycle 8 gives a wrong result with DONE
+     - high
+     - Host rule: CODE above R0 with VOUT above VOVR is discarded
+     - rows loadstep_no_wrong_result, loadstep_recovers (steps in cycles 6 and 8)
+   * - FC-1
+     - R0's turn-on kick was cancelled only from R4 (to 46 mV from R2, R3)
+     - high
+     - R0 in five segments, no cancel capacitor
+     - row bank_kick (from each of R1 to R4 and by en); input_node
+   * - FC-2
+     - A held StrongARM state flipped within one step: sign-off held by an integration setting
+     - high
+     - Both comparators reset themselves once their decision is held
+     - rows cmp_wrong, cmpn_wrong; conv on the default trapezoidal rule
+   * - FC-3
+     - Pedestal had no room for layout coupling onto x
+     - medium
+     - Dummy centred on clkgen's p1e edge; x shielded in the layout
+     - rows scamp_pedestal, scamp_pedestal_drawn (extracted scamp)
+   * - FC-4
+     - Plan's track time and node capacitance were not the circuit's
+     - medium
+     - Model takes clkgen's edges and the extracted node capacitance at the corner
+     - model bench (sampled input beside the transistors'); row model
+   * - FC-5
+     - Sign-off would not fit CI on two cores
+     - medium
+     - Benches simulate what their figures read; no held state, so no step cap
+     - .ci/run prints make test's CPU time (budget 180 CPU-minutes)
+   * - FC-6
+     - scamp and ota_op benches flattered their block's load
+     - medium
+     - The real comparators on VOUT; the margin in the real phase-1 loop
+     - rows gain, settling, ota_phase_margin
+   * - RV-1
+     - Three of the four planted faults the specification asks for were missing and unlisted
+     - medium
+     - Two faults in circuits (one caught by a trim or model figure) and one in the layout, each a patch applied to a copy
+     - signoff's faults check (signoff/sukdecade.toml, signoff/bank.toml); tests/faults/
+   * - RV-2
+     - The crossings of the specification's ranges were never run
+     - medium
+     - Each block's shortest bench run once at the crossings, outside CI; misses listed
+     - ``make crossings``; design notes, "Crossings of the specification's ranges"; signoff/pending
+   * - RV-3
+     - Trim met only on a noiseless model: one frame's noise at 20 nA is ~5% of the reading
+     - high
+     - Model adds each conversion's noise (rms from .noise at the corner); the trim and the host average frames, as the datasheet says
+     - rows trim, trim_1pct (worst over 20 seeded parts); trim bench
+   * - RV-4
+     - One trim holds over a few kelvin and a few percent of supply only
+     - high
+     - For now the datasheet states the window; an in-system refresh is the next step (issue 13)
+     - drift bench (row drift_swept); datasheet, trim window
+   * - RV-5
+     - A forced step from R0 to R4 pulls iin to about -120 mV
+     - medium
+     - Bounded by a row that keeps the drain junctions off (-200 mV); the search never takes the step
+     - row testmode_iin_min (testmode bench, every corner)
+   * - RV-6
+     - Two review files, cells full of figures; results led by the project's rows, "on the schematic" for extracted rows
+     - low
+     - This one table; README leads with the specification's rows and the view each was judged on
+     - scripts/results_table.py (checks each view against signoff's values.csv)

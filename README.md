@@ -247,6 +247,6 @@ frame restarts from R0. benches/loadstep.sp applies the rule.
 One conversion is a frame of 8 cycles (32 us): cycle 1 selects R0, and the
 decision at the start of each cycle steps to the next resistor while VOUT is
 below VTHR, else freezes the range; OVR on a range above R0 returns to R0 and
-restarts the frame. Timing, blocks and budgets: doc/review.md lists the design
-review's findings and the run that shows each; doc/design-notes.md keeps each
+restarts the frame. doc/design_review.rst is the one review table: each
+finding, its severity, its fix and the row or run that covers it; doc/design-notes.md keeps each
 design failure met, with its cause and fix.
