@@ -778,6 +778,54 @@ the circuit of commit 0341f09, CPU time from bash `time` (user + sys).
   and the sampled inputs were as without the mutant; the R0 rows are the
   ones that see a steering fault.
 
+- **A forced step from R0 to R4 dips iin to -110 to -128 mV (RV-5).** The
+  bench's frc 0 -> 4 change at frame 1's end, with tm = 01, turns R0 off
+  into a node that R4 alone holds; R0's channel charge leaves through R4 ||
+  1 Mohm and iin relaxes in about 2 us. Figure vin_min_mv, the lowest v(iin)
+  from en release to the run's end (signoff sim testmode, circuit of
+  08ed75e, each corner): tt -121.8, ss_cold -128.1, ss_hot -113.7, ff_hot
+  -110.4 mV. The search never takes this step (it moves one range up at a
+  time), but a tester or host may force it. The dip is set by R0's charge,
+  the node's capacitance and R4; a sense current only raises iin. What it
+  costs: one n+ drain of the bank's size on iin (850 um wide, 250 um2 of
+  drain, gate tied to drain so the channel stays off) passes 8 nA at -100 mV,
+  21 nA at -150 mV, 64 nA at -200 mV and 206 nA at -250 mV forward at ff,
+  85 C (scratch DC on the ff_hot models): under 5% of what R4 carries at
+  those voltages, for about a microsecond. Chosen: a row (testmode_iin_min,
+  v(iin) at or above -200 mV at every corner) rather than a forced sequence
+  in the logic (stepping through R1..R3 would cost a cycle a step in every
+  forced frame, and the trim and the next issue's refresh force ranges
+  often) or a host order (which a row would still have to check). Margin:
+  72 mV at ss_cold.
+
+## drift: the trim's window over temperature and supply (RV-4, first step)
+
+benches/drift.sp (post script benches/drift.py) holds the corner's process
+and steps the temperature (-40 to 85 C at 1.8 V) and the supply (1.62 to
+1.98 V at 27 C) by operating points: R_k at 10 mV on each range, and each
+decade's test current into the itest pin at 0 V, fed from the real bias block
+on the bench's ideal 10 uA. Runs: `signoff sim signoff/sukdecade.toml drift
+--corner C --samples 0`, circuit of 08ed75e (the bench added in 2bef8ac),
+17 to 27 s of CPU a corner.
+
+| corner (process) | R_k at -40 / 85 C | R_k at 1.62 / 1.98 V | dR/R per K at 27 C | dR/R per % of vdd | I_k over T / over vdd |
+|---|---|---|---|---|---|
+| tt | -30.8 / +28.8% | +13.0 / -9.2% | 0.482% | 1.08% | 1.77% / 0.51% |
+| ss (res, cap high) | -30.8 / +28.8% | +13.2 / -9.3% | 0.480% | 1.10% | 2.25% / 0.55% |
+| ff (res, cap low) | -30.9 / +28.9% | +12.7 / -9.1% | 0.483% | 1.06% | 1.43% / 0.48% |
+
+Each is the worst of the five ranges or decades. R0..R2 move together
+(L = 2.5 um); R3 and R4 move ~13% less with temperature and ~8% more with
+supply. The test current drifts least at 1 mA and most at 100 nA (the
+1.8% of RV-4's review at tt). A reading after one trim at 27 C and 1.8 V
+is off by R_k's drift, one for one (G_k is R_k's times the amplifier's
+capacitor ratio; I_k only enters through the trim), so one trim holds
+within the trim row's 2% only over about a kelvin or two and a percent of
+supply: the datasheet states the window from these figures and the trim
+bench's worst error of the same run. The next step (issue 13) is an
+in-system refresh of G_k with the test current, whose own drift is then
+what counts (the I_k columns).
+
 ## model and trim: the real-number model and its benches
 
 - **The held transistor runs rang under the trapezoidal rule.** The model
