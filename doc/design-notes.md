@@ -868,3 +868,58 @@ the circuit of commit 0341f09, CPU time from bash `time` (user + sys).
   into the pin differ by more than 1% or the pin's moves with iin. Shown by
   the trim bench at tt and ss_cold: 0.037 and 0.26% (signoff sim on
   8d856e5's tree before its commit).
+
+## Planted faults
+
+The specification asks for four planted faults: two in circuits (one moving
+a figure of the model), one in the layout, one in the logic. The logic's are
+done_ignores_lclk and frc_ignored (see "logic and benches"). The other three
+are patches in tests/faults/ that signoff applies to a copy of the project;
+none is a switch in the product.
+
+- **bias_itest_wl_swapped** (circuit, a block's own row): the itest branch's
+  bottom device in spice/bias.spice with W and L swapped (8/6 for 6/8).
+  ib_it sinks 16.8 uA, not 10 uA. Caught by row bias_accuracy at all four
+  corners: bias.err_pct 68.8 to 69.2% against 2% (clean copy: 0.33 to
+  0.45%). The bias bench is operating points only, a few CPU-seconds for
+  the four corners.
+- **itest_decade2_ten_units** (circuit, moves a figure of the model): the
+  10 uA decade in spice/itest.spice drawn with decade 1's ten units. The
+  characterised current is 97 to 102 uA, the same into iin and into the
+  itest pin (so model/characterise.py's steering check passes and the
+  bench runs to its end). On forced R2 that is ~0.13 V at iin, and the
+  trim's V1_2 stops at VOUT's rail (vout_max, 1.62 to 1.98 V). G_2 comes out
+  about half of its true value, and every current read on R2 is about
+  twice its true value. Caught by row trim at all four corners: trim.err_pct
+  96.7% tt, 76.0% ss_cold, 211.6% ss_hot, 105.4% ff_hot against 2%, all
+  on R2 (clean copy: 0.036 to 0.26%). A slip in the bank would not do
+  here. A resistor large enough to clip the trim's test reading also puts
+  the top of its decade above VOVR during the search. OVR on a range above
+  R0 restarts the frame every time, so the model never gives DONE, and the
+  bench stops with an error, which is a crash and not a catch.
+- **scamp_s3_no_via** (layout): in layout/scamp.tcl the via1 that joins S3's
+  x-side strip to the x column is left out; Magic still writes the cell.
+  Caught by LVS in signoff/scamp.toml: x has 2 of the schematic's 3 nfet
+  terminals, and S3's strip is a net of its own. The fault's build is
+  `make -B build/layout/scamp.gds`.
+
+Shown by, on 293f5fc's tree:
+- `signoff run signoff/scamp.toml --only faults -j 2`: 1 of 1 caught. This
+  took 7.8 CPU-seconds, the rebuild and LVS of the clean copy included.
+- `signoff run signoff/sukdecade.toml --only faults -j 2`: each fault's own
+  run failed its row, with the figures above (bias 2 s; trim 490 s of wall
+  time at -j 1 on the shared machine). With --only faults, signoff reruns the
+  whole spec check on the clean copy (`--only =spec --items=` with no
+  items). That rerun was stopped at its first conv runs, because it is the
+  bulk of CI.
+- Clean side: a scratch configuration, not committed, held only the rows
+  bias_accuracy and trim and these two faults. Its `--only faults -j 2` run
+  printed `PASS faults 2 of 2 items passed` in 16.0 CPU-minutes, clean
+  and faulted runs together.
+
+Cost in CI: with spec in the same run, a fault reuses that run's clean
+result. `signoff run signoff/scamp.toml --only lvs,faults` made no clean LVS
+of its own. So CI pays for the faulted runs only. That is a few CPU-seconds
+for the bias and layout faults. The trim fault costs about 8 CPU-minutes
+(its four corners, half of the 16.0 above; 2.45 CPU-minutes at tt alone).
+If the trim bench grows, this cost grows with it.
