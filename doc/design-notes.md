@@ -873,9 +873,9 @@ the circuit of commit 0341f09, CPU time from bash `time` (user + sys).
 
 The specification asks for four planted faults: two in circuits (one moving
 a figure of the model), one in the layout, one in the logic. The logic's are
-done_ignores_lclk and frc_ignored (see "logic and benches"). The other three
-are patches in tests/faults/ that signoff applies to a copy of the project;
-none is a switch in the product.
+done_ignores_lclk and frc_ignored, caught by the logic's bench (make
+ctrl-tb). The other three are patches in tests/faults/ that signoff applies
+to a copy of the project; none is a switch in the product.
 
 - **bias_itest_wl_swapped** (circuit, a block's own row): the itest branch's
   bottom device in spice/bias.spice with W and L swapped (8/6 for 6/8).
@@ -889,8 +889,8 @@ none is a switch in the product.
   itest pin (so model/characterise.py's steering check passes and the
   bench runs to its end). On forced R2 that is ~0.13 V at iin, and the
   trim's V1_2 stops at VOUT's rail (vout_max, 1.62 to 1.98 V). G_2 comes out
-  about half of its true value, and every current read on R2 is about
-  twice its true value. Caught by row trim at all four corners: trim.err_pct
+  a half to a third of its true value, and every current read on R2 reads
+  1.8 to 3.1 times its true value. Caught by row trim at all four corners: trim.err_pct
   96.7% tt, 76.0% ss_cold, 211.6% ss_hot, 105.4% ff_hot against 2%, all
   on R2 (clean copy: 0.036 to 0.26%). A slip in the bank would not do
   here. A resistor large enough to clip the trim's test reading also puts
@@ -905,7 +905,7 @@ none is a switch in the product.
 
 Shown by, on 293f5fc's tree:
 - `signoff run signoff/scamp.toml --only faults -j 2`: 1 of 1 caught. This
-  took 7.8 CPU-seconds, the rebuild and LVS of the clean copy included.
+  took 8.2 CPU-seconds, the rebuild and LVS of the clean copy included.
 - `signoff run signoff/sukdecade.toml --only faults -j 2`: each fault's own
   run failed its row, with the figures above (bias 2 s; trim 490 s of wall
   time at -j 1 on the shared machine). With --only faults, signoff reruns the
