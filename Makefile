@@ -120,3 +120,35 @@ flow:
 	  REPORTS_DIR=$(FLOW_DIR)/reports OBJECTS_DIR=$(FLOW_DIR)/objects \
 	  finish > $(FLOW_DIR)/flow.log 2>&1 \
 	  || { grep -E 'ERROR|Error' $(FLOW_DIR)/flow.log | tail -n 10 | sed 's/=/:/g'; echo "flow: the OpenROAD flow failed (build/flow/flow.log)"; exit 1; }
+
+# The crossings of the specification's ranges (review finding RV-2), outside
+# CI and not part of `make test`: each block's shortest bench, and conv at
+# three currents, once at each corner of signoff/crossings.toml (the drawn
+# core extracted, as in CI), two simulations at a time; then
+# scripts/crossings_table.py judges each figure beside the sign-off row that
+# judges it and prints the table of doc/design-notes.md ("Crossings of the
+# specification's ranges (RV-2)"). Each run's output is CROSS_DIR/CORNER/RUN.log
+# (the last line its exit status) and its folder CROSS_DIR/CORNER/RUN/; a run
+# whose log exists is not run again (remove CROSS_DIR to start over).
+CROSS_DIR ?= build/crossings
+CROSSINGS := xs_cold_low xs_hot_low xf_hot_162_low xf_hot_high xsf_cold xfs_cold
+CROSS_BENCHES := bank itest bias clkgen cmp cmp_op ota_op scamp noise power
+CROSS_IIN := 63n 196n 2m
+# the long conv runs first, so that two at a time end together
+CROSS_RUNS := $(foreach c,$(CROSSINGS),$(foreach i,$(CROSS_IIN),$(CROSS_DIR)/$(c)/conv_$(i).log)) \
+  $(foreach c,$(CROSSINGS),$(foreach b,$(CROSS_BENCHES),$(CROSS_DIR)/$(c)/$(b).log))
+# $(1) corner, $(2) run name, $(3) bench, $(4) extra arguments
+define cross_run
+$(CROSS_DIR)/$(1)/$(2).log: | build/rtl/ctrl_cosim.vvp $(CORE:%=build/layout/%.gds)
+	@mkdir -p $(CROSS_DIR)/$(1)
+	@echo "crossings: $(3) at $(1) $(4)"
+	@signoff sim signoff/crossings.toml $(3) --corner $(1) --samples 0 $(4) --out $(abspath $(CROSS_DIR))/$(1)/$(2) > $$@.part 2>&1; \
+	  echo "exit status $$$$?" >> $$@.part; mv $$@.part $$@
+endef
+$(foreach c,$(CROSSINGS),$(foreach b,$(CROSS_BENCHES),$(eval $(call cross_run,$(c),$(b),$(b),))) \
+  $(foreach i,$(CROSS_IIN),$(eval $(call cross_run,$(c),conv_$(i),conv,--at iin=$(i)))))
+.PHONY: crossings crossings-runs
+crossings: rtl layout
+	$(MAKE) --no-print-directory -j 2 crossings-runs
+	python3 scripts/crossings_table.py $(CROSS_DIR)
+crossings-runs: $(CROSS_RUNS)
