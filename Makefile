@@ -4,6 +4,7 @@
 #   make test       the logic's bench, the drawn core, then the whole sign-off
 #   make flow       the logic through the OpenROAD flow (sky130hd) into build/flow/
 #   make datasheet  doc/datasheet.md and its curves from the last make test's runs
+#   make crossings  each block's shortest bench at the crossings of the ranges (RV-2; not in make test)
 SHELL := /bin/bash
 IIN ?= 6.3u
 IVERILOG ?= iverilog
@@ -129,7 +130,8 @@ flow:
 # judges it and prints the table of doc/design-notes.md ("Crossings of the
 # specification's ranges (RV-2)"). Each run's output is CROSS_DIR/CORNER/RUN.log
 # (the last line its exit status) and its folder CROSS_DIR/CORNER/RUN/; a run
-# whose log exists is not run again (remove CROSS_DIR to start over).
+# whose log exists is not run again (remove CROSS_DIR to start over), and
+# CROSS_DIR/commit names the commit that the first run started on.
 CROSS_DIR ?= build/crossings
 CROSSINGS := xs_cold_low xs_hot_low xf_hot_162_low xf_hot_high xsf_cold xfs_cold
 CROSS_BENCHES := bank itest bias clkgen cmp cmp_op ota_op scamp noise power
@@ -149,6 +151,7 @@ $(foreach c,$(CROSSINGS),$(foreach b,$(CROSS_BENCHES),$(eval $(call cross_run,$(
   $(foreach i,$(CROSS_IIN),$(eval $(call cross_run,$(c),conv_$(i),conv,--at iin=$(i)))))
 .PHONY: crossings crossings-runs
 crossings: rtl layout
+	@mkdir -p $(CROSS_DIR); [ -f $(CROSS_DIR)/commit ] || git describe --always --dirty --abbrev=12 > $(CROSS_DIR)/commit
 	$(MAKE) --no-print-directory -j 2 crossings-runs
 	python3 scripts/crossings_table.py $(CROSS_DIR)
 crossings-runs: $(CROSS_RUNS)
