@@ -971,6 +971,7 @@ of its own. So CI pays for the faulted runs only. That is a few CPU-seconds
 for the bias and layout faults. The trim fault costs about 8 CPU-minutes
 (its four corners, half of the 16.0 above; 2.45 CPU-minutes at tt alone).
 If the trim bench grows, this cost grows with it.
+
 ## Crossings of the specification's ranges (RV-2)
 
 The specification's corners pair slow transistors with passives high and
