@@ -9,6 +9,9 @@ cmpn through $SIGNOFF_HEADER and $SIGNOFF_NETLIST). At the corner it
 2. runs the model (model/sukdecade_rnm.sv with rtl/ctrl.sv, Icarus): an
    automatic conversion at each mid-decade current, and each range forced at
    both ends of its decade (range k at 20 nA x 10^(4-k) and ten times that);
+   with its noise off (no +noise_uv): the transistor runs below are
+   noiseless transients, so a noisy sample would only blur the comparison
+   (the trim bench runs the model with each conversion's noise);
 3. runs the transistors (bank, itest off, scamp, both comparators as VOUT's
    load, clkgen, bias, the bench source 1 Mohm || 5 pF) with each case's
    current on the model's final range, held, from the operating point in

@@ -8,14 +8,16 @@
 //                C = C_src + C_node + C_share  (phase 1: S1 puts Cs on iin)
 //     I_k(v)     the bank's DC current on range k, tabulated from the
 //                transistors (the off devices' leakage and the off test
-//                source included); R0 when en = 0 or no sel is high
+//                source included), linear between the table's points; R0
+//                when en = 0 or no sel is high
 //     R_src, C_src  the specification's bench source: 1 Mohm || 5 pF
 //     C_node     the extracted input node (bank drains, S1, itest), AC
 //     C_share    what phase 1 adds (Cs through S1, x held by the OTA)
 //     i_test     the test source's current into iin (tm = 01), linear in v
 //   p1 rising    Cs, emptied to vss in phase 2, joins iin: charge sharing
 //                v <- v (C_src + C_node) / (C_src + C_node + C_share)
-//   p1e falling  S3 opens: the sample V_S = v (bottom-plate sampling)
+//   p1e falling  S3 opens: the sample V_S = v + e (bottom-plate sampling),
+//                e the conversion's input-referred noise (below)
 //   p2 rising    VOUT = VRST + ped + gain V_S + gain_curv V_S^2, clipped at
 //                vout_max: pedestal, finite gain (24 Cs/Cf less the OTA's
 //                loss) and curvature, all from the amplifier on clkgen's
@@ -26,16 +28,29 @@
 //                the transistor clkgen shows at the corner
 //   itest pin    the current that the tester's 0 V ammeter reads, tm = 10
 //
-// The input node is integrated exactly for a linear step: over each step h
-// (at most dt_max, and to every event), I_k is linearised about v and
-//   v <- v_inf + (v - v_inf) exp(-h G / C),  G = dI_k/dv + 1/R_src,
-//   v_inf = (i_sense + i_test - I_k(v) + v dI_k/dv) / G,
-// stable for R0's 60 ps and R4's 1 us time constants alike.
+// Noise: each sample carries e = noise_scale x sigma_k x z, z a standard
+// normal draw ($dist_normal on the seed), sigma_k the input-referred rms of
+// one conversion on the range k that is on (+noise_uv=s0,s1,s2,s3,s4 in uV:
+// sampled kT/C and the OTA noise stored in phase 1, the OTA in phase 2, from
+// .noise at the corner), and the seed +seed=N (one a part). Without
+// +noise_uv the model is noiseless. noise_scale (1 unless the bench sets
+// it) lets one sample stand for the mean of N frames: 1/sqrt(N).
+//
+// The input node is integrated exactly: I_k, i_test and the source are
+// linear in v inside one segment of the bank's table, so the node relaxes
+// there as
+//   v <- v_inf + (v - v_inf) exp(-h G / C),  G = dI_k/dv - di_test/dv + 1/R_src,
+//   v_inf = (i_sense + i_test(0) - I_k(0)) / G   (the segment's lines at v = 0),
+// and a step that would leave the segment stops where it meets the
+// segment's edge, after h = (C/G) ln((v - v_inf)/(v_edge - v_inf)), and
+// goes on in the next. The node is advanced at every event that changes its
+// equation (range, en, sense current, test source, p1) and at each sample;
+// between them nothing reads it. Stable for R0's 60 ps and R4's 1 us time
+// constants alike.
 `timescale 1ns / 1ps
 module sukdecade_rnm #(
     parameter real R_SRC  = 1.0e6,     // bench source: 1 Mohm
-    parameter real C_SRC  = 5.0e-12,   // and 5 pF
-    parameter real DT_MAX = 5.0e-9     // largest integration step, s
+    parameter real C_SRC  = 5.0e-12    // and 5 pF
 ) (
     input  real        i_sense,   // sense current into iin, A
     input  logic       clk,       // 250 kHz, phase 1 = high
@@ -43,7 +58,8 @@ module sukdecade_rnm #(
     input  logic [1:0] tm,
     input  logic [2:0] frc,
     output real        vout,      // V
-    output real        v_iin,     // the input node, V
+    output real        v_iin,     // the input node, V (after each advance)
+    output real        v_hi,      // its highest value over the last advance, V
     output real        v_sample,  // the last sample V_S, V
     output real        i_itest,   // current into the itest pin (0 V), A
     output logic [4:0] code,
@@ -140,53 +156,102 @@ module sukdecade_rnm #(
     return 4;
   endfunction
 
-  // current into range k at v, and its slope; below 0 V the bank is taken
-  // as odd-symmetric, like a resistor (its drains pass 0 V only in the
-  // charge-sharing dip's ringing, by millivolts)
-  task automatic bank_iv(input int k, input real v, output real i, output real g);
+  // The bank's table as segments of the whole v axis: segment s >= 0 holds
+  // v in [bv[s], bv[s+1]], s < 0 its mirror [-bv[-s], -bv[-s-1]] (below 0 V
+  // the bank is taken as odd-symmetric, like a resistor: its drains pass
+  // 0 V only in the charge-sharing dip's ringing, by millivolts). The last
+  // segment on each side goes on with its slope beyond the table.
+  function automatic int seg_of(input real vv);
     int j;
     real u;
-    u = (v < 0.0) ? -v : v;
+    u = (vv < 0.0) ? -vv : vv;
     j = 0;
     while (j < nb - 2 && u > bv[j+1]) j++;
+    return (vv < 0.0) ? -j - 1 : j;
+  endfunction
+
+  // range k's current on segment s as a line: i = i0 + g v; and its edges
+  task automatic seg_line(input int k, input int s, output real i0, output real g,
+                          output real lo, output real hi, output logic lo_inf,
+                          output logic hi_inf);
+    int j;
+    j = (s >= 0) ? s : -s - 1;
     g = (bi[k][j+1] - bi[k][j]) / (bv[j+1] - bv[j]);
-    i = bi[k][j] + g * (u - bv[j]);  // beyond the table: its last slope
-    if (v < 0.0) i = -i;
+    if (s >= 0) begin
+      i0 = bi[k][j] - g * bv[j];
+      lo = bv[j]; hi = bv[j+1];
+      lo_inf = 0; hi_inf = (j == nb - 2);
+    end else begin
+      i0 = -(bi[k][j] - g * bv[j]);
+      lo = -bv[j+1]; hi = -bv[j];
+      lo_inf = (j == nb - 2); hi_inf = 0;
+    end
   endtask
 
   // ---- the input node ----
   real v = 0.0;          // v(iin)
+  int  sg = 0;           // the segment v is on
   logic cs_on = 0;       // S1 on: Cs on iin
   real t_last = 0.0;     // time of v, s
   int  rng;              // the range on
 
-  function automatic real i_test_in(input real vv);
+  // the test source's current into iin (tm = 01) as a line: a + b v
+  task automatic i_test_line(output real a, output real b);
     int k;
-    if (!(en && toin && !topin)) return 0.0;
-    for (k = 0; k < 5; k++)
-      if (dsel == (5'b1 << k))
-        return it_in0[k] + (it_in25[k] - it_in0[k]) * vv / 0.025;
-    return 0.0;
-  endfunction
+    a = 0.0; b = 0.0;
+    if (en && toin && !topin)
+      for (k = 0; k < 5; k++)
+        if (dsel == (5'b1 << k)) begin
+          a = it_in0[k];
+          b = (it_in25[k] - it_in0[k]) / 0.025;
+        end
+  endtask
 
-  task automatic advance;   // integrate v from t_last to now
-    real t, h, ik, gk, g, c, vinf;
+  task automatic advance;   // integrate v exactly from t_last to now
+    real t, h, i0, gk, lo, hi, a, b, g, c, vinf, ve, te;
+    logic lo_inf, hi_inf;
+    int n, back;
     t = $realtime * 1e-9;
-    while (t_last < t) begin
+    i_test_line(a, b);
+    c = C_SRC + c_node + (cs_on ? c_share : 0.0);
+    v_hi = v;
+    back = 0;             // the direction of the last edge crossed
+    for (n = 0; t_last < t; n++) begin
       h = t - t_last;
-      if (h > DT_MAX) h = DT_MAX;
-      bank_iv(rng, v, ik, gk);
-      g = gk + 1.0 / R_SRC;
-      c = C_SRC + c_node + (cs_on ? c_share : 0.0);
-      vinf = (i_sense + i_test_in(v) - ik + gk * v) / g;
-      v = vinf + (v - vinf) * $exp(-h * g / c);
-      t_last = t_last + h;
+      seg_line(rng, sg, i0, gk, lo, hi, lo_inf, hi_inf);
+      g = gk - b + 1.0 / R_SRC;
+      vinf = (i_sense + a - i0) / g;
+      if (vinf > hi && !hi_inf && back >= 0 && n < 4 * NB) begin
+        ve = hi;
+      end else if (vinf < lo && !lo_inf && back <= 0 && n < 4 * NB) begin
+        ve = lo;
+      end else begin
+        // v_inf inside the segment (or the edge just crossed is where the
+        // lines meet): relax to the end of the step
+        if (vinf > hi && !hi_inf) vinf = hi;
+        if (vinf < lo && !lo_inf) vinf = lo;
+        v = vinf + (v - vinf) * $exp(-h * g / c);
+        t_last = t;
+        if (v > v_hi) v_hi = v;
+        break;
+      end
+      te = (c / g) * $ln((v - vinf) / (ve - vinf));
+      if (te < 0.0) te = 0.0;   // v on the edge already (rounding)
+      if (te >= h) begin
+        v = vinf + (v - vinf) * $exp(-h * g / c);
+        t_last = t;
+        if (v > v_hi) v_hi = v;
+        break;
+      end
+      // reach the edge, go on in the next segment
+      v = ve;
+      t_last = t_last + te;
+      if (v > v_hi) v_hi = v;
+      if (ve == hi) begin sg = sg + 1; back = 1; end
+      else begin sg = sg - 1; back = -1; end
     end
     v_iin = v;
   endtask
-
-  // a tick keeps v_iin current for the benches that watch it
-  always #20 advance();
 
   always @(sel or en) begin advance(); rng = range_on(sel, en); end
   always @(i_sense or toin or topin or dsel) advance();
@@ -194,16 +259,29 @@ module sukdecade_rnm #(
   always @(posedge p1) begin
     advance();
     v = v * (C_SRC + c_node) / (C_SRC + c_node + c_share);  // charge sharing
+    sg = seg_of(v);
     v_iin = v;
     cs_on = 1;
   end
   always @(negedge p1) begin advance(); cs_on = 0; end
 
+  // ---- noise of one conversion, input-referred ----
+  real sigma[0:4];        // rms on each range, V
+  real noise_scale = 1.0; // 1/sqrt(N): one sample for the mean of N frames
+  int  seed;
+  logic noisy = 0;
+  function automatic real noise_draw(input int k);
+    int z;
+    if (!noisy) return 0.0;
+    z = $dist_normal(seed, 0, 1000000);
+    return noise_scale * sigma[k] * z * 1.0e-6;
+  endfunction
+
   // ---- the amplifier ----
   real vs = 0.0;
   always @(negedge p1e) begin
     advance();
-    vs = v;                    // bottom-plate sample
+    vs = v + noise_draw(rng);  // bottom-plate sample, with its noise
     v_sample = vs;
   end
   always @(posedge p2) begin  // amplify: charge of Cs onto Cf
@@ -229,10 +307,24 @@ module sukdecade_rnm #(
   end
 
   initial begin
+    string ns;
+    int nn;
     read_params();
+    if ($value$plusargs("noise_uv=%s", ns)) begin
+      nn = $sscanf(ns, "%f,%f,%f,%f,%f", sigma[0], sigma[1], sigma[2], sigma[3], sigma[4]);
+      if (nn != 5) begin
+        $display("rnm: +noise_uv=%s: five rms values (uV) expected", ns); $finish_and_return(1);
+      end
+      for (nn = 0; nn < 5; nn++) sigma[nn] = sigma[nn] * 1.0e-6;
+      if (!$value$plusargs("seed=%d", seed)) begin
+        $display("rnm: +noise_uv without +seed=N"); $finish_and_return(1);
+      end
+      noisy = 1;
+    end
     rng = 0;
     vout = vrst + ped;
     v_iin = 0.0;
+    v_hi = 0.0;
     v_sample = 0.0;
   end
 endmodule

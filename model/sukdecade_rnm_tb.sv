@@ -11,6 +11,14 @@
 //                with tm = 00, 10 and 01 in turn, each read at the second
 //                DONE after the change (architecture, Trim and reading):
 //                "trim K V0 I_PIN V1"
+//   avg N        the jobs after it stand for the mean of N frames: each
+//                sample's noise is scaled by 1/sqrt(N) (the short form of
+//                benches/trim.py; without it, 1): "avg N"
+//   convn I N    as conv, then N frames in a row, the automatic search
+//                running on: "convn I N RANGE_1 VOUT_1 ... RANGE_N VOUT_N"
+//   trimn K N    as trim, with V0 and V1 each the mean of the VOUT of N
+//                frames in a row from the second DONE after the change:
+//                "trimn K V0 I_PIN V1" (convn and trimn: the long form)
 //
 // A DONE that does not come within 40 cycles ends the run with exit 1.
 `timescale 1ns / 1ps
@@ -19,19 +27,20 @@ module sukdecade_rnm_tb;
   logic clk = 0, en = 0;
   logic [1:0] tm = 2'b00;
   logic [2:0] frc = 3'd7;
-  real vout, v_iin, v_sample, i_itest;
+  real vout, v_iin, v_hi, v_sample, i_itest;
   logic [4:0] code;
   logic done;
 
   sukdecade_rnm dut (.i_sense(i_sense), .clk(clk), .en(en), .tm(tm), .frc(frc),
-                     .vout(vout), .v_iin(v_iin), .v_sample(v_sample),
+                     .vout(vout), .v_iin(v_iin), .v_hi(v_hi), .v_sample(v_sample),
                      .i_itest(i_itest), .code(code), .done(done));
 
   always #2000 clk = ~clk;   // 250 kHz, phase 1 = clk high
 
   real vin_max = 0.0;
   logic watch = 0;
-  always @(v_iin) if (watch && v_iin > vin_max) vin_max = v_iin;
+  // the node's highest value over each of the model's advances
+  always @(v_hi) if (watch && v_hi > vin_max) vin_max = v_hi;
 
   function automatic int onehot(input logic [4:0] c);
     int k;
@@ -66,7 +75,7 @@ module sukdecade_rnm_tb;
 
   initial begin
     string fname, op;
-    int fd, n, k;
+    int fd, n, k, nf, f;
     real x, v0, v1, ip;
     if (!$value$plusargs("jobs=%s", fname)) begin
       $display("rnm_tb: no +jobs=FILE"); $finish_and_return(1);
@@ -106,6 +115,38 @@ module sukdecade_rnm_tb;
         tm = 2'b01;
         wait_done(2); v1 = vout;
         $display("trim %0d %.9g %.9g %.9g", k, v0, ip, v1);
+      end else if (op == "avg") begin
+        n = $fscanf(fd, "%d", nf);
+        if (n != 1 || nf < 1) begin $display("rnm_tb: avg without a count"); $finish_and_return(1); end
+        dut.noise_scale = 1.0 / $sqrt(nf);
+        $display("avg %0d", nf);
+      end else if (op == "convn") begin
+        n = $fscanf(fd, "%f %d", x, nf);
+        if (n != 2 || nf < 1) begin $display("rnm_tb: convn without a current and count"); $finish_and_return(1); end
+        tm = 2'b00; frc = 3'd7; i_sense = x;
+        restart();
+        $write("convn %g %0d", x, nf);
+        for (f = 0; f < nf; f++) begin
+          wait_done(1);
+          $write(" %0d %.9g", onehot(code), vout);
+        end
+        $display("");
+      end else if (op == "trimn") begin
+        n = $fscanf(fd, "%d %d", k, nf);
+        if (n != 2 || nf < 1) begin $display("rnm_tb: trimn without a range and count"); $finish_and_return(1); end
+        i_sense = 0.0; tm = 2'b00; frc = 3'd7;
+        restart();
+        frc = k; tm = 2'b00;
+        wait_done(1);
+        v0 = 0.0;
+        for (f = 0; f < nf; f++) begin wait_done(1); v0 = v0 + vout / nf; end
+        tm = 2'b10;
+        wait_done(2); ip = i_itest;
+        tm = 2'b01;
+        wait_done(1);
+        v1 = 0.0;
+        for (f = 0; f < nf; f++) begin wait_done(1); v1 = v1 + vout / nf; end
+        $display("trimn %0d %.9g %.9g %.9g", k, v0, ip, v1);
       end else begin
         $display("rnm_tb: unknown job %s", op); $finish_and_return(1);
       end
