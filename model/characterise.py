@@ -17,6 +17,8 @@ Runs, each one ngspice deck with one thread:
               real clock, iin an ideal source stepped in each phase 2: clkgen's
               edges after clk, and VOUT at the end of phase 2 against the
               sampled V_IN (pedestal, gain, curvature, top rail)
+  noise       (the trim bench only: noise()) one conversion's input-referred
+              noise on each range, the estimate of benches/noise.sp
 """
 
 import os
@@ -365,6 +367,128 @@ def write_params(p, path):
             f.write("\n")
 
 
+# ---- one conversion's input-referred noise on each range ----
+#
+# The estimate of benches/noise.sp (read its header), on each range k instead
+# of R4 alone. The amplifier samples, so three .noise runs on static copies
+# of the circuit, each integrated from 1 Hz to 10 GHz (all of it aliases
+# into the sample), are added as uncorrelated powers:
+#   run 1 (each k)  phase 1 (S1, S3 closed), the bank on range k, the bench
+#                   source I_k || 1 Mohm || 5 pF on iin with I_k at the bottom
+#                   of decade k (20 nA x 10^(4-k)): the charge left on x when
+#                   p1e opens, referred to V_IN,
+#                     q1 = v(a) - v(x) + (Cf/Cs)(v(vout) - v(x)) - (Cp/Cs) v(x):
+#                   the sampled kT/C of Cs with the node (bank, source, S1)
+#                   and the OTA and S3 noise stored at p1e
+#   run 2           phase 2: the OTA with Cs (plate a on vss) and Cf, DC
+#                   held by a noiseless 1 Tohm across Cf: its noise at vout
+#                   over the gain 24, what it adds while the result is read
+#   Cp/Cs           from run 2's closed-loop gain from vrst at 10 kHz,
+#                   1 + (Cs + Cp)/Cf
+# sigma_k = sqrt(q1_k^2 + (vout_2 / 24)^2). The OTA's 1/f noise, stored in
+# phase 1 and cancelled in phase 2, is counted in both runs, so sigma errs
+# high, as the noise bench's does. Runs 1 hold scamp as $SIGNOFF_NETLIST
+# gives it (extracted once drawn, a flat cell); run 2 needs scamp_ota alone,
+# which a flat extraction does not define: it is taken from
+# spice/scamp.spice (that subcircuit only, never a second scamp). No KLU:
+# KLU breaks .noise.
+
+NOISE_NET = """
+.options reltol=1e-4
+.param cpr = 0
+Vdd vdd 0 {vdd}
+Vrst vrst 0 dc 0.2 ac 1
+Von on 0 {vdd}
+Vs0 s0 0 0
+Vs1 s1 0 0
+Vs2 s2 0 0
+Vs3 s3 0 0
+Vs4 s4 0 0
+Iib1 ib1 0 10u
+Iib2 ib2 0 10u
+* run 1: phase 1 on the bank's range k, the bench source on iin
+Isig 0 iin {isig}
+Rsrc iin 0 1meg
+Csrc iin 0 5p
+Xbank iin s0 s1 s2 s3 s4 on vdd 0 bank
+Xs1 iin out1 vrst on on 0 ib1 vdd 0 scamp
+Cl1 out1 0 1.03p
+Bq1 q1 0 V = v(xs1.a) - v(xs1.x) + (v(out1) - v(xs1.x)) / 24 - cpr * v(xs1.x)
+* run 2: phase 2, the OTA with Cs (plate a on vss) and Cf, vout's load
+Xota2 x2 vrst out2 ib2 vdd 0 scamp_ota
+XCs2 x2 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=24
+XCf2 x2 out2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+Rdc2 out2 x2 1T noisy=0
+Cl2 out2 0 1.03p
+"""
+
+
+def scamp_ota_text(netlist):
+    """scamp_ota from spice/scamp.spice when the netlist lacks it (a flat
+    extraction of scamp), else nothing (the schematic's netlist has it)."""
+    try:
+        with open(netlist) as f:
+            net = f.read()
+        with open(os.path.join(ROOT, "spice", "scamp.spice")) as f:
+            sch = f.read()
+    except OSError as e:
+        raise SimError("noise: %s" % e)
+    if re.search(r"^\s*\.subckt\s+scamp_ota\s", net, re.M | re.I):
+        return ""
+    m = re.search(r"^\s*\.subckt\s+scamp_ota\s.*?^\s*\.ends\b[^\n]*\n", sch,
+                  re.M | re.S | re.I)
+    if not m:
+        raise SimError("noise: no scamp_ota in spice/scamp.spice")
+    body = m.group(0)
+    if re.search(r"^\s*\.subckt\s+scamp\s", body, re.M | re.I):
+        raise SimError("noise: scamp_ota's text holds scamp")
+    return "* scamp_ota, from spice/scamp.spice (the flat extraction has none)\n" + body
+
+
+def noise_deck(vdd, ota):
+    v = repr(vdd)
+    ctl = [".control", "set num_threads=1", "op",
+           # Cp/Cs from the phase-2 gain from vrst
+           "ac lin 1 10k 10k", "let g2 = abs(v(out2))", "let cprv = (g2 - 1) / 24 - 1",
+           "set cprs = $&cprv", "alterparam cpr = $cprs", "reset",
+           'echo "ch:cpr $cprs"',
+           "noise v(out2) Vrst dec 20 1 10G", "setplot noise2",
+           "let n2 = onoise_total", 'echo "ch:amp $&n2"']
+    plot = 2
+    for k in range(5):
+        plot += 2
+        ctl += ["alter Vs%d dc = %s" % (j, v if j == k else "0") for j in range(5)]
+        ctl += ["alter Isig dc = %g" % (20e-9 * 10 ** (4 - k)),
+                "noise v(q1) Vrst dec 20 1 10G", "setplot noise%d" % plot,
+                "let n1 = onoise_total", 'echo "ch:run1 %d $&n1"' % k]
+    ctl += ['echo "ch:end"', ".endc"]
+    return (NOISE_NET.replace("{vdd}", v).replace("{isig}", "1n") + ota
+            + "\n".join(ctl) + "\n")
+
+
+def noise(c):
+    """One conversion's input-referred rms noise (V) on each range k at the
+    corner: {k: sigma_k}, and the parts {k: (q1_k, amp)}."""
+    lines = run_deck(c, "noise", noise_deck(c["vdd"], scamp_ota_text(c["netlist"])))
+    (cpr,), = fields(lines, "cpr")
+    (amp,), = fields(lines, "amp")
+    run1 = {int(r[0]): r[1] for r in fields(lines, "run1")}
+    if sorted(run1) != list(range(5)):
+        raise SimError("noise: run 1 read on ranges %s, not 0..4" % sorted(run1))
+    # Cp is the OTA's input and x's strays: a few % of Cs
+    if not (0 <= cpr < 0.5):
+        raise SimError("noise: Cp/Cs = %g out of reason" % cpr)
+    a = amp / 24
+    sig, parts = {}, {}
+    for k in range(5):
+        if not (1e-6 < run1[k] < 1e-3 and 1e-7 < a < 1e-3):
+            raise SimError("noise: range %d: %g V stored, %g V amplified, out of reason"
+                           % (k, run1[k], a))
+        sig[k] = (run1[k] ** 2 + a ** 2) ** 0.5
+        parts[k] = (run1[k], a)
+    return sig, parts
+
+
 # ---- the model itself, in Icarus ----
 
 def build_model(d):
@@ -378,19 +502,24 @@ def build_model(d):
     return vvp
 
 
-def run_model(d, vvp, params, jobs, name):
-    """Run the model on a job list; return its result lines, split."""
+def run_model(d, vvp, params, jobs, name, plusargs=(), timeout=1800):
+    """Run the model on a job list; return its result lines, split.
+    plusargs: more of the model's options (+noise_uv=..., +seed=N)."""
     jf = os.path.join(d, name + ".jobs")
     with open(jf, "w") as f:
         f.write("\n".join(jobs) + "\n")
-    p = subprocess.run(["vvp", "-n", vvp, "+params=" + params, "+jobs=" + jf],
-                       capture_output=True, text=True, cwd=d, timeout=1800)
+    try:
+        p = subprocess.run(["vvp", "-n", vvp, "+params=" + params, "+jobs=" + jf] + list(plusargs),
+                           capture_output=True, text=True, cwd=d, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SimError("%s: the model run timed out" % name)
     with open(os.path.join(d, name + ".log"), "w") as f:
         f.write(p.stdout + p.stderr)
     lines = p.stdout.splitlines()
     if p.returncode != 0 or "rnm_tb: end" not in lines:
         raise SimError("%s: the model run failed, see %s.log" % (name, name))
-    res = [l.split() for l in lines if l.split() and l.split()[0] in ("conv", "force", "trim")]
+    res = [l.split() for l in lines
+           if l.split() and l.split()[0] in ("conv", "force", "trim", "avg", "convn", "trimn")]
     if len(res) != len(jobs):
         raise SimError("%s: %d results for %d jobs" % (name, len(res), len(jobs)))
     return res
