@@ -1,30 +1,87 @@
 #!/usr/bin/env python3
-"""trim: the per-range trim and the reading formula, on the model, at one corner.
+"""trim: the per-range trim and the reading formula, on the model with each
+conversion's noise, over seeded parts, at one corner.
 
 A command bench of signoff (cells bank, scamp, clkgen, itest, bias, cmp,
 cmpn through $SIGNOFF_HEADER and $SIGNOFF_NETLIST). At the corner it
-characterises the blocks (model/characterise.py; the test source's currents
-into iin and into the itest pin come from its transistor run), then runs the
-real-number model (model/sukdecade_rnm.sv with rtl/ctrl.sv) as a tester would
+characterises the blocks (model/characterise.py: the test source's currents
+into iin and into the itest pin come from its transistor run) and estimates
+one conversion's input-referred noise on each range, sigma_k (the estimate of
+benches/noise.sp on each range, the bank on range k with the sense current at
+the bottom of decade k), then runs the real-number model
+(model/sukdecade_rnm.sv with rtl/ctrl.sv) as a tester and a host would
 (architecture, Trim and reading):
   per range k, sense current off: frc = k, tm = 00 gives V0_k, tm = 10 gives
   I_k at the itest pin, tm = 01 gives V1_k, each at the second DONE after the
-  change; G_k = (V1_k - V0_k) / I_k;
+  change, V0_k and V1_k each the mean of N_T frames; G_k = (V1_k - V0_k) / I_k;
 then the automatic search at ten currents a decade, 20 nA to 2 mA (51), each
-read as
+reading the mean of N_R frames, read as
   I = (VOUT - V0_k) / (G_k (1 + c_k (VOUT - V1_k)))
 on its final range k, with c_k the design constants of model/trim_ck.txt
-(fitted at tt, the same at every corner). It prints
-  err_pct       largest |I - I_sense| / I_sense, in %       (rows trim, trim_1pct)
-  err_rK_pct    the same on the points read on range K
-  points        currents read (at least 50)
-  ck_fit_K      the c_k that would fit this corner's own points best (1/V);
-                at tt, scripts/trim_ck.py copies them into model/trim_ck.txt
-and writes trim.csv (each current) and trim_table.csv (V0, I, V1, G, c per
-range) in its run folder, for the datasheet. A failed simulation or an unread
-line exits 1 with no figure.
+(fitted at tt, the same at every corner).
+
+Parts: PARTS seeded parts, each with its own noise draws for its trim and its
+readings (the model's +seed, fixed by the part's index: 101 + 7919 p, never
+by commit). The tester's ammeter reading of I_k is taken as exact.
+
+The short form (the bench's own): one sample whose noise has the rms
+sigma_k / sqrt(N) stands for the mean of N frames (the model's "avg N" job
+scales every sample's noise by 1/sqrt(N)). It is the mean's own law:
+  - the chain from the sample to VOUT is linear: the amplifier's quadratic
+    term (gain_curv, about -0.05 /V) makes the mean of N VOUTs differ from
+    VOUT of the mean sample by gain_curv sigma^2 (1 - 1/N), under 1 nV;
+  - each conversion's noise is a fresh draw, independent of the others (kT/C
+    and the OTA noise are sampled anew each cycle; the 1/f part that would
+    correlate them is stored and cancelled, and the estimate counts it
+    anyway), so the mean of N draws of rms sigma has rms sigma / sqrt(N);
+  - the reading formula is linear in VOUT but for its factor
+    1 + c_k (VOUT - V1_k), which one frame's noise (24 sigma, about 3 mV at
+    VOUT) moves by c_k x 3 mV, 6e-5: the mean of N readings and the reading
+    of the mean VOUT differ by a second-order term under 1e-5 of a reading;
+  - at a decade edge single frames land on two ranges (the search compares
+    noisy samples with VTHR); the host reads each frame through its own
+    range's trim, so each frame's reading is the current within that range's
+    error, and their mean is within the larger of the two ranges' errors; the
+    short form puts the whole mean on one range, the one its sample finds,
+    which carries that range's trim error and the reading noise of that
+    range alone (the lower range's, at the edge: the larger).
+The long form (SUKDECADE_TRIM_LONG=1 in the environment; CI never sets it)
+simulates each of the N frames and averages: V0_k and V1_k the mean of N_T
+frames' VOUT, and each reading the mean of N_R frames' readings, each frame
+read through its own range's trim. doc/design-notes.md ("The trim with the
+part's noise") holds the two forms' figures at tt. SUKDECADE_TRIM_PARTS sets
+another count of parts and SUKDECADE_TRIM_FIRST the first part's index (0),
+so that the long form's parts can be split over two runs (neither is set by
+CI).
+
+It prints
+  err_pct          largest |I - I_sense| / I_sense over the parts and the 51
+                   currents, in %                        (rows trim, trim_1pct)
+  err_rms_pct      rms of the error over the parts and the currents, in %
+  err_rms_max_pct  the largest, over the currents, of the error's rms over
+                   the parts (a decade's bottom), in %
+  err_rK_pct       the largest |error| on the points read on range K
+  err_nonoise_pct  the largest |error| of one noiseless part (the formula's
+                   and the corners' own error)
+  points           currents read by every part (at least 51)  (row trim_points)
+  parts            parts read (at least 20)                    (row trim_parts)
+  noise_uv_rK      one conversion's input-referred rms noise on range K that
+                   the model used, in uV
+  noise_pct_rK     the same against the input at the bottom of decade K, in %:
+                   VTHR's input (the least that freezes range K < 4), and R4's
+                   noiseless sample at 20 nA
+  n_t, n_r         frames averaged for each of V0_k and V1_k, and a reading
+  ck_fit_K         the c_k that would fit this corner's noiseless points best
+                   (1/V); at tt, scripts/trim_ck.py copies them into
+                   model/trim_ck.txt
+and writes in its run folder, for the datasheet: trim.csv (every part's
+reading at each current), trim_table.csv (part 0's trim: V0, I, V1, G, c per
+range), trim_parts.csv (every part's trim) and trim_noise.csv (sigma_k, the
+bottom sample and sigma_k as % of it, N_T, N_R). A failed simulation or an
+unread line exits 1 with no figure.
 """
 
+import math
 import os
 import sys
 
@@ -34,6 +91,15 @@ import characterise as ch  # noqa: E402
 
 CURRENTS = [20e-9 * 10 ** (j / 10) for j in range(51)]   # 20 nA .. 2 mA
 CK_FILE = os.path.join(ROOT, "model", "trim_ck.txt")
+# Frames averaged (doc/design-notes.md, "The trim with the part's noise"):
+# each of V0_k and V1_k, and each reading
+N_T = 1024
+N_R = 512
+PARTS = 20
+
+
+def seed(p):
+    return 101 + 7919 * p
 
 
 def read_ck():
@@ -72,49 +138,156 @@ def fit_ck(pts, t):
     return best[1]
 
 
-def main():
-    c = ch.corner()
-    d = c["dir"]
-    ck = read_ck()
-    p = ch.characterise(c)
-    params = os.path.join(d, "params.txt")
-    ch.write_params(p, params)
-    vvp = ch.build_model(d)
-
-    jobs = ["trim %d" % k for k in range(5)] + ["conv %.6g" % i for i in CURRENTS]
-    res = ch.run_model(d, vvp, params, jobs, "trim_runs")
+def trim_table(res, tag):
+    """{k: (V0, I, V1)} from the model's trim lines."""
     table = {}
-    for r in res[:5]:
+    for r in res:
+        if r[0] != tag:
+            continue
         k, v0, i_k, v1 = int(r[1]), float(r[2]), float(r[3]), float(r[4])
         if not (i_k > 0 and v1 > v0):
             raise ch.SimError("range %d: test reading V0 %g, I %g, V1 %g" % (k, v0, i_k, v1))
         table[k] = (v0, i_k, v1)
+    if sorted(table) != list(range(5)):
+        raise ch.SimError("trim read on ranges %s, not 0..4" % sorted(table))
+    return table
+
+
+def read_conv(r, i, table, ck):
+    """One reading (short form): (range, vout, i_read)."""
+    k, vout = int(r[2]), float(r[3])
+    if k not in table:
+        raise ch.SimError("no one-hot range at %g A" % i)
+    return k, vout, reading(vout, table[k], ck[k])
+
+
+def read_convn(r, i, table, ck):
+    """N frames (long form), each read through its own range's trim: the
+    range of most frames, the mean VOUT, the mean reading."""
+    n = int(r[2])
+    w = r[3:]
+    if len(w) != 2 * n:
+        raise ch.SimError("convn at %g A: %d fields for %d frames" % (i, len(w), n))
+    ks = [int(w[2 * f]) for f in range(n)]
+    vs = [float(w[2 * f + 1]) for f in range(n)]
+    if any(k not in table for k in ks):
+        raise ch.SimError("a frame with no one-hot range at %g A" % i)
+    reads = [reading(v, table[k], ck[k]) for k, v in zip(ks, vs)]
+    k = max(set(ks), key=ks.count)
+    return k, sum(vs) / n, sum(reads) / n
+
+
+def main():
+    c = ch.corner()
+    d = c["dir"]
+    long_form = os.environ.get("SUKDECADE_TRIM_LONG", "") == "1"
+    parts = int(os.environ.get("SUKDECADE_TRIM_PARTS", PARTS))
+    first = int(os.environ.get("SUKDECADE_TRIM_FIRST", 0))
+    ck = read_ck()
+    p = ch.characterise(c)
+    params = os.path.join(d, "params.txt")
+    ch.write_params(p, params)
+    sigma, _ = ch.noise(c)
+    vvp = ch.build_model(d)
+
+    # one noiseless part: the formula's own error, c_k's fit, and the sample
+    # at 20 nA (the bottom of R4's decade)
+    jobs = ["trim %d" % k for k in range(5)] + ["conv %.6g" % i for i in CURRENTS]
+    res = ch.run_model(d, vvp, params, jobs, "trim_nonoise")
+    table0 = trim_table(res[:5], "trim")
     per = {k: [] for k in range(5)}
-    rows = []
+    bottom = {}
+    err0 = []
     for r, i in zip(res[5:], CURRENTS):
-        k, vout = int(r[2]), float(r[3])
-        if k not in table:
-            raise ch.SimError("no one-hot range at %g A" % i)
+        k, vout, ir = read_conv(r, i, table0, ck)
         per[k].append((i, vout))
-        ir = reading(vout, table[k], ck[k])
-        rows.append((i, k, vout, ir, 100 * (ir / i - 1)))
+        bottom.setdefault(k, float(r[4]))
+        err0.append(abs(100 * (ir / i - 1)))
+    if sorted(bottom) != list(range(5)) or CURRENTS[0] != 20e-9 or int(res[5][2]) != 4:
+        raise ch.SimError("the noiseless search read ranges %s, not 0..4 from R4 at 20 nA"
+                          % sorted(bottom))
+    # the bottom of decade k < 4 is the input that brings VOUT to VTHR (the
+    # search freezes range k at or above it): ped + gain V + gain_curv V^2 =
+    # VTHR - VRST; R4's is the sample at 20 nA
+    a, b, cc = p["gain_curv"], p["gain"], p["ped"] - (p["vthr"] - p["vrst"])
+    vthr_in = (-b + math.sqrt(b * b - 4 * a * cc)) / (2 * a) if a else -cc / b
+    if not 1e-3 < vthr_in < 5e-3:
+        raise ch.SimError("threshold at the input %g V out of reason" % vthr_in)
+    for k in range(4):
+        bottom[k] = vthr_in
+
+    # the seeded parts
+    noise_arg = "+noise_uv=" + ",".join("%.4f" % (1e6 * sigma[k]) for k in range(5))
+    rows, tables = [], {}
+    for q in range(first, first + parts):
+        if long_form:
+            jobs = (["trimn %d %d" % (k, N_T) for k in range(5)]
+                    + ["convn %.6g %d" % (i, N_R) for i in CURRENTS])
+        else:
+            jobs = (["avg %d" % N_T] + ["trim %d" % k for k in range(5)]
+                    + ["avg %d" % N_R] + ["conv %.6g" % i for i in CURRENTS])
+        res = ch.run_model(d, vvp, params, jobs, "trim_part%02d" % q,
+                           [noise_arg, "+seed=%d" % seed(q)], timeout=36000)
+        res = [r for r in res if r[0] != "avg"]
+        table = trim_table(res[:5], "trimn" if long_form else "trim")
+        tables[q] = table
+        got = 0
+        for r, i in zip(res[5:], CURRENTS):
+            if long_form:
+                k, vout, ir = read_convn(r, i, table, ck)
+            else:
+                k, vout, ir = read_conv(r, i, table, ck)
+            rows.append((q, i, k, vout, ir, 100 * (ir / i - 1)))
+            got += 1
+        if got != len(CURRENTS):
+            raise ch.SimError("part %d read %d currents" % (q, got))
+        points = got if q == first else min(points, got)
+
     with open(os.path.join(d, "trim.csv"), "w") as f:
-        f.write("i_a,range,vout_v,i_read_a,err_pct\n")
+        f.write("part,i_a,range,vout_v,i_read_a,err_pct\n")
         for r in rows:
-            f.write("%.6g,%d,%.6g,%.6g,%.4g\n" % r)
+            f.write("%d,%.6g,%d,%.6g,%.6g,%.4g\n" % r)
     with open(os.path.join(d, "trim_table.csv"), "w") as f:
         f.write("range,v0_v,i_test_a,v1_v,g_v_per_a,c_per_v\n")
         for k in range(5):
-            v0, i_k, v1 = table[k]
+            v0, i_k, v1 = tables[first][k]
             f.write("%d,%.6g,%.6g,%.6g,%.6g,%.6g\n" % (k, v0, i_k, v1, (v1 - v0) / i_k, ck[k]))
-    print("err_pct = %.4g" % max(abs(r[4]) for r in rows))
+    with open(os.path.join(d, "trim_parts.csv"), "w") as f:
+        f.write("part,seed,range,v0_v,i_test_a,v1_v,g_v_per_a\n")
+        for q in range(first, first + parts):
+            for k in range(5):
+                v0, i_k, v1 = tables[q][k]
+                f.write("%d,%d,%d,%.9g,%.6g,%.9g,%.6g\n"
+                        % (q, seed(q), k, v0, i_k, v1, (v1 - v0) / i_k))
+    with open(os.path.join(d, "trim_noise.csv"), "w") as f:
+        f.write("range,noise_uv,v_bottom_mv,noise_pct_bottom,n_t,n_r\n")
+        for k in range(5):
+            f.write("%d,%.4g,%.5g,%.4g,%d,%d\n" % (k, 1e6 * sigma[k], 1e3 * bottom[k],
+                                                   100 * sigma[k] / bottom[k], N_T, N_R))
+
+    errs = [r[5] for r in rows]
+    rms_i = []
+    for i in CURRENTS:
+        e = [r[5] for r in rows if r[1] == i]
+        rms_i.append(math.sqrt(sum(x * x for x in e) / len(e)))
+    print("err_pct = %.4g" % max(abs(x) for x in errs))
+    print("err_rms_pct = %.4g" % math.sqrt(sum(x * x for x in errs) / len(errs)))
+    print("err_rms_max_pct = %.4g" % max(rms_i))
     for k in range(5):
-        e = [abs(r[4]) for r in rows if r[1] == k]
+        e = [abs(r[5]) for r in rows if r[2] == k]
         if e:
             print("err_r%d_pct = %.4g" % (k, max(e)))
-    print("points = %d" % len(rows))
+    print("err_nonoise_pct = %.4g" % max(err0))
+    print("points = %d" % points)
+    print("parts = %d" % parts)
     for k in range(5):
-        print("ck_fit_%d = %.5g" % (k, fit_ck(per[k], table[k])))
+        print("noise_uv_r%d = %.4g" % (k, 1e6 * sigma[k]))
+    for k in range(5):
+        print("noise_pct_r%d = %.4g" % (k, 100 * sigma[k] / bottom[k]))
+    print("n_t = %d" % N_T)
+    print("n_r = %d" % N_R)
+    for k in range(5):
+        print("ck_fit_%d = %.5g" % (k, fit_ck(per[k], table0[k])))
 
 
 if __name__ == "__main__":
