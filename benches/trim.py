@@ -39,12 +39,17 @@ scales every sample's noise by 1/sqrt(N)). It is the mean's own law:
     VOUT) moves by c_k x 3 mV, 6e-5: the mean of N readings and the reading
     of the mean VOUT differ by a second-order term under 1e-5 of a reading;
   - at a decade edge single frames land on two ranges (the search compares
-    noisy samples with VTHR); the host reads each frame through its own
-    range's trim, so each frame's reading is the current within that range's
-    error, and their mean is within the larger of the two ranges' errors; the
-    short form puts the whole mean on one range, the one its sample finds,
-    which carries that range's trim error and the reading noise of that
-    range alone (the lower range's, at the edge: the larger).
+    noisy samples with VTHR): range k at its bottom (V_IN near VTHR's input)
+    and range k+1 near its top. The host reads each frame through its own
+    range's trim, so each frame is the current within that range's trim
+    error, and the mean of N has a reading noise between the two ranges'
+    (a share p of frames at range k's bottom: variance (p s_k^2 + (1-p)
+    s_k+1^2) / N), never more than range k's bottom. The short form's one
+    sample, its noise already 1/sqrt(N), finds one range, nearly always
+    range k+1 just below the edge: there it shows less noise than the long
+    form, but no more than at the current just above the edge, where it
+    reads range k's bottom with its full share. The worst error over the
+    currents, a decade's bottom, is the same in both forms.
 The long form (SUKDECADE_TRIM_LONG=1 in the environment; CI never sets it)
 simulates each of the N frames and averages: V0_k and V1_k the mean of N_T
 frames' VOUT, and each reading the mean of N_R frames' readings, each frame
