@@ -16,8 +16,11 @@ name the run (bench, corner, commit). It reads:
   RUNS/NAME/spec/values.csv and RUNS/NAME/spec/table.md (NAME = sukdecade,
       bank, scamp): each row's values at every corner, point and sample, and
       its status and worst point as signoff judged them
-  RUNS/sukdecade/spec/trim/CORNER/trim.csv and trim_table.csv: the model's
-      automatic search at 51 currents, read with the trim; the trim itself
+  RUNS/sukdecade/spec/trim/CORNER/trim.csv, trim_table.csv, trim_noise.csv
+      and command.log: the model's automatic search at 51 currents, read with
+      the trim, for each seeded part (each conversion's noise in); part 0's
+      trim; one conversion's noise on each range and the frames averaged
+      (N_T, N_R); the error's worst and rms over the parts
   RUNS/sukdecade/spec/model/CORNER/cases.csv: the model against the transistors
   RUNS/sukdecade/spec/conv/CORNER_iin_X/run.log: vin_max_mv at the input_node
       row's currents
@@ -503,36 +506,39 @@ def plot_input_node(plt, vin, corners, limit, commit, out, extracted):
          % (", ".join(c for c in corners if vin.get(c)), commit))
 
 
-def plot_trim_error(plt, trims, corners, lim, lim_stretch, commit, out):
+def plot_trim_error(plt, stats, parts, corners, lim, lim_stretch, commit, out):
+    """The worst |error| over the seeded parts at each current (solid), and
+    its rms over the parts (dashed), at each corner."""
     fig, ax = plt.subplots(figsize=FIGSIZE)
     for c in corners:
-        if c in trims:
-            ax.semilogx([r[0] for r in trims[c]], [r[4] for r in trims[c]], "o-", ms=2.5, lw=1.0,
-                        color=colour(c), label=c)
+        if c in stats:
+            i = [r[0] for r in stats[c]]
+            ax.semilogx(i, [r[1] for r in stats[c]], "o-", ms=2.5, lw=1.0,
+                        color=colour(c), label="%s, worst of %d parts" % (c, parts[c]))
+            ax.semilogx(i, [r[2] for r in stats[c]], "--", lw=0.8, color=colour(c))
     # the scale follows the errors; a limit off that scale is named instead
-    top = 1.25 * max(abs(r[4]) for c in trims for r in trims[c])
+    top = 1.25 * max(r[1] for c in stats for r in stats[c])
     top = max(top, 0.05)
     off = []
     for y, ls, name in ((lim, "--", "limit"), (lim_stretch, ":", "stretch")):
         if y <= top:
             ax.axhline(y, color="tab:red", lw=0.8, ls=ls)
-            ax.axhline(-y, color="tab:red", lw=0.8, ls=ls)
         else:
-            off.append("%s +/-%s %%" % (name, fmt(y)))
-    ax.set_ylim(-top, top)
+            off.append("%s %s %%" % (name, fmt(y)))
+    ax.set_ylim(0, top)
     if off:
         ax.text(0.02, 0.97, "off this scale: " + ", ".join(off), transform=ax.transAxes,
                 fontsize=7, color="tab:red", va="top")
     ax.set_xlabel("sense current (A)", fontsize=8)
-    ax.set_ylabel("reading error after trim (%%); limit +/-%s (stretch +/-%s)"
-                  % (fmt(lim), fmt(lim_stretch)), fontsize=8)
+    ax.set_ylabel("|reading error| after trim (%%), worst and rms (dashed)\n"
+                  "over the parts; limit %s (stretch %s)" % (fmt(lim), fmt(lim_stretch)), fontsize=8)
     style(ax)
-    ax.legend(fontsize=7, loc="lower right")
-    ax.set_title("Trimmed reading error against current, trimmed and read at each corner (model)",
-                 fontsize=9)
+    ax.legend(fontsize=7, loc="upper right")
+    ax.set_title("Trimmed reading error, each conversion's noise in, trimmed and read\n"
+                 "at each corner (model, seeded parts)", fontsize=9)
     fig.tight_layout(rect=(0, 0.04, 1, 1))
     save(plt, fig, out, "trim bench (model), spec/trim/CORNER/trim.csv (err_pct), corners %s, commit %s"
-         % (", ".join(c for c in corners if c in trims), commit))
+         % (", ".join(c for c in corners if c in stats), commit))
 
 
 def plot_step(plt, wave, vdd, commit, out, extracted):
@@ -738,16 +744,33 @@ def main(argv):
     scamp_net = "extracted" if "scamp" in drawn else "on its schematic"
 
     # -- trim (every corner) and the reading formula's c_k
-    trims, tables = {}, {}
+    # trims[c]: the first part's readings (i, range, vout, i_read, err);
+    # trim_stats[c]: for each current, (i, worst |err|, rms err) over the parts
+    trims, tables, trim_stats, trim_parts = {}, {}, {}, {}
     for c in corners:
         p = os.path.join(spec_dir, "trim", c, "trim.csv")
-        rows = read_csv(p, ["i_a", "range", "vout_v", "i_read_a", "err_pct"])
+        rows = read_csv(p, ["part", "i_a", "range", "vout_v", "i_read_a", "err_pct"])
         if rows is not None:
-            rows = floats(rows, p, 5)
-            if rows is not None and len(rows) < 50:
-                miss.add("%s holds %d currents, not 51" % (rel(p), len(rows)))
-            elif rows is not None:
-                trims[c] = rows
+            rows = floats(rows, p, 6)
+        if rows is not None:
+            by_part = {}
+            for r in rows:
+                by_part.setdefault(int(r[0]), []).append(r[1:])
+            short = [q for q, rr in by_part.items() if len(rr) != 51]
+            if short:
+                miss.add("%s: parts %s do not hold 51 currents" % (rel(p), short))
+            else:
+                trims[c] = by_part[min(by_part)]
+                trim_parts[c] = len(by_part)
+                st = []
+                for n, r0 in enumerate(trims[c]):
+                    e = [by_part[q][n][4] for q in by_part]
+                    if any(by_part[q][n][0] != r0[0] for q in by_part):
+                        miss.add("%s: the parts were read at different currents" % rel(p))
+                        break
+                    st.append((r0[0], max(abs(x) for x in e),
+                               math.sqrt(sum(x * x for x in e) / len(e))))
+                trim_stats[c] = st
         p = os.path.join(spec_dir, "trim", c, "trim_table.csv")
         rows = read_csv(p, ["range", "v0_v", "i_test_a", "v1_v", "g_v_per_a", "c_per_v"])
         if rows is not None:
@@ -769,6 +792,31 @@ def main(argv):
         if sorted(ck) != list(range(5)):
             miss.add("model/trim_ck.txt at %s holds ranges %s, not 0..4" % (commit, sorted(ck)))
             ck = {}
+    # one conversion's noise on each range, and the frames averaged
+    noise_tab, trim_figs = {}, {}
+    for c in corners:
+        p = os.path.join(spec_dir, "trim", c, "trim_noise.csv")
+        rows = read_csv(p, ["range", "noise_uv", "v_bottom_mv", "noise_pct_bottom", "n_t", "n_r"])
+        if rows is not None:
+            rows = floats(rows, p, 6)
+            if rows is not None and [int(r[0]) for r in rows] != list(range(5)):
+                miss.add("%s does not hold ranges 0..4" % rel(p))
+            elif rows is not None:
+                noise_tab[c] = rows
+        p = os.path.join(spec_dir, "trim", c, "command.log")
+        f = figures(read_text(p), p, ["err_pct", "err_rms_pct", "err_rms_max_pct", "parts",
+                                      "n_t", "n_r"])
+        if len(f) == 6:
+            trim_figs[c] = {k: v[0] for k, v in f.items()}
+    n_avg = set((int(r[4]), int(r[5])) for t in noise_tab.values() for r in t)
+    n_avg |= set((int(f["n_t"]), int(f["n_r"])) for f in trim_figs.values())
+    if len(n_avg) > 1:
+        miss.add("the trim runs averaged different frame counts (N_T, N_R): %s" % sorted(n_avg))
+    n_t, n_r = n_avg.pop() if len(n_avg) == 1 else (None, None)
+    for c in corners:
+        if c in trim_figs and c in trim_parts and int(trim_figs[c]["parts"]) != trim_parts[c]:
+            miss.add("spec/trim/%s: command.log reads %d parts, trim.csv holds %d"
+                     % (c, int(trim_figs[c]["parts"]), trim_parts[c]))
     for c, t in tables.items():
         if ck and any(abs(r[5] - ck[int(r[0])]) > 1e-9 + 1e-4 * abs(ck[int(r[0])]) for r in t):
             miss.add("spec/trim/%s/trim_table.csv used c_k %s, not model/trim_ck.txt's at %s: "
@@ -823,8 +871,8 @@ def main(argv):
         plot_vout(plt, trims, corners, commit, dest(PNG["vout"]))
         srcs["vout"] = True
         if trim_row.get("max") is not None and trim1_row.get("max") is not None:
-            plot_trim_error(plt, trims, corners, trim_row["max"], trim1_row["max"], commit,
-                            dest(PNG["trim_error"]))
+            plot_trim_error(plt, trim_stats, trim_parts, corners, trim_row["max"],
+                            trim1_row["max"], commit, dest(PNG["trim_error"]))
             srcs["trim_error"] = True
         else:
             miss.add("rows trim and trim_1pct's limits at %s" % commit)
@@ -934,9 +982,11 @@ def main(argv):
     w("## Curves")
     w("")
     w("VOUT and the final range against the sense current, the automatic search at 51 currents from "
-      "20 nA to 2 mA at each corner. This is the real-number model (model/sukdecade_rnm.sv with "
-      "rtl/ctrl.sv, its parameters characterised from the transistors at that corner), not a "
-      "transistor run: trim bench, spec/trim/CORNER/trim.csv, commit `%s`." % commit)
+      "20 nA to 2 mA at each corner, for the trim bench's first seeded part (each reading the mean "
+      "of N_R frames, see Noise and averaging). This is the real-number model "
+      "(model/sukdecade_rnm.sv with rtl/ctrl.sv, its parameters characterised from the transistors "
+      "at that corner), not a transistor run: trim bench, spec/trim/CORNER/trim.csv, commit `%s`."
+      % commit)
     w("")
     w(fig_ref("vout", "VOUT and range against current"))
     w("")
@@ -946,8 +996,10 @@ def main(argv):
     w("")
     w(fig_ref("input_node", "input node against current"))
     w("")
-    w("The reading error after trim, trimmed and read at the same corner, at the same 51 currents "
-      "(model): trim bench, spec/trim/CORNER/trim.csv (err_pct), commit `%s`." % commit)
+    w("The reading error after trim, trimmed and read at the same corner, at the same 51 currents, "
+      "with each conversion's noise (model, the trim and each reading averaged as in Noise and "
+      "averaging): the worst |error| over the seeded parts at each current, and its rms over "
+      "them (dashed). Trim bench, spec/trim/CORNER/trim.csv (err_pct), commit `%s`." % commit)
     w("")
     w(fig_ref("trim_error", "trimmed error against current"))
     w("")
@@ -1033,18 +1085,26 @@ def main(argv):
       "ammeter. A change of tm or frc restarts the frame; each reading is taken at the second "
       "DONE after the change, VOUT at DONE falling.")
     w("")
+    nt = "N_T = %d" % n_t if n_t else "N_T = " + miss.add("N_T of the trim runs")
+    nr = "N_R = %d" % n_r if n_r else "N_R = " + miss.add("N_R of the trim runs")
     w("For each range k = 0 to 4:")
     w("")
-    w("1. set frc = k (R_k forced: no search, OVR ignored, test decade k) and tm = 00; at the "
-      "second DONE read VOUT = **V0_k**;")
+    w("1. set frc = k (R_k forced: no search, OVR ignored, test decade k) and tm = 00; from the "
+      "second DONE on, read VOUT at %s DONEs in a row (one a frame) and store their mean "
+      "= **V0_k**;" % nt)
     w("2. set tm = 10 (the test current to the itest pin); at the second DONE read the itest "
       "pin's current = **I_k** (about 1 mA / 10^k);")
-    w("3. set tm = 01 (the same test current into iin); at the second DONE read VOUT = **V1_k**;")
+    w("3. set tm = 01 (the same test current into iin); from the second DONE on, store the mean "
+      "of VOUT over %s DONEs = **V1_k**;" % nt)
     w("4. store V0_k, V1_k and **G_k = (V1_k - V0_k) / I_k**.")
     w("")
     w("Then set frc = 5 to 7 and tm = 00 for the automatic search. A result with CODE = R_k is read as")
     w("")
     w("    I = (VOUT - V0_k) / (G_k (1 + c_k (VOUT - V1_k)))")
+    w("")
+    w("and the host's reading is the mean of %s such results in a row (frames), each read "
+      "through the trim of its own CODE (near a decade's edge, frames can land on two ranges)."
+      % nr)
     w("")
     w("where c_k (1/V) is a design constant of each range, the same for every part: the bank's "
       "curvature left after the two-point trim (triode and velocity saturation). It is fitted by "
@@ -1056,7 +1116,8 @@ def main(argv):
     for k in range(5):
         w("| R%d | %s |" % (k, fmt(ck[k]) if k in ck else "MISSING"))
     w("")
-    w("The trim the model gives at tt (trim bench, spec/trim/tt/trim_table.csv, commit `%s`):" % commit)
+    w("The trim the model gives at tt for the bench's first seeded part, V0_k and V1_k each the "
+      "mean of N_T frames (trim bench, spec/trim/tt/trim_table.csv, commit `%s`):" % commit)
     w("")
     w("| range | V0_k (V) | I_k (A) | V1_k (V) | G_k (V/A) | c_k (1/V) |")
     w("|---|---|---|---|---|---|")
@@ -1070,6 +1131,66 @@ def main(argv):
     w("The largest reading error after this trim at each corner is the row `trim` above, and its "
       "curve is in Curves. The test current reaches the itest pin (0 V) and iin (up to 25 mV) "
       "alike to the row `itest_compliance`.")
+    w("")
+    # ---- noise and averaging
+    w("### Noise and averaging")
+    w("")
+    w("Each conversion's sample carries the front end's input-referred noise: the sampled kT/C of "
+      "Cs with the input node and the OTA noise stored in phase 1, and the OTA's in phase 2, "
+      "estimated from .noise at each corner with the bank on each range (the estimate of the "
+      "noise bench on every range; it counts the OTA's 1/f noise, which the offset storage "
+      "cancels, so it errs high). At the bottom of a decade one reading's noise is several "
+      "percent of it: V0_k, which every reading on range k subtracts, would keep one "
+      "conversion's noise for the part's life, so the tester averages each trim step and the "
+      "host each reading. One conversion's rms noise at the input, and as a share of the input "
+      "at the bottom of each decade (R0 to R3: the input that brings VOUT to VTHR, about "
+      "2.5 mV, the least a result on that range has; R4: 20 nA) (trim bench, "
+      "spec/trim/CORNER/trim_noise.csv, commit `%s`):" % commit)
+    w("")
+    w("| corner | R0 | R1 | R2 | R3 | R4 |")
+    w("|---|---|---|---|---|---|")
+    for c in corners:
+        if c in noise_tab:
+            w("| %s | %s |" % (c, " | ".join("%s uV, %s %% of %s mV" % (fmt(r[1]), fmt(r[3]), fmt(r[2]))
+                                           for r in noise_tab[c])))
+        else:
+            w("| %s | MISSING: spec/trim/%s/trim_noise.csv | | | | |" % (c, c))
+    w("")
+    if n_t and n_r:
+        frame_us = 32.0
+        w("Averaging, and what it costs at 8 cycles (32 us) a frame:")
+        w("")
+        w("| step | frames averaged | time |")
+        w("|---|---|---|")
+        w("| each of V0_k and V1_k (tester) | N_T = %d | %s ms (+ two frames after each mode "
+          "change) |" % (n_t, fmt(n_t * frame_us / 1000)))
+        w("| the whole trim, five ranges (tester) | 10 x N_T + 30 | %s s |"
+          % fmt((10 * n_t + 30) * frame_us / 1e6))
+        w("| one reading (host) | N_R = %d | %s ms (%s readings a second) |"
+          % (n_r, fmt(n_r * frame_us / 1000), fmt(1e6 / (n_r * frame_us))))
+        w("")
+    else:
+        w("Averaging: MISSING (N_T and N_R of the trim runs).")
+        w("")
+    w("A mean of N frames has 1/sqrt(N) of one frame's noise; the frames' noise is independent "
+      "(fresh kT/C and OTA noise each cycle; the low-frequency part of the estimate, below 30 Hz, "
+      "is the OTA's 1/f, which the offset storage removes). A reading's noise, as a share of "
+      "it, falls as 1/V_IN within a decade, so a host that can wait less at the top of a decade "
+      "may average fewer frames there (N_R x (2.5 mV / V_IN)^2 keeps the bottom's share); the "
+      "figures here average N_R at every current. The reading error with this averaging over "
+      "the trim bench's seeded parts (each part: its own noise in its trim and its readings), "
+      "51 currents from 20 nA to 2 mA, at each corner (trim bench, spec/trim/CORNER/command.log, "
+      "commit `%s`):" % commit)
+    w("")
+    w("| corner | parts | worst error (%) | rms error over parts and currents (%) | largest rms at one current (%) |")
+    w("|---|---|---|---|---|")
+    for c in corners:
+        if c in trim_figs:
+            f = trim_figs[c]
+            w("| %s | %d | %s | %s | %s |" % (c, int(f["parts"]), fmt(f["err_pct"]),
+                                          fmt(f["err_rms_pct"]), fmt(f["err_rms_max_pct"])))
+        else:
+            w("| %s | MISSING: spec/trim/%s/command.log | | | |" % (c, c))
     w("")
     # ---- sources
     w("## Sources")
