@@ -8,12 +8,11 @@ $SIGNOFF_NETLIST (the listed blocks, the drawn ones extracted), and writes no
 cache. Every failed simulation raises SimError, and the bench exits non-zero.
 
 Runs, each one ngspice deck with one thread:
-  blocks_bank bank + itest + scamp at DC, KLU: the bank's I(V) on each range
-              (the off devices' leakage and the off test source included)
-  blocks_dc   the same circuit, the default solver: the test source's
-              current into iin (tm = 01) and into the itest pin held at 0 V
-              (tm = 10) for each decade; then AC at iin: the input node's
-              capacitance in phase 2 (Cs off iin) and in phase 1 (Cs on)
+  blocks_dc   bank + itest + scamp at DC: the bank's I(V) on each range (the
+              off devices' leakage and the off test source included), the test
+              source's current into iin (tm = 01) and into the itest pin held
+              at 0 V (tm = 10) for each decade; then AC at iin: the input
+              node's capacitance in phase 2 (Cs off iin) and in phase 1 (Cs on)
   phases      bias + clkgen + scamp (+ both comparators as VOUT's load) on the
               real clock, iin an ideal source stepped in each phase 2: clkgen's
               edges after clk, and VOUT at the end of phase 2 against the
@@ -158,12 +157,9 @@ Xitest iti pin ib_it d0 d1 d2 d3 d4 toin topin en vdd 0 itest
 """
 
 
-def blocks_deck(vdd, part):
-    """DC runs of the input node's blocks: part "bank", the bank's I(V) one
-    range at a time; part "rest", the test source's decades, then AC at iin.
-    Two runs: KLU halves the bank's sweeps (their currents the same to 1e-8
-    of themselves, ss_cold) but slowed the test source's steps by half
-    (doc/design-notes.md, "model and trim")."""
+def blocks_deck(vdd):
+    """DC runs of the input node's blocks, one range at a time, then AC at
+    iin."""
     v = repr(vdd)
 
     def only(prefix, k):
@@ -173,12 +169,12 @@ def blocks_deck(vdd, part):
     # an operating point first: without it the first sweep's first point
     # (R0 at 0 V) read -4 uA at ss_cold, an unsettled solution
     ctl = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op"]
-    for k in range(5) if part == "bank" else []:
+    for k in range(5):
         # the bank's I(V) on range k, test source off
         ctl += [only("Vs", k).rstrip(),
                 "dc Vf 0 0.06 0.0025", "wrdata bankdc_a%d.txt i(Vbk)" % k,
                 "dc Vf 0.1 1.7 0.2", "wrdata bankdc_b%d.txt i(Vbk)" % k]
-    for k in range(5) if part == "rest" else []:
+    for k in range(5):
         # decade k on forced range k: tm = 01 into iin at 0 and 25 mV,
         # tm = 10 into the pin at 0 V
         ctl += [only("Vs", k).rstrip(), only("Vd", k).rstrip(),
@@ -192,20 +188,18 @@ def blocks_deck(vdd, part):
                 'echo "ch:itpin %d $&a $&b"' % k]
     # input-node capacitance on R4 at 10 mV: phase 2 (Cs off iin), then
     # phase 1 (S1 on, x held by the OTA through S3)
-    if part == "rest":
-        ctl += ["alter Vtopin dc = 0", only("Vd", -1).rstrip(), only("Vs", 4).rstrip(),
-                "alter Vf dc = 0.01",
-                "ac lin 1 1Meg 1Meg", "let c2 = -imag(i(Vf)) / (2*pi*1e6)",
-                'echo "ch:cnode2 $&c2"',
-                "alter Vp2 dc = 0", "alter Vp1 dc = %s" % v, "alter Vp1e dc = %s" % v,
-                "ac lin 1 1Meg 1Meg", "let c1 = -imag(i(Vf)) / (2*pi*1e6)",
-                'echo "ch:cnode1 $&c1"']
+    ctl += ["alter Vtopin dc = 0", only("Vd", -1).rstrip(), only("Vs", 4).rstrip(),
+            "alter Vf dc = 0.01",
+            "ac lin 1 1Meg 1Meg", "let c2 = -imag(i(Vf)) / (2*pi*1e6)",
+            'echo "ch:cnode2 $&c2"',
+            "alter Vp2 dc = 0", "alter Vp1 dc = %s" % v, "alter Vp1e dc = %s" % v,
+            "ac lin 1 1Meg 1Meg", "let c1 = -imag(i(Vf)) / (2*pi*1e6)",
+            'echo "ch:cnode1 $&c1"']
     ctl += ['echo "ch:end"', ".endc"]
     # the amplifier is in these DC runs too (S1 open): without it, the 100 nA
     # decade's current into iin read 257 nA at tt against 102 nA at the pin,
     # a false solution of its long series chains
-    return ((".options klu\n" if part == "bank" else "")
-            + BLOCKS_NET.replace("{vdd}", v)
+    return (BLOCKS_NET.replace("{vdd}", v)
             .replace("{amp}", "Xamp iin vout vrst p1 p1e p2 ib_ota vdd 0 scamp")
             + "\n".join(ctl) + "\n")
 
@@ -273,8 +267,7 @@ def characterise(c):
     """Run the two characterisation decks at corner c; return a dict."""
     vdd = c["vdd"]
     p = {"corner": c["name"], "vdd": vdd, "vrst": 0.2, "vthr": 0.26, "vovr": 1.15}
-    run_deck(c, "blocks_bank", blocks_deck(vdd, "bank"))
-    lines = run_deck(c, "blocks_dc", blocks_deck(vdd, "rest"))
+    lines = run_deck(c, "blocks_dc", blocks_deck(vdd))
     bank = {}
     for k in range(5):
         # i(Vbk) is the current from iin into the bank
