@@ -195,13 +195,19 @@ module sukdecade_rnm #(
   real t_last = 0.0;     // time of v, s
   int  rng;              // the range on
 
+  // The node's equation holds these until it has been advanced to the
+  // event that changes them: the sense current, and the test source's state
+  real i_s = 0.0;
+  logic t_en = 0, t_in = 0, t_pin = 0;
+  logic [4:0] t_dsel = 5'b0;
+
   // the test source's current into iin (tm = 01) as a line: a + b v
   task automatic i_test_line(output real a, output real b);
     int k;
     a = 0.0; b = 0.0;
-    if (en && toin && !topin)
+    if (t_en && t_in && !t_pin)
       for (k = 0; k < 5; k++)
-        if (dsel == (5'b1 << k)) begin
+        if (t_dsel == (5'b1 << k)) begin
           a = it_in0[k];
           b = (it_in25[k] - it_in0[k]) / 0.025;
         end
@@ -220,7 +226,7 @@ module sukdecade_rnm #(
       h = t - t_last;
       seg_line(rng, sg, i0, gk, lo, hi, lo_inf, hi_inf);
       g = gk - b + 1.0 / R_SRC;
-      vinf = (i_sense + a - i0) / g;
+      vinf = (i_s + a - i0) / g;
       if (vinf > hi && !hi_inf && back >= 0 && n < 4 * NB) begin
         ve = hi;
       end else if (vinf < lo && !lo_inf && back <= 0 && n < 4 * NB) begin
@@ -253,8 +259,13 @@ module sukdecade_rnm #(
     v_iin = v;
   endtask
 
-  always @(sel or en) begin advance(); rng = range_on(sel, en); end
-  always @(i_sense or toin or topin or dsel) advance();
+  // advance to the event with the old equation, then take the new one
+  always @(sel or en or i_sense or toin or topin or dsel) begin
+    advance();
+    rng = range_on(sel, en);
+    i_s = i_sense;
+    t_en = en; t_in = toin; t_pin = topin; t_dsel = dsel;
+  end
 
   always @(posedge p1) begin
     advance();
