@@ -868,3 +868,162 @@ the circuit of commit 0341f09, CPU time from bash `time` (user + sys).
   into the pin differ by more than 1% or the pin's moves with iin. Shown by
   the trim bench at tt and ss_cold: 0.037 and 0.26% (signoff sim on
   8d856e5's tree before its commit).
+
+### The trim with the part's noise (RV-3)
+
+- **The trim stored one conversion's noise.** The trim bench read V0_k and
+  V1_k once each on a noiseless model (0.26% worst at ss_cold, 0.036% at
+  tt), while one conversion carries ~108 uV rms at the input at tt (noise
+  bench): on R4 at 20 nA, 2.15 mV of sample, V0_4 alone would keep 5% rms
+  of that reading for the part's life. Fix: the model adds each
+  conversion's input-referred noise to its sample (seeded draws, a seed a
+  part fixed by its index), the trim bench estimates that noise at the
+  corner by .noise on each range and reads 20 parts, and the procedure
+  averages N_T = 1024 frames for each of V0_k and V1_k and N_R = 512 frames
+  for a reading. The analysis below chose N_T and N_R.
+- **One conversion's noise on each range.** model/characterise.py's noise()
+  is the noise bench's estimate (sampled kT/C of Cs with the node and the OTA
+  noise stored in phase 1, the OTA in phase 2, integrated 1 Hz to 10 GHz),
+  with the bank on range k and the sense current at the bottom of decade k
+  (20 nA x 10^(4-k)); scamp_ota for the phase-2 run comes from
+  spice/scamp.spice beside the flat extraction. R4 at tt gives 108.0 uV, the
+  noise bench's 108 uV at 63 nA. Trim bench at each corner (noise_uv_rK,
+  and noise_pct_rK against the input at the bottom of the decade: VTHR's
+  input, 2.49 to 2.51 mV, for R0 to R3; R4's sample at 20 nA):
+
+  | corner | R0 | R1 | R2 | R3 | R4 | R4's bottom |
+  |---|---|---|---|---|---|---|
+  | tt | 115.7 uV, 4.65% | 114.7, 4.61% | 110.3, 4.43% | 108.2, 4.35% | 108.0, 5.03% | 2.146 mV |
+  | ss_cold | 94.8, 3.79% | 94.1, 3.76% | 90.6, 3.62% | 88.4, 3.53% | 88.1, 4.44% | 1.984 mV |
+  | ss_hot | 113.2, 4.54% | 112.1, 4.49% | 107.7, 4.32% | 106.0, 4.25% | 105.9, 3.43% | 3.086 mV |
+  | ff_hot | 141.0, 5.62% | 139.7, 5.57% | 134.4, 5.36% | 132.7, 5.29% | 132.7, 5.97% | 2.221 mV |
+
+- **The error terms.** On range k a reading of sampled input V subtracts V0_k
+  and divides by G_k, whose test step at the input is V_t = (V1_k - V0_k) /
+  gain (10 to 19 mV over the ranges and corners). With n_R, n_0, n_1 the
+  mean noise of the reading's N_R frames and of the N_T frames of V0_k and
+  V1_k, to first order
+    e = n_R / V - n_0 (1/V - 1/V_t) - n_1 / V_t,
+    sigma_e^2 = sigma_k^2 [ 1/(N_R V^2) + ((1/V - 1/V_t)^2 + 1/V_t^2) / N_T ].
+  The V0 term binds: it is a lasting offset that every reading on the range
+  subtracts, largest where V is least, the bottom of a decade. One frame's
+  three terms at the worst point (ff_hot, R4, 20 nA: V 2.221 mV, V_t
+  11.46 mV, sigma 132.7 uV): reading 5.97%, V0 4.82%, V1 1.16%; with
+  N_R = 512 and N_T = 1024: 0.264%, 0.151% and 0.036%, sigma_e 0.306%. The
+  same at R4's bottom: tt 0.258%, ss_cold 0.227%; at ss_hot R0's bottom
+  binds (R4's sample at 20 nA is 3.09 mV there): 0.235%.
+- **The worst over parts.** The reading term is fresh at each reading; the
+  trim terms are fixed for a part and a range. A population of parts read
+  at every current must stay inside the limit at a decade's bottom with a
+  thin tail; the design takes 4 sigma_e (two-sided 6e-5)
+  plus the formula's own error there (err_nonoise_pct, the noiseless part:
+  0.036% tt, 0.263% ss_cold, 0.174% ss_hot, 0.122% ff_hot). The bench's
+  own worst over 20 parts and 51 currents is a smaller quantile: about five
+  currents a part sit near a decade's bottom, ~100 draws, whose largest
+  |z| is 2.5 on average; its figure is therefore about 2.5 to 3 sigma_e.
+- **What 2% and 1% need, and the choice.** 2% at 4 sigma_e needs sigma_e
+  <= 0.47% at ff_hot: N_R = 256 with N_T = 512 gives 0.433% (1.85% with the
+  formula's error), N_R = N_T = 256 0.485% (fails). Chosen with a factor of
+  two in frames: N_T = 1024, N_R = 512: 4 sigma_e + formula = 1.35% at
+  ff_hot, 1.17% ss_cold, 1.11% ss_hot, 1.07% tt. The 1% stretch at 4
+  sigma_e needs sigma_e <= 0.22% at ff_hot and <= 0.185% at ss_cold (its
+  formula error is 0.26%): N_R = 1024 with N_T = 4096 (0.93% ff_hot, 0.86%
+  ss_cold) or N_R = N_T = 2048 (0.81%, 0.77%). Cost, at 8 cycles (32 us)
+  a frame: the chosen trim takes 10 x 1024 frames, 0.33 s of tester time a
+  part (plus two frames after each of the 15 mode changes), and a reading
+  512 frames, 16.4 ms (61 readings a second). The 1% choices take 1.31 s
+  of tester time and 32.8 ms a reading (30 a second), or 0.66 s and 65.5 ms
+  (15 a second). The choice stays at 2% with margin: a 1% reading at the
+  decade's bottom costs the host two to four times the frames. The row
+  trim_1pct, judged on the bench's 20 parts, reads met (worst 0.88%, ff_hot)
+  since the bench's worst is 2.5 to 3 sigma_e, not 4. A host that can take
+  fewer frames where the reading is high in its decade keeps the bottom's
+  share with N_R (2.5 mV / V)^2 frames (the bench averages N_R everywhere).
+- **Are the frames' noises independent?** The averaging assumes it. The
+  estimate, integrated from 30 Hz instead of 1 Hz (scratch copy of the
+  trim bench's noise deck, tt, R4 at 20 nA): sigma_4 108.02 -> 107.83 uV.
+  Of run 1's 4.75 uV below 30 Hz, 4.75 uV is scamp's devices' (the OTA's
+  1/f, which the offset storage cancels; the estimate counts it) and
+  0.20 uV the bank's devices (0.02 uV of it their 1/f): the input node's
+  noise is white, and 512 frames (16 ms) average it as 1/sqrt(N).
+- **The short form against the long form.** The bench lets one sample whose
+  noise is sigma_k / sqrt(N) stand for the mean of N frames (its header
+  gives why: a linear chain from sample to VOUT, independent noise per
+  conversion, the reading formula's c_k factor moving by 6e-5 over one
+  frame's noise, and the decade edge). The long form simulates every frame:
+  V0_k and V1_k the mean of 1024 frames' VOUT, each reading the mean of 512
+  frames' readings, each frame read through its own range's trim. At tt
+  (the model made ~100x faster first, below):
+    SUKDECADE_TRIM_LONG=1 SUKDECADE_TRIM_PARTS=20 SUKDECADE_TRIM_FIRST=0 signoff sim signoff/sukdecade.toml trim --corner tt --samples 0 --out /tmp/trim/long_a
+    (and SUKDECADE_TRIM_FIRST=20 into /tmp/trim/long_b): 14.4 and 12.9 CPU-minutes
+    SUKDECADE_TRIM_PARTS=40 signoff sim signoff/sukdecade.toml trim --corner tt --samples 0 --out /tmp/trim/short40
+  on 69ffbbe (its bench is the final one's but for comments; the model's
+  later fix, 3c2a87b below, moves no result). Over the same 40 parts'
+  indices (their draws differ):
+
+  | tt, 40 parts | worst | rms over parts and currents | rms at 20 nA | rms at 2 uA | rms at 20 uA | rms at 200 uA |
+  |---|---|---|---|---|---|---|
+  | short form | 0.746% | 0.115% | 0.302% | 0.210% | 0.253% | 0.045% |
+  | long form | 0.688% | 0.113% | 0.248% | 0.173% | 0.200% | 0.075% |
+  | analysis (sigma_e) | | | 0.258% | 0.227% | 0.236% | |
+
+  The two agree within the spread of 40 parts (an rms over 40 parts is
+  known to ~11%; the worst of ~200 near-bottom draws to more). At 200 uA,
+  0.1 mV under R0's threshold, a share of the long form's frames freeze on
+  R0 at its bottom and add its noise (0.075% against 0.045%); that is the
+  decade edge of the header, and stays far under a decade bottom's figure.
+  The short form with 400 parts (SUKDECADE_TRIM_PARTS=400, tt, 6e2ede8,
+  whose only change, the DC runs' split below, moved the model's parameters
+  by 1e-8 of themselves) gives an rms at 20 nA of 0.267% against the
+  analysis's 0.258%, 0.228% at 2 uA and 0.232% at 20 uA, and a worst of
+  0.856% over its 400 x 51 readings (3.2 sigma_e at 20 nA): the 40-part
+  runs' spread, not a bias of either form.
+- **The model integrated exactly.** It took ~0.32 s a job (tt: the trim
+  bench's 56 jobs in 13 s), too slow for 20 parts. The bank's I(V) is linear
+  between its table's points, the test source linear in v, and the node's
+  relaxation is then exact inside a segment: the model steps from event to
+  event (range, en, sense current, test source, p1, each sample), and a
+  step that meets a segment's edge stops there and goes on in the next
+  (model/sukdecade_rnm.sv), with no 5 ns cap and no 20 ns tick. The 56
+  jobs take 0.14 s; every result of them moved by at most 4e-6 of itself
+  (vin_max, now the exact peak). The model bench at tt before (acba8a1) and
+  after (4be4c06): dev_pct 0.5824 / 0.5824, dev_ends_pct 1.495 / 1.495,
+  range_ok 1 / 1, every vs_*_mv the same, cases.csv identical; its model
+  runs took 4.7 s, now 0.05 s. Each bench took 7.7 CPU-minutes at tt
+  (465 s; the transistor runs, unchanged, are most of it).
+- **Without the tick, an event's interval took the new equation.** The
+  model advanced the node at each event with the inputs as they stood
+  after it: with a 20 ns tick that misread at most 20 ns, without it up to
+  the time since the last event (microseconds after a change of the sense
+  current or of the test source). No figure showed it (the node settles
+  for frames before each read), but the integration was not exact. Fix
+  (3c2a87b): the node's equation keeps the sense current and the test
+  source's state until the node is advanced to the event. Against
+  acba8a1's model on the model bench's jobs (its tt parameters) and the
+  trim bench's noiseless jobs: every range, VOUT and sample the same to 9
+  digits, vin_max within 4e-6; the model bench's figures read only ranges,
+  VOUT and samples, so it was not run a third time.
+- **KLU for the bank's DC sweeps was faster at ss_cold only.** The
+  characterisation's DC runs (one deck) are most of the trim bench's time:
+  at ss_cold 100 s (scratch rerun of the bench's deck; 160 s inside the
+  bench while the machine was busy), 68 s of it the bank's ten sweeps. With
+  KLU the sweeps took 31 s there and gave the same currents to 8e-9 of
+  themselves (the test source's steps slowed from 35 to 50 s, so they went
+  into a second run on the default solver: 6e2ede8, the trim bench's
+  figures at ss_cold the same to the last digit). At ss_hot the KLU sweeps
+  then took 206 s against the whole deck's 34 s before, with 146 dynamic
+  gmin steppings against 1 (153 s at tt): under KLU, Newton's iteration
+  failed to converge at many sweep points and fell back to gmin stepping;
+  why it converges worse on this circuit was not looked into. Reverted
+  (f434a59): one deck on the default solver, as before.
+- **CPU of the trim bench.** Before (acba8a1, tt, run beside the model
+  bench): 155 CPU-s (blocks_dc 94 s wall, phases 38 s, the model 13 s).
+  After (3c2a87b, two corners side by side, user + sys of each `signoff
+  sim`): ss_cold 168 s, ss_hot 70 s, ff_hot 79 s, tt 107 s, 7.1
+  CPU-minutes for the four (1.8 a corner). Wall time of its steps
+  (blocks_dc / phases / noise / the 21 model runs): ss_cold 122 / 23 / 13 /
+  2 s, ss_hot 28 / 22 / 10 / 3, ff_hot 33 / 26 / 9 / 4, tt 61 / 24 / 11 / 3.
+  The noise deck and the parts add 12 to 16 s a corner, about what the
+  faster model saved (13 s at tt). ss_cold stays over 2.5 CPU-minutes by
+  its DC runs (122 s, 23 dynamic gmin steppings in them), as before this
+  change; the same DC runs are in the model bench.
