@@ -76,7 +76,8 @@ SECTIONS = [
         ("sukdecade", "scamp_pedestal"), ("scamp", "scamp_pedestal_drawn"),
         ("sukdecade", "scamp_flatness")]),
     ("Trim and model (the real-number model)", [
-        ("sukdecade", "trim"), ("sukdecade", "trim_1pct"), ("sukdecade", "model")]),
+        ("sukdecade", "trim"), ("sukdecade", "trim_1pct"), ("sukdecade", "trim_parts"),
+        ("sukdecade", "model")]),
     ("Resistor bank and input node", [
         ("sukdecade", "bank_r0"), ("bank", "bank_r0_pins"), ("bank", "bank_wiring"),
         ("bank", "bank_iin_2ma"), ("sukdecade", "bank_ratio_min"),
