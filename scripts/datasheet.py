@@ -1103,10 +1103,6 @@ def main(argv):
     w("")
     w("    I = (VOUT - V0_k) / (G_k (1 + c_k (VOUT - V1_k)))")
     w("")
-    w("and the host's reading is the mean of %s such results in a row (frames), each read "
-      "through the trim of its own CODE (near a decade's edge, frames can land on two ranges)."
-      % nr)
-    w("")
     w("where c_k (1/V) is a design constant of each range, the same for every part: the bank's "
       "curvature left after the two-point trim (triode and velocity saturation). It is fitted by "
       "the trim bench at tt on the model (`make trim-ck`) and committed in model/trim_ck.txt; at "
@@ -1116,6 +1112,10 @@ def main(argv):
     w("|---|---|")
     for k in range(5):
         w("| R%d | %s |" % (k, fmt(ck[k]) if k in ck else "MISSING"))
+    w("")
+    w("The host's reading is the mean of %s such results in a row (frames), each read "
+      "through the trim of its own CODE (near a decade's edge, frames can land on two ranges)."
+      % nr)
     w("")
     w("The trim the model gives at tt for the bench's first seeded part, V0_k and V1_k each the "
       "mean of N_T frames (trim bench, spec/trim/tt/trim_table.csv, commit `%s`):" % commit)
