@@ -1193,6 +1193,78 @@ def main(argv):
         else:
             w("| %s | MISSING: spec/trim/%s/command.log | | | |" % (c, c))
     w("")
+    # ---- the trim's window over temperature and supply (drift bench)
+    w("### The trim's window over temperature and supply")
+    w("")
+    w("The reading holds only near the temperature and supply of its trim: the bank's gates sit "
+      "at vdd, so R_k, and with it G_k, follows the die's temperature and the supply one for one "
+      "(the test current only enters through the trim). The drift bench holds each corner's "
+      "process and steps the temperature at 1.8 V and the supply at 27 C (benches/drift.sp, "
+      "spec/drift/CORNER/drift_t.csv and drift_v.csv, commit `%s`). After a trim at 27 C and "
+      "1.8 V, the reading stays within the trim row's 2%% while R_k's drift stays within what the "
+      "trimmed error at that corner leaves (2%% less the worst error of the table above):" % commit)
+    w("")
+    w("| corner | left for drift (%) | temperature at 1.8 V (C) | supply at 27 C (V) | "
+      "dR/R per K at 27 C (%) | dR/R per % of vdd at 1.8 V (%) |")
+    w("|---|---|---|---|---|---|")
+    trim_lim = trim_row.get("max")
+    windows = []
+    for c in corners:
+        sweeps = {}
+        for kind, col in (("t", "temp_c"), ("v", "vdd_v")):
+            p = os.path.join(spec_dir, "drift", c, "drift_%s.csv" % kind)
+            rows = read_csv(p, [col] + ["r%d_pct" % k for k in range(5)]
+                            + ["i%d_pct" % k for k in range(5)])
+            if rows is not None:
+                rows = floats(rows, p, 11)
+            if rows is not None:
+                sweeps[kind] = [(r[0], max(abs(x) for x in r[1:6])) for r in rows]
+        if len(sweeps) != 2 or c not in trim_figs or trim_lim is None:
+            w("| %s | MISSING: spec/drift/%s or the trim's figures | | | | |" % (c, c))
+            miss.add("the drift bench's sweeps or the trim's figures at %s" % c)
+            continue
+        left = trim_lim - trim_figs[c]["err_pct"]
+
+        def edge(pts, ref, side):
+            """Where the worst range's |drift| reaches `left`, walking from
+            ref to one side (linear between the bench's points); the sweep's
+            end when it never does."""
+            pts = sorted(pts)
+            if side < 0:
+                pts = pts[::-1]
+            pts = [q for q in pts if (q[0] - ref) * side >= -1e-9]
+            for (x0, y0), (x1, y1) in zip(pts, pts[1:]):
+                if y1 > left:
+                    return x0 + (x1 - x0) * (left - y0) / (y1 - y0), False
+            return pts[-1][0], True
+
+        tlo, tlo_end = edge(sweeps["t"], 27, -1)
+        thi, thi_end = edge(sweeps["t"], 27, 1)
+        vlo, vlo_end = edge(sweeps["v"], 1.8, -1)
+        vhi, vhi_end = edge(sweeps["v"], 1.8, 1)
+        ft = dict(sweeps["t"])
+        fv = dict(sweeps["v"])
+        tc = abs(ft[30] - ft[24]) / 6
+        vc = abs(fv[1.82] - fv[1.78]) / (100 * 0.04 / 1.8)
+        windows.append((c, tc, vc, tlo, thi, vlo, vhi, max(y for _, y in sweeps["t"]),
+                        max(y for _, y in sweeps["v"])))
+        w("| %s | %.2f | %.1f to %.1f | %.3f to %.3f | %.3f | %.3f |"
+          % (c, left, tlo, thi, vlo, vhi, tc, vc))
+    w("")
+    if windows:
+        nt = min(min(27 - x[3], x[4] - 27) for x in windows)
+        nv = min(min(1.8 - x[5], x[6] - 1.8) for x in windows)
+        w("So one trim at 27 C and 1.8 V holds within 2%% of reading, at every corner of this "
+          "run, for a die within **%.1f K** of 27 C at 1.8 V, or a supply within **%.0f mV** of "
+          "1.8 V at 27 C; where both move, the two drifts add (about %.2f%% per K and %.2f%% per "
+          "%% of vdd, the worst of the corners above) and their sum must stay within the share "
+          "left. Outside this window the reading errs by R_k's drift, up to %.0f%% over "
+          "-40 to 85 C and %.0f%% over 1.62 to 1.98 V (drift bench): a host must trim again at the "
+          "die's own temperature and supply, or wait for the in-system refresh of G_k that the "
+          "architecture plans next." % (nt, 1000 * nv, max(x[1] for x in windows),
+                                        max(x[2] for x in windows), max(x[7] for x in windows),
+                                        max(x[8] for x in windows)))
+        w("")
     # ---- sources
     w("## Sources")
     w("")
