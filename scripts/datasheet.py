@@ -21,6 +21,9 @@ name the run (bench, corner, commit). It reads:
       the trim, for each seeded part (each conversion's noise in); part 0's
       trim; one conversion's noise on each range and the frames averaged
       (N_T, N_R); the error's worst and rms over the parts
+  RUNS/sukdecade/spec/drift/CORNER/drift_t.csv and drift_v.csv: R_k and I_k
+      against temperature and supply at the corner's process (the trim's
+      window, with the trim's worst error)
   RUNS/sukdecade/spec/model/CORNER/cases.csv: the model against the transistors
   RUNS/sukdecade/spec/conv/CORNER_iin_X/run.log: vin_max_mv at the input_node
       row's currents
@@ -1210,7 +1213,7 @@ def main(argv):
     trim_lim = trim_row.get("max")
     windows = []
     for c in corners:
-        sweeps = {}
+        sweeps, raw = {}, {}
         for kind, col in (("t", "temp_c"), ("v", "vdd_v")):
             p = os.path.join(spec_dir, "drift", c, "drift_%s.csv" % kind)
             rows = read_csv(p, [col] + ["r%d_pct" % k for k in range(5)]
@@ -1219,6 +1222,7 @@ def main(argv):
                 rows = floats(rows, p, 11)
             if rows is not None:
                 sweeps[kind] = [(r[0], max(abs(x) for x in r[1:6])) for r in rows]
+                raw[kind] = {r[0]: r[1:6] for r in rows}
         if len(sweeps) != 2 or c not in trim_figs or trim_lim is None:
             w("| %s | MISSING: spec/drift/%s or the trim's figures | | | | |" % (c, c))
             miss.add("the drift bench's sweeps or the trim's figures at %s" % c)
@@ -1242,10 +1246,14 @@ def main(argv):
         thi, thi_end = edge(sweeps["t"], 27, 1)
         vlo, vlo_end = edge(sweeps["v"], 1.8, -1)
         vhi, vhi_end = edge(sweeps["v"], 1.8, 1)
-        ft = dict(sweeps["t"])
-        fv = dict(sweeps["v"])
-        tc = abs(ft[30] - ft[24]) / 6
-        vc = abs(fv[1.82] - fv[1.78]) / (100 * 0.04 / 1.8)
+        ft, fv = raw["t"], raw["v"]
+        if not all(x in ft for x in (24, 30)) or not all(x in fv for x in (1.78, 1.82)):
+            miss.add("spec/drift/%s: the points about 27 C and 1.8 V" % c)
+            continue
+        # slopes about the trim's point, the worst range: % per K, and % per
+        # % of vdd (the supply's step 0.04 V is 2.22% of 1.8 V)
+        tc = max(abs(a - b) for a, b in zip(ft[30], ft[24])) / 6
+        vc = max(abs(a - b) for a, b in zip(fv[1.82], fv[1.78])) / (100 * 0.04 / 1.8)
         windows.append((c, tc, vc, tlo, thi, vlo, vhi, max(y for _, y in sweeps["t"]),
                         max(y for _, y in sweeps["v"])))
         w("| %s | %.2f | %.1f to %.1f | %.3f to %.3f | %.3f | %.3f |"
