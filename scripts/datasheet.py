@@ -236,6 +236,18 @@ def floats(rows, path, n):
     return out
 
 
+def range_table(path, header):
+    """A CSV with one row a range, 0..4 in order, every cell a number; None
+    (and the reason in miss) when it is not."""
+    rows = read_csv(path, header)
+    if rows is not None:
+        rows = floats(rows, path, len(header))
+    if rows is not None and [int(r[0]) for r in rows] != list(range(5)):
+        miss.add("%s does not hold ranges 0..4" % rel(path))
+        return None
+    return rows
+
+
 def figures(text, path, names):
     """The 'name = number' lines of a bench's log, for the names asked."""
     got = {}
@@ -775,14 +787,10 @@ def main(argv):
                     st.append((r0[0], max(abs(x) for x in e),
                                math.sqrt(sum(x * x for x in e) / len(e))))
                 trim_stats[c] = st
-        p = os.path.join(spec_dir, "trim", c, "trim_table.csv")
-        rows = read_csv(p, ["range", "v0_v", "i_test_a", "v1_v", "g_v_per_a", "c_per_v"])
+        rows = range_table(os.path.join(spec_dir, "trim", c, "trim_table.csv"),
+                           ["range", "v0_v", "i_test_a", "v1_v", "g_v_per_a", "c_per_v"])
         if rows is not None:
-            rows = floats(rows, p, 6)
-            if rows is not None and [int(r[0]) for r in rows] != list(range(5)):
-                miss.add("%s does not hold ranges 0..4" % rel(p))
-            elif rows is not None:
-                tables[c] = rows
+            tables[c] = rows
     ck = {}
     text = at_commit(commit, "model/trim_ck.txt")
     if text is not None:
@@ -799,14 +807,10 @@ def main(argv):
     # one conversion's noise on each range, and the frames averaged
     noise_tab, trim_figs = {}, {}
     for c in corners:
-        p = os.path.join(spec_dir, "trim", c, "trim_noise.csv")
-        rows = read_csv(p, ["range", "noise_uv", "v_bottom_mv", "noise_pct_bottom", "n_t", "n_r"])
+        rows = range_table(os.path.join(spec_dir, "trim", c, "trim_noise.csv"),
+                           ["range", "noise_uv", "v_bottom_mv", "noise_pct_bottom", "n_t", "n_r"])
         if rows is not None:
-            rows = floats(rows, p, 6)
-            if rows is not None and [int(r[0]) for r in rows] != list(range(5)):
-                miss.add("%s does not hold ranges 0..4" % rel(p))
-            elif rows is not None:
-                noise_tab[c] = rows
+            noise_tab[c] = rows
         p = os.path.join(spec_dir, "trim", c, "command.log")
         f = figures(read_text(p), p, ["err_pct", "err_rms_pct", "err_rms_max_pct", "parts",
                                       "n_t", "n_r"])
