@@ -118,12 +118,12 @@ in the results (README, each named run) and in ``doc/design-notes.md``.
      - Three of the four planted faults the specification asks for were missing and unlisted
      - medium
      - Two faults in circuits (one caught by a trim or model figure) and one in the layout, each a patch applied to a copy
-     - signoff's faults check (signoff/sukdecade.toml, signoff/bank.toml); tests/faults/
+     - signoff's faults check (signoff/sukdecade.toml: bias_accuracy, trim; signoff/scamp.toml: lvs); tests/faults/
    * - RV-2
      - The crossings of the specification's ranges were never run
      - medium
-     - Each block's shortest bench run once at the crossings, outside CI; misses listed
-     - ``make crossings``; design notes, "Crossings of the specification's ranges"; signoff/pending
+     - Each block's shortest bench run once at six crossings, outside CI; every block works; three misses listed, not mended (OTA gain-bandwidth, phase margin at ss 85 C with passives low, stretch noise)
+     - ``make crossings``; design notes, "Crossings of the specification's ranges"; signoff/pending (crossing_*)
    * - RV-3
      - Trim met only on a noiseless model: one frame's noise at 20 nA is ~5% of the reading
      - high
