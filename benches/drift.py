@@ -11,6 +11,10 @@ over the five ranges or decades, in % of the value at 27 C and 1.8 V:
   r_vc_pct_pct             |R_k(1.82 V) - R_k(1.78 V)| / R_k(1.8 V) over the
                            supply's relative step (0.04 / 1.8), % per %
   it_t_pct, it_v_pct       largest |I_k / I_k(27 C, 1.8 V) - 1| over each sweep
+  r_corner_pct             R_k at the corner's own temperature and supply
+                           against 27 C and 1.8 V: a reading's error there
+                           after one trim at the tester's point, signed
+  it_corner_pct            the same for I_k
   swept                    ranges and decades with both sweeps whole (10)
 The two worst-of-range figures at each end keep their sign (R_k falls
 below its trim value at -40 C and above 1.8 V: negative). It writes
@@ -39,7 +43,7 @@ def main():
         lines = open(os.path.join(d, "run.log")).read().splitlines()
     except OSError as e:
         fail("run.log unread: %s" % e)
-    pts = {"t": {}, "v": {}}
+    pts = {"t": {}, "v": {}, "c": {}}
     ended = False
     for l in lines:
         if not l.startswith("dr:"):
@@ -76,6 +80,11 @@ def main():
         if abs(a[0] / b[0] - 1) > 1e-4:
             fail("range %d: R at 27 C, 1.8 V differs between sweeps: %g, %g" % (k, a[0], b[0]))
 
+    if sorted(k for k, _ in pts["c"]) != list(range(5)):
+        fail("the corner's own operating point is missing for some range")
+    corner_r = [100 * (pts["c"][(k, 0)][0] / pts["t"][(k, 27)][0] - 1) for k in range(5)]
+    corner_i = [100 * (pts["c"][(k, 0)][1] / pts["t"][(k, 27)][1] - 1) for k in range(5)]
+
     def worst(vals):
         return max(vals, key=abs)
 
@@ -92,6 +101,8 @@ def main():
                             for k in range(5)),
         "it_t_pct": max(abs(x[1]) for k in range(5) for x in t[k]),
         "it_v_pct": max(abs(x[1]) for k in range(5) for x in v[k]),
+        "r_corner_pct": worst(corner_r),
+        "it_corner_pct": worst(corner_i),
         "swept": swept,
     }
     for kind, grid, name in (("t", TEMPS, "temp_c"), ("v", VDDS, "vdd_v")):

@@ -28,7 +28,8 @@
 .options reltol=1e-5 abstol=1e-15
 
 *---- force ----
-Vdd vdd 0 1.8
+* the corner's supply for the first operating point; the sweeps set their own
+Vdd vdd 0 {vdd}
 Ibias vdd ibias 10u
 Xbias ibias ib_ota ib_it ib_clk vdd 0 bias
 * logic levels follow the supply (a high line is the logic's vdd): en and
@@ -61,13 +62,25 @@ Xitest iti pin ib_it s0 s1 s2 s3 s4 toin topin en vdd 0 itest
 *---- control ----
 * Operating points, one range at a time, with the same decade steered to
 * the pin; a sel or dsel line is the logic's vdd when on, and follows the
-* supply. Each prints "dr: t|v K T_or_VDD R_K I_K"; benches/drift.py (the
+* supply. Each prints "dr: c|t|v K X R_K I_K" (c: the corner itself, X 0); benches/drift.py (the
 * post script) reads them, prints the figures and writes the CSV files.
 .control
 set num_threads=1
+* first, at the corner's own temperature and supply: R_k there against the
+* trim's point below is the error of a reading there after one trim
 foreach kk 0 1 2 3 4
   alterparam on$kk = 1
   reset
+  op
+  let r = 0.01 / (-i(Vf))
+  let ip = i(Vpin)
+  echo "dr: c $kk 0 $&r $&ip"
+  alterparam on$kk = 0
+end
+foreach kk 0 1 2 3 4
+  alterparam on$kk = 1
+  reset
+* the temperature sweep at the trim's supply
   alter Vdd dc = 1.8
   foreach t -40 -25 -10 5 20 24 27 30 35 50 65 85
     option temp=$t
