@@ -42,8 +42,8 @@ BENCH_VIEW = {
     "loadstep": (CORE_AND_SCH, "schematic"),
     "testmode": (CORE_AND_SCH, "schematic"),
     "scamp": ("extracted scamp; clkgen and the comparators on their schematics", "schematic"),
-    "noise": ("extracted bank and scamp (.noise); the OTA of the phase-2 run on its schematic",
-              "schematic"),
+    "noise": ("extracted bank and scamp (.noise); the OTA alone of the phase-2 run from "
+              "spice/scamp.spice", "configured"),
     "bank": ("extracted bank", "configured"),
     "drift": ("extracted bank; itest and bias on their schematics", "schematic"),
     "itest": ("schematic (itest, bias)", "schematic"),

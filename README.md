@@ -196,6 +196,8 @@ doc/design-notes.md, "Run time of the extracted conversion").
     make datasheet  # doc/datasheet.md and its curves (doc/datasheet-*.png) from the last make test's runs
     make flow       # the logic through the OpenROAD flow scripts on sky130hd into build/flow/
     make trim-ck    # refits the reading formula's c_k at tt (model/trim_ck.txt) with the trim bench
+    make crossings  # each block's shortest bench, and conv at three currents, at six crossings of the
+                    # specification's ranges (signoff/crossings.toml; outside make test; ~94 CPU-minutes)
 
 `make test` needs `signoff`, the sign-off command of this machine. The
 project's sign-off is its runs of signoff/bank.toml and signoff/scamp.toml
@@ -214,7 +216,10 @@ the SKY130 kit under `$PDK_ROOT`; `make datasheet` also needs matplotlib.
 |---|---|---|
 | schematic, one block a file | spice/*.spice (top level spice/sukdecade.spice) | third cut |
 | range-search logic | rtl/ctrl.sv (d_cosim wrapper rtl/ctrl_cosim.sv) | search, overrange restart, frame, DONE, CODE, forced range and test-mode steering with their synchronisers |
-| benches | benches/*.sp (ngspice), benches/ctrl_tb.sv (Icarus), benches/model.py and benches/trim.py (command benches: transistor runs and the model) | |
+| benches | benches/*.sp (ngspice; benches/drift.sp with its post script benches/drift.py), benches/ctrl_tb.sv (Icarus), benches/model.py and benches/trim.py (command benches: transistor runs and the model) | |
+| planted faults | tests/faults/*.patch, each applied by signoff to a copy ([[fault]] in signoff/sukdecade.toml and signoff/scamp.toml): two in the logic, two in circuits (bias, caught by bias_accuracy; itest, caught by the trim), one in the layout (scamp, caught by LVS) | caught (faults check) |
+| crossings | signoff/crossings.toml (six crossings of the specification's ranges, the same benches), `make crossings`, scripts/crossings_table.py | run once outside CI (doc/design-notes.md, "Crossings of the specification's ranges") |
+| review | doc/design_review.rst, the one review table | every finding, its fix and the row or run that covers it |
 | layout of the core (bank, scamp) | layout/bank.tcl, layout/scamp.tcl; built into build/layout/ by `make layout` | drawn; DRC and LVS clean; bank 6,590 um2, scamp 8,939 um2 (lvs of the runs above) |
 | extracted netlist | signoff's capacitance extraction of build/layout/*.gds (`signoff extract signoff/sukdecade.toml bank scamp` writes build/extracted/) | simulated by every bench that holds bank or scamp |
 | bank wiring resistance | scripts/bank_wiring.py (Magic's resistance extraction of the bank alone) | 0.74 ohm, iin at 2 mA with it 36.5 mV worst (ss_hot; bank run above) |
