@@ -16,7 +16,8 @@ row says what it was judged on: the bench's view from BENCH_VIEW below,
 checked against the netlist that signoff reports for the row in values.csv
 ('configured': every block the bench holds on its configured netlist, here
 the drawn blocks' extraction; 'schematic': at least one block on its
-schematic). A bench missing from BENCH_VIEW, a row with no figure in the
+schematic; 'layout': the drawn block's own extraction, in its kind-analog
+configuration). A bench missing from BENCH_VIEW, a row with no figure in the
 run, or a view that disagrees with signoff's report stops the script with
 no output. The commit is read with git; a work tree with changes is refused.
 """
@@ -58,9 +59,9 @@ BENCH_VIEW = {
              "the other blocks on their schematics)", "schematic"),
     "ctrl": ("RTL (rtl/ctrl.sv in Icarus)", None),
     "flow": ("the logic routed on sky130hd (OpenROAD)", None),
-    "bank_pins": ("extracted bank", "configured"),
-    "bank_wiring": ("drawn bank (Magic's resistance extraction)", "configured"),
-    "scamp_ped": ("extracted scamp", "configured"),
+    "bank_pins": ("extracted bank", "layout"),
+    "bank_wiring": ("drawn bank (Magic's resistance extraction)", "layout"),
+    "scamp_ped": ("extracted scamp", "layout"),
 }
 
 
