@@ -33,13 +33,15 @@ stays under 50 mV.
 
 ## Results
 
-The tables are signoff's (spec/table.md of each run), copied in by
-`make results`; the run and commit are named above them. The layout core is
-drawn (bank and scamp) and every bench that holds either block simulates its
-capacitance extraction, the locked rows input_node, gain and settling among
-them. signoff writes "on the schematic" beside a row whose bench also holds a
-block with no layout: the comparators, clkgen, itest and bias, which are
-outside the specification's layout core (its log names them for each bench).
+The tables are signoff's (spec/table.md and values.csv of each run), copied
+in by `make results` (scripts/results_table.py); the run and commit are named
+above them. The specification's rows come first, then the project's own. The
+column "Judged on" says what each row's bench simulates: the layout core
+(bank and scamp) is drawn, and every bench that holds either block simulates
+its capacitance extraction; the comparators, clkgen, itest and bias have no
+layout and run on their schematics; the trim rows judge the real-number model,
+whose parameters come from transistor runs at the corner. The script checks
+each row's view against the netlist that signoff reports for it.
 
 Layout core, against the architecture's target of 0.03 mm2 (areas from the
 lvs checks of the run below): bank 6,590 um2 + scamp 8,939 um2 = 15,529 um2,
@@ -157,7 +159,7 @@ From `make test` on commit `8765896c1ad0`: the three sign-off runs, each with it
 ## Status
 
 Figures from the run named above the results table (`make test` in a clean
-clone of f9bec81, `bash .ci/run`) unless named otherwise.
+clone of 8765896, `bash .ci/run`) unless named otherwise.
 
 | stage | state | comment |
 |---|---|---|
@@ -168,10 +170,13 @@ clone of f9bec81, `bash .ci/run`) unless named otherwise.
 | DRC, LVS | met | signoff/bank.toml and signoff/scamp.toml: KLayout's deck and Magic's full rules, netgen (SIGNOFF PASS for both) |
 | extraction | capacitance (signoff's, Magic) | the bank's wiring resistance from Magic's resistance extraction: 0.74 ohm against 1.5 (DR-4) |
 | extracted simulation | every row met at every corner | bank and scamp extracted in every bench that holds them: input_node, gain, settling, the bank and scamp rows, test mode, the model's transistor runs |
-| model and trim | built, met at every corner | model/sukdecade_rnm.sv with rtl/ctrl.sv in Icarus, its parameters from the blocks' own transistor runs at each corner (model/characterise.py); model against transistors at the five mid-decade currents: 0.58 / 0.53 / 0.83 / 0.59% at tt / ss_cold / ss_hot / ff_hot (limit 3); at both ends of each decade 1.50 / 1.56 / 1.79 / 1.75%; sampled input at 63 nA, model against transistors: 6.77 / 6.78 mV at tt, 9.75 / 9.80 mV at ss_hot (FC-4); trim error 0.036 / 0.26 / 0.17 / 0.12% (limit 2, stretch 1: met), 51 currents a corner, c_k from tt (model/trim_ck.txt, `make trim-ck`) |
-| test mode, forced range | built, met at every corner | rtl/ctrl.sv forces the range and steers the test current (command bench ctrl, 143 checks; planted fault tests/faults/frc_ignored.patch); benches/testmode.sp runs the whole chip through tm = 10 and 01 on forced R0 and R4: VOUT 0.43 to 0.62 V, the itest pin current within 1.1 to 2.9% of 1 mA and 100 nA, no test current in iin with tm = 10 |
+| model and trim | built, met at every corner | model/sukdecade_rnm.sv with rtl/ctrl.sv in Icarus, its parameters from the blocks' own transistor runs at each corner (model/characterise.py), each conversion's input-referred noise from .noise at the corner on each range (88 to 141 uV); model against transistors 0.58 / 0.53 / 0.83 / 0.59% at tt / ss_cold / ss_hot / ff_hot (limit 3); trim with V0_k and V1_k each the mean of 1024 frames and a reading the mean of 512: worst error over 20 seeded parts and 51 currents 0.75 / 0.73 / 0.58 / 0.88% (limit 2, stretch 1: met; doc/design-notes.md, "The trim with the part's noise"); c_k from tt (model/trim_ck.txt, `make trim-ck`) |
+| trim window over temperature and supply | stated in the datasheet | benches/drift.sp: R_k at the corner's process against temperature and supply; one trim at 27 C and 1.8 V holds within 2% over 2.3 K or 19 mV of supply (datasheet); at the corners' own temperature and supply R_k is -21.9% (ss_cold), +43.9% (ss_hot), +18.4% (ff_hot) off its trim value: the in-system refresh is the next issue |
+| planted faults | five, every one caught | two in the logic; bias's itest branch W and L swapped (row bias_accuracy); itest's 10 uA decade with ten units (row trim); S3's via1 left out of the scamp layout (LVS) |
+| crossings | run once, outside CI | `make crossings` at six crossings of the supply, temperature and passives: every block works; three misses listed in signoff/pending (OTA gain-bandwidth 18.9 MHz at ff 1.98 V 85 C passives high; phase margin 51.7 deg at ss 1.62 V 85 C passives low; the stretch noise row) |
+| test mode, forced range | built, met at every corner | rtl/ctrl.sv forces the range and steers the test current (command bench ctrl, 143 checks; planted fault tests/faults/frc_ignored.patch); benches/testmode.sp runs the whole chip through tm = 10 and 01 on forced R0 and R4: VOUT 0.43 to 0.62 V, the itest pin current within 1.1 to 2.9% of 1 mA and 100 nA, no test current in iin with tm = 10; the forced step R0 -> R4 dips iin to -110 to -128 mV (row testmode_iin_min, at least -200 mV: the drains' junctions stay off; RV-5) |
 | logic flow | built, met | rtl/ctrl.sv through the OpenROAD flow scripts on sky130hd (`make flow`, flow/): setup slack 9.42 ns, hold slack 0.08 ns over the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners, 0 DRC and 0 antenna violations, 186 cells with 46 taps |
-| datasheet | generated | doc/datasheet.md and its curves, from this run (`make datasheet`, scripts/datasheet.py) |
+| datasheet | generated | doc/datasheet.md and its curves, from this run (`make datasheet`, scripts/datasheet.py): trim and reading with their averaging, one reading's noise at each decade's bottom, the trim's window |
 
 Power at tt: the supply draws 0.279 mW while converting (power row, limit
 0.7 mW). The logic, which the decks run in d_cosim with no supply current,
@@ -179,19 +184,24 @@ takes 1.85 uW at the flow's slow corner and 0.91 uW at its fast one
 (OpenROAD's report_power after routing, activity from flow/activity_tb.sv:
 22 conversions from 20 nA to 2 mA), under 1% more.
 
-Run times on this machine (8 cores, AMD EPYC, 24 GiB), commit f9bec81: the
-whole CI (`bash .ci/run` on a clean clone with an empty HOME, apt set-up
-included) printed `make test took 1200.368 s of wall time; CPU 8640.430 s
-user + 123.550 s sys`: 20 minutes of wall time and 146 CPU-minutes, within
-the 180 CPU-minutes that this issue allows (CI on two cores holds about
-200). The next clean-clone CI, on 965710d (the same circuits and benches;
-the logic's stand-in moved into an include), printed `make test took
-1379.237 s of wall time; CPU 10163.602 s user + 135.103 s sys`: 172
-CPU-minutes and 23 minutes, all three runs SIGNOFF PASS. The CPU time of
-the same work varies by about 15% from run to run on this machine. One conversion at the typical corner (`make`, 6.3 uA, on the extracted
-core) took 70.8 s of wall time on the idle machine (18:21 UTC, 2026-12-22,
-on f9bec81): over the aim of one minute (pending: make_conversion_time;
-doc/design-notes.md, "Run time of the extracted conversion").
+Run times. The clean-clone CI of the results above (`bash .ci/run` on
+8765896 with an empty HOME, apt set-up included; 8 cores, AMD EPYC, 24 GiB)
+printed `make test took 3664.332 s of wall time; CPU 26342.757 s user +
+185.190 s sys`: 442 CPU-minutes and 61 minutes of wall time, against the
+issue's 180 CPU-minutes (pending: ci_cpu_time). This session's machine runs
+the same work about 2.3 times slower than the one of the earlier records:
+one conversion at the typical corner (`make`, 6.3 uA, extracted core, idle
+machine) took 164 s of wall time on 08ed75e (the signed-off design, before
+this issue) and 152 s on 9145b86 (the circuits and benches of 8765896), where the earlier record is 70.8 s on
+f9bec81, the same circuit; the earlier clean-clone CIs of that design
+printed 146 and 172 CPU-minutes. What this issue adds to CI is about
+9 CPU-minutes here, estimated from single runs (signoff sim): the drift bench
+(17 to 27 s a corner) and the planted fault on the trim bench (four trim
+runs of ~1.7 CPU-minutes); the trim bench
+with its 20 noisy parts costs what it did before, its model being faster
+(doc/design-notes.md, "The trim with the part's noise"). The aim for `make`
+of under one minute stays pending (make_conversion_time; doc/design-notes.md,
+"Run time of the extracted conversion").
 
 ## Use
 
@@ -233,7 +243,7 @@ the SKY130 kit under `$PDK_ROOT`; `make datasheet` also needs matplotlib.
 | bank wiring resistance | scripts/bank_wiring.py (Magic's resistance extraction of the bank alone) | 0.74 ohm, iin at 2 mA with it 36.5 mV worst (ss_hot; bank run above) |
 | real-number model | model/sukdecade_rnm.sv (with rtl/ctrl.sv; bench wrapper model/sukdecade_rnm_tb.sv); parameters at a corner from model/characterise.py | met against the transistors at every corner (model and model_ends rows); run by the command benches model and trim (benches/model.py, benches/trim.py) |
 | logic layout | flow/ (config.mk, constraint.sdc, power.tcl, activity_tb.sv) through `$FLOW_HOME` on sky130hd; built into build/flow/ by `make flow` | routed, timing, DRC and antenna clean (command bench flow) |
-| datasheet | doc/datasheet.md with doc/datasheet-*.png, generated by scripts/datasheet.py (`make datasheet`) from a named `make test` | from the f9bec81 run |
+| datasheet | doc/datasheet.md with doc/datasheet-*.png, generated by scripts/datasheet.py (`make datasheet`) from a named `make test` | from the 8765896 run |
 
 ## Pins
 

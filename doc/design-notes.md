@@ -1272,3 +1272,37 @@ vout_v 0.26 to 0.29 V, in the window): R3 is 13.5 to 19.1 kohm there
 the 2.5 mV (VTHR) at which the search would move on to R4. 196 nA is 2% under
 the decade edge, not a mid-decade current; the rows that judge it there,
 input_node and decisions, are met.
+
+## The whole sign-off on a slower machine (issue 12)
+
+- **The first clean-clone CI failed on the drift bench.** On 9145b86
+  signoff stopped the row drift_swept: "the deck of bench drift never uses
+  {vdd}, which this row or its corners set". The deck set its own supply
+  for both sweeps, so the corner's supply was never simulated. Fix
+  (8765896): the deck's first operating points are at the corner's own
+  temperature and supply ({vdd}), and the post script prints R_k and I_k
+  there against the trim's point (r_corner_pct, it_corner_pct): 0 at tt,
+  -21.9% and +2.0% at ss_cold, +43.9% and -1.6% at ss_hot, +18.4% and
+  -0.9% at ff_hot (clean-clone CI on 8765896), the error of a reading at
+  that corner after one trim at 27 C and 1.8 V.
+- **The whole sign-off on a slower machine.** The clean-clone CI on
+  8765896 printed `make test took 3664.332 s of wall time; CPU 26342.757 s
+  user + 185.190 s sys` (442 CPU-minutes; SIGNOFF PASS for bank, scamp and
+  sukdecade, 79 of 79 spec items, faults 4 of 4 and 1 of 1); the one on
+  9145b86 before it, the same benches but the drift deck, `CPU 25789.613 s
+  user + 185.796 s sys` (433). Cause: this session's machine runs the same
+  work ~2.3 times slower. `make` (conv, tt, 6.3 uA, extracted core) on the
+  idle machine took 164 s of wall time on 08ed75e, the signed-off design
+  before this issue, and 152 s on 9145b86, against the 70.8 s recorded on
+  f9bec81 with the same circuit; /proc/stat showed no stolen time during
+  the CI, and the CPU reads 2.0 GHz. What this issue adds, from single
+  runs: the drift bench 17 to 27 s a corner, the trim-bench fault four trim
+  runs of ~1.7 CPU-minutes, the trim bench itself as before (its model now
+  0.14 s for what took 13 s; its noise deck adds 9 to 13 s a corner).
+  Not mended: the 180 CPU-minutes of the issue are not shown on this
+  machine (pending: ci_cpu_time). The largest costs are conv (80 runs),
+  loadstep (8 runs of ~3 to 6 CPU-minutes here), testmode and the model
+  bench's held transistor runs; the DC runs of the model and trim benches
+  take ~2 CPU-minutes at ss_cold, where each point needs gmin stepping
+  (KLU halved them there but took six times as long at ss_hot; "The trim
+  with the part's noise").
