@@ -173,7 +173,7 @@ clone of 8765896, `bash .ci/run`) unless named otherwise.
 | model and trim | built, met at every corner | model/sukdecade_rnm.sv with rtl/ctrl.sv in Icarus, its parameters from the blocks' own transistor runs at each corner (model/characterise.py), each conversion's input-referred noise from .noise at the corner on each range (88 to 141 uV); model against transistors 0.58 / 0.53 / 0.83 / 0.59% at tt / ss_cold / ss_hot / ff_hot (limit 3); trim with V0_k and V1_k each the mean of 1024 frames and a reading the mean of 512: worst error over 20 seeded parts and 51 currents 0.75 / 0.73 / 0.58 / 0.88% (limit 2, stretch 1: met; doc/design-notes.md, "The trim with the part's noise"); c_k from tt (model/trim_ck.txt, `make trim-ck`) |
 | trim window over temperature and supply | stated in the datasheet | benches/drift.sp: R_k at the corner's process against temperature and supply; one trim at 27 C and 1.8 V holds within 2% over 2.3 K or 19 mV of supply (datasheet); at the corners' own temperature and supply R_k is -21.9% (ss_cold), +43.9% (ss_hot), +18.4% (ff_hot) off its trim value: the in-system refresh is the next issue |
 | planted faults | five, every one caught | two in the logic; bias's itest branch W and L swapped (row bias_accuracy); itest's 10 uA decade with ten units (row trim); S3's via1 left out of the scamp layout (LVS) |
-| crossings | run once, outside CI | `make crossings` at six crossings of the supply, temperature and passives: every block works; three misses listed in signoff/pending (OTA gain-bandwidth 18.9 MHz at ff 1.98 V 85 C passives high; phase margin 51.7 deg at ss 1.62 V 85 C passives low; the stretch noise row) |
+| crossings | run once, outside CI | `make crossings` on cd7e322 (the circuits of this run) at six crossings of the supply, temperature and passives: every block works; three misses listed in signoff/pending (OTA gain-bandwidth 18.9 MHz at ff 1.98 V 85 C passives high; phase margin 51.7 deg at ss 1.62 V 85 C passives low; the stretch noise row) |
 | test mode, forced range | built, met at every corner | rtl/ctrl.sv forces the range and steers the test current (command bench ctrl, 143 checks; planted fault tests/faults/frc_ignored.patch); benches/testmode.sp runs the whole chip through tm = 10 and 01 on forced R0 and R4: VOUT 0.43 to 0.62 V, the itest pin current within 1.1 to 2.9% of 1 mA and 100 nA, no test current in iin with tm = 10; the forced step R0 -> R4 dips iin to -110 to -128 mV (row testmode_iin_min, at least -200 mV: the drains' junctions stay off; RV-5) |
 | logic flow | built, met | rtl/ctrl.sv through the OpenROAD flow scripts on sky130hd (`make flow`, flow/): setup slack 9.42 ns, hold slack 0.08 ns over the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners, 0 DRC and 0 antenna violations, 186 cells with 46 taps |
 | datasheet | generated | doc/datasheet.md and its curves, from this run (`make datasheet`, scripts/datasheet.py): trim and reading with their averaging, one reading's noise at each decade's bottom, the trim's window |
