@@ -36,7 +36,7 @@ An autoranging transimpedance front end on SKY130 (1.8 V devices) for a power-ma
                                                frame -> sel, code, done
 ```
 
-The layout core is the bank and the switched-capacitor amplifier (scamp), drawn in Magic from the kit's device generators (layout/bank.tcl, layout/scamp.tcl); every bench that holds either simulates its capacitance extraction. The comparators, clkgen, itest and bias are simulated on their schematics; signoff marks such rows "on the schematic".
+The layout core is the bank and the switched-capacitor amplifier (scamp), drawn in Magic from the kit's device generators (layout/bank.tcl, layout/scamp.tcl); every bench that holds either simulates its capacitance extraction. The comparators, clkgen, itest and bias are simulated on their schematics (README's results name the view each row was judged on).
 
 ## Pins
 
@@ -85,15 +85,15 @@ Edges of a cycle (clkgen on transistors, every corner; sukdecade run, spec/value
 
 | Parameter (row) | Conditions | Min | Typ (tt) | Max | Unit | Limit | Worst at | Status |
 |---|---|---|---|---|---|---|---|---|
-| clk rising to lclk rising (`clk_lclk`, clkgen bench) | 4 corners | 87.48 | 87.98 | 98.67 | ns | at least 50 | ff_hot | met on the schematic |
-| clk rising to p1e rising (DR-2) (`clk_p1e`, clkgen bench) | 4 corners | 147.4 | 147.6 | 164.7 | ns | at least 100 | ff_hot | met on the schematic |
-| p1e rising to p2 falling (DR-2) (`clk_p2_after_p1e`, clkgen bench) | 4 corners | 245.6 | 247 | 271.4 | ns | at least 150 | ss_cold | met on the schematic |
-| p2 falling to p1 rising (`clk_p1_after_p2`, clkgen bench) | 4 corners | 29.43 | 30.52 | 35.34 | ns | at least 10 | ff_hot | met on the schematic |
-| p1e falling to p1 falling (bottom-plate sampling) (`clk_p1_after_p1e`, clkgen bench) | 4 corners | 12.39 | 12.39 | 13 | ns | at least 5 | tt | met on the schematic |
-| p1 falling to p2 rising (`clk_p2_after_p1`, clkgen bench) | 4 corners | 19.09 | 19.81 | 23.86 | ns | at least 10 | ff_hot | met on the schematic |
-| lclk falls after p1e: DONE, which rises at lclk falling, never overlaps p1e (DR-3) (`clk_lclk_fall`, clkgen bench) | 4 corners | 12.27 | 12.27 | 12.83 | ns | at least 1 | tt | met on the schematic |
-| strb high time: at least twice the comparators' resolution time (`clk_strobe_width`, clkgen bench) | 4 corners | 22.85 | 22.85 | 25.98 | ns | at least 10 | tt | met on the schematic |
-| strb falls before p1e resets VOUT (`clk_strobe_before_p1e`, clkgen bench) | 4 corners | 124.2 | 124.4 | 138.2 | ns | at least 1 | ff_hot | met on the schematic |
+| clk rising to lclk rising (`clk_lclk`, clkgen bench) | 4 corners | 87.48 | 87.98 | 98.67 | ns | at least 50 | ff_hot | met |
+| clk rising to p1e rising (DR-2) (`clk_p1e`, clkgen bench) | 4 corners | 147.4 | 147.6 | 164.7 | ns | at least 100 | ff_hot | met |
+| p1e rising to p2 falling (DR-2) (`clk_p2_after_p1e`, clkgen bench) | 4 corners | 245.6 | 247 | 271.4 | ns | at least 150 | ss_cold | met |
+| p2 falling to p1 rising (`clk_p1_after_p2`, clkgen bench) | 4 corners | 29.43 | 30.52 | 35.34 | ns | at least 10 | ff_hot | met |
+| p1e falling to p1 falling (bottom-plate sampling) (`clk_p1_after_p1e`, clkgen bench) | 4 corners | 12.39 | 12.39 | 13 | ns | at least 5 | tt | met |
+| p1 falling to p2 rising (`clk_p2_after_p1`, clkgen bench) | 4 corners | 19.09 | 19.81 | 23.86 | ns | at least 10 | ff_hot | met |
+| lclk falls after p1e: DONE, which rises at lclk falling, never overlaps p1e (DR-3) (`clk_lclk_fall`, clkgen bench) | 4 corners | 12.27 | 12.27 | 12.83 | ns | at least 1 | tt | met |
+| strb high time: at least twice the comparators' resolution time (`clk_strobe_width`, clkgen bench) | 4 corners | 22.85 | 22.85 | 25.98 | ns | at least 10 | tt | met |
+| strb falls before p1e resets VOUT (`clk_strobe_before_p1e`, clkgen bench) | 4 corners | 124.2 | 124.4 | 138.2 | ns | at least 1 | ff_hot | met |
 
 ## Electrical characteristics
 
@@ -104,32 +104,32 @@ Rows from signoff/bank.toml and signoff/scamp.toml are judged on the drawn block
 
 | Parameter (row) | Conditions | Min | Typ (tt) | Max | Unit | Limit | Worst at | Status |
 |---|---|---|---|---|---|---|---|---|
-| highest input-node voltage over a whole conversion, sense current 20 nA to 2 mA, on the extracted core (`input_node`, conv bench) | 4 corners; 15 values of iin | 2.794 | 2.918 to 25.29 | 35.06 | mV | at most 50 | ss_hot iin=2m | met on the schematic |
-| comparator decisions before the range is final (`decisions`, conv bench) | 4 corners; 15 values of iin | 1 | 1 to 5 | 5 |  | at most 5 | tt iin=20n | met on the schematic |
-| 1 when the final one-hot range code is the expected one, at each mid-decade current, on transistors (`mid_code`, conv bench) | 4 corners; 5 values of iin | 1 | 1 | 1 |  | at least 1 | tt iin=63n | met on the schematic |
-| output handed to the ADC at the end of the conversion, at each mid-decade current, on transistors (`mid_window`, conv bench) | 4 corners; 5 values of iin | 0.3413 | 0.3632 to 0.3902 | 0.4836 | V | 0.15 to 1.35 | ss_cold iin=630u | met on the schematic |
-| 10 of 10 fixed-seed mismatch samples give the expected code at 63 nA, on transistors (`mismatch_code`, conv bench) | ss_cold, ss_hot; iin = 63n; 10 mismatch samples | 1 | not run at tt | 1 |  | at least 1 | ss_cold iin=63n sample 1 | met on the schematic |
-| 10 of 10 fixed-seed mismatch samples give an in-window output at 63 nA, on transistors (`mismatch_window`, conv bench) | ss_cold, ss_hot; iin = 63n; 10 mismatch samples | 0.3464 | not run at tt | 0.4364 | V | 0.15 to 1.35 | ss_cold iin=63n sample 10 | met on the schematic |
+| highest input-node voltage over a whole conversion, sense current 20 nA to 2 mA, on the extracted core (`input_node`, conv bench) | 4 corners; 15 values of iin | 2.794 | 2.918 to 25.29 | 35.06 | mV | at most 50 | ss_hot iin=2m | met |
+| comparator decisions before the range is final (`decisions`, conv bench) | 4 corners; 15 values of iin | 1 | 1 to 5 | 5 |  | at most 5 | tt iin=20n | met |
+| 1 when the final one-hot range code is the expected one, at each mid-decade current, on transistors (`mid_code`, conv bench) | 4 corners; 5 values of iin | 1 | 1 | 1 |  | at least 1 | tt iin=63n | met |
+| output handed to the ADC at the end of the conversion, at each mid-decade current, on transistors (`mid_window`, conv bench) | 4 corners; 5 values of iin | 0.3413 | 0.3632 to 0.3902 | 0.4836 | V | 0.15 to 1.35 | ss_cold iin=630u | met |
+| 10 of 10 fixed-seed mismatch samples give the expected code at 63 nA, on transistors (`mismatch_code`, conv bench) | ss_cold, ss_hot; iin = 63n; 10 mismatch samples | 1 | not run at tt | 1 |  | at least 1 | ss_cold iin=63n sample 1 | met |
+| 10 of 10 fixed-seed mismatch samples give an in-window output at 63 nA, on transistors (`mismatch_window`, conv bench) | ss_cold, ss_hot; iin = 63n; 10 mismatch samples | 0.3464 | not run at tt | 0.4364 | V | 0.15 to 1.35 | ss_cold iin=63n sample 10 | met |
 | input-referred noise at 63 nA as a share of the reading, rms, estimated from .noise (`noise`, noise bench, stretch) | 4 corners | 1.01 | 1.546 | 1.833 | % | at most 1.5 | ff_hot | missed (stretch) |
 
 ### Amplifier (scamp)
 
 | Parameter (row) | Conditions | Min | Typ (tt) | Max | Unit | Limit | Worst at | Status |
 |---|---|---|---|---|---|---|---|---|
-| closed-loop gain of the switched-capacitor amplifier, 24 within 3%, on the extracted core (`gain`, scamp bench) | 4 corners | 23.97 | 23.99 | 23.99 |  | 23.28 to 24.72 | ss_hot | met on the schematic |
-| error at the end of one 2 us amplify phase, as a share of the settled step, on the extracted core (`settling`, scamp bench) | 4 corners | 0.02812 | 0.02868 to 0.03897 | 0.1979 | % | at most 1 | ss_hot | met on the schematic |
-| VOUT - VRST with no input, on clkgen's phases: S3's injection with its dummy, plus the stored OTA offset (DR-5) (`scamp_pedestal`, scamp bench) | 4 corners | -0.2827 | -0.08388 | 0.05339 | mV | -3 to 3 | ff_hot | met on the schematic |
+| closed-loop gain of the switched-capacitor amplifier, 24 within 3%, on the extracted core (`gain`, scamp bench) | 4 corners | 23.97 | 23.99 | 23.99 |  | 23.28 to 24.72 | ss_hot | met |
+| error at the end of one 2 us amplify phase, as a share of the settled step, on the extracted core (`settling`, scamp bench) | 4 corners | 0.02812 | 0.02868 to 0.03897 | 0.1979 | % | at most 1 | ss_hot | met |
+| VOUT - VRST with no input, on clkgen's phases: S3's injection with its dummy, plus the stored OTA offset (DR-5) (`scamp_pedestal`, scamp bench) | 4 corners | -0.2827 | -0.08388 | 0.05339 | mV | -3 to 3 | ff_hot | met |
 | VOUT - VRST with no input on the extracted scamp, on a PWL of clkgen's edges (S3's injection with its dummy, layout coupling onto x, stored offset; FC-3) (`scamp_pedestal_drawn`, scamp_ped bench) | 4 corners | -0.2968 | -0.07366 | 0.08925 | mV | -3 to 3 | ff_hot | met |
-| gain at 2.5 mV and 40 mV against 25 mV (DR-4) (`scamp_flatness`, scamp bench) | 4 corners | 0.01212 | 0.02159 | 0.04831 | % | at most 0.2 | ff_hot | met on the schematic |
+| gain at 2.5 mV and 40 mV against 25 mV (DR-4) (`scamp_flatness`, scamp bench) | 4 corners | 0.01212 | 0.02159 | 0.04831 | % | at most 0.2 | ff_hot | met |
 
 ### Trim and model (the real-number model)
 
 | Parameter (row) | Conditions | Min | Typ (tt) | Max | Unit | Limit | Worst at | Status |
 |---|---|---|---|---|---|---|---|---|
-| largest error of the current reconstructed after per-range trim, 20 nA to 2 mA, trimmed and read at the same corner, on the model (`trim`, trim bench) | 4 corners | 0.582 | 0.7462 | 0.8788 | % | at most 2 | ff_hot | met on the schematic |
-| reconstructed error after trim within 1%, on the model (`trim_1pct`, trim bench, stretch) | 4 corners | 0.582 | 0.7462 | 0.8788 | % | at most 1 | ff_hot | met on the schematic (stretch) |
-| seeded parts read by the trim bench, each with its own noise draws for its trim and its readings (RV-3) (`trim_parts`, trim bench) | 4 corners | 20 | 20 | 20 |  | at least 20 | tt | met on the schematic |
-| largest disagreement of the real-number model with the transistors on output minus reset level, at 63 nA, 630 nA, 6.3 uA, 63 uA and 630 uA (`model`, model bench) | 4 corners | 0.5318 | 0.5824 | 0.8302 | % | at most 3 | ss_hot | met on the schematic |
+| largest error of the current reconstructed after per-range trim, 20 nA to 2 mA, trimmed and read at the same corner, on the model (`trim`, trim bench) | 4 corners | 0.582 | 0.7462 | 0.8788 | % | at most 2 | ff_hot | met |
+| reconstructed error after trim within 1%, on the model (`trim_1pct`, trim bench, stretch) | 4 corners | 0.582 | 0.7462 | 0.8788 | % | at most 1 | ff_hot | met (stretch) |
+| seeded parts read by the trim bench, each with its own noise draws for its trim and its readings (RV-3) (`trim_parts`, trim bench) | 4 corners | 20 | 20 | 20 |  | at least 20 | tt | met |
+| largest disagreement of the real-number model with the transistors on output minus reset level, at 63 nA, 630 nA, 6.3 uA, 63 uA and 630 uA (`model`, model bench) | 4 corners | 0.5318 | 0.5824 | 0.8302 | % | at most 3 | ss_hot | met |
 
 ### Resistor bank and input node
 
@@ -150,17 +150,17 @@ Rows from signoff/bank.toml and signoff/scamp.toml are judged on the drawn block
 
 | Parameter (row) | Conditions | Min | Typ (tt) | Max | Unit | Limit | Worst at | Status |
 |---|---|---|---|---|---|---|---|---|
-| worst decade test current against 1 mA / 10^k (`itest_accuracy`, itest bench) | 4 corners | 1.511 | 1.876 | 2.858 | % | at most 10 | ff_hot | met on the schematic |
-| test current change between 0 and 25 mV at its output (`itest_compliance`, itest bench) | 4 corners | 0.04931 | 0.04931 | 0.0681 | % | at most 0.1 | ss_cold | met on the schematic |
-| leakage into iin with the test source off, iin at 25 mV (`itest_leakage`, itest bench) | 4 corners | 0.02504 | 0.05475 | 3.414 | pA | at most 10 | ss_hot | met on the schematic |
+| worst decade test current against 1 mA / 10^k (`itest_accuracy`, itest bench) | 4 corners | 1.511 | 1.876 | 2.858 | % | at most 10 | ff_hot | met |
+| test current change between 0 and 25 mV at its output (`itest_compliance`, itest bench) | 4 corners | 0.04931 | 0.04931 | 0.0681 | % | at most 0.1 | ss_cold | met |
+| leakage into iin with the test source off, iin at 25 mV (`itest_leakage`, itest bench) | 4 corners | 0.02504 | 0.05475 | 3.414 | pA | at most 10 | ss_hot | met |
 
 ### Load step and the host's rule
 
 | Parameter (row) | Conditions | Min | Typ (tt) | Max | Unit | Limit | Worst at | Status |
 |---|---|---|---|---|---|---|---|---|
-| results after a 20 nA -> 2 mA step that the host keeps by the pin table's rule with a code other than R0 (`loadstep_no_wrong_result`, loadstep bench) | 4 corners; 2 values of stepcyc | 0 | 0 | 0 |  | at most 0 | tt stepcyc=6 | met on the schematic |
-| the last result after the step is R0 with VOUT in the window (`loadstep_recovers`, loadstep bench) | 4 corners; 2 values of stepcyc | 1 | 1 | 1 |  | at least 1 | tt stepcyc=6 | met on the schematic |
-| a step in cycle 6 is caught by OVR, which restarts the frame (`loadstep_overrange_restart`, loadstep bench) | 4 corners; stepcyc = 6 | 1 | 1 | 1 |  | at least 1 | tt stepcyc=6 | met on the schematic |
+| results after a 20 nA -> 2 mA step that the host keeps by the pin table's rule with a code other than R0 (`loadstep_no_wrong_result`, loadstep bench) | 4 corners; 2 values of stepcyc | 0 | 0 | 0 |  | at most 0 | tt stepcyc=6 | met |
+| the last result after the step is R0 with VOUT in the window (`loadstep_recovers`, loadstep bench) | 4 corners; 2 values of stepcyc | 1 | 1 | 1 |  | at least 1 | tt stepcyc=6 | met |
+| a step in cycle 6 is caught by OVR, which restarts the frame (`loadstep_overrange_restart`, loadstep bench) | 4 corners; stepcyc = 6 | 1 | 1 | 1 |  | at least 1 | tt stepcyc=6 | met |
 
 ### Logic (rtl/ctrl.sv)
 
@@ -218,11 +218,11 @@ Their sum, with the larger logic figure: **0.2809 mW** (the power row's limit, 0
 
 | Parameter (row) | Conditions | Min | Typ (tt) | Max | Unit | Limit | Worst at | Status |
 |---|---|---|---|---|---|---|---|---|
-| supply power while converting, test source off, sense current excluded, on transistors (`power`, power bench) | tt | 0.2791 | 0.2791 | 0.2791 | mW | at most 0.7 | tt | met on the schematic |
-| OTA supply current, its 10 uA reference included (`ota_current`, ota_op bench) | 4 corners | 116.2 | 122.4 | 127.5 | uA | at most 130 | ff_hot | met on the schematic |
-| threshold comparator power at the 250 kHz strobe (`cmp_power`, cmp bench) | 4 corners | 0.9343 | 1.795 | 3.239 | uW | at most 5 | ff_hot | met on the schematic |
-| overrange comparator power at the 250 kHz strobe (`cmpn_power`, cmp bench) | 4 corners | 1.08 | 1.841 | 2.53 | uW | at most 5 | ff_hot | met on the schematic |
-| clkgen's own power, its reference excluded (`clk_power`, clkgen bench) | 4 corners | 1.257 | 1.549 | 3.864 | uW | at most 5 | ff_hot | met on the schematic |
+| supply power while converting, test source off, sense current excluded, on transistors (`power`, power bench) | tt | 0.2791 | 0.2791 | 0.2791 | mW | at most 0.7 | tt | met |
+| OTA supply current, its 10 uA reference included (`ota_current`, ota_op bench) | 4 corners | 116.2 | 122.4 | 127.5 | uA | at most 130 | ff_hot | met |
+| threshold comparator power at the 250 kHz strobe (`cmp_power`, cmp bench) | 4 corners | 0.9343 | 1.795 | 3.239 | uW | at most 5 | ff_hot | met |
+| overrange comparator power at the 250 kHz strobe (`cmpn_power`, cmp bench) | 4 corners | 1.08 | 1.841 | 2.53 | uW | at most 5 | ff_hot | met |
+| clkgen's own power, its reference excluded (`clk_power`, clkgen bench) | 4 corners | 1.257 | 1.549 | 3.864 | uW | at most 5 | ff_hot | met |
 
 Area of the drawn core, from the lvs check of each block's own run (bank run and scamp run, report.json, commit `8765896c1ad0`): bank 6,590 um2 (lvs pass) + scamp 8,939 um2 (lvs pass) = **15,529 um2, 0.01553 mm2**, against the architecture's target of 0.03 mm2.
 
