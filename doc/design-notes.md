@@ -1130,6 +1130,9 @@ of its own. So CI pays for the faulted runs only. That is a few CPU-seconds
 for the bias and layout faults. The trim fault costs about 8 CPU-minutes
 (its four corners, half of the 16.0 above; 2.45 CPU-minutes at tt alone).
 If the trim bench grows, this cost grows with it.
+With the noisy trim bench (20 parts) the itest fault still reads 97.5% at
+tt (signoff sim on a patched clone of 4d27471), and the clean-clone CI on
+8765896 caught all five: faults 4 of 4 in sukdecade, 1 of 1 in scamp.
 
 ## Crossings of the specification's ranges (RV-2)
 
