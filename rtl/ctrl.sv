@@ -11,13 +11,20 @@
 // VOUT and CODE at DONE falling (clk rising). CODE is registered at the start
 // of cycle 8, before DONE rises, and held until the next frame's cycle 8.
 //
-// Forced range: frc = 0..4 forces R0..R4 for the whole frame (no decisions,
-// OVR ignored); the frame is the same, DONE in phase 2 of cycle 8 with CODE =
-// the forced range. frc = 5..7 is the automatic search. The test decade dsel
-// is the forced range. Test mode acts only with a forced range: tm = 01
-// steers the test current into iin (toin), tm = 10 to the itest pin (topin),
-// 00 and 11 steer it nowhere; with frc = 5..7 or en = 0, toin, topin and
-// dsel are low.
+// Forced range: frc = 0..4 forces R0..R4 for the whole frame (no decisions);
+// the frame is the same, DONE in phase 2 of cycle 8 with CODE = the forced
+// range. frc = 5..7 is the automatic search. The test decade dsel is the
+// forced range. Test mode acts only with a forced range: tm = 01 steers the
+// test current into iin (toin), tm = 10 to the itest pin (topin), 00 and 11
+// steer it nowhere; with frc = 5..7 or en = 0, toin, topin and dsel are low.
+//
+// Trip (PC-4): OVR in a forced frame on a range above R0 (the load has
+// stepped up while the host refreshes a range's gain) selects R0, turns the
+// test source off (toin, topin and dsel low) and holds DONE low, frame after
+// frame, until the synchronised frc changes: a change of tm alone does not
+// release it, so a host that alternates tm = 00 and 01 on a range gets no
+// DONE once the load has left it. The tester's own readings (V1_k <= 0.62 V)
+// never trip it. On a forced R0 OVR is ignored: there is no lower range.
 //
 // tm and frc pass two-flop synchronisers on lclk. A change of their
 // synchronised value restarts the frame at once: cycle 1 on the new range
@@ -72,11 +79,15 @@ module ctrl (
   logic [2:0] rng;     // range 0..4
   logic       frozen;  // the range is final
   logic       done_q;  // the result of this frame is valid
+  logic       trip;    // OVR tripped a forced frame: R0, no DONE, no test
+                       //   current, until frc changes
   logic [1:0] tm_q;    // the mode of this frame: tm and frc as synchronised
   logic [2:0] frc_q;   //   at its cycle 1
 
   logic new_mode, frc_new, forced;
-  assign new_mode = (tm_s2 != tm_q) || (frc_s2 != frc_q);
+  // a change of tm alone, while tripped, only follows the pin (tm_q): the
+  // trip holds until frc changes
+  assign new_mode = (frc_s2 != frc_q) || (!trip && (tm_s2 != tm_q));
   assign frc_new  = (frc_s2 <= 3'd4);  // the synchronised frc forces a range
   assign forced   = (frc_q <= 3'd4);   // this frame's range is forced
 
@@ -90,6 +101,20 @@ module ctrl (
       code   <= 5'b00000;
       tm_q   <= 2'b00;
       frc_q  <= 3'd7;
+      trip   <= 1'b0;
+    end else if (trip) begin
+      // tripped: frames go on, on R0 with no DONE, until frc changes
+      cyc  <= cyc + 3'd1;
+      tm_q <= tm_s2;
+      if (new_mode) begin
+        run    <= 1'b1;
+        cyc    <= 3'd0;
+        rng    <= frc_new ? frc_s2 : 3'd0;
+        frozen <= frc_new;
+        done_q <= 1'b0;
+        frc_q  <= frc_s2;
+        trip   <= 1'b0;
+      end
     end else if (!run || cyc == 3'd7 || new_mode) begin
       // cycle 1 of a frame, at the end of the last one or at once on a new
       // mode: R0 and a new search, or the forced range, frozen from the start
@@ -106,6 +131,13 @@ module ctrl (
       rng    <= 3'd0;
       frozen <= 1'b0;
       done_q <= 1'b0;
+    end else if (ovr && rng != 3'd0) begin
+      // overrange in a forced frame above R0: trip (PC-4)
+      cyc    <= 3'd0;
+      rng    <= 3'd0;
+      frozen <= 1'b1;
+      done_q <= 1'b0;
+      trip   <= 1'b1;
     end else begin
       cyc <= cyc + 3'd1;
       if (!frozen) begin
@@ -124,10 +156,11 @@ module ctrl (
     end
   end
 
-  // Steering only with a forced range; tm_q and frc_q are cleared with en.
+  // Steering only with a forced range, untripped; tm_q, frc_q and trip are
+  // cleared with en.
   assign sel   = 5'b00001 << rng;
   assign done  = done_q & ~clk & ~lclk;
-  assign toin  = forced & (tm_q == 2'b01);
-  assign topin = forced & (tm_q == 2'b10);
-  assign dsel  = forced ? sel : 5'b00000;
+  assign toin  = forced & ~trip & (tm_q == 2'b01);
+  assign topin = forced & ~trip & (tm_q == 2'b10);
+  assign dsel  = (forced & ~trip) ? sel : 5'b00000;
 endmodule
