@@ -56,6 +56,30 @@ def corner():
     }
 
 
+def at_point(c, temp, vdd, sub):
+    """The corner c's process at another temperature and supply: a copy of
+    signoff's header with its .temp and vdd lines replaced, and a run folder
+    of its own, DIR/sub (the refresh bench's trim point: the corner's process
+    at 27 C and 1.8 V)."""
+    d = os.path.join(c["dir"], sub)
+    os.makedirs(d, exist_ok=True)
+    try:
+        with open(c["header"]) as f:
+            text = f.read()
+    except OSError as e:
+        raise SimError("header: %s" % e)
+    text, nt = re.subn(r"^\s*\.temp\s+\S+\s*$", ".temp %g" % temp, text, flags=re.M | re.I)
+    text, nv = re.subn(r"^\s*\.param\s+vdd\s*=\s*\S+\s*$", ".param vdd=%g" % vdd, text,
+                       flags=re.M | re.I)
+    if nt != 1 or nv != 1:
+        raise SimError("header: %d .temp and %d vdd lines, not one each" % (nt, nv))
+    header = os.path.join(d, "header.spice")
+    with open(header, "w") as f:
+        f.write(text)
+    return dict(c, name="%s_%gC_%gV" % (c["name"], temp, vdd), vdd=float(vdd),
+                temp=float(temp), header=header, dir=d)
+
+
 def run_deck(c, name, body, timeout=1800):
     """Write DIR/name.sp (header, netlist, body) and run it in ngspice.
     Returns the lines it echoed that start with 'ch:'."""
@@ -519,7 +543,7 @@ def run_model(d, vvp, params, jobs, name, plusargs=(), timeout=1800):
     if p.returncode != 0 or "rnm_tb: end" not in lines:
         raise SimError("%s: the model run failed, see %s.log" % (name, name))
     res = [l.split() for l in lines
-           if l.split() and l.split()[0] in ("conv", "force", "trim", "avg", "convn", "trimn")]
+           if l.split() and l.split()[0] in ("conv", "force", "forcet", "trim", "avg", "convn", "trimn")]
     if len(res) != len(jobs):
         raise SimError("%s: %d results for %d jobs" % (name, len(res), len(jobs)))
     return res

@@ -7,6 +7,9 @@
 //                "conv I RANGE VOUT V_SAMPLE VIN_MAX"
 //   force K I    the same with range K forced (frc = K, tm = 00):
 //                "force I RANGE VOUT V_SAMPLE VIN_MAX"
+//   forcet K I   the same with the test current into iin too (frc = K,
+//                tm = 01: a refresh's V1' point):
+//                "forcet I RANGE VOUT V_SAMPLE VIN_MAX"
 //   trim K       the tester's sequence on range K, sense current off: frc = K
 //                with tm = 00, 10 and 01 in turn, each read at the second
 //                DONE after the change (architecture, Trim and reading):
@@ -94,15 +97,15 @@ module sukdecade_rnm_tb;
         wait_done(1);
         watch = 0;
         $display("conv %g %0d %.9g %.9g %.9g", x, onehot(code), vout, v_sample, vin_max);
-      end else if (op == "force") begin
+      end else if (op == "force" || op == "forcet") begin
         n = $fscanf(fd, "%d %f", k, x);
-        if (n != 2) begin $display("rnm_tb: force without a range and current"); $finish_and_return(1); end
-        tm = 2'b00; frc = k; i_sense = x;
+        if (n != 2) begin $display("rnm_tb: %s without a range and current", op); $finish_and_return(1); end
+        tm = (op == "forcet") ? 2'b01 : 2'b00; frc = k; i_sense = x;
         restart();
         vin_max = v_iin; watch = 1;
         wait_done(1);
         watch = 0;
-        $display("force %g %0d %.9g %.9g %.9g", x, onehot(code), vout, v_sample, vin_max);
+        $display("%s %g %0d %.9g %.9g %.9g", op, x, onehot(code), vout, v_sample, vin_max);
       end else if (op == "trim") begin
         n = $fscanf(fd, "%d", k);
         if (n != 1) begin $display("rnm_tb: trim without a range"); $finish_and_return(1); end
