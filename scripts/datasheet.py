@@ -63,6 +63,10 @@ import subprocess
 import sys
 import tomllib
 
+# the refresh procedure's pairs and frames a block (benches/refresh.py's N_F
+# = REF_PAIRS x REF_BLOCK, checked against each run)
+REF_PAIRS = 16
+REF_BLOCK = 32
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # Rows of the electrical characteristics, by section: every row of the
@@ -147,6 +151,14 @@ def si(text):
     if not m:
         raise ValueError("not a number with an SI prefix: %r" % text)
     return float(m.group(1)) * SI.get(m.group(2), 1.0)
+
+
+def amps(x):
+    """6.3e-8 -> '63 nA'."""
+    for f, p in ((1e-3, "m"), (1e-6, "u"), (1e-9, "n")):
+        if abs(x) >= f:
+            return "%.3g %sA" % (x / f, p)
+    return "%.3g A" % x
 
 
 def folder_of(where):
@@ -303,6 +315,13 @@ class Run:
                 self.report = json.loads(text)
             except json.JSONDecodeError:
                 miss.add("%s/report.json is not JSON" % rel(self.dir))
+
+    def corner_conditions(self, name):
+        """'T, vdd' of a corner, from the configuration."""
+        for c in self.cfg["corner"]:
+            if c["name"] == name and "temp" in c and "vdd" in c:
+                return "%s, %s" % (fmt(c["temp"]), fmt(c["vdd"]))
+        return miss.add("the temperature and vdd of corner %s" % name)
 
     def check_inputs(self, commit):
         """Each input that report.json hashed and COMMIT holds must be
@@ -1204,24 +1223,111 @@ def main(argv):
         else:
             w("| %s | MISSING: spec/trim/%s/command.log | | | |" % (c, c))
     w("")
-    # ---- the trim's window over temperature and supply (drift bench)
-    w("### The trim's window over temperature and supply")
+    # ---- one trim over temperature and supply: the refresh (refresh and
+    # drift benches)
+    w("## One trim over temperature and supply: the refresh")
     w("")
-    w("The reading holds only near the temperature and supply of its trim: the bank's gates sit "
-      "at vdd, so R_k, and with it G_k, follows the die's temperature and the supply one for one "
-      "(the test current only enters through the trim). The drift bench holds each corner's "
-      "process and steps the temperature at 1.8 V and the supply at 27 C (benches/drift.sp, "
-      "spec/drift/CORNER/drift_t.csv and drift_v.csv, commit `%s`). After a trim at 27 C and "
-      "1.8 V, the reading stays within the trim row's 2%% while R_k's drift stays within what the "
-      "trimmed error at that corner leaves (2%% less the worst error of the table above):" % commit)
+    w("The bank's gates sit at vdd, so R_k, and with it G_k, follows the die's temperature "
+      "and the supply: a gain trimmed at 27 C and 1.8 V reads tens of percent off across "
+      "-40 to 85 C and 1.62 to 1.98 V. The host refreshes each range's gain in the system "
+      "with the test current, which drifts far less and whose drift the design carries as a "
+      "constant per decade.")
     w("")
-    w("| corner | left for drift (%) | temperature at 1.8 V (C) | supply at 27 C (V) | "
-      "dR/R per K at 27 C (%) | dR/R per % of vdd at 1.8 V (%) |")
-    w("|---|---|---|---|---|---|")
-    trim_lim = trim_row.get("max")
-    windows = []
+    w("**The refresh, as the host runs it.** Constants: c_k (model/trim_ck.txt), the test "
+      "current's drift d_k(T, vdd) = a1 (T - 27) + a2 (T - 27)^2 + b1 (vdd - 1.8) "
+      "(model/itest_drift.txt, T in C, vdd in V), the tester's V0_k, I_k and V1_k, and the "
+      "reading formula's f_k(V) = (V - V0_k) / (1 + c_k (V - V1_k)).")
+    w("")
+    w("1. Read as usual (the search, N_R frames): range k and VOUT.")
+    w("2. If VOUT + 1.5 (V1_k - V0_k) <= 1.1 V (the test current's step on top of the "
+      "reading, with room for R_k's rise over the range, PC-3), refresh range k now: set "
+      "frc = k; then %d pairs, each tm = 00 for %d frames and tm = 01 for %d frames, the first "
+      "DONE after each tm change dropped. A frame counts only with its DONE, CODE = R_k and "
+      "VOUT below VOVR; a pair missing one is dropped whole (PC-4: a load step during a forced "
+      "frame trips it, R0 is selected and DONE stays low until frc changes). V0' and V1' are "
+      "the means of the tm = 00 and tm = 01 frames (N_F = %d each). Set frc back to the search "
+      "(5 to 7)." % (REF_PAIRS, REF_BLOCK, REF_BLOCK, REF_PAIRS * REF_BLOCK))
+    w("3. G'_k = (f_k(V1') - f_k(V0')) / (I_k (1 + d_k(T, vdd))), with the die's temperature "
+      "T and the supply vdd now; keep r_k = G'_k / G_k with that T and vdd. Each point goes "
+      "through f_k before the difference (PC-1): the raw slope between two high points is the "
+      "bank's local slope, 2 to 3% steeper than the gain the formula expects.")
+    w("4. Every reading on range k is then I = f_k(VOUT) / (G_k r_k).")
+    w("5. Refresh range k again before its reading is used once T has moved by the interval "
+      "below, or vdd by its interval, since r_k was kept. Where the current sits above the "
+      "limit of step 2 (the top of a range), the refresh waits until the current lets it; a "
+      "reading there uses the range's latest r_k.")
+    w("")
+    w("A refresh of one range costs %d frames (%s ms at 32 us a frame) and gives that current's "
+      "reading too. ibias is the test current's reference: its own drift over temperature and "
+      "supply enters the refreshed gain one for one, on top of the figures below, which hold "
+      "ibias constant. The pair alternates so that a slow drift of the sense current cancels; "
+      "the model holds the sense current constant." % (
+          REF_PAIRS * 2 * (REF_BLOCK + 1), fmt(REF_PAIRS * 2 * (REF_BLOCK + 1) * 32.0 / 1000)))
+    w("")
+    ref_figs, ref_pts = {}, {}
+    names = ["err_pct", "err_rms_pct", "err_norefresh_pct", "parts", "points", "refreshed",
+             "ref_vin_max_mv", "ref_vout_max_v", "n_f"]
     for c in corners:
-        sweeps, raw = {}, {}
+        p = os.path.join(spec_dir, "refresh", c, "command.log")
+        f = figures(read_text(p), p, names)
+        if len(f) == len(names):
+            ref_figs[c] = {k: v[0] for k, v in f.items()}
+            if int(ref_figs[c]["n_f"]) != REF_PAIRS * REF_BLOCK:
+                miss.add("spec/refresh/%s: N_F %d, not the datasheet's %d pairs of %d"
+                         % (c, int(ref_figs[c]["n_f"]), REF_PAIRS, REF_BLOCK))
+        p = os.path.join(spec_dir, "refresh", c, "refresh.csv")
+        rows = read_csv(p, ["part", "i_a", "range", "vout_v", "i_read_a", "err_pct",
+                            "err_norefresh_pct", "refreshed"])
+        if rows is not None:
+            rows = floats(rows, p, 8)
+        if rows is not None:
+            # the lowest current at which each range was not refreshed (any part)
+            top = {}
+            for r in rows:
+                k = int(r[2])
+                if not r[7] and r[1] > 0:
+                    top[k] = min(top.get(k, r[1]), r[1])
+            ref_pts[c] = top
+    ref_row = suk.rows.get("refresh", {})
+    w("The reading's accuracy after one trim at 27 C and 1.8 V, read at each corner's own "
+      "temperature and supply with the refresh (refresh bench: the model, trimmed at the "
+      "corner's process at 27 C and 1.8 V and read at the corner, both points' parameters from "
+      "the blocks' transistor runs; seeded parts, each conversion's noise in; 51 currents from "
+      "20 nA to 2 mA in rising order; spec/refresh/CORNER/command.log and refresh.csv, "
+      "commit `%s`; limit %s%%, goal 1%%):" % (commit, fmt(ref_row.get("max", 2))))
+    w("")
+    w("| corner | T (C), vdd (V) | parts | worst error (%) | rms (%) | without the refresh, "
+      "worst (%) | highest v(iin) at a refresh (mV) | highest VOUT at a refresh (V) | "
+      "lowest current not refreshed, R0..R4 |")
+    w("|---|---|---|---|---|---|---|---|---|")
+    for c in corners:
+        if c in ref_figs:
+            f = ref_figs[c]
+            cd = suk.corner_conditions(c)
+            tops = ref_pts.get(c, {})
+            w("| %s | %s | %d | %s | %s | %s | %s | %s | %s |" % (
+                c, cd, int(f["parts"]), fmt(f["err_pct"]), fmt(f["err_rms_pct"]),
+                fmt(f["err_norefresh_pct"]), fmt(f["ref_vin_max_mv"]), fmt(f["ref_vout_max_v"]),
+                ", ".join(amps(tops[k]) if k in tops else "-" for k in range(5))))
+        else:
+            w("| %s | MISSING: spec/refresh/%s | | | | | | | |" % (c, c))
+            miss.add("the refresh bench's figures at %s" % c)
+    w("")
+    # how often: R_k's steepest drift over the drift bench's sweeps
+    w("**How often.** A kept r_k holds while R_k stays where it was. The drift bench holds "
+      "each corner's process and steps the temperature at 1.8 V and the supply at 27 C "
+      "(benches/drift.sp, spec/drift/CORNER/drift_t.csv and drift_v.csv, commit `%s`); the "
+      "steepest slope of R_k over each sweep, the worst range, and the interval that keeps a "
+      "reading within the refresh row's 2%% (what the worst error above leaves, spent on "
+      "temperature alone or on supply alone; where both move, their drifts add):" % commit)
+    w("")
+    w("| corner | left (%) | dR/R per K, steepest (%) | dR/R per % of vdd, steepest (%) | "
+      "refresh again after (K) | or after (mV of vdd) |")
+    w("|---|---|---|---|---|---|")
+    ivals = []
+    lim = ref_row.get("max", 2)
+    for c in corners:
+        sl = {}
         for kind, col in (("t", "temp_c"), ("v", "vdd_v")):
             p = os.path.join(spec_dir, "drift", c, "drift_%s.csv" % kind)
             rows = read_csv(p, [col] + ["r%d_pct" % k for k in range(5)]
@@ -1229,57 +1335,29 @@ def main(argv):
             if rows is not None:
                 rows = floats(rows, p, 11)
             if rows is not None:
-                sweeps[kind] = [(r[0], max(abs(x) for x in r[1:6])) for r in rows]
-                raw[kind] = {r[0]: r[1:6] for r in rows}
-        if len(sweeps) != 2 or c not in trim_figs or trim_lim is None:
-            w("| %s | MISSING: spec/drift/%s or the trim's figures | | | | |" % (c, c))
-            miss.add("the drift bench's sweeps or the trim's figures at %s" % c)
+                rows = sorted(rows)
+                step = []
+                for r0, r1 in zip(rows, rows[1:]):
+                    dx = r1[0] - r0[0]
+                    if kind == "v":
+                        dx = 100 * dx / 1.8
+                    step.append(max(abs((1 + b / 100) / (1 + a / 100) - 1) * 100 / dx
+                                    for a, b in zip(r0[1:6], r1[1:6])))
+                sl[kind] = max(step)
+        if len(sl) != 2 or c not in ref_figs:
+            w("| %s | MISSING: spec/drift/%s or the refresh's figures | | | | |" % (c, c))
+            miss.add("the drift bench's sweeps or the refresh's figures at %s" % c)
             continue
-        left = trim_lim - trim_figs[c]["err_pct"]
-
-        def edge(pts, ref, side):
-            """Where the worst range's |drift| reaches `left`, walking from
-            ref to one side (linear between the bench's points); the sweep's
-            end when it never does."""
-            pts = sorted(pts)
-            if side < 0:
-                pts = pts[::-1]
-            pts = [q for q in pts if (q[0] - ref) * side >= -1e-9]
-            for (x0, y0), (x1, y1) in zip(pts, pts[1:]):
-                if y1 > left:
-                    return x0 + (x1 - x0) * (left - y0) / (y1 - y0), False
-            return pts[-1][0], True
-
-        tlo, tlo_end = edge(sweeps["t"], 27, -1)
-        thi, thi_end = edge(sweeps["t"], 27, 1)
-        vlo, vlo_end = edge(sweeps["v"], 1.8, -1)
-        vhi, vhi_end = edge(sweeps["v"], 1.8, 1)
-        ft, fv = raw["t"], raw["v"]
-        if not all(x in ft for x in (24, 30)) or not all(x in fv for x in (1.78, 1.82)):
-            miss.add("spec/drift/%s: the points about 27 C and 1.8 V" % c)
-            continue
-        # slopes about the trim's point, the worst range: % per K, and % per
-        # % of vdd (the supply's step 0.04 V is 2.22% of 1.8 V)
-        tc = max(abs(a - b) for a, b in zip(ft[30], ft[24])) / 6
-        vc = max(abs(a - b) for a, b in zip(fv[1.82], fv[1.78])) / (100 * 0.04 / 1.8)
-        windows.append((c, tc, vc, tlo, thi, vlo, vhi, max(y for _, y in sweeps["t"]),
-                        max(y for _, y in sweeps["v"])))
-        w("| %s | %.2f | %.1f to %.1f | %.3f to %.3f | %.3f | %.3f |"
-          % (c, left, tlo, thi, vlo, vhi, tc, vc))
+        left = lim - ref_figs[c]["err_pct"]
+        dt = left / sl["t"]
+        dv = 1000 * 1.8 * left / sl["v"] / 100
+        ivals.append((dt, dv))
+        w("| %s | %.2f | %.3f | %.3f | %.1f | %.0f |" % (c, left, sl["t"], sl["v"], dt, dv))
     w("")
-    if windows:
-        nt = min(min(27 - x[3], x[4] - 27) for x in windows)
-        nv = min(min(1.8 - x[5], x[6] - 1.8) for x in windows)
-        w("So one trim at 27 C and 1.8 V holds within 2%% of reading, at every corner of this "
-          "run, for a die within **%.1f K** of 27 C at 1.8 V, or a supply within **%.0f mV** of "
-          "1.8 V at 27 C; where both move, the two drifts add (about %.2f%% per K and %.2f%% per "
-          "%% of vdd, the worst of the corners above) and their sum must stay within the share "
-          "left. Outside this window the reading errs by R_k's drift, up to %.0f%% over "
-          "-40 to 85 C and %.0f%% over 1.62 to 1.98 V (drift bench): a host must trim again at the "
-          "die's own temperature and supply, or wait for the in-system refresh of G_k that the "
-          "architecture plans next." % (nt, 1000 * nv, max(x[1] for x in windows),
-                                        max(x[2] for x in windows), max(x[7] for x in windows),
-                                        max(x[8] for x in windows)))
+    if ivals:
+        w("So a host refreshes a range again once the die has moved **%.1f K** or the supply "
+          "**%.0f mV** since that range's last refresh (the least of the corners above), and "
+          "sooner where both move." % (min(x[0] for x in ivals), min(x[1] for x in ivals)))
         w("")
     # ---- sources
     w("## Sources")
