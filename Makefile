@@ -15,7 +15,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE := bank scamp
-.PHONY: all conv rtl lint ctrl-tb layout pictures signoff results test clean trim-ck flow datasheet
+.PHONY: all conv rtl lint ctrl-tb layout pictures signoff results test clean trim-ck itest-drift flow datasheet
 
 all: conv
 
@@ -66,6 +66,18 @@ trim-ck: rtl layout
 	rm -rf build/trim_ck
 	signoff sim signoff/sukdecade.toml trim --corner tt --samples 0 --out build/trim_ck
 	python3 scripts/trim_ck.py build/trim_ck/spec/trim/tt/command.log $$(git rev-parse --short=12 HEAD)
+
+# The test current's drift constants (model/itest_drift.txt, committed; PC-2):
+# the itest bench at tt at -40, 27 and 85 C, each run with its supply ends
+# 1.62 and 1.98 V, and scripts/itest_drift.py's fit over the nine points. The
+# runs' own rows are not what this target makes (their post script reads the
+# constants being replaced, or finds none), so signoff's status is printed,
+# not taken: the fit reads each run's log and fails on any point missing.
+itest-drift: rtl layout
+	rm -rf build/itest_drift
+	signoff sim signoff/sukdecade.toml itest --corner tt --samples 0 --at temp=-40,27,85 -j 2 --out $(CURDIR)/build/itest_drift \
+	  || echo "itest-drift: signoff sim exited $$?; the fit reads the runs' logs"
+	python3 scripts/itest_drift.py fit build/itest_drift/spec/itest $$(git describe --always --dirty --abbrev=12)
 
 # README's table of results, from the last `make test` on a committed tree.
 results:

@@ -16,10 +16,21 @@ itest: decade test currents, output flatness, toin/topin match and off leakage
 *   off          iin at 25 mV: (a) steering off (toin = topin = 0) with the
 *                1 mA decade selected, (b) en = 0 with toin and dsel0 high,
 *                (c) no dsel with toin high; the largest is leak_pa
+*   drift (PC-2) each decade to the pin and into iin at 12.5 mV at the
+*                corner's temperature and supply, at its temperature and the
+*                supply ends 1.62 and 1.98 V, and at the trim's 27 C and
+*                1.8 V; the post script scripts/itest_drift.py prints each
+*                decade's drift against 27 C and 1.8 V at the same process
+*                (it_drift_pct_K, it_pin_drift_pct_K) and what is left after
+*                the design constant of model/itest_drift.txt (it_resid_pct_K,
+*                it_resid_max_pct; it_resid_ends_max_pct over the supply
+*                ends). The same lines at tt at -40, 27 and 85 C are the
+*                data of that constant's fit (make itest-drift).
 * Each figure is a DC operating point of this one pair (13 instances in one
 * operating point once fell back to a wrong transient one,
-* doc/design-notes.md). 1.8 to 2.5 s of CPU a corner (signoff sim on the
-* circuit of 13161d9).
+* doc/design-notes.md). About 3.5 s of CPU at tt (user + sys of signoff sim
+* with its post script, on the circuit of 41df7f8; 2.3 to 2.5 s without the
+* drift points).
 
 * ---- include ----
 * signoff supplies the corner's models, .temp, the param vdd and the cells
@@ -53,6 +64,8 @@ Ven en 0 {vdd}
 xbias ibias ib_ota ibt ib_clk vdd 0 bias
 Vib ib ibt 0
 xdut iin tp ib d0 d1 d2 d3 d4 toin topin en vdd 0 itest
+* the circuit's temperature, in C, as a node voltage (for the itd: lines)
+Btk tk 0 V = temper
 
 * ---- control ----
 .control
@@ -60,6 +73,8 @@ set num_threads=1
 op
 let vh = v(vdd)
 set vh = "$&vh"
+let tc = v(tk)
+set tc = "$&tc"
 * the reference node and the sink's current, with the source off
 let ibv = v(ib)
 let ibu = i(vib) * 1e6
@@ -115,6 +130,58 @@ alter ven dc = $vh
 alter vd0 dc = 0
 op
 let lk[2] = abs(i(vi))
+* ---- drift (PC-2): each decade to the pin (itest at 0 V) and into iin at
+* 12.5 mV, at the corner's temperature and supply (ip and i12 above: tag c),
+* at the corner's temperature and the supply ends 1.62 and 1.98 V other than
+* the corner's own (tag e), and at the trim's 27 C and 1.8 V (tag r; last,
+* since the corner's temperature is not set again). One line a decade:
+*   itd: TAG T VDD K I_PIN I_IIN     (C, V, A; T from Btk, the circuit's)
+* scripts/itest_drift.py reads them (the post script, and the fit of
+* model/itest_drift.txt at tt) ----
+setplot const
+let k = 0
+while k < 5
+  let pk = ip[k]
+  let ik = i12[k]
+  echo "itd: c $tc $vh $&k $&pk $&ik"
+  let k = k + 1
+end
+set tag = e
+let isr = 0
+foreach vs 1.62 1.98 1.8
+  if $vs = 1.8
+    set tag = r
+    let isr = 1
+    option temp=27
+  end
+  if abs($vs - $vh) < 1m and isr = 0
+    continue
+  end
+  alter vdd dc = $vs
+  alter ven dc = $vs
+  alter vi dc = 12.5m
+  op
+  let tx = v(tk)
+  set tx = "$&tx"
+  setplot const
+  let k = 0
+  foreach d vd0 vd1 vd2 vd3 vd4
+    alter $d dc = $vs
+    alter vtoin dc = 0
+    alter vtopin dc = $vs
+    op
+    let pk = i(vp)
+    alter vtopin dc = 0
+    alter vtoin dc = $vs
+    op
+    let ik = i(vi)
+    alter vtoin dc = 0
+    alter $d dc = 0
+    echo "itd: $tag $tx $vs $&k $&pk $&ik"
+    let k = k + 1
+  end
+end
+echo "itd: end"
 setplot const
 let leak_pa = vecmax(lk) * 1e12
 let err = 100 * abs(ip / inom - 1)
