@@ -71,55 +71,110 @@ XPC306 pc3_6 ib pc3_5 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2
 XPC307 pc3_7 ib pc3_6 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2
 XPC308 pc3_8 ib pc3_7 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2
 XPC309 nd3 ib pc3_8 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2
-* I4 = 100 nA: 23 segments of 1/1 over 23 of 4/2 (a quarter of the unit's
-* W, the unit's L): 0.00975..0.01014 of a unit over the corners, where one
-* 0.8/20 over 1.6/20 carries 0.00932..0.00990 (scratch DC)
-XPT401 pt4_1 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
-XPT402 pt4_2 ib pt4_1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
-XPT403 pt4_3 ib pt4_2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
-XPT404 pt4_4 ib pt4_3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
-XPT405 pt4_5 ib pt4_4 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
-XPT406 pt4_6 ib pt4_5 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
-XPT407 pt4_7 ib pt4_6 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
-XPT408 pt4_8 ib pt4_7 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
-XPT409 pt4_9 ib pt4_8 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
-XPT410 pt4_10 ib pt4_9 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
-XPT411 pt4_11 ib pt4_10 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
-XPT412 pt4_12 ib pt4_11 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
-XPT413 pt4_13 ib pt4_12 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
-XPT414 pt4_14 ib pt4_13 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
-XPT415 pt4_15 ib pt4_14 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
-XPT416 pt4_16 ib pt4_15 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
-XPT417 pt4_17 ib pt4_16 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
-XPT418 pt4_18 ib pt4_17 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
-XPT419 pt4_19 ib pt4_18 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
-XPT420 pt4_20 ib pt4_19 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
-XPT421 pt4_21 ib pt4_20 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
-XPT422 pt4_22 ib pt4_21 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
-XPT423 nt4 ib pt4_22 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
-XPC401 pc4_1 ib nt4 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
-XPC402 pc4_2 ib pc4_1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
-XPC403 pc4_3 ib pc4_2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
-XPC404 pc4_4 ib pc4_3 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
-XPC405 pc4_5 ib pc4_4 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
-XPC406 pc4_6 ib pc4_5 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
-XPC407 pc4_7 ib pc4_6 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
-XPC408 pc4_8 ib pc4_7 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
-XPC409 pc4_9 ib pc4_8 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
-XPC410 pc4_10 ib pc4_9 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
-XPC411 pc4_11 ib pc4_10 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
-XPC412 pc4_12 ib pc4_11 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
-XPC413 pc4_13 ib pc4_12 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
-XPC414 pc4_14 ib pc4_13 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
-XPC415 pc4_15 ib pc4_14 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
-XPC416 pc4_16 ib pc4_15 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
-XPC417 pc4_17 ib pc4_16 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
-XPC418 pc4_18 ib pc4_17 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
-XPC419 pc4_19 ib pc4_18 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
-XPC420 pc4_20 ib pc4_19 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
-XPC421 pc4_21 ib pc4_20 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
-XPC422 pc4_22 ib pc4_21 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
-XPC423 nd4 ib pc4_22 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+* I4 = 100 nA: 45 segments of 2/1 over 45 of 8/2, the unit at half its W,
+* its L and its top/cascode mix: 0.0098..0.0100 of a unit over tt, ss, ff,
+* sf and fs (scratch DC, drains at 0.1 V, ideal 10 uA reference). The kit
+* scales each process corner's Vt shift by terms in 7/W and 56/(W L)
+* (models_fet.spice): at 1/1 by 6.8% more than at the unit's 4/1, at 2/1 by
+* 2.2%. A narrow decade's Vt then stands off the unit's by an amount that
+* differs by process, and so does its ratio to the unit and that ratio's
+* change with temperature: one constant fitted at tt (PC-2,
+* model/itest_drift.txt) misses at the other processes. From 27 to -40 C at 1.8 V this decade's ratio moves -0.46..-1.01%
+* over the five processes (tt -0.82%); the 23 x 1/1 over 23 x 4/2 that it
+* replaces moved +1.08..+2.54% (tt +1.76%) and left 0.68% after its constant
+* at the crossings xsf_cold and xfs_cold (doc/design-notes.md, "The test
+* current's drift (PC-2)"). The same tops over fewer, wider cascodes
+* (23 x 4/1, 12 x 16/2) moved with process about as much as 1/1 (scratch DC).
+XPT401 pt4_1 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XPT402 pt4_2 ib pt4_1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XPT403 pt4_3 ib pt4_2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XPT404 pt4_4 ib pt4_3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XPT405 pt4_5 ib pt4_4 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XPT406 pt4_6 ib pt4_5 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XPT407 pt4_7 ib pt4_6 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XPT408 pt4_8 ib pt4_7 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XPT409 pt4_9 ib pt4_8 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XPT410 pt4_10 ib pt4_9 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XPT411 pt4_11 ib pt4_10 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XPT412 pt4_12 ib pt4_11 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XPT413 pt4_13 ib pt4_12 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XPT414 pt4_14 ib pt4_13 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XPT415 pt4_15 ib pt4_14 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XPT416 pt4_16 ib pt4_15 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XPT417 pt4_17 ib pt4_16 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XPT418 pt4_18 ib pt4_17 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XPT419 pt4_19 ib pt4_18 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XPT420 pt4_20 ib pt4_19 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XPT421 pt4_21 ib pt4_20 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XPT422 pt4_22 ib pt4_21 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XPT423 pt4_23 ib pt4_22 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XPT424 pt4_24 ib pt4_23 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XPT425 pt4_25 ib pt4_24 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XPT426 pt4_26 ib pt4_25 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XPT427 pt4_27 ib pt4_26 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XPT428 pt4_28 ib pt4_27 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XPT429 pt4_29 ib pt4_28 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XPT430 pt4_30 ib pt4_29 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XPT431 pt4_31 ib pt4_30 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XPT432 pt4_32 ib pt4_31 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XPT433 pt4_33 ib pt4_32 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XPT434 pt4_34 ib pt4_33 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XPT435 pt4_35 ib pt4_34 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XPT436 pt4_36 ib pt4_35 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XPT437 pt4_37 ib pt4_36 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XPT438 pt4_38 ib pt4_37 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XPT439 pt4_39 ib pt4_38 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XPT440 pt4_40 ib pt4_39 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XPT441 pt4_41 ib pt4_40 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XPT442 pt4_42 ib pt4_41 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XPT443 pt4_43 ib pt4_42 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XPT444 pt4_44 ib pt4_43 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XPT445 nt4 ib pt4_44 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XPC401 pc4_1 ib nt4 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
+XPC402 pc4_2 ib pc4_1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
+XPC403 pc4_3 ib pc4_2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
+XPC404 pc4_4 ib pc4_3 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
+XPC405 pc4_5 ib pc4_4 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
+XPC406 pc4_6 ib pc4_5 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
+XPC407 pc4_7 ib pc4_6 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
+XPC408 pc4_8 ib pc4_7 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
+XPC409 pc4_9 ib pc4_8 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
+XPC410 pc4_10 ib pc4_9 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
+XPC411 pc4_11 ib pc4_10 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
+XPC412 pc4_12 ib pc4_11 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
+XPC413 pc4_13 ib pc4_12 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
+XPC414 pc4_14 ib pc4_13 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
+XPC415 pc4_15 ib pc4_14 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
+XPC416 pc4_16 ib pc4_15 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
+XPC417 pc4_17 ib pc4_16 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
+XPC418 pc4_18 ib pc4_17 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
+XPC419 pc4_19 ib pc4_18 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
+XPC420 pc4_20 ib pc4_19 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
+XPC421 pc4_21 ib pc4_20 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
+XPC422 pc4_22 ib pc4_21 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
+XPC423 pc4_23 ib pc4_22 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
+XPC424 pc4_24 ib pc4_23 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
+XPC425 pc4_25 ib pc4_24 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
+XPC426 pc4_26 ib pc4_25 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
+XPC427 pc4_27 ib pc4_26 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
+XPC428 pc4_28 ib pc4_27 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
+XPC429 pc4_29 ib pc4_28 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
+XPC430 pc4_30 ib pc4_29 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
+XPC431 pc4_31 ib pc4_30 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
+XPC432 pc4_32 ib pc4_31 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
+XPC433 pc4_33 ib pc4_32 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
+XPC434 pc4_34 ib pc4_33 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
+XPC435 pc4_35 ib pc4_34 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
+XPC436 pc4_36 ib pc4_35 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
+XPC437 pc4_37 ib pc4_36 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
+XPC438 pc4_38 ib pc4_37 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
+XPC439 pc4_39 ib pc4_38 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
+XPC440 pc4_40 ib pc4_39 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
+XPC441 pc4_41 ib pc4_40 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
+XPC442 pc4_42 ib pc4_41 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
+XPC443 pc4_43 ib pc4_42 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
+XPC444 pc4_44 ib pc4_43 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
+XPC445 nd4 ib pc4_44 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
 
 * ---- decade select: NMOS from the cascode's drain to io, gate sk (on: vdd) ----
 * L = 0.15: an off switch sees vdd - io, and leaks least for its conductance
