@@ -73,11 +73,14 @@ trim-ck: rtl layout
 # runs' own rows are not what this target makes (their post script reads the
 # constants being replaced, or finds none), so signoff's status is printed,
 # not taken: the fit reads each run's log and fails on any point missing.
+# The commit it names is HEAD, "-dirty" when the tree differs from it in more
+# than the constants file.
 itest-drift: rtl layout
 	rm -rf build/itest_drift
 	signoff sim signoff/sukdecade.toml itest --corner tt --samples 0 --at temp=-40,27,85 -j 2 --out $(CURDIR)/build/itest_drift \
 	  || echo "itest-drift: signoff sim exited $$?; the fit reads the runs' logs"
-	python3 scripts/itest_drift.py fit build/itest_drift/spec/itest $$(git describe --always --dirty --abbrev=12)
+	python3 scripts/itest_drift.py fit build/itest_drift/spec/itest \
+	  $$(git rev-parse --short=12 HEAD)$$([ -z "$$(git status --porcelain --untracked-files=no -- . ':!model/itest_drift.txt')" ] || echo -dirty)
 
 # README's table of results, from the last `make test` on a committed tree.
 results:
