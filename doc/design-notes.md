@@ -1309,3 +1309,78 @@ input_node and decisions, are met.
   take ~2 CPU-minutes at ss_cold, where each point needs gmin stepping
   (KLU halved them there but took six times as long at ss_hot; "The trim
   with the part's noise").
+
+## The test current's drift (PC-2)
+
+The host refreshes each range's gain in the system with the test current
+into iin at the die's temperature T and supply vdd, against the I_k that
+the tester read at the itest pin at 27 C and 1.8 V; it takes the current
+there as I_k (1 + d_k), d_k = a1 (T - 27) + a2 (T - 27)^2 + b1 (vdd - 1.8),
+with a1, a2, b1 per decade in model/itest_drift.txt, fitted at tt and used
+at every corner (like c_k). The itest bench (benches/itest.sp) runs each
+decade to the pin (itest at 0 V) and into iin at 12.5 mV at the corner's
+temperature and supply, at its temperature and the supply ends 1.62 and
+1.98 V, and last at 27 C and 1.8 V; its post script,
+scripts/itest_drift.py, prints each decade's drift (it_drift_pct_k into iin,
+it_pin_drift_pct_k at the pin), what d_k leaves (it_resid_pct_k), the worst
+over the decades and both currents (it_resid_max_pct, row
+itest_drift_resid) and over the supply ends (it_resid_ends_max_pct, row
+itest_drift_resid_ends), both at most 0.5%, the architecture's budget.
+`make itest-drift` runs the bench at tt at -40, 27 and 85 C (each run with
+its supply ends: the nine points of -40/27/85 C by 1.62/1.8/1.98 V) and fits
+d_k to the current into iin by least squares; the largest residual over the
+nine points is 0.068% (decade 2).
+
+- **The 100 nA decade's drift moved with process.** With the constant fitted
+  at tt, the decade of 23 x 1/1 over 23 x 4/2 left 0.435% at ss_cold
+  (0.492% at -40 C and 1.98 V) and 0.68% at the crossings xsf_cold and
+  xfs_cold (0.75% at xsf_cold's temperature and 1.98 V): within the rows at
+  the four corners by 0.01%, outside the budget at two crossings the ranges
+  allow (itest on 2b662ab, four corners and the six of
+  signoff/crossings.toml). At tt and 1.8 V its current is +1.77% at -40 C
+  and -1.25% at 85 C against 27 C (RV-4 and PC-2 of the review read
+  "+1.8% from 27 to 85 C": the 1.8% is at -40 C). Cause: the kit scales
+  each process corner's Vt shift by (0.008 x 7/W + 0.992) (0.0006 x 56/(W L)
+  + 0.9994) (models_fet.spice, pfet_01v8_lvt), 6.8% more at 1/1 than at the
+  unit's 4/1 and 2.2% more at 2/1, so a narrow decade's Vt stands off the
+  unit's by an amount that differs by process, and with it its ratio to the
+  unit and that ratio's change with temperature. Scratch DC (ideal 10 uA
+  reference, drains at 0.1 V, the ratio to a unit copy, 27 to -40 C at
+  1.8 V over tt, ss, ff, sf, fs): 23 x 1/1 over 23 x 4/2 +1.76% at tt,
+  +1.08..+2.54%; 45 x 2/1 over 45 x 8/2 -0.82%, -0.46..-1.01%; the 1 uA
+  decade's 9 x 4/1 over 9 x 16/2 -0.49%, -0.40..-0.49%; the same 2/1 tops
+  over 23 x 4/1 or 12 x 16/2 moved as much as 1/1, and 2/2 tops more. Fix
+  (159099a): the decade as 45 x 2/1 over 45 x 8/2, the unit at half its W,
+  its L and its top/cascode mix (0.0098..0.0100 of a unit, scratch DC);
+  model/itest_drift.txt refitted on it (de9e960). Shown by (itest, on
+  de9e960; it_resid_max_pct / it_resid_ends_max_pct): tt 0 / 0.032%,
+  ss_cold 0.123 / 0.150%, ss_hot 0.061 / 0.102%, ff_hot 0.052 / 0.119%;
+  xsf_cold 0.283 / 0.283%, xfs_cold 0.357 / 0.382% (the worst; the other
+  four crossings repeat the corners' processes, and itest has no passives);
+  ff_hot at -40 C (`--at temp=-40`) 0.201%, xsf_cold and xfs_cold at 85 C
+  0.152% and 0.177% at most. The other itest rows at the four corners:
+  err_pct 1.24..2.28% (10), dv_pct 0.049..0.068% (0.1), leak_pa
+  0.025..3.41 pA (10). The trim bench at tt on de9e960: err_pct 0.7449%
+  (2; stretch 1), its c_k fit unchanged (model/trim_ck.txt).
+- **What the mend costs.** itest has 44 more devices (196 against 152), in
+  every bench that holds it: conv at 63 nA took 167.2 and 176.3 s of CPU at
+  tt against 157.9 and 166.1 s with the 1/1 decade (two pairs, each pair
+  side by side, the circuit of 159099a against 2b662ab's), 169.8 against
+  160.7 s at ss_cold: +5.7 to +6.1%. The itest bench itself (user + sys of
+  `signoff sim ... itest --samples 0`, one corner at a time, the machine
+  shared): 2.3 to 2.5 s at tt before the drift points, about 3.5 s with
+  them, 4.6 to 5.1 s with the mended decade; at ss_cold 13.5 s against
+  5.3 s, four of its operating points needing gmin stepping; the four
+  corners two at a time 25.6 s against 14.8 s (the 1/1 decade with the
+  drift points, the same hour). Reverting 159099a and de9e960 restores the
+  1/1 decade and its constants (rows met at the four corners by 0.01%).
+- **ibias.** The bench feeds bias with an ideal 10 uA, as every chip bench
+  does, and the test source copies bias's sink one for one: an external
+  reference that drifts over temperature or supply moves every I_k, and so
+  the refreshed G'_k, one for one. That drift is not in these figures; it
+  needs its own share of the reading's budget (architecture, One trim over
+  temperature and supply).
+- Not run: the testmode, model and drift benches and conv at other corners
+  and currents on the mended decade, and mismatch: the residual rows have no
+  samples, so how far the decade's mismatch to the reference moves its
+  drift in one part is not known.
