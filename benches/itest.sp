@@ -28,9 +28,9 @@ itest: decade test currents, output flatness, toin/topin match and off leakage
 *                data of that constant's fit (make itest-drift).
 * Each figure is a DC operating point of this one pair (13 instances in one
 * operating point once fell back to a wrong transient one,
-* doc/design-notes.md). About 3.5 s of CPU at tt (user + sys of signoff sim
-* with its post script, on the circuit of 41df7f8; 2.3 to 2.5 s without the
-* drift points).
+* doc/design-notes.md). 4.6 to 5.1 s of CPU at tt, 13.5 s at ss_cold (user
+* + sys of signoff sim with its post script, on the circuit of 159099a; 2.3
+* to 2.5 s at tt before the drift points).
 
 * ---- include ----
 * signoff supplies the corner's models, .temp, the param vdd and the cells

@@ -1349,7 +1349,8 @@ nine points is 0.068% (decade 2).
   1.8 V over tt, ss, ff, sf, fs): 23 x 1/1 over 23 x 4/2 +1.76% at tt,
   +1.08..+2.54%; 45 x 2/1 over 45 x 8/2 -0.82%, -0.46..-1.01%; the 1 uA
   decade's 9 x 4/1 over 9 x 16/2 -0.49%, -0.40..-0.49%; the same 2/1 tops
-  over 23 x 4/1 or 12 x 16/2 moved as much as 1/1, and 2/2 tops more. Fix
+  over 23 x 4/1 or 12 x 16/2 moved as much as 1/1 or more, and 2/2 tops
+  about as much. Fix
   (159099a): the decade as 45 x 2/1 over 45 x 8/2, the unit at half its W,
   its L and its top/cascode mix (0.0098..0.0100 of a unit, scratch DC);
   model/itest_drift.txt refitted on it (de9e960). Shown by (itest, on
@@ -1372,8 +1373,9 @@ nine points is 0.068% (decade 2).
   them, 4.6 to 5.1 s with the mended decade; at ss_cold 13.5 s against
   5.3 s, four of its operating points needing gmin stepping; the four
   corners two at a time 25.6 s against 14.8 s (the 1/1 decade with the
-  drift points, the same hour). Reverting 159099a and de9e960 restores the
-  1/1 decade and its constants (rows met at the four corners by 0.01%).
+  drift points, the same hour). Reverting 159099a and the two refits after
+  it (5383247, de9e960) restores the 1/1 decade and its constants (rows met
+  at the four corners by 0.01%, missed at two crossings).
 - **ibias.** The bench feeds bias with an ideal 10 uA, as every chip bench
   does, and the test source copies bias's sink one for one: an external
   reference that drifts over temperature or supply moves every I_k, and so
