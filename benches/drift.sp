@@ -17,8 +17,9 @@
 * process and passives, the temperature is stepped at 1.8 V and the supply
 * at 27 C, by operating points. Its post script, benches/drift.py, prints the
 * figures (each range's and decade's drift, the worst of the five) and writes
-* drift_t.csv and drift_v.csv in the run folder for the datasheet's trim
-* window (scripts/datasheet.py).
+* drift_t.csv and drift_v.csv in the run folder for the datasheet's refresh
+* interval: how far T or vdd may move before a range's gain, refreshed in
+* the system (benches/refresh.py), is refreshed again (scripts/datasheet.py).
 
 *---- include ----
 * signoff supplies the corner's models, the param vdd and the cells bank,
