@@ -176,7 +176,9 @@ Vpin pin 0 0
 Cout vout 0 1p
 * ---- DUT ----
 Xbank ibk s0 s1 s2 s3 s4 en vdd 0 bank
-Xitest iti pin ib_it d0 d1 d2 d3 d4 toin topin en vdd 0 itest
+* the test source's own en: low while the bank is swept (below)
+Veni eni 0 0
+Xitest iti pin ib_it d0 d1 d2 d3 d4 toin topin eni vdd 0 itest
 {amp}
 """
 
@@ -198,6 +200,13 @@ def blocks_deck(vdd):
         ctl += [only("Vs", k).rstrip(),
                 "dc Vf 0 0.06 0.0025", "wrdata bankdc_a%d.txt i(Vbk)" % k,
                 "dc Vf 0.1 1.7 0.2", "wrdata bankdc_b%d.txt i(Vbk)" % k]
+    # the test source enabled from here on (the decades, then the node's
+    # capacitance with the source idle, as in a conversion). While the bank
+    # was swept it was disabled: i(Vbk) is the bank's current alone either
+    # way, and with the source enabled but idle every point of the sweeps
+    # needed gmin stepping at ff, 27 C (its off chains float there), which
+    # took 7 to 19 minutes a deck (doc/design-notes.md, "The refresh")
+    ctl += ["alter Veni dc = %s" % v]
     for k in range(5):
         # decade k on forced range k: tm = 01 into iin at 0 and 25 mV,
         # tm = 10 into the pin at 0 V
