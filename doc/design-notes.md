@@ -798,7 +798,7 @@ the circuit of commit 0341f09, CPU time from bash `time` (user + sys).
   often) or a host order (which a row would still have to check). Margin:
   72 mV at ss_cold.
 
-## drift: the trim's window over temperature and supply (RV-4, first step)
+## drift: R_k and I_k over temperature and supply (RV-4)
 
 benches/drift.sp (post script benches/drift.py) holds the corner's process
 and steps the temperature (-40 to 85 C at 1.8 V) and the supply (1.62 to
@@ -821,10 +821,10 @@ supply. The test current drifts least at 1 mA and most at 100 nA (the
 is off by R_k's drift, one for one (G_k is R_k's times the amplifier's
 capacitor ratio; I_k only enters through the trim), so one trim holds
 within the trim row's 2% only over about a kelvin or two and a percent of
-supply: the datasheet states the window from these figures and the trim
-bench's worst error of the same run. The next step (issue 13) is an
-in-system refresh of G_k with the test current, whose own drift is then
-what counts (the I_k columns).
+supply. Issue 12's datasheet stated that window; issue 13 replaced it with
+the in-system refresh ("refresh" below), and the bench now gives the
+datasheet's refresh interval: how far T or vdd may move, at R_k's steepest
+slope over these sweeps, before a range is refreshed again.
 
 ## model and trim: the real-number model and its benches
 
@@ -1386,3 +1386,73 @@ nine points is 0.068% (decade 2).
   and currents on the mended decade, and mismatch: the residual rows have no
   samples, so how far the decade's mismatch to the reference moves its
   drift in one part is not known.
+
+## refresh: one trim over temperature and supply (RV-4, PC-1 to PC-3)
+
+**Choice.** Two ways hold a reading over the range after one trim at 27 C
+and 1.8 V: gates that hold R_k against a reference (a replica servo on each
+range's gate drive), or refreshing each range's gain in the system with the
+test current. The servo needs a new analog loop whose own drift and noise
+land on every reading, a reference resistor that drifts itself, and a
+redrawn bank; the refresh needs no new circuit (frc and tm = 01 exist), and
+its reference, the test current, drifts 0.4 to 2% over the range where R_k
+drifts -31 to +44% (drift bench). The refresh was built, as the
+architecture plans it.
+
+**The bench.** benches/refresh.py, a command bench on the model: at the
+corner's process it characterises the blocks at 27 C and 1.8 V (a copy of
+signoff's header with its .temp and vdd lines replaced, model/characterise.py
+at_point) and at the corner itself, with one conversion's noise at each, and
+for each of 20 seeded parts trims at the first (the tester's steps, N_T =
+1024) and reads at the second: a reading (N_R = 512); a refresh of its range
+where VOUT + 1.5 (V1_k - V0_k) <= 1.1 V (N_F = 512 frames for each of V0'
+and V1'); the current read with the range's latest refresh. The short form
+of the trim bench stands for each mean (its header gives why). 1.5 covers
+R_k's rise to 1.44 times its 27 C value (ss, 1.62 V, 85 C) and I_k's drift.
+N_F: the refreshed gain's rms is sqrt(2) sigma / (sqrt(N_F) I_k R_k); with
+sigma 141 uV and I_k R_k about 11 mV at ff_hot, N_F = 512 gives 0.08%, so
+that the worst over 20 parts and 51 currents stays a fraction of the
+reading's own noise at a decade's bottom.
+
+**PC-1.** Each refresh point goes through the reading formula f_k before
+the difference, G'_k = (f_k(V1') - f_k(V0')) / (I_k (1 + d_k)): the
+bench's error is that of the formula (with c_k from tt) at the corner.
+**PC-2.** d_k(T, vdd) from model/itest_drift.txt ("The test current's
+drift (PC-2)" above); the bench prints it_drift_pct_k and what d_k leaves,
+it_resid_pct_k (0.12% at most at the four corners). **PC-3.** Every
+refresh point of part 0 is printed with v(iin) and VOUT of its V1' frame,
+and the bench's rows bound the highest over all parts: 37.5 mV and 1.045 V
+at ss_hot (rows 50 mV and 1.1 V).
+
+**Runs** (`signoff sim signoff/sukdecade.toml refresh --corner C --samples
+0`; tt and ff_hot on 3b0d98e, ss_cold and ss_hot on 57bafeb with the same
+bench and model): err_pct 0.574 / 1.343 / 0.851 / 0.951% at tt / ss_cold /
+ss_hot / ff_hot (row 2%, goal 1%); without the refresh the same readings
+err 0.53 / 22.7 / 44.1 / 18.7%. r_k = G'_k / G_k at the first refresh:
+0.78 (R0..R2), 0.84 (R3), 0.85 (R4) at ss_cold; 1.44, 1.40, 1.32 at ss_hot.
+R3 and R4 move less than R0..R2, as the drift bench shows, so a range's
+ratio can not stand in for another's: each range is refreshed on its own.
+
+**What is left at ss_cold** (goal 1% missed, in signoff/pending): the
+readings' mean error there is -0.3 to -0.5% across each decade and -0.7
+to -0.9% at each decade's bottom (mean over the parts, refresh.csv). The
+bottom's excess is the amplifier's offset, which the refresh can not see
+(the sense current is flowing): ped, read by the model's transistor runs, is
++0.373 mV at VOUT at ss, 27 C, 1.8 V and -0.033 mV at ss, -40 C, 1.62 V,
+-17 uV at the input, 0.7% of the 2.5 mV at a decade's bottom (the
+architecture's "microvolts"). A mend to try next: refresh the offset too,
+with the sense current on R4 (20 to 200 nA), by forcing R0 (the sense
+current's share there is 0.25 to 2.5 uV, and known from the R4 reading);
+it needs about 2000 frames for 2 uV.
+
+**Design failure: a characterisation deck that took 19 minutes.** The
+first runs at ff_hot took 9 minutes of CPU, then 19+ minutes once the
+100 nA decade was mended: at ff, 27 C and 1.8 V, every point of the bank's
+DC sweeps fell back on gmin stepping (177 times in one deck). Cause: the
+test source, enabled but idle, has chains whose nodes float at ff and
+27 C; without it (or with the source disabled) the same sweeps converge
+at once; gmin = 1e-10 also converged, but moved R4's current by 0.08%.
+Fix (3b0d98e): the source's own en is low while the bank is swept (the
+sweep reads the bank's current alone either way), and high for the
+decades and the node's capacitance; the bank's tables came out
+bit-identical at tt, and the ff_hot run took 3.2 minutes.
