@@ -3,7 +3,8 @@ sukdecade: design review
 
 The project's one review table. Each finding, from the plan's review (DR-1 to
 DR-10), the second review of the plan (SR-1 to SR-3), the review of the first
-cut (FC-1 to FC-6) and the review of the signed-off design (RV-1 to RV-6):
+cut (FC-1 to FC-6), the review of the signed-off design (RV-1 to RV-6) and
+the review of the planned changes (PC-1 to PC-4; PC-5 is fine mode's):
 the failing case, its severity, the fix or the reason for none, and the row,
 test or run that covers it. Severity: *high*, a wrong result or a locked row
 missed; *medium*, a budget or a margin lost, or a figure that holds only on a
@@ -132,8 +133,8 @@ in the results (README, each named run) and in ``doc/design-notes.md``.
    * - RV-4
      - One trim holds over a few kelvin and a few percent of supply only
      - high
-     - For now the datasheet states the window; an in-system refresh is the next step (issue 13)
-     - drift bench (row drift_swept); datasheet, trim window
+     - In-system refresh of each range's gain with the test current, as the datasheet tells the host; the test current's drift carried as a constant per decade; the drift bench gives the refresh interval
+     - rows refresh, refresh_1pct (refresh bench, every corner: trim at 27 C and 1.8 V, read at the corner, 20 seeded parts); drift bench
    * - RV-5
      - A forced step from R0 to R4 pulls iin to about -120 mV
      - medium
@@ -144,3 +145,23 @@ in the results (README, each named run) and in ``doc/design-notes.md``.
      - low
      - This one table; README leads with the specification's rows and the view each was judged on
      - scripts/results_table.py (checks each view against signoff's values.csv)
+   * - PC-1
+     - The refreshed gain as a raw slope between two high points reads the top of R2 2.6% low
+     - high
+     - Each refresh point passes through the reading formula before the difference
+     - row refresh (refresh bench)
+   * - PC-2
+     - The test current's drift (100 nA decade, 1.8%) budgeted below its own figure; ibias not budgeted
+     - high
+     - A constant per decade against T and vdd (model/itest_drift.txt, fitted at tt); the 100 nA decade redrawn so that its drift follows the unit's at every process; the datasheet adds ibias's drift one for one
+     - rows itest_drift_resid, itest_drift_resid_ends (itest bench); row refresh
+   * - PC-3
+     - The test current on top of a reading at a range's top overdrives iin (46.7 mV, VOUT 1.32 V at ss_hot)
+     - medium
+     - The host refreshes only while VOUT + 1.5 (V1_k - V0_k) <= 1.1 V
+     - rows refresh_iin, refresh_vout (refresh bench prints every point)
+   * - PC-4
+     - A forced frame ignored OVR: a load step during a refresh stores a clipped V1' and every R4 reading is then ~75% low
+     - high
+     - OVR in a forced frame above R0 selects R0, turns the test source off and holds DONE low until frc changes; the host drops a pair without both DONEs or with VOUT >= VOVR
+     - logic bench (trip checks, row logic_checks); rows loadstep_frc_* (forced R4, tm = 00 and 01, steps in cycles 3, 6 and 8, every corner, on transistors); row refresh_dropped

@@ -21,9 +21,13 @@ name the run (bench, corner, commit). It reads:
       the trim, for each seeded part (each conversion's noise in); part 0's
       trim; one conversion's noise on each range and the frames averaged
       (N_T, N_R); the error's worst and rms over the parts
+  RUNS/sukdecade/spec/refresh/CORNER/command.log and refresh.csv: one trim at
+      27 C and 1.8 V read at the corner with the in-system refresh (the
+      reading's worst error over the parts, the refresh points' v(iin) and
+      VOUT, the currents at which a range was not refreshed)
   RUNS/sukdecade/spec/drift/CORNER/drift_t.csv and drift_v.csv: R_k and I_k
-      against temperature and supply at the corner's process (the trim's
-      window, with the trim's worst error)
+      against temperature and supply at the corner's process (the refresh
+      interval, with the refresh's worst error)
   RUNS/sukdecade/spec/model/CORNER/cases.csv: the model against the transistors
   RUNS/sukdecade/spec/conv/CORNER_iin_X/run.log: vin_max_mv at the input_node
       row's currents
@@ -697,7 +701,7 @@ PINS = """| pin | dir | domain | meaning |
 | clk | in | vdd | 250 kHz, 50%: phase 1 = clk high, phase 2 = clk low |
 | en | in | vdd | 0: every flop cleared at once, R0 on, test source off, DONE low; release passes two flops |
 | tm0, tm1 | in | vdd | test mode: 00 off, 01 test current into iin, 10 to the itest pin, 11 as 00; acts only with a forced range; two-flop synchroniser, a change restarts the frame (take the second DONE) |
-| frc0..frc2 | in | vdd | 0..4 force R0..R4 (no search, OVR ignored, test decade = frc); 5..7 automatic search; two-flop synchroniser, a change restarts the frame |
+| frc0..frc2 | in | vdd | 0..4 force R0..R4 (no search, test decade = frc; OVR above R0 trips: R0, test current off, no DONE until frc changes); 5..7 automatic search; two-flop synchroniser, a change restarts the frame |
 | vrst, vthr, vovr | ref in | | 0.20 V reset level; 0.26 V threshold (vrst + 60 mV); 1.15 V overrange (vrst + 0.95 V) |
 | ibias | ref in | | 10 uA into an NMOS diode |
 | vdd, vss | supply | | 1.62 V to 1.98 V; one ground |
@@ -968,7 +972,11 @@ def main(argv):
     w("One conversion is a frame of 8 cycles of the 250 kHz clock (32 us, 31.25 kS/s). Cycle 1 "
       "selects R0; the decision at the start of each cycle steps to the next resistor while VOUT "
       "is below VTHR, else freezes the range; OVR on a range above R0 returns to R0 and restarts "
-      "the frame. DONE is high in phase 2 of cycle 8 when the range is final.")
+      "the frame. DONE is high in phase 2 of cycle 8 when the range is final. With a forced "
+      "range above R0 (frc = 1 to 4), OVR trips the frame: R0 is selected, the test current is "
+      "turned off and DONE stays low, frame after frame, until frc changes (a change of tm alone "
+      "does not release it): a load that steps up while the host refreshes a range's gain "
+      "gives no result (PC-4; rows `loadstep_frc_*`).")
     w("")
     w(FRAME)
     w("")
@@ -980,7 +988,9 @@ def main(argv):
       "too late for the logic (a step in cycle 8's phase 1); the next frame restarts from R0 "
       "(the loadstep bench applies this rule: rows `loadstep_*`);")
     w("3. after en rises, reads CODE as zero until the first DONE; after a change of tm or frc, "
-      "takes the second DONE (the first may be of a frame in the old mode);")
+      "takes the second DONE (the first may be of a frame in the old mode); with a forced "
+      "range, drops a result whose CODE is not the forced range or whose VOUT is at or above "
+      "VOVR, and a refresh pair without both DONEs (One trim over temperature and supply);")
     w("4. reads the current as I = (VOUT - VRST) / (24 R_k) untrimmed, R_k = 12.5 ohm x 10^k for "
       "CODE = R_k, or with the trim's reading formula (Trim).")
     w("")
@@ -1120,7 +1130,7 @@ def main(argv):
     nr = "N_R = %d" % n_r if n_r else "N_R = " + miss.add("N_R of the trim runs")
     w("For each range k = 0 to 4:")
     w("")
-    w("1. set frc = k (R_k forced: no search, OVR ignored, test decade k) and tm = 00; from the "
+    w("1. set frc = k (R_k forced: no search, test decade k) and tm = 00; from the "
       "second DONE on, read VOUT at %s DONEs in a row (one a frame) and store their mean "
       "= **V0_k**;" % nt)
     w("2. set tm = 10 (the test current to the itest pin); at the second DONE read the itest "
@@ -1129,7 +1139,8 @@ def main(argv):
       "of VOUT over %s DONEs = **V1_k**;" % nt)
     w("4. store V0_k, V1_k and **G_k = (V1_k - V0_k) / I_k**.")
     w("")
-    w("Then set frc = 5 to 7 and tm = 00 for the automatic search. A result with CODE = R_k is read as")
+    w("Then set frc = 5 to 7 and tm = 00 for the automatic search. At 27 C and 1.8 V a result "
+      "with CODE = R_k is read as")
     w("")
     w("    I = (VOUT - V0_k) / (G_k (1 + c_k (VOUT - V1_k)))")
     w("")
@@ -1144,8 +1155,9 @@ def main(argv):
         w("| R%d | %s |" % (k, fmt(ck[k]) if k in ck else "MISSING"))
     w("")
     w("The host's reading is the mean of %s such results in a row (frames), each read "
-      "through the trim of its own CODE (near a decade's edge, frames can land on two ranges)."
-      % nr)
+      "through the trim of its own CODE (near a decade's edge, frames can land on two ranges). "
+      "At any other die temperature or supply, G_k is refreshed in the system first (One trim "
+      "over temperature and supply)." % nr)
     w("")
     w("The trim the model gives at tt for the bench's first seeded part, V0_k and V1_k each the "
       "mean of N_T frames (trim bench, spec/trim/tt/trim_table.csv, commit `%s`):" % commit)

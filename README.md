@@ -257,7 +257,7 @@ the SKY130 kit under `$PDK_ROOT`; `make datasheet` also needs matplotlib.
 | clk | in | vdd | 250 kHz, 50%: phase 1 = clk high |
 | en | in | vdd | 0: every flop cleared at once, R0 on, test source off, DONE low; release passes two flops |
 | tm0, tm1 | in | vdd | test mode: 00 off, 01 test current into iin, 10 to the itest pin, 11 as 00; acts only with a forced range; two-flop synchroniser, a change restarts the frame (take the second DONE) |
-| frc0..frc2 | in | vdd | 0..4 force R0..R4 (no search, OVR ignored, test decade = frc); 5..7 automatic search; two-flop synchroniser, a change restarts the frame |
+| frc0..frc2 | in | vdd | 0..4 force R0..R4 (no search, test decade = frc; OVR above R0 trips: R0, test current off, no DONE until frc changes); 5..7 automatic search; two-flop synchroniser, a change restarts the frame |
 | vrst, vthr, vovr | ref in | | 0.20 V reset level; 0.26 V threshold; 1.15 V overrange |
 | ibias | ref in | | 10 uA into an NMOS diode |
 | vdd, vss | supply | | 1.62 V to 1.98 V; one ground |
