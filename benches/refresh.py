@@ -22,6 +22,14 @@ and estimates one conversion's input-referred noise on each range at both
      2 mA in rising order (51), as the datasheet's refresh procedure says:
      a. a reading: the automatic search, the mean of N_R frames: range k and
         VOUT;
+     o. when the reading is on R4 (20 to 200 nA), the offset: frc = 0,
+        tm = 00, the mean VOUT of N_O frames on R0, V00'; the amplifier's
+        offset has moved by dV0 = V00' - V0_0 - G_0 I_s since the trim (the
+        sense current's share on R0, G_0 I_s, at most 56 uV at VOUT, with
+        I_s from this reading), and every range's V0_k and V1_k move by dV0
+        in the formula below (the refresh cannot see the offset: the sense
+        current flows; its drift, -17 uV at the input from 27 to -40 C at
+        ss, is 0.7% of a decade's bottom);
      b. when VOUT + 1.5 (V1_k - V0_k) <= 1.1 V (PC-3: the test current's step
         on top of the reading, with room for R_k's rise, up to 1.44 times
         its 27 C value at ss, 1.62 V, 85 C, and I_k's drift), a refresh of
@@ -29,14 +37,15 @@ and estimates one conversion's input-referred noise on each range at both
         and V1' with tm = 01, each the mean of N_F frames (pairs alternating
         with the sense current held), each point through the reading
         formula before the difference (PC-1):
-          f_k(V) = (V - V0_k) / (1 + c_k (V - V1_k))
+          f_k(V) = (V - V0_k - dV0) / (1 + c_k (V - V1_k - dV0))
           G'_k = (f_k(V1') - f_k(V0')) / (I_k (1 + d_k(T, vdd)))
         with V0_k, V1_k and I_k the tester's, c_k the design constants of
         model/trim_ck.txt and d_k the test current's drift constants of
         model/itest_drift.txt (PC-2; T and vdd the die's, which the host
         knows); the host keeps G'_k / G_k for range k;
-     c. the current read as I = f_k(VOUT) / (G_k r_k), r_k the ratio kept by
-        the latest refresh of range k (this current's own refresh when b ran;
+     c. the current read as I = f_k(VOUT) / (G_k r_k) with the latest dV0
+        (0 until the first offset), r_k the ratio kept by the latest refresh
+        of range k (this current's own refresh when b ran;
         a range's lower currents come first, so each range is refreshed
         before its top, where b does not run, is read). A reading on a range
         never refreshed at the read point ends the bench with no figure.
@@ -53,7 +62,7 @@ on the part, is not simulated; the datasheet budgets that drift.
 
 Parts: PARTS seeded parts; each part's trim and readings draw their own
 noise (the model's +seed: 202 + 7919 p for the trim, 303 + 7919 p for the
-readings, 404 + 7919 p for the refreshes; fixed by the part's index, never
+readings, 404 + 7919 p for the offsets and refreshes; fixed by the part's index, never
 by commit). The tester's ammeter reading of I_k is taken as exact, and
 ibias as constant (the datasheet budgets its drift).
 
@@ -69,6 +78,9 @@ It prints
   dropped            refresh points dropped by the host's rule (must be 0)
   ref_vin_max_mv     the highest v(iin) over every refresh point's V1' frame
   ref_vout_max_v     the highest VOUT of a refresh point (V1')     (PC-3)
+  n_f, n_o           frames for each refresh point, and for the offset
+  offsets            offsets refreshed by every part (the readings on R4)
+  dv0_uv             part 0's first dV0, at VOUT, in uV
   r_K                part 0's G'_k / G_k at its first refresh of range K
   it_drift_pct_K     I_k at the read point against the trim point, in %
   it_resid_pct_K     what d_k leaves of it, in %
@@ -94,6 +106,7 @@ T_TRIM, VDD_TRIM = 27.0, 1.8
 N_T = tr.N_T          # frames for each of the tester's V0_k and V1_k
 N_R = tr.N_R          # frames for a reading
 N_F = 512             # frames for each of a refresh's V0' and V1'
+N_O = 2048            # frames for the offset refreshed on R0
 HEADROOM = 1.5        # the host's allowance on the test step (G_k I_k)
 V_REF_MAX = 1.1       # highest VOUT of a refresh point (PC-3)
 PARTS = 20
@@ -127,6 +140,12 @@ def f_k(v, t, c):
     return (v - v0) / (1 + c * (v - v1))
 
 
+def shift(t, dv):
+    """The tester's (V0_k, I_k, V1_k) with the offset refreshed in the
+    system: the transfer moved by dv at VOUT."""
+    return (t[0] + dv, t[1], t[2] + dv)
+
+
 def noise_arg(sigma):
     return "+noise_uv=" + ",".join("%.4f" % (1e6 * sigma[k]) for k in range(5))
 
@@ -158,7 +177,7 @@ def main():
         it_resid[k] = 100 * (ic / (i27 * (1 + drift(dk, k, c["temp"], c["vdd"]))) - 1)
 
     rows, pts = [], []
-    ratio0 = {}
+    ratio0, dv0_0 = {}, []
     dropped = 0
     for q in range(parts):
         # 1. the tester at the trim point
@@ -175,16 +194,24 @@ def main():
             if k not in table:
                 raise ch.SimError("part %d: no one-hot range at %g A" % (q, i))
             conv.append((i, k, vout))
-        # 2b. the refreshes where the headroom allows, in the same order
+        # 2b. the model's forced frames: the offset on R0 where a reading is
+        # on R4, and the refreshes where the headroom allows
+        offs = [i for i, k, _ in conv if k == 4]
         todo = [(i, k, vout) for i, k, vout in conv
                 if vout + HEADROOM * (table[k][2] - table[k][0]) <= V_REF_MAX]
-        jobs = ["avg %d" % N_F]
+        jobs = ["avg %d" % N_O] + ["force 0 %.6g" % i for i in offs] + ["avg %d" % N_F]
         for i, k, _ in todo:
             jobs += ["force %d %.6g" % (k, i), "forcet %d %.6g" % (k, i)]
         res = ch.run_model(d, vvp, paramsc, jobs, "refresh_part%02d" % q,
                            [noise_arg(sigc), "+seed=%d" % (404 + 7919 * q)])
         res = [r for r in res if r[0] != "avg"]
-        ref = {}
+        off_v = {}
+        for i, r in zip(offs, res[:len(offs)]):
+            if r[0] != "force" or int(r[2]) != 0 or float(r[3]) >= pc["vovr"]:
+                raise ch.SimError("part %d: the offset frame at %g A is not R0's" % (q, i))
+            off_v[i] = float(r[3])
+        res = res[len(offs):]
+        pair = {}
         for n, (i, k, _) in enumerate(todo):
             r0, r1 = res[2 * n], res[2 * n + 1]
             if r0[0] != "force" or r1[0] != "forcet":
@@ -194,23 +221,36 @@ def main():
             if k0 != k or k1 != k or v0p >= pc["vovr"] or v1p >= pc["vovr"]:
                 dropped += 1     # the host's rule drops the pair
                 continue
-            it_host = table[k][1] * (1 + drift(dk, k, c["temp"], c["vdd"]))
-            gp = (f_k(v1p, table[k], ck[k]) - f_k(v0p, table[k], ck[k])) / it_host
-            ref[i] = (k, gp / g[k])
-            if q == 0 and k not in ratio0:
-                ratio0[k] = gp / g[k]
-        # 2c. each reading with its range's latest refresh
-        last = {}
+            pair[i] = (k, v0p, v1p)
+        # 2c. in the sweep's order: the offset where the reading is on R4,
+        # the refresh where it ran, then the reading with its range's latest
+        # refresh and the latest offset
+        last, dv0, n_off = {}, 0.0, 0
         for i, k, vout in conv:
-            if i in ref and ref[i][0] == k:
-                last[k] = ref[i][1]
+            if i in off_v:
+                # R0's frame holds the sense current's share, G_0 I_s (at
+                # most 56 uV at VOUT at 200 nA), I_s from this R4 reading
+                i_est = f_k(vout, shift(table[4], dv0), ck[4]) / (g[4] * last.get(4, 1.0))
+                dv0 = off_v[i] - table[0][0] - g[0] * i_est
+                n_off += 1
+                if q == 0:
+                    dv0_0.append(dv0)
+            if i in pair and pair[i][0] == k:
+                _, v0p, v1p = pair[i]
+                t = shift(table[k], dv0)
+                it_host = table[k][1] * (1 + drift(dk, k, c["temp"], c["vdd"]))
+                gp = (f_k(v1p, t, ck[k]) - f_k(v0p, t, ck[k])) / it_host
+                last[k] = gp / g[k]
+                if q == 0 and k not in ratio0:
+                    ratio0[k] = gp / g[k]
             if k not in last:
                 raise ch.SimError("part %d: %g A read on R%d, which no refresh reached"
                                   % (q, i, k))
-            fk = f_k(vout, table[k], ck[k])
+            fk = f_k(vout, shift(table[k], dv0), ck[k])
             ir = fk / (g[k] * last[k])
-            i0 = fk / g[k]
-            rows.append((q, i, k, vout, ir, 100 * (ir / i - 1), 100 * (i0 / i - 1), i in ref))
+            i0 = f_k(vout, table[k], ck[k]) / g[k]
+            rows.append((q, i, k, vout, ir, 100 * (ir / i - 1), 100 * (i0 / i - 1), i in pair))
+        offsets = n_off if q == 0 else min(offsets, n_off)
 
     with open(os.path.join(d, "refresh.csv"), "w") as f:
         f.write("part,i_a,range,vout_v,i_read_a,err_pct,err_norefresh_pct,refreshed\n")
@@ -250,6 +290,11 @@ def main():
     for k in range(5):
         print("it_resid_pct_%d = %.4g" % (k, it_resid[k]))
     print("n_f = %d" % N_F)
+    print("n_o = %d" % N_O)
+    print("offsets = %d" % offsets)
+    if not dv0_0:
+        raise ch.SimError("no offset refresh")
+    print("dv0_uv = %.4g" % (1e6 * dv0_0[0]))
 
 
 if __name__ == "__main__":

@@ -71,6 +71,7 @@ import tomllib
 # = REF_PAIRS x REF_BLOCK, checked against each run)
 REF_PAIRS = 16
 REF_BLOCK = 32
+REF_OFFSET = 2048   # frames for the offset on R0 (benches/refresh.py's N_O)
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # Rows of the electrical characteristics, by section: every row of the
@@ -1248,10 +1249,17 @@ def main(argv):
     w("**The refresh, as the host runs it.** Constants: c_k (model/trim_ck.txt), the test "
       "current's drift d_k(T, vdd) = a1 (T - 27) + a2 (T - 27)^2 + b1 (vdd - 1.8) "
       "(model/itest_drift.txt, T in C, vdd in V), the tester's V0_k, I_k and V1_k, and the "
-      "reading formula's f_k(V) = (V - V0_k) / (1 + c_k (V - V1_k)).")
+      "reading formula with the offset refreshed in the system, f_k(V) = (V - V0_k - dV0) / "
+      "(1 + c_k (V - V1_k - dV0)), dV0 = 0 until step 2.")
     w("")
     w("1. Read as usual (the search, N_R frames): range k and VOUT.")
-    w("2. If VOUT + 1.5 (V1_k - V0_k) <= 1.1 V (the test current's step on top of the "
+    w("2. If the reading is on R4 (20 to 200 nA), refresh the offset: set frc = 0 and tm = 00, "
+      "drop the first DONE and average VOUT over the next %d frames (each with CODE = R0) = "
+      "V00'; dV0 = V00' - V0_0 - G_0 I, I this reading (the sense current's share on R0, at "
+      "most 56 uV at VOUT at 200 nA). The amplifier's offset moves with the die's temperature "
+      "(-17 uV at the input from 27 to -40 C at ss, 0.7%% of a decade's bottom), and the gain "
+      "refresh can not see it, the sense current flowing. Set frc back." % REF_OFFSET)
+    w("3. If VOUT + 1.5 (V1_k - V0_k) <= 1.1 V (the test current's step on top of the "
       "reading, with room for R_k's rise over the range, PC-3), refresh range k now: set "
       "frc = k; then %d pairs, each tm = 00 for %d frames and tm = 01 for %d frames, the first "
       "DONE after each tm change dropped. A frame counts only with its DONE, CODE = R_k and "
@@ -1259,31 +1267,37 @@ def main(argv):
       "frame trips it, R0 is selected and DONE stays low until frc changes). V0' and V1' are "
       "the means of the tm = 00 and tm = 01 frames (N_F = %d each). Set frc back to the search "
       "(5 to 7)." % (REF_PAIRS, REF_BLOCK, REF_BLOCK, REF_PAIRS * REF_BLOCK))
-    w("3. G'_k = (f_k(V1') - f_k(V0')) / (I_k (1 + d_k(T, vdd))), with the die's temperature "
+    w("4. G'_k = (f_k(V1') - f_k(V0')) / (I_k (1 + d_k(T, vdd))), with the die's temperature "
       "T and the supply vdd now; keep r_k = G'_k / G_k with that T and vdd. Each point goes "
       "through f_k before the difference (PC-1): the raw slope between two high points is the "
       "bank's local slope, 2 to 3% steeper than the gain the formula expects.")
-    w("4. Every reading on range k is then I = f_k(VOUT) / (G_k r_k).")
-    w("5. Refresh range k again before its reading is used once T has moved by the interval "
+    w("5. Every reading on range k is then I = f_k(VOUT) / (G_k r_k).")
+    w("6. Refresh range k again before its reading is used once T has moved by the interval "
       "below, or vdd by its interval, since r_k was kept. Where the current sits above the "
-      "limit of step 2 (the top of a range), the refresh waits until the current lets it; a "
-      "reading there uses the range's latest r_k.")
+      "limit of step 3 (the top of a range), the refresh waits until the current lets it; a "
+      "reading there uses the range's latest r_k. The offset, likewise, is refreshed whenever a "
+      "reading lands on R4, and holds over the same interval.")
     w("")
-    w("A refresh of one range costs %d frames (%s ms at 32 us a frame) and gives that current's "
+    w("An offset refresh costs %d frames (%s ms at 32 us a frame). A refresh of one range "
+      "costs %d frames (%s ms) and gives that current's "
       "reading too. ibias is the test current's reference: its own drift over temperature and "
       "supply enters the refreshed gain one for one, on top of the figures below, which hold "
       "ibias constant. The pair alternates so that a slow drift of the sense current cancels; "
       "the model holds the sense current constant." % (
+          REF_OFFSET + 1, fmt((REF_OFFSET + 1) * 32.0 / 1000),
           REF_PAIRS * 2 * (REF_BLOCK + 1), fmt(REF_PAIRS * 2 * (REF_BLOCK + 1) * 32.0 / 1000)))
     w("")
     ref_figs, ref_pts = {}, {}
     names = ["err_pct", "err_rms_pct", "err_norefresh_pct", "parts", "points", "refreshed",
-             "ref_vin_max_mv", "ref_vout_max_v", "n_f"]
+             "ref_vin_max_mv", "ref_vout_max_v", "n_f", "n_o"]
     for c in corners:
         p = os.path.join(spec_dir, "refresh", c, "command.log")
         f = figures(read_text(p), p, names)
         if len(f) == len(names):
             ref_figs[c] = {k: v[0] for k, v in f.items()}
+            if int(ref_figs[c]["n_o"]) != REF_OFFSET:
+                miss.add("spec/refresh/%s: N_O %d, not the datasheet's %d"
+                         % (c, int(ref_figs[c]["n_o"]), REF_OFFSET))
             if int(ref_figs[c]["n_f"]) != REF_PAIRS * REF_BLOCK:
                 miss.add("spec/refresh/%s: N_F %d, not the datasheet's %d pairs of %d"
                          % (c, int(ref_figs[c]["n_f"]), REF_PAIRS, REF_BLOCK))

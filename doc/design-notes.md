@@ -1433,17 +1433,28 @@ err 0.53 / 22.7 / 44.1 / 18.7%. r_k = G'_k / G_k at the first refresh:
 R3 and R4 move less than R0..R2, as the drift bench shows, so a range's
 ratio can not stand in for another's: each range is refreshed on its own.
 
-**What is left at ss_cold** (goal 1% missed, in signoff/pending): the
-readings' mean error there is -0.3 to -0.5% across each decade and -0.7
-to -0.9% at each decade's bottom (mean over the parts, refresh.csv). The
-bottom's excess is the amplifier's offset, which the refresh can not see
-(the sense current is flowing): ped, read by the model's transistor runs, is
-+0.373 mV at VOUT at ss, 27 C, 1.8 V and -0.033 mV at ss, -40 C, 1.62 V,
--17 uV at the input, 0.7% of the 2.5 mV at a decade's bottom (the
-architecture's "microvolts"). A mend to try next: refresh the offset too,
-with the sense current on R4 (20 to 200 nA), by forcing R0 (the sense
-current's share there is 0.25 to 2.5 uV, and known from the R4 reading);
-it needs about 2000 frames for 2 uV.
+**Design failure: the goal missed at ss_cold, mended by refreshing the
+offset.** The runs above left 1.343% at ss_cold (goal 1%): the readings'
+mean error there was -0.3 to -0.5% across each decade and -0.7 to -0.9% at
+each decade's bottom (mean over the parts, refresh.csv). Cause: the
+amplifier's offset, which the gain refresh can not see (the sense current
+flows): ped, read by the model's transistor runs, is +0.373 mV at VOUT at
+ss, 27 C, 1.8 V and -0.033 mV at ss, -40 C, 1.62 V, -17 uV at the input,
+0.7% of the 2.5 mV at a decade's bottom (the architecture's "microvolts").
+Fix: the host refreshes the offset too, whenever a reading lands on R4
+(20 to 200 nA), by forcing R0, where the sense current's share is 0.25 to
+2.5 uV at the input and known from the R4 reading; N_O = 2048 frames give
+about 2 uV rms (sigma 95 to 141 uV a frame). Every range's V0_k and V1_k
+move by the same dV0 in the formula (the model's offset is the amplifier's,
+common to the ranges; a range-dependent part of the offset that drifts
+would not be seen, and the model does not hold one). Runs with it (the
+working tree of f2b89ec, the bench as committed next): err_pct 0.816 /
+0.807 / 0.707 / 0.932% at tt / ss_cold / ss_hot / ff_hot; part 0's first
+dV0 at ss_cold -283 uV at VOUT. tt is 0.24% worse than without (the
+offset's own noise, where nothing drifts), every other corner better; the
+worst corner is now ff_hot, whose bottom-of-decade noise (5.6% a frame)
+the reading's N_R sets. The offset's availability is the gain refresh's:
+a host whose current never visits R4 keeps the tester's offset.
 
 **Design failure: a characterisation deck that took 19 minutes.** The
 first runs at ff_hot took 9 minutes of CPU, then 19+ minutes once the
