@@ -214,6 +214,7 @@ of under one minute stays pending (make_conversion_time; doc/design-notes.md,
     make datasheet  # doc/datasheet.md and its curves (doc/datasheet-*.png) from the last make test's runs
     make flow       # the logic through the OpenROAD flow scripts on sky130hd into build/flow/
     make trim-ck    # refits the reading formula's c_k at tt (model/trim_ck.txt) with the trim bench
+    make itest-drift  # refits the test current's drift constants d_k at tt (model/itest_drift.txt)
     make crossings  # each block's shortest bench, and conv at three currents, at six crossings of the
                     # specification's ranges (signoff/crossings.toml; outside make test; ~94 CPU-minutes)
 
@@ -234,7 +235,7 @@ the SKY130 kit under `$PDK_ROOT`; `make datasheet` also needs matplotlib.
 |---|---|---|
 | schematic, one block a file | spice/*.spice (top level spice/sukdecade.spice) | third cut |
 | range-search logic | rtl/ctrl.sv (d_cosim wrapper rtl/ctrl_cosim.sv) | search, overrange restart, frame, DONE, CODE, forced range and test-mode steering with their synchronisers |
-| benches | benches/*.sp (ngspice; benches/drift.sp with its post script benches/drift.py), benches/ctrl_tb.sv (Icarus), benches/model.py and benches/trim.py (command benches: transistor runs and the model) | |
+| benches | benches/*.sp (ngspice; benches/drift.sp with its post script benches/drift.py, benches/itest.sp with scripts/itest_drift.py), benches/ctrl_tb.sv (Icarus), benches/model.py, benches/trim.py and benches/refresh.py (command benches: transistor runs and the model) | |
 | planted faults | tests/faults/*.patch, each applied by signoff to a copy ([[fault]] in signoff/sukdecade.toml and signoff/scamp.toml): two in the logic, two in circuits (bias, caught by bias_accuracy; itest, caught by the trim), one in the layout (scamp, caught by LVS) | caught (faults check) |
 | crossings | signoff/crossings.toml (six crossings of the specification's ranges, the same benches), `make crossings`, scripts/crossings_table.py | run once outside CI (doc/design-notes.md, "Crossings of the specification's ranges") |
 | review | doc/design_review.rst, the one review table | every finding, its fix and the row or run that covers it |
