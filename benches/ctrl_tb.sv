@@ -1,5 +1,6 @@
-// Bench of rtl/ctrl.sv in Icarus (DR-3, DR-7 logic, DR-8): the search, the
-// overrange restart, en, the forced ranges and the test mode.
+// Bench of rtl/ctrl.sv in Icarus (DR-3, DR-7 logic, DR-8, PC-4): the search,
+// the overrange restart, en, the forced ranges, the test mode and the trip
+// of a forced frame.
 //
 // The analog side is a behavioural stand-in: VOUT = VRST + 24 I (R_k || 1 Mohm)
 // with R_k = 12.5 ohm x 10^k, clipped at 1.8 V, where I is the sense current
@@ -14,7 +15,9 @@
 // Monitors over the whole run: DONE never with p1e and only in phase 2 of
 // cycle 8; no X once en has been low; the steering (toin, topin, dsel) and a
 // forced sel follow the pins from the third lclk after a pin change or the
-// en release, and are off while en is low; every DONE ends a frame in one
+// en release, and are off while en is low; while the bench expects the
+// logic tripped (PC-4: from the lclk that reads OVR until frc changes or en
+// falls) sel is R0 and the steering is off; every DONE ends a frame in one
 // mode (no steering change in the 8 cycles before it) and carries the VOUT
 // of that mode (DR-3). Mode changes are made at every phase of every cycle
 // of a frame; a read is the second DONE after a change, as the trim takes it.
@@ -107,6 +110,7 @@ module ctrl_tb;
   // change or the en release (two synchroniser flops, then the logic acts);
   // everything is off at once while en is low.
   integer since_change = 0, mode_viol = 0;
+  bit tb_trip = 0;  // the bench expects the logic tripped (set by the trip cases)
   always @(tm or frc or en) since_change = 0;
   always @(posedge lclk) begin
     if (en === 1'b1) since_change++;
@@ -115,11 +119,12 @@ module ctrl_tb;
       if (mode_viol == 0) $display("mode at %t: en low, sel=%b toin=%b topin=%b dsel=%b",
                                    $time, sel, toin, topin, dsel);
       mode_viol++;
-    end else if (en === 1'b1 && since_change >= 3 &&
+    end else if (en === 1'b1 && since_change >= 3 && (tb_trip ?
+                 ({toin, topin, dsel} !== 7'b0 || sel !== 5'b00001) :
                  ({toin, topin, dsel} !== steer_of(frc, tm) ||
-                  (frc <= 3'd4 && sel !== (5'b00001 << frc)))) begin
-      if (mode_viol == 0) $display("mode at %t: frc=%0d tm=%b sel=%b toin=%b topin=%b dsel=%b",
-                                   $time, frc, tm, sel, toin, topin, dsel);
+                  (frc <= 3'd4 && sel !== (5'b00001 << frc))))) begin
+      if (mode_viol == 0) $display("mode at %t: frc=%0d tm=%b trip=%b sel=%b toin=%b topin=%b dsel=%b",
+                                   $time, frc, tm, tb_trip, sel, toin, topin, dsel);
       mode_viol++;
     end
   end
@@ -278,6 +283,231 @@ module ctrl_tb;
     check(ok, name, why);
   endtask
 
+  function automatic bit close(input real a, input real b);
+    close = (a >= b - 1e-9) && (a <= b + 1e-9);
+  endfunction
+
+  // ---- the trip of a forced frame (PC-4) ----
+  // The bench sets tb_trip at the strobe whose OVR must trip the logic, so
+  // that the mode monitor then expects R0 and no steering; a frc change (or
+  // en low) clears it.
+
+  // Watches nl lclk edges: DONE rising edges (nrise) and edges after which
+  // sel is not R0 or the test source is on (nbad).
+  task automatic watch_trip(input integer nl, output integer nrise, output integer nbad);
+    integer r, b;
+    r = 0;
+    b = 0;
+    fork
+      begin
+        repeat (nl) begin
+          @(posedge lclk);
+          #1 if (sel !== 5'b00001 || {toin, topin, dsel} !== 7'b0) b++;
+        end
+      end
+      forever begin @(posedge done); r++; end
+    join_any
+    disable fork;
+    nrise = r;
+    nbad = b;
+  endtask
+
+  // A load step on forced R_k (k = 1..4) with test mode t, from the range's
+  // own current I_k = 1 mA / 10^k (the mode set and a DONE of it read just
+  // before): 2 mA from phase 1 of cycle n (1..8) of the next frame. Cycle
+  // n's sample is at the rail, so OVR is strobed at the start of the next
+  // cycle (the next frame's cycle 1 for n = 8) and must select R0 at that
+  // lclk with the test source off; no DONE between the step and that lclk
+  // but, for n = 8, the frame's own DONE with VOUT above VOVR (the host drops
+  // it); then no DONE and R0 with no steering for two whole frames
+  // (17 lclk edges). Check trip_rK_tmTT_stepN. Then tm changes to t2 (phase
+  // ph2): still R0, no steering and no DONE for 12 lclk edges, three to reach
+  // the logic and a whole frame after (trip_tm_holds_rK_tmTT_stepN).
+  task automatic trip_case(input integer k, input logic [1:0] t, input integer n,
+                           input logic [1:0] t2, input integer ph2);
+    logic [4:0] rk;
+    bit ok;
+    string why, tag;
+    integer n0, nrise, nbad;
+    real vk;
+    rk = 5'b00001 << k;
+    tag = $sformatf("r%0d_tm%0d%0d_step%0d", k, t[1], t[0], n);
+    ok = 1;
+    why = "";
+    // the premise: the last DONE read forced R_k with its test mode's VOUT
+    vk = vout_of(itest_of(rk) * ((t == 2'b01) ? 2.0 : 1.0), k);
+    if (code_at_done !== rk || !close(vout_at_done, vk)) begin
+      ok = 0;
+      why = $sformatf(" premise: DONE code=%b vout=%.4f expected %.4f;",
+                      code_at_done, vout_at_done, vk);
+    end
+    to_cycle1();
+    repeat (n - 1) @(posedge lclk);
+    #700;
+    if (sel !== rk || {toin, topin, dsel} !== steer_of(k[2:0], t)) begin
+      ok = 0;
+      why = {why, $sformatf(" premise: cycle %0d sel=%b toin=%b topin=%b dsel=%b;",
+                            n, sel, toin, topin, dsel)};
+    end
+    n0 = done_falls;
+    iin = 2e-3;
+    @(posedge clk);            // the strobe that reads cycle n's sample
+    tb_trip = 1;
+    @(posedge lclk);
+    #1;
+    if (sel !== 5'b00001 || {toin, topin, dsel} !== 7'b0) begin
+      ok = 0;
+      why = {why, $sformatf(" at the lclk after OVR: sel=%b toin=%b topin=%b dsel=%b;",
+                            sel, toin, topin, dsel)};
+    end
+    if ((n == 8) ? (done_falls != n0 + 1 || code_at_done !== rk || vout_at_done <= VOVR)
+                 : (done_falls != n0)) begin
+      ok = 0;
+      why = {why, $sformatf(" %0d DONEs from the step to the trip (last: code=%b vout=%.3f);",
+                            done_falls - n0, code_at_done, vout_at_done)};
+    end
+    watch_trip(17, nrise, nbad);
+    if (nrise != 0 || nbad != 0) begin
+      ok = 0;
+      why = {why, $sformatf(" two frames after: %0d DONEs, %0d lclk edges off R0 or with the test source on;",
+                            nrise, nbad)};
+    end
+    check(ok, {"trip_", tag}, why);
+    @(posedge lclk);
+    #((ph2 == 1) ? 700 : 3000);
+    tm = t2;
+    watch_trip(12, nrise, nbad);
+    check(nrise == 0 && nbad == 0, {"trip_tm_holds_", tag},
+          $sformatf("tm %b -> %b: %0d DONEs, %0d lclk edges off R0 or with the test source on",
+                    t, t2, nrise, nbad));
+  endtask
+
+  // From a tripped state: frc = fb and tm = tb at cycle cy (1..8, the
+  // tripped frames' own count), phase ph, with the load at i. The two lclk
+  // edges after the change keep R0 with no steering; the third starts
+  // cycle 1 of the new mode; no DONE before that, and the first DONE 8
+  // cycles later carries the new mode's code, steering and VOUT.
+  task automatic release_case(input string name, input logic [2:0] fb, input logic [1:0] tb,
+                              input real i, input integer cy, input integer ph);
+    logic [4:0] cb, sb;
+    real vb;
+    bit ok;
+    string why;
+    integer n0, n1;
+    realtime t_restart;
+    ok = 1;
+    why = "";
+    to_cycle1();
+    repeat (cy - 1) @(posedge lclk);
+    #((ph == 1) ? 1000 : 3000);
+    iin = i;
+    frc = fb;
+    tm = tb;
+    tb_trip = 0;
+    n0 = done_falls;
+    repeat (2) begin
+      @(posedge lclk);
+      #1;
+      if (sel !== 5'b00001 || {toin, topin, dsel} !== 7'b0) begin
+        ok = 0;
+        why = {why, $sformatf(" before the third lclk: sel=%b toin=%b topin=%b dsel=%b;",
+                              sel, toin, topin, dsel)};
+      end
+    end
+    @(posedge lclk);
+    #1;
+    t_restart = $realtime;
+    cb = (fb <= 3'd4) ? (5'b00001 << fb) : expect_code(i);
+    sb = (fb <= 3'd4) ? (5'b00001 << fb) : 5'b00001;
+    if (dut.cyc !== 3'd0 || {toin, topin, dsel} !== steer_of(fb, tb) || sel !== sb) begin
+      ok = 0;
+      why = {why, $sformatf(" third lclk: cyc=%0d sel=%b toin=%b topin=%b dsel=%b;",
+                            dut.cyc, sel, toin, topin, dsel)};
+    end
+    if (done_falls != n0 || done === 1'b1) begin
+      ok = 0;
+      why = {why, " a DONE while tripped;"};
+    end
+    n1 = done_falls;
+    wait (done_falls > n1);
+    if (t_done_fall - t_restart < 8 * TCLK - 100 || t_done_fall - t_restart > 8 * TCLK) begin
+      ok = 0;
+      why = {why, $sformatf(" first DONE %.0f ns after the restart;", t_done_fall - t_restart)};
+    end
+    vb = vout_of(i + ((tb == 2'b01 && fb <= 3'd4) ? itest_of(cb) : 0.0), rng_of(cb));
+    if (code_at_done !== cb || steer_sampled !== steer_of(fb, tb) || !close(vout_at_done, vb)) begin
+      ok = 0;
+      why = {why, $sformatf(" first DONE: code=%b expected %b vout=%.4f expected %.4f;",
+                            code_at_done, cb, vout_at_done, vb)};
+    end
+    check(ok, name, why);
+  endtask
+
+  // OVR at the very lclk where a synchronised pin change acts, on forced R_k
+  // with tm = 00: the pins change in phase 1 of cycle 2 (to frc = fb, tm =
+  // tb) and reach the logic at the lclk of cycle 5; the load steps in phase
+  // 1 of cycle 4, so OVR comes at that lclk too. With frc unchanged (a tm
+  // change) the trip comes at that lclk; with frc changed the new forced
+  // range starts there and trips at the next lclk, on its own sample. Then
+  // two frames with no DONE, and a release to the search.
+  task automatic trip_with_change(input integer k, input logic [2:0] fb, input logic [1:0] tb);
+    logic [4:0] rk, rb, c;
+    real v;
+    bit sh, od, ok;
+    string why, name;
+    integer n0, nrise, nbad;
+    rk = 5'b00001 << k;
+    rb = 5'b00001 << fb;
+    if (fb == k) name = $sformatf("trip_at_tm_change_r%0d", k);
+    else         name = $sformatf("trip_at_frc_change_r%0d_to_r%0d", k, fb);
+    read_mode(k[2:0], 2'b00, itest_of(rk), c, v, sh, od);
+    ok = (c === rk) && sh && od;
+    why = "";
+    if (!ok) why = $sformatf(" premise: code=%b;", c);
+    to_cycle1();
+    @(posedge lclk);           // cycle 2
+    #1000;
+    frc = fb;
+    tm = tb;
+    repeat (2) @(posedge lclk);   // cycle 4
+    #700 iin = 2e-3;
+    n0 = done_falls;
+    @(posedge clk);
+    if (fb == k) tb_trip = 1;
+    @(posedge lclk);           // the third lclk after the change, with OVR
+    #1;
+    if (fb == k) begin
+      if (sel !== 5'b00001 || {toin, topin, dsel} !== 7'b0) begin
+        ok = 0;
+        why = {why, $sformatf(" at the change's lclk: sel=%b toin=%b topin=%b dsel=%b;",
+                              sel, toin, topin, dsel)};
+      end
+    end else begin
+      if (dut.cyc !== 3'd0 || sel !== rb || {toin, topin, dsel} !== steer_of(fb, tb)) begin
+        ok = 0;
+        why = {why, $sformatf(" at the change's lclk: cyc=%0d sel=%b toin=%b topin=%b dsel=%b;",
+                              dut.cyc, sel, toin, topin, dsel)};
+      end
+      @(posedge clk);
+      tb_trip = 1;
+      @(posedge lclk);
+      #1;
+      if (sel !== 5'b00001 || {toin, topin, dsel} !== 7'b0) begin
+        ok = 0;
+        why = {why, $sformatf(" at the next lclk: sel=%b toin=%b topin=%b dsel=%b;",
+                              sel, toin, topin, dsel)};
+      end
+    end
+    watch_trip(17, nrise, nbad);
+    if (nrise != 0 || nbad != 0 || done_falls != n0) begin
+      ok = 0;
+      why = {why, $sformatf(" %0d DONEs, %0d lclk edges off R0 or with the test source on;",
+                            done_falls - n0 + nrise, nbad)};
+    end
+    check(ok, name, why);
+    release_case({name, "_release_to_search"}, 3'd7, 2'b00, 2e-3, 3, 1);
+  endtask
+
   real currents[15] = '{20e-9, 63e-9, 196e-9, 240e-9, 630e-9, 1.96e-6, 2.4e-6,
                         6.3e-6, 19.6e-6, 24e-6, 63e-6, 196e-6, 240e-6, 630e-6, 2e-3};
 
@@ -364,14 +594,14 @@ module ctrl_tb;
     // whole frame (no decisions), one DONE, the test decade, the steering,
     // and VOUT with the test current in it only for tm = 01. The sense
     // current is off with tm = 01 (as the trim takes V1_k); otherwise it sits
-    // where the search would pick another range, and on R4 it drives VOUT
-    // to the rail (OVR high every cycle, ignored).
+    // where the search would pick another range: 63 nA, and 300 nA on R4
+    // (VOUT 1.0 V, under VOVR: an overrange on a forced R4 trips it, PC-4).
     for (int k = 0; k < 5; k++)
       for (int t = 0; t < 4; t++) begin
         real i, ve;
         bit sh, od;
         logic [4:0] ce;
-        i = (t == 1) ? 0.0 : ((k == 4) ? 630e-6 : 63e-9);
+        i = (t == 1) ? 0.0 : ((k == 4) ? 300e-9 : 63e-9);
         read_mode(3'd7, 2'b00, 63e-9, c, v, sh, od);
         read_mode(k[2:0], t[1:0], i, c, v, sh, od);
         ce = 5'b00001 << k;
@@ -383,13 +613,61 @@ module ctrl_tb;
                         c, sel, sh, od, dsel, toin, topin, v, ve));
       end
 
-    // OVR ignored with a forced range: R1 at 2 mA drives VOUT to the rail;
-    // three frames on R1, each with DONE and CODE = R1.
+    // The trip of a forced frame (PC-4). Every forced range above R0 with
+    // tm = 00, 01 and 10, a load step to 2 mA in each cycle 1..8 of a frame;
+    // after each trip a tm change, then frc changes to the next case's
+    // range (the release; its first DONE is that case's premise). After the
+    // four ranges of one tm and step cycle, the release goes to the search
+    // or to forced R0 with the load still at 2 mA, and the next case's
+    // range is entered from there as the trim does (read_mode).
     begin
+      logic [1:0] tms[3];
+      integer idx, g;
+      tms = '{2'b00, 2'b01, 2'b10};
+      idx = 0;
+      g = 0;
+      for (int n = 1; n <= 8; n++)
+        for (int ti = 0; ti < 3; ti++) begin
+          bit sh, od;
+          read_mode(3'd1, tms[ti], itest_of(5'b00010), c, v, sh, od);
+          for (int k = 1; k <= 4; k++) begin
+            logic [1:0] t2;
+            integer cy, ph, fb;
+            string nm;
+            t2 = (tms[ti] == 2'b01) ? 2'b00 : 2'b01;
+            trip_case(k, tms[ti], n, t2, 1 + (idx % 2));
+            cy = 1 + (idx % 8);
+            ph = 1 + ((idx / 8) % 2);
+            fb = (k < 4) ? k + 1 : ((g % 2 == 0) ? 7 : 0);
+            if (fb == 7) nm = "search";
+            else         nm = $sformatf("r%0d", fb);
+            nm = $sformatf("trip_release_r%0d_tm%0d%0d_step%0d_to_%s_c%0dp%0d", k,
+                           tms[ti][1], tms[ti][0], n, nm, cy, ph);
+            release_case(nm, fb[2:0], tms[ti],
+                         (fb >= 1 && fb <= 4) ? itest_of(5'b00001 << fb) : 2e-3, cy, ph);
+            idx++;
+          end
+          g++;
+        end
+    end
+
+    // OVR at the same lclk as a synchronised tm change, on a forced frame:
+    // the trip wins (the new tm restarts no frame on the overloaded range);
+    // at the same lclk as a synchronised frc change, the change wins, and
+    // the new forced range trips at the next lclk.
+    for (int k = 1; k <= 4; k++) begin
+      trip_with_change(k, k, 2'b01);
+      trip_with_change(k, (k % 4) + 1, 2'b00);
+    end
+
+    // OVR on a forced R0 is ignored (there is no lower range): 5 mA drives
+    // VOUT to the rail; three frames on R0, each with DONE and CODE = R0,
+    // with tm = 00, 01 and 10.
+    for (int t = 0; t < 3; t++) begin
       bit sh, od, ok;
       integer n0, novr;
-      read_mode(3'd1, 2'b00, 2e-3, c, v, sh, od);
-      ok = (c === 5'b00010) && sh && od;
+      read_mode(3'd0, t[1:0], 5e-3, c, v, sh, od);
+      ok = (c === 5'b00001) && sh && od;
       n0 = done_falls;
       novr = 0;
       fork
@@ -397,13 +675,60 @@ module ctrl_tb;
         forever begin
           @(posedge lclk);
           if (ovr === 1'b1) novr++;
-          #1 if (sel !== 5'b00010) ok = 0;
+          #1 if (sel !== 5'b00001 || {toin, topin, dsel} !== steer_of(3'd0, t[1:0])) ok = 0;
         end
-        forever begin @(negedge done); #0 if (code_at_done !== 5'b00010) ok = 0; end
+        forever begin @(negedge done); #0 if (code_at_done !== 5'b00001) ok = 0; end
       join_any
       disable fork;
-      check(ok && novr >= 20, "ovr_ignored_forced",
+      check(ok && novr >= 20, $sformatf("forced_r0_ovr_ignored_tm%0d%0d", t / 2, t % 2),
             $sformatf("code=%b sel=%b, OVR high at %0d lclk edges", c, sel, novr));
+    end
+
+    // en low clears the trip: tripped on R3 with tm = 01, en low mid-frame
+    // clears at once; released with the pins still on R3 and tm = 01 (no frc
+    // change) and the load back at I_3, the first frame runs R3 with its
+    // test current and its DONE reads it.
+    begin
+      bit sh, od, ok;
+      integer n0;
+      string why;
+      read_mode(3'd3, 2'b01, itest_of(5'b01000), c, v, sh, od);
+      to_cycle1();
+      repeat (3) @(posedge lclk);
+      #700 iin = 2e-3;
+      @(posedge clk);
+      tb_trip = 1;
+      repeat (3) @(posedge lclk);
+      #1;
+      ok = (sel === 5'b00001) && ({toin, topin, dsel} === 7'b0);
+      why = $sformatf("tripped: sel=%b toin=%b dsel=%b;", sel, toin, dsel);
+      #500 en = 0;
+      tb_trip = 0;
+      #1;
+      if (sel !== 5'b00001 || done !== 0 || code !== 5'b0 || {toin, topin, dsel} !== 7'b0) begin
+        ok = 0;
+        why = {why, $sformatf(" en low: sel=%b code=%b toin=%b dsel=%b;", sel, code, toin, dsel)};
+      end
+      iin = itest_of(5'b01000);
+      repeat (3) @(posedge clk);
+      #1000 en = 1;
+      repeat (2) begin
+        @(posedge lclk);
+        #1 if (sel !== 5'b00001 || {toin, topin, dsel} !== 7'b0) ok = 0;
+      end
+      @(posedge lclk);
+      #1 if (sel !== 5'b01000 || {toin, topin, dsel} !== steer_of(3'd3, 2'b01)) begin
+        ok = 0;
+        why = {why, $sformatf(" after release: sel=%b toin=%b dsel=%b;", sel, toin, dsel)};
+      end
+      n0 = done_falls;
+      wait (done_falls == n0 + 1);
+      if (code_at_done !== 5'b01000 ||
+          !close(vout_at_done, vout_of(2.0 * itest_of(5'b01000), 3))) begin
+        ok = 0;
+        why = {why, $sformatf(" first DONE: code=%b vout=%.4f;", code_at_done, vout_at_done)};
+      end
+      check(ok, "en_low_clears_trip", why);
     end
 
     // The automatic search with frc = 5, 6 and 7 and each tm, from a forced
