@@ -36,9 +36,11 @@ module ctrl_tb;
             .toin, .topin, .dsel);
 
   integer npass = 0, nfail = 0;
+  string last_check = "none";  // named by the timeout: where the bench hung
   task automatic check(input bit ok, input string name, input string why);
     if (ok) begin npass++; $display("PASS %s", name); end
     else    begin nfail++; $display("FAIL %s: %s", name, why); end
+    last_check = name;
   endtask
 
   // ---- the analog stand-in ----
@@ -816,7 +818,7 @@ module ctrl_tb;
 
   initial begin
     #500ms;
-    $display("FAIL timeout");
+    $display("FAIL timeout: no end of the bench; the last check made was %s", last_check);
     $display("%0d passed, %0d failed", npass, nfail + 1);
     $finish;
   end

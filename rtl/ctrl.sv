@@ -23,8 +23,13 @@
 // test source off (toin, topin and dsel low) and holds DONE low, frame after
 // frame, until the synchronised frc changes: a change of tm alone does not
 // release it, so a host that alternates tm = 00 and 01 on a range gets no
-// DONE once the load has left it. The tester's own readings (V1_k <= 0.62 V)
-// never trip it. On a forced R0 OVR is ignored: there is no lower range.
+// DONE once the load has left it. The trip is judged before a frame's start:
+// an OVR at the lclk that ends a forced frame's cycle 8, or at the lclk where
+// a synchronised tm change would restart the frame, trips it there (else the
+// range would stay on for another cycle at full load); a synchronised frc
+// change at that lclk wins, and its new range trips on its own sample. The
+// tester's own readings (V1_k <= 0.62 V) never trip it. On a forced R0 OVR
+// is ignored: there is no lower range.
 //
 // tm and frc pass two-flop synchronisers on lclk. A change of their
 // synchronised value restarts the frame at once: cycle 1 on the new range
@@ -115,6 +120,14 @@ module ctrl (
         frc_q  <= frc_s2;
         trip   <= 1'b0;
       end
+    end else if (ovr && rng != 3'd0 && forced && frc_s2 == frc_q) begin
+      // overrange in a forced frame above R0, at any lclk of the frame, its
+      // end and a tm change included: trip (PC-4)
+      cyc    <= 3'd0;
+      rng    <= 3'd0;
+      frozen <= 1'b1;
+      done_q <= 1'b0;
+      trip   <= 1'b1;
     end else if (!run || cyc == 3'd7 || new_mode) begin
       // cycle 1 of a frame, at the end of the last one or at once on a new
       // mode: R0 and a new search, or the forced range, frozen from the start
@@ -131,13 +144,6 @@ module ctrl (
       rng    <= 3'd0;
       frozen <= 1'b0;
       done_q <= 1'b0;
-    end else if (ovr && rng != 3'd0) begin
-      // overrange in a forced frame above R0: trip (PC-4)
-      cyc    <= 3'd0;
-      rng    <= 3'd0;
-      frozen <= 1'b1;
-      done_q <= 1'b0;
-      trip   <= 1'b1;
     end else begin
       cyc <= cyc + 3'd1;
       if (!frozen) begin
