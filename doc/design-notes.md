@@ -1309,3 +1309,88 @@ input_node and decisions, are met.
   take ~2 CPU-minutes at ss_cold, where each point needs gmin stepping
   (KLU halved them there but took six times as long at ss_hot; "The trim
   with the part's noise").
+
+## Trip of a forced frame (PC-4)
+
+Runs: `make ctrl-tb`, and `signoff sim signoff/sukdecade.toml BENCH --corner
+C --samples 0 -j 2` for the benches ctrl, flow and loadstep_frc, on the
+branch that adds the trip's checks (commits named in each entry); CPU time
+from bash `time` (user + sys), with other workers' runs on the machine.
+
+- **The logic's bench still tested the old rule.** On 41df7f8 (the trip in
+  rtl/ctrl.sv) ctrl_tb stopped at its 500 ms timeout after forced_r3_tm11,
+  38 passed: forced_r4_tm00 read R4 at 630 uA, VOUT at the rail, which now
+  trips the logic and gives no DONE; ovr_ignored_forced (R1 at 2 mA, three
+  DONEs on R1) tested OVR ignored. Fix (e6ee2d6): the forced reads take R4
+  at 300 nA (VOUT 1.0 V, under VOVR; the search would pick R3), and the
+  trip's checks replace ovr_ignored_forced: R1..R4 with tm = 00, 01 and 10
+  and a load step to 2 mA in phase 1 of each cycle 1..8 (OVR read at the
+  lclk of each cycle of the frame) gives R0 at that lclk with the test
+  source off and no DONE for two whole frames (trip_*, 96); a tm change
+  while tripped keeps it (trip_tm_holds_*, 96); frc releases it to the next
+  range, to forced R0 or to the search, at each phase of each cycle, with
+  the first DONE 8 cycles after the restart and of the new mode
+  (trip_release_*, 96); OVR at the lclk where a synchronised tm or frc
+  change acts (8, each released to the search after); forced R0 with OVR
+  high keeps R0 with a DONE each frame (3); en low clears the trip (1). The
+  mode monitor expects R0 and no steering while the bench expects a trip.
+  The timeout's line names the last check made.
+- **The trip came one cycle late at a frame's start.** ctrl_tb on e6ee2d6
+  (the logic of 41df7f8): 433 passed, 17 failed: trip_rK_tmTT_step8 for all
+  twelve ranges and modes, trip_at_tm_change_rK for all four, and
+  mode_follows_pins. An OVR at the lclk that ends a forced frame's cycle 8,
+  or at the lclk where a synchronised tm change acts, met the frame-start
+  branch first, which started the forced range again and ignored OVR; the
+  trip came at the next lclk, the range on at full load for one more cycle
+  (iin at the mirror's compliance, 2.47 to 2.48 V at tt in loadstep_frc,
+  for 4 us more). Fix (8006806): the trip is judged before a frame's
+  start, unless the synchronised frc changes at that lclk; then the new
+  range starts and trips on its own sample (trip_at_frc_change_*). Shown
+  by: ctrl_tb 450 passed, 0 failed on 8006806; the ctrl bench at tt,
+  failures 0, checks 450 (row logic_checks now at least 450), 1.9 CPU-s.
+- **The checks catch what they should.** Mutants of ctrl.sv on 8006806
+  (scratch copies, not committed), failed checks: no trip at all 306; tm
+  change releases the trip 101; toin on while tripped 202; topin on 65;
+  dsel on 306; the trip obeyed on a forced R0, and the trip not cleared by
+  frc, each hang the bench to its timeout (FAIL timeout, the last check
+  named); DONE in tripped frames 236; the trip ahead of a frc change at the
+  same lclk 5.
+- **The flow.** The flow bench at tt on 8006806 (`make flow` into its own
+  folder): failures 0, setup slack 9.43 ns, hold slack 0.09 ns, drc 0,
+  antenna 0; 203 cells with the taps (186 before the trip), 1,911 um2, 56%
+  of the core; power 2.0 uW slow and 0.998 uW fast (the activity bench runs
+  the search only, so the trip flop is still). 152 CPU-s.
+- **A load step during the refresh, on transistors (loadstep_frc).** The
+  whole chip (extracted bank and scamp, the other blocks on their
+  schematics) with frc = 4 from en, tm = 00 or 01, 100 nA, frame 1's DONE as
+  the premise, and 2 mA from 0.5 us into cycle 3, 6 or 8 of frame 2; the
+  run ends 0.5 us past the eighth cycle from the trip (96.5, 108.5 and
+  116.5 us). All 24 runs on f53af4b (the logic of 8006806), two at a time:
+  premise_ok 1, trip_cycles 1 (R0 at the lclk after the strobe that reads
+  the step's sample, cycle 8's included), r0_held 1 (R4 and toin off), no
+  DONE after the trip, kept 0; a step in cycle 8 gives its frame's own
+  DONE with VOUT clipped, which the host's rule drops (dropped 1), as the
+  logic's bench has it. Per corner, the same for the three step cycles:
+
+  | corner | VOUT at the premise DONE, tm 00 / 01 | v(iin) at the end of the R0 cycle | v(iin) peak after the step |
+  |---|---|---|---|
+  | tt | 0.4591 / 0.7246 V | 23.58 mV | 2.47 to 2.48 V |
+  | ss_cold | 0.4398 / 0.6862 V | 18.85 mV | 2.41 V |
+  | ss_hot | 0.5733 / 0.9458 V | 35.00 mV | 2.20 V |
+  | ff_hot | 0.4680 / 0.7460 V | 27.29 mV | 2.56 V |
+
+  v(iin) at the cycle's end is 2 mA on R0, settled (ss_hot's 35.0 mV
+  against the input_node row's worst, 35.06 mV at ss_hot and 2 mA in the
+  README's run); the peak is the compliance diode
+  while R4 carries the step for under a cycle. Cost: one run at tt (step
+  in cycle 3, tm = 01) 4 min 20 s; the four tt runs at cycles 6 and 8,
+  22 min 21 s; the 24 runs of the four corners, 135.5 CPU-minutes (68 min
+  of wall time two at a time), about 5.6 a run, which CI adds to its 442
+  CPU-minutes on this machine (pending: ci_cpu_time).
+- **The planted logic faults no longer apply.** tests/faults/
+  done_ignores_lclk.patch and frc_ignored.patch hold context lines of the
+  ctrl.sv before 41df7f8 (new_mode and the steering lines, which the trip
+  changed), so `patch` and `git apply` refuse them on 41df7f8 and after.
+  The same one-line bugs regenerated on 8006806 apply and are caught
+  (FAIL no_done_while_p1e; FAIL forced_r0_tm00). Not mended here: the
+  faults are outside this branch's files.
