@@ -41,6 +41,7 @@ BENCH_VIEW = {
     "conv": (CORE_AND_SCH, "schematic"),
     "power": (CORE_AND_SCH, "schematic"),
     "loadstep": (CORE_AND_SCH, "schematic"),
+    "loadstep_frc": (CORE_AND_SCH, "schematic"),
     "testmode": (CORE_AND_SCH, "schematic"),
     "scamp": ("extracted scamp; clkgen and the comparators on their schematics", "schematic"),
     "noise": ("extracted bank and scamp (.noise); the OTA alone of the phase-2 run from "
@@ -57,6 +58,9 @@ BENCH_VIEW = {
               "schematics)", "schematic"),
     "trim": ("model (its parameters from transistor runs at the corner: extracted core, "
              "the other blocks on their schematics)", "schematic"),
+    "refresh": ("model (its parameters from transistor runs at the corner and at the "
+                "corner's process, 27 C and 1.8 V: extracted core, the other blocks on their "
+                "schematics)", "schematic"),
     "ctrl": ("RTL (rtl/ctrl.sv in Icarus)", None),
     "flow": ("the logic routed on sky130hd (OpenROAD)", None),
     "bank_pins": ("extracted bank", "layout"),
