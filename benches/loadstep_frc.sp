@@ -1,4 +1,4 @@
-* loadstep_frc: forced R4 (frc = 4, tm = {tm}) at 100 nA, a step to 2 mA in cycle {stepcyc} of frame 2
+* loadstep_frc: forced R4 (frc = 4, tm = {tm}) at 100 nA, a step to 2 mA in cycle {stepcyc} of frame 1
 *
 * PC-4, issue 13: the host refreshes R4's gain with the range forced and the
 * sense current flowing, tm = 00 for V0'_4 and tm = 01 for V1'_4, and the
@@ -10,12 +10,13 @@
 * iin to hundreds of volts. The host keeps a result only at DONE falling
 * with VOUT below VOVR (1.15 V) and CODE the forced range.
 * Figures:
-*   premise_ok       1 when, before the step, frame 1's DONE fell with CODE
-*                    = R4 and no other DONE came, and from cycle 1 of frame 1
-*                    to the step R4 was on and toin as tm says (high for 01,
-*                    low for 00)
-*   vout_before_v    VOUT at that DONE falling (the V0'_4 or V1'_4 the host
-*                    would average)
+*   premise_ok       1 when, from 0.5 us into frame 1's cycle 1 to the step,
+*                    R4 was on and toin as tm says (high for 01, low for 00),
+*                    and no DONE came before the step (frame 1's comes in its
+*                    cycle 8, after every step here)
+*   vout_before_v    VOUT at the end of phase 2 of the cycle before the
+*                    step's (the level of the V0'_4 or V1'_4 frames the host
+*                    would average; R4 settles on 100 nA within cycle 1)
 *   trip_cycles      clk rising edges from the step to R0's select rising:
 *                    1 when OVR strobed at the first clk edge after the
 *                    step's sample trips the logic at that cycle's lclk
@@ -37,17 +38,22 @@
 *---- parameters ----
 * {stepcyc} (3, 6 or 8) and {tm} (00 or 01) from the rows' `at` lists.
 * Timing, from the logic: en rises just before the lclk edge of 12.09 us and
-* frame 1 starts at 20.09 us, forced R4 with tm from its cycle 1; its DONE
-* falls at 52 us (the premise). The step comes 0.5 us into phase 1 of cycle
-* {stepcyc} of frame 2 (cycles from 52 us), so cycle {stepcyc}'s sample is at
-* the rail and OVR is strobed at the next clk rising edge, 52 us + 4 us x
-* {stepcyc} (frame 3's first for a step in cycle 8). The run ends 0.5 us past
-* the eighth cycle from there: past the cycle 8 of the frame that the trip
-* starts, where a frame restarted by OVR would give its DONE, and for steps
-* in cycles 3 and 6 past frame 2's own cycle 8 too.
+* frame 1 starts at 20.09 us, forced R4 with tm from its cycle 1 (a forced
+* frame is the same from its first cycle to any later one's: the host's
+* refresh is a run of them). The step comes 0.5 us into phase 1 of cycle
+* {stepcyc} of frame 1 (cycles from 20 us), so cycle {stepcyc}'s sample is at
+* the rail and OVR is strobed at the next clk rising edge, 20 us + 4 us x
+* {stepcyc} (frame 2's first for a step in cycle 8, whose own DONE, in cycle
+* 8's phase 2, carries the clipped VOUT that the host drops). The run ends
+* 0.5 us past the eighth cycle from there: past the cycle 8 of the frame
+* that the trip starts, where a frame restarted by OVR would give its DONE,
+* and for steps in cycles 3 and 6 past frame 1's own cycle 8 too. (The step
+* was first put in frame 2, after a DONE on R4: a frame more of simulation
+* in each of the 24 runs, about 30% of their time, for a premise that R4's
+* select and toin over the cycles before the step show as well.)
 .param tclk=4u ten=12.06u
-.param tstep={52u + (stepcyc-1)*tclk + 0.5u}
-.csparam tstop={52u + (stepcyc+8)*tclk + 0.5u}
+.param tstep={20u + (stepcyc-1)*tclk + 0.5u}
+.csparam tstop={20u + (stepcyc+8)*tclk + 0.5u}
 .csparam tper={tclk}
 
 *---- force ----
@@ -116,20 +122,18 @@ let rsel0 = (s0[1,n-1] - s0[0,n-2]) gt 0.5
 let vi = v(iin)
 let vo = v(vout)
 let c4 = v(code4)
-* the premise: one DONE falling before the step, with CODE = R4; R4 and
-* toin as tm says from 0.5 us into frame 1 to the step
+* the premise: no DONE before the step; R4 and toin as tm says from 0.5 us
+* into frame 1 to the step
 let c = fdone * (tt lt ts)
 let nbefore = mean(c) * (n - 1)
-let tpre = vecmax(tt * c)
-let idx = mean(time lt tpre) * n
-let code_ok = c4[idx] gt vh
+let idx = mean(time lt ts - 0.6e-6) * n
 let vout_before_v = vo[idx]
 let c = (time ge 20.6e-6) * (time le ts)
 let s4min = vecmin(v(xdut.sel4) * c + 9 * (1 - c))
 let tinmin = vecmin(v(xdut.toin) * c + 9 * (1 - c))
 let tinmax = vecmax(v(xdut.toin) * c)
 let toin_ok = tmon * (tinmin gt vh) + (1 - tmon) * (tinmax lt vh)
-let premise_ok = (nbefore gt 0.5) * (nbefore lt 1.5) * code_ok * (s4min gt vh) * toin_ok
+let premise_ok = (nbefore lt 0.5) * (s4min gt vh) * toin_ok
 * the trip: R0's select rising after the step
 let c = rsel0 * (tt gt ts)
 let ttrip = vecmin(tt * c + (1 - c))

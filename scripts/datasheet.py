@@ -89,7 +89,8 @@ SECTIONS = [
         ("sukdecade", "scamp_flatness")]),
     ("Trim and model (the real-number model)", [
         ("sukdecade", "trim"), ("sukdecade", "trim_1pct"), ("sukdecade", "trim_parts"),
-        ("sukdecade", "model")]),
+        ("sukdecade", "model"), ("sukdecade", "refresh"), ("sukdecade", "refresh_1pct"),
+        ("sukdecade", "refresh_iin"), ("sukdecade", "refresh_vout")]),
     ("Resistor bank and input node", [
         ("sukdecade", "bank_r0"), ("bank", "bank_r0_pins"), ("bank", "bank_wiring"),
         ("bank", "bank_iin_2ma"), ("sukdecade", "bank_ratio_min"),
@@ -98,10 +99,13 @@ SECTIONS = [
         ("sukdecade", "bank_kick")]),
     ("Test current source (itest)", [
         ("sukdecade", "itest_accuracy"), ("sukdecade", "itest_compliance"),
-        ("sukdecade", "itest_leakage")]),
+        ("sukdecade", "itest_leakage"), ("sukdecade", "itest_drift_resid"),
+        ("sukdecade", "itest_drift_resid_ends")]),
     ("Load step and the host's rule", [
         ("sukdecade", "loadstep_no_wrong_result"), ("sukdecade", "loadstep_recovers"),
-        ("sukdecade", "loadstep_overrange_restart")]),
+        ("sukdecade", "loadstep_overrange_restart"), ("sukdecade", "loadstep_frc_trip_prompt"),
+        ("sukdecade", "loadstep_frc_no_done"), ("sukdecade", "loadstep_frc_input_node"),
+        ("sukdecade", "loadstep_frc_none_kept")]),
     ("Logic (rtl/ctrl.sv)", [
         ("sukdecade", "logic_failures"), ("sukdecade", "logic_checks"),
         ("sukdecade", "flow_setup_slack"), ("sukdecade", "flow_hold_slack")]),
