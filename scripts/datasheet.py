@@ -170,6 +170,22 @@ def amps(x):
     return "%.3g A" % x
 
 
+def canon(where):
+    """A point's 'where' with each numeric value as a float ('tt stepcyc=3
+    tm=01' and signoff's 'tt stepcyc=3.0 tm=1.0' are one point); values
+    with an SI prefix (iin=63n) and samples are left as they are."""
+    out = []
+    for w in where.split():
+        k, eq, v = w.partition("=")
+        if eq:
+            try:
+                v = repr(float(v))
+            except ValueError:
+                pass
+        out.append(k + eq + v)
+    return " ".join(out)
+
+
 def folder_of(where):
     """signoff's run folder of a point, e.g. 'tt iin=63n' -> 'tt_iin_63n'."""
     return re.sub(r"[^\w.+-]", "_", where)
@@ -309,7 +325,7 @@ class Run:
             except ValueError:
                 miss.add("%s: row %s at %s has no number" % (rel(vpath), r[0], r[1]))
                 continue
-            self.values.setdefault(r[0], []).append((r[1], v, r[3], r[4]))
+            self.values.setdefault(r[0], []).append((canon(r[1]), v, r[3], r[4]))
         self.table = {}
         tpath = os.path.join(self.dir, "spec", "table.md")
         for l in (read_text(tpath) or "").splitlines()[2:]:
@@ -380,7 +396,7 @@ class Run:
         corners = row.get("corners") or self.corners
         at = {k.lower(): (v if isinstance(v, list) else [v]) for k, v in sorted(row.get("at", {}).items())}
         names = list(at)
-        return [" ".join([c] + ["%s=%s" % (n, v) for n, v in zip(names, combo)])
+        return [canon(" ".join([c] + ["%s=%s" % (n, v) for n, v in zip(names, combo)]))
                 for c in corners for combo in itertools.product(*at.values())]
 
     def row(self, name):
