@@ -15,8 +15,10 @@
 *                    and no DONE came before the step (frame 1's comes in its
 *                    cycle 8, after every step here)
 *   vout_before_v    VOUT at the end of phase 2 of the cycle before the
-*                    step's (the level of the V0'_4 or V1'_4 frames the host
-*                    would average; R4 settles on 100 nA within cycle 1)
+*                    step's (for a step in cycle 3 that is cycle 2, the
+*                    first frame after en still settling: 0.654 V at ss_hot
+*                    against 0.573 V at cycle 8; a figure to read, judged by
+*                    no row)
 *   trip_cycles      clk rising edges from the step to R0's select rising:
 *                    1 when OVR strobed at the first clk edge after the
 *                    step's sample trips the logic at that cycle's lclk

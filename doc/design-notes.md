@@ -1550,5 +1550,15 @@ from bash `time` (user + sys), with other workers' runs on the machine.
   ctrl.sv before 41df7f8 (new_mode and the steering lines, which the trip
   changed), so `patch` and `git apply` refuse them on 41df7f8 and after.
   The same one-line bugs regenerated on 8006806 apply and are caught
-  (FAIL no_done_while_p1e; FAIL forced_r0_tm00). Not mended here: the
-  faults are outside this branch's files.
+  (FAIL no_done_while_p1e; FAIL forced_r0_tm00); they replaced the old
+  patches at the merge (make ctrl-tb on patched copies: 448 passed, 2
+  failed; 76 passed, 374 failed).
+- **A frame more than the figures need, in 24 runs.** The step first came
+  in frame 2, after frame 1's DONE as the premise: 96.5 to 116.5 us a run,
+  135.5 CPU-minutes for the 24. A forced frame is the same from its first
+  cycle on, and R4's select and toin over the cycles before the step show
+  the premise; so the step now comes in frame 1 (64.5 to 84.5 us, the
+  premise now no DONE before the step). Runs on the shortened deck: tt,
+  cycle 8, tm = 01: every row met, 4 min 39 s; ss_hot, cycle 3, tm = 00:
+  every row met, 3 min 12 s (vin_r0_end_mv 23.58 and 35.00 mV, as in
+  frame 2). The other 22 are run by the clean-clone CI only.
