@@ -72,6 +72,10 @@ import tomllib
 REF_PAIRS = 16
 REF_BLOCK = 32
 REF_OFFSET = 2048   # frames for the offset on R0 (benches/refresh.py's N_O)
+# ibias's share of the reading's 2% (the architecture's 0.5% for the test
+# current's drift after its constant, less that constant's residual, at most
+# 0.12% at the corners and 0.38% at the crossings: itest bench)
+IBIAS_PCT = 0.3
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # Rows of the electrical characteristics, by section: every row of the
@@ -1302,9 +1306,10 @@ def main(argv):
       "costs %d frames (%s ms) and gives that current's "
       "reading too. ibias is the test current's reference: its own drift over temperature and "
       "supply enters the refreshed gain one for one, on top of the figures below, which hold "
-      "ibias constant. The pair alternates so that a slow drift of the sense current cancels; "
+      "ibias constant; the host's ibias must hold within %s%% over -40 to 85 C and 1.62 to "
+      "1.98 V (the interval below keeps that share of the 2%%). The pair alternates so that a slow drift of the sense current cancels; "
       "the model holds the sense current constant." % (
-          REF_OFFSET + 1, fmt((REF_OFFSET + 1) * 32.0 / 1000),
+          fmt(IBIAS_PCT), REF_OFFSET + 1, fmt((REF_OFFSET + 1) * 32.0 / 1000),
           REF_PAIRS * 2 * (REF_BLOCK + 1), fmt(REF_PAIRS * 2 * (REF_BLOCK + 1) * 32.0 / 1000)))
     w("")
     ref_figs, ref_pts = {}, {}
@@ -1364,8 +1369,9 @@ def main(argv):
       "each corner's process and steps the temperature at 1.8 V and the supply at 27 C "
       "(benches/drift.sp, spec/drift/CORNER/drift_t.csv and drift_v.csv, commit `%s`); the "
       "steepest slope of R_k over each sweep, the worst range, and the interval that keeps a "
-      "reading within the refresh row's 2%% (what the worst error above leaves, spent on "
-      "temperature alone or on supply alone; where both move, their drifts add):" % commit)
+      "reading within the refresh row's 2%% (what the worst error above and ibias's %s%% "
+      "leave, spent on temperature alone or on supply alone; where both move, their drifts "
+      "add):" % (commit, fmt(IBIAS_PCT)))
     w("")
     w("| corner | left (%) | dR/R per K, steepest (%) | dR/R per % of vdd, steepest (%) | "
       "refresh again after (K) | or after (mV of vdd) |")
@@ -1394,7 +1400,7 @@ def main(argv):
             w("| %s | MISSING: spec/drift/%s or the refresh's figures | | | | |" % (c, c))
             miss.add("the drift bench's sweeps or the refresh's figures at %s" % c)
             continue
-        left = lim - ref_figs[c]["err_pct"]
+        left = lim - ref_figs[c]["err_pct"] - IBIAS_PCT
         dt = left / sl["t"]
         dv = 1000 * 1.8 * left / sl["v"] / 100
         ivals.append((dt, dv))
