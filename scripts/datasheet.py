@@ -1309,8 +1309,9 @@ def main(argv):
       "ibias constant; the host's ibias must hold within %s%% over -40 to 85 C and 1.62 to "
       "1.98 V (the interval below keeps that share of the 2%%). The pair alternates so that a slow drift of the sense current cancels; "
       "the model holds the sense current constant." % (
-          fmt(IBIAS_PCT), REF_OFFSET + 1, fmt((REF_OFFSET + 1) * 32.0 / 1000),
-          REF_PAIRS * 2 * (REF_BLOCK + 1), fmt(REF_PAIRS * 2 * (REF_BLOCK + 1) * 32.0 / 1000)))
+          REF_OFFSET + 1, fmt((REF_OFFSET + 1) * 32.0 / 1000),
+          REF_PAIRS * 2 * (REF_BLOCK + 1), fmt(REF_PAIRS * 2 * (REF_BLOCK + 1) * 32.0 / 1000),
+          fmt(IBIAS_PCT)))
     w("")
     ref_figs, ref_pts = {}, {}
     names = ["err_pct", "err_rms_pct", "err_norefresh_pct", "parts", "points", "refreshed",
