@@ -207,7 +207,7 @@ def main():
         res = [r for r in res if r[0] != "avg"]
         off_v = {}
         for i, r in zip(offs, res[:len(offs)]):
-            if r[0] != "force" or int(r[2]) != 0 or float(r[3]) >= pc["vovr"]:
+            if r[0] != "force" or r[2] == "nodone" or int(r[2]) != 0 or float(r[3]) >= pc["vovr"]:
                 raise ch.SimError("part %d: the offset frame at %g A is not R0's" % (q, i))
             off_v[i] = float(r[3])
         res = res[len(offs):]
@@ -216,6 +216,9 @@ def main():
             r0, r1 = res[2 * n], res[2 * n + 1]
             if r0[0] != "force" or r1[0] != "forcet":
                 raise ch.SimError("part %d: refresh results out of order at %g A" % (q, i))
+            if "nodone" in (r0[2], r1[2]):
+                dropped += 1     # a tripped frame: the host drops the pair
+                continue
             k0, v0p, k1, v1p, vin1 = int(r0[2]), float(r0[3]), int(r1[2]), float(r1[3]), float(r1[5])
             pts.append((q, i, k, v0p, v1p, vin1))
             if k0 != k or k1 != k or v0p >= pc["vovr"] or v1p >= pc["vovr"]:

@@ -69,7 +69,11 @@ It prints
   err_nonoise_pct  the largest |error| of one noiseless part (the formula's
                    and the corners' own error)
   points           currents read by every part (at least 51)  (row trim_points)
-  parts            parts read (at least 20)                    (row trim_parts)
+  parts            parts read (at least 20): a part whose trim step gave no
+                   DONE (OVR tripped the forced frame, so the tester rejects
+                   it) is not read                           (row trim_parts)
+  nodone           trim steps that gave no DONE, over the noiseless part and
+                   the seeded ones                           (row trim_done)
   noise_uv_rK      one conversion's input-referred rms noise on range K that
                    the model used, in uV
   noise_pct_rK     the same against the input at the bottom of decade K, in %:
@@ -143,18 +147,28 @@ def fit_ck(pts, t):
     return best[1]
 
 
-def trim_table(res, tag):
-    """{k: (V0, I, V1)} from the model's trim lines."""
-    table = {}
+def trim_table(res, tag, failed=None):
+    """{k: (V0, I, V1)} from the model's trim lines. A range whose step gave
+    no DONE ("trim K nodone": OVR tripped the forced frame, so the tester
+    rejects the part) is left out of the table and added to the list
+    `failed` when one is given; without it, it is an error."""
+    table, nodone = {}, []
     for r in res:
         if r[0] != tag:
+            continue
+        if len(r) == 3 and r[2] == "nodone":
+            nodone.append(int(r[1]))
             continue
         k, v0, i_k, v1 = int(r[1]), float(r[2]), float(r[3]), float(r[4])
         if not (i_k > 0 and v1 > v0):
             raise ch.SimError("range %d: test reading V0 %g, I %g, V1 %g" % (k, v0, i_k, v1))
         table[k] = (v0, i_k, v1)
-    if sorted(table) != list(range(5)):
-        raise ch.SimError("trim read on ranges %s, not 0..4" % sorted(table))
+    if nodone and failed is None:
+        raise ch.SimError("no DONE in the trim of ranges %s" % nodone)
+    if failed is not None:
+        failed.extend(nodone)
+    if sorted(list(table) + nodone) != list(range(5)):
+        raise ch.SimError("trim read on ranges %s, not 0..4" % sorted(list(table) + nodone))
     return table
 
 
@@ -199,14 +213,18 @@ def main():
     # at 20 nA (the bottom of R4's decade)
     jobs = ["trim %d" % k for k in range(5)] + ["conv %.6g" % i for i in CURRENTS]
     res = ch.run_model(d, vvp, params, jobs, "trim_nonoise")
-    table0 = trim_table(res[:5], "trim")
+    failed0 = []
+    table0 = trim_table(res[:5], "trim", failed0)
     per = {k: [] for k in range(5)}
     bottom = {}
     err0 = []
     for r, i in zip(res[5:], CURRENTS):
+        k = int(r[2])
+        bottom.setdefault(k, float(r[4]))
+        if failed0:
+            continue     # the part is rejected at test: no reading
         k, vout, ir = read_conv(r, i, table0, ck)
         per[k].append((i, vout))
-        bottom.setdefault(k, float(r[4]))
         err0.append(abs(100 * (ir / i - 1)))
     if sorted(bottom) != list(range(5)) or CURRENTS[0] != 20e-9 or int(res[5][2]) != 4:
         raise ch.SimError("the noiseless search read ranges %s, not 0..4 from R4 at 20 nA"
@@ -224,6 +242,8 @@ def main():
     # the seeded parts
     noise_arg = "+noise_uv=" + ",".join("%.4f" % (1e6 * sigma[k]) for k in range(5))
     rows, tables = [], {}
+    nodone = len(failed0)   # trim steps with no DONE, every part
+    points = 0
     for q in range(first, first + parts):
         if long_form:
             jobs = (["trimn %d %d" % (k, N_T) for k in range(5)]
@@ -234,7 +254,12 @@ def main():
         res = ch.run_model(d, vvp, params, jobs, "trim_part%02d" % q,
                            [noise_arg, "+seed=%d" % seed(q)], timeout=36000)
         res = [r for r in res if r[0] != "avg"]
-        table = trim_table(res[:5], "trimn" if long_form else "trim")
+        failed = []
+        table = trim_table(res[:5], "trimn" if long_form else "trim", failed)
+        if failed:
+            # a trim step with no DONE: the tester rejects the part
+            nodone += len(failed)
+            continue
         tables[q] = table
         got = 0
         for r, i in zip(res[5:], CURRENTS):
@@ -246,7 +271,8 @@ def main():
             got += 1
         if got != len(CURRENTS):
             raise ch.SimError("part %d read %d currents" % (q, got))
-        points = got if q == first else min(points, got)
+        points = got if len(tables) == 1 else min(points, got)
+    read = sorted(tables)
 
     with open(os.path.join(d, "trim.csv"), "w") as f:
         f.write("part,i_a,range,vout_v,i_read_a,err_pct\n")
@@ -254,12 +280,12 @@ def main():
             f.write("%d,%.6g,%d,%.6g,%.6g,%.4g\n" % r)
     with open(os.path.join(d, "trim_table.csv"), "w") as f:
         f.write("range,v0_v,i_test_a,v1_v,g_v_per_a,c_per_v\n")
-        for k in range(5):
-            v0, i_k, v1 = tables[first][k]
+        for k in range(5 if read else 0):
+            v0, i_k, v1 = tables[read[0]][k]
             f.write("%d,%.6g,%.6g,%.6g,%.6g,%.6g\n" % (k, v0, i_k, v1, (v1 - v0) / i_k, ck[k]))
     with open(os.path.join(d, "trim_parts.csv"), "w") as f:
         f.write("part,seed,range,v0_v,i_test_a,v1_v,g_v_per_a\n")
-        for q in range(first, first + parts):
+        for q in read:
             for k in range(5):
                 v0, i_k, v1 = tables[q][k]
                 f.write("%d,%d,%d,%.9g,%.6g,%.9g,%.6g\n"
@@ -270,29 +296,35 @@ def main():
             f.write("%d,%.4g,%.5g,%.4g,%d,%d\n" % (k, 1e6 * sigma[k], 1e3 * bottom[k],
                                                    100 * sigma[k] / bottom[k], N_T, N_R))
 
-    errs = [r[5] for r in rows]
-    rms_i = []
-    for i in CURRENTS:
-        e = [r[5] for r in rows if r[1] == i]
-        rms_i.append(math.sqrt(sum(x * x for x in e) / len(e)))
-    print("err_pct = %.4g" % max(abs(x) for x in errs))
-    print("err_rms_pct = %.4g" % math.sqrt(sum(x * x for x in errs) / len(errs)))
-    print("err_rms_max_pct = %.4g" % max(rms_i))
-    for k in range(5):
-        e = [abs(r[5]) for r in rows if r[2] == k]
-        if e:
-            print("err_r%d_pct = %.4g" % (k, max(e)))
-    print("err_nonoise_pct = %.4g" % max(err0))
+    # a part rejected at test is not read: its figures are not printed, and
+    # parts, points and nodone say so (rows trim_parts, trim_points, trim_done)
+    if rows:
+        errs = [r[5] for r in rows]
+        rms_i = []
+        for i in CURRENTS:
+            e = [r[5] for r in rows if r[1] == i]
+            rms_i.append(math.sqrt(sum(x * x for x in e) / len(e)))
+        print("err_pct = %.4g" % max(abs(x) for x in errs))
+        print("err_rms_pct = %.4g" % math.sqrt(sum(x * x for x in errs) / len(errs)))
+        print("err_rms_max_pct = %.4g" % max(rms_i))
+        for k in range(5):
+            e = [abs(r[5]) for r in rows if r[2] == k]
+            if e:
+                print("err_r%d_pct = %.4g" % (k, max(e)))
+    if err0:
+        print("err_nonoise_pct = %.4g" % max(err0))
     print("points = %d" % points)
-    print("parts = %d" % parts)
+    print("parts = %d" % len(read))
+    print("nodone = %d" % nodone)
     for k in range(5):
         print("noise_uv_r%d = %.4g" % (k, 1e6 * sigma[k]))
     for k in range(5):
         print("noise_pct_r%d = %.4g" % (k, 100 * sigma[k] / bottom[k]))
     print("n_t = %d" % N_T)
     print("n_r = %d" % N_R)
-    for k in range(5):
-        print("ck_fit_%d = %.5g" % (k, fit_ck(per[k], table0[k])))
+    if not failed0:
+        for k in range(5):
+            print("ck_fit_%d = %.5g" % (k, fit_ck(per[k], table0[k])))
 
 
 if __name__ == "__main__":

@@ -10,10 +10,14 @@
 //   forcet K I   the same with the test current into iin too (frc = K,
 //                tm = 01: a refresh's V1' point):
 //                "forcet I RANGE VOUT V_SAMPLE VIN_MAX"
+//                (force and forcet: "force I nodone" when no DONE comes
+//                within 20 cycles: OVR tripped the forced frame)
 //   trim K       the tester's sequence on range K, sense current off: frc = K
 //                with tm = 00, 10 and 01 in turn, each read at the second
 //                DONE after the change (architecture, Trim and reading):
-//                "trim K V0 I_PIN V1"
+//                "trim K V0 I_PIN V1", or "trim K nodone" when a step's
+//                DONEs do not come within 20 cycles each (OVR tripped the
+//                forced frame: the tester rejects the part)
 //   avg N        the jobs after it stand for the mean of N frames: each
 //                sample's noise is scaled by 1/sqrt(N) (the short form of
 //                benches/trim.py; without it, 1): "avg N"
@@ -50,6 +54,25 @@ module sukdecade_rnm_tb;
     for (k = 0; k < 5; k++) if (c == (5'b1 << k)) return k;
     return -1;
   endfunction
+
+  // the n-th DONE falling edge from now, within 20 cycles each; got = 0 when
+  // none came (a forced frame tripped by OVR: R0, DONE low until frc
+  // changes), else 1
+  logic got;
+  task automatic try_done(input int n);
+    got = 1'b0;
+    fork : t
+      begin
+        repeat (n) @(negedge done);
+        got = 1'b1;
+        disable t;
+      end
+      begin
+        repeat (20 * n) @(posedge clk);
+        disable t;
+      end
+    join
+  endtask
 
   // the n-th DONE falling edge from now
   task automatic wait_done(input int n);
@@ -103,21 +126,21 @@ module sukdecade_rnm_tb;
         tm = (op == "forcet") ? 2'b01 : 2'b00; frc = k; i_sense = x;
         restart();
         vin_max = v_iin; watch = 1;
-        wait_done(1);
+        try_done(1);
         watch = 0;
-        $display("%s %g %0d %.9g %.9g %.9g", op, x, onehot(code), vout, v_sample, vin_max);
+        if (got) $display("%s %g %0d %.9g %.9g %.9g", op, x, onehot(code), vout, v_sample, vin_max);
+        else     $display("%s %g nodone", op, x);
       end else if (op == "trim") begin
         n = $fscanf(fd, "%d", k);
         if (n != 1) begin $display("rnm_tb: trim without a range"); $finish_and_return(1); end
         i_sense = 0.0; tm = 2'b00; frc = 3'd7;
         restart();
         frc = k; tm = 2'b00;
-        wait_done(2); v0 = vout;
-        tm = 2'b10;
-        wait_done(2); ip = i_itest;
-        tm = 2'b01;
-        wait_done(2); v1 = vout;
-        $display("trim %0d %.9g %.9g %.9g", k, v0, ip, v1);
+        try_done(2); v0 = vout;
+        if (got) begin tm = 2'b10; try_done(2); ip = i_itest; end
+        if (got) begin tm = 2'b01; try_done(2); v1 = vout; end
+        if (got) $display("trim %0d %.9g %.9g %.9g", k, v0, ip, v1);
+        else     $display("trim %0d nodone", k);
       end else if (op == "avg") begin
         n = $fscanf(fd, "%d", nf);
         if (n != 1 || nf < 1) begin $display("rnm_tb: avg without a count"); $finish_and_return(1); end

@@ -1562,3 +1562,25 @@ from bash `time` (user + sys), with other workers' runs on the machine.
   cycle 8, tm = 01: every row met, 4 min 39 s; ss_hot, cycle 3, tm = 00:
   every row met, 3 min 12 s (vin_r0_end_mv 23.58 and 35.00 mV, as in
   frame 2). The other 22 are run by the clean-clone CI only.
+
+## The trip and the planted trim fault (issue 13's first CI)
+
+- **A planted fault turned from a wrong figure into a crash.** The
+  clean-clone CI on 77201ca (`bash .ci/run`, empty HOME) exited 2: bank and
+  scamp SIGNOFF PASS, sukdecade's every row met but its faults check 3 of
+  4: itest_decade2_ten_units "no item of spec:trim went from pass to fail
+  (error ... trim_nonoise: the model run failed)". Cause: with the trip
+  (PC-4), the fault's tenfold decade 2 drives VOUT to its rail in the
+  tester's V1_2 step, OVR trips the forced frame, DONE never comes, and
+  the model's bench waited for it until its 40-cycle limit and exited 1;
+  before the trip the step read at the rail and gave a wrong G_2. A real
+  tester that sees no DONE rejects the part. Fix: the model's bench gives
+  each step's DONEs 20 cycles each and reports "trim K nodone" (and
+  "force I nodone" for a forced frame); benches/trim.py rejects a part
+  with such a step (not read), prints nodone, and the new row trim_done
+  (at most 0) judges it; the fault now names trim_done. Runs (the working
+  tree of the commit that follows 77201ca, trim bench at tt): clean,
+  err_pct 0.7449%, nodone 0, the figures of before; with the fault in a
+  copy, nodone 21 (every part), parts 0, row trim_done missed. The CI
+  cost of that CI: `make test took 4918.333 s of wall time; CPU 36314.774
+  s user + 235.439 s sys` (609 CPU-minutes, 82 minutes on 8 cores).
