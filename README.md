@@ -159,24 +159,24 @@ From `make test` on commit `8765896c1ad0`: the three sign-off runs, each with it
 ## Status
 
 Figures from the run named above the results table (`make test` in a clean
-clone of 8765896, `bash .ci/run`) unless named otherwise.
+clone of 5d22f53, `bash .ci/run`) unless named otherwise.
 
 | stage | state | comment |
 |---|---|---|
 | specification | locked | signoff/sukdecade.limits.toml, an equal copy of the lock |
-| schematic | third cut | every block; R0's turn-on from every range (FC-1), comparators with no held state (FC-2), the test source's low-Vt reference above bias's sink (doc/design-notes.md, itest), S3's dummy centred on clkgen's p1e edge (scamp); the top level runs the logic in d_cosim |
+| schematic | third cut | every block; R0's turn-on from every range (FC-1), comparators with no held state (FC-2), the test source's low-Vt reference above bias's sink (doc/design-notes.md, itest) and its 100 nA decade at the unit's half width, so that its drift follows the unit's at every process (PC-2), S3's dummy centred on clkgen's p1e edge (scamp); the top level runs the logic in d_cosim |
 | schematic simulation | every row met at every corner | the comparators, clkgen, itest and bias on their schematics; the stretch noise row is missed (1.01 to 1.83% against 1.5; signoff/pending) |
 | layout | bank and scamp drawn | layout/bank.tcl, layout/scamp.tcl (Magic, the kit's generators); `make layout`; pictures doc/bank-layout.png, doc/scamp-layout.png |
 | DRC, LVS | met | signoff/bank.toml and signoff/scamp.toml: KLayout's deck and Magic's full rules, netgen (SIGNOFF PASS for both) |
 | extraction | capacitance (signoff's, Magic) | the bank's wiring resistance from Magic's resistance extraction: 0.74 ohm against 1.5 (DR-4) |
 | extracted simulation | every row met at every corner | bank and scamp extracted in every bench that holds them: input_node, gain, settling, the bank and scamp rows, test mode, the model's transistor runs |
-| model and trim | built, met at every corner | model/sukdecade_rnm.sv with rtl/ctrl.sv in Icarus, its parameters from the blocks' own transistor runs at each corner (model/characterise.py), each conversion's input-referred noise from .noise at the corner on each range (88 to 141 uV); model against transistors 0.58 / 0.53 / 0.83 / 0.59% at tt / ss_cold / ss_hot / ff_hot (limit 3); trim with V0_k and V1_k each the mean of 1024 frames and a reading the mean of 512: worst error over 20 seeded parts and 51 currents 0.75 / 0.73 / 0.58 / 0.88% (limit 2, stretch 1: met; doc/design-notes.md, "The trim with the part's noise"); c_k from tt (model/trim_ck.txt, `make trim-ck`) |
-| trim window over temperature and supply | stated in the datasheet | benches/drift.sp: R_k at the corner's process against temperature and supply; one trim at 27 C and 1.8 V holds within 2% over 2.3 K or 19 mV of supply (datasheet); at the corners' own temperature and supply R_k is -21.9% (ss_cold), +43.9% (ss_hot), +18.4% (ff_hot) off its trim value: the in-system refresh is the next issue |
-| planted faults | five, every one caught | two in the logic; bias's itest branch W and L swapped (row bias_accuracy); itest's 10 uA decade with ten units (row trim); S3's via1 left out of the scamp layout (LVS) |
-| crossings | run once, outside CI | `make crossings` on cd7e322 (the circuits of this run) at six crossings of the supply, temperature and passives: every block works; three misses listed in signoff/pending (OTA gain-bandwidth 18.9 MHz at ff 1.98 V 85 C passives high; phase margin 51.7 deg at ss 1.62 V 85 C passives low; the stretch noise row) |
-| test mode, forced range | built, met at every corner | rtl/ctrl.sv forces the range and steers the test current (command bench ctrl, 143 checks; planted fault tests/faults/frc_ignored.patch); benches/testmode.sp runs the whole chip through tm = 10 and 01 on forced R0 and R4: VOUT 0.43 to 0.62 V, the itest pin current within 1.1 to 2.9% of 1 mA and 100 nA, no test current in iin with tm = 10; the forced step R0 -> R4 dips iin to -110 to -128 mV (row testmode_iin_min, at least -200 mV: the drains' junctions stay off; RV-5) |
-| logic flow | built, met | rtl/ctrl.sv through the OpenROAD flow scripts on sky130hd (`make flow`, flow/): setup slack 9.42 ns, hold slack 0.08 ns over the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners, 0 DRC and 0 antenna violations, 186 cells with 46 taps |
-| datasheet | generated | doc/datasheet.md and its curves, from this run (`make datasheet`, scripts/datasheet.py): trim and reading with their averaging, one reading's noise at each decade's bottom, the trim's window |
+| model and trim | built, met at every corner | model/sukdecade_rnm.sv with rtl/ctrl.sv in Icarus, its parameters from the blocks' own transistor runs at each corner (model/characterise.py), each conversion's input-referred noise from .noise at the corner on each range (88 to 141 uV); model against transistors 0.55 / 0.53 / 0.83 / 0.59% at tt / ss_cold / ss_hot / ff_hot (limit 3); trim with V0_k and V1_k each the mean of 1024 frames and a reading the mean of 512: worst error over 20 seeded parts and 51 currents 0.74 / 0.73 / 0.58 / 0.88% (limit 2, stretch 1: met; doc/design-notes.md, "The trim with the part's noise"); c_k from tt (model/trim_ck.txt, `make trim-ck`) |
+| one trim over temperature and supply | built, met at every corner | in-system refresh of each range's gain with the test current and of the amplifier's offset, as the datasheet tells the host (RV-4, PC-1 to PC-4): benches/refresh.py trims the model at the corner's process, 27 C and 1.8 V, and reads at the corner's own temperature and supply, 20 seeded noisy parts, both points characterised from the blocks' transistor runs; worst reading error 0.816 / 0.807 / 0.707 / 0.932% at tt / ss_cold / ss_hot / ff_hot (limit 2, goal 1: met; without the refresh 0.53 / 22.7 / 44.1 / 18.7%); the test current's drift carried by a constant per decade (model/itest_drift.txt, `make itest-drift`), what it leaves 0 / 0.123 / 0.061 / 0.052% (row 0.5%; the 100 nA decade redrawn so that its drift follows the unit's at every process); refresh points at most 37.5 mV at iin and 1.045 V at VOUT (PC-3); the datasheet's refresh interval from the drift bench |
+| planted faults | five, every one caught | two in the logic; bias's itest branch W and L swapped (row bias_accuracy); itest's 10 uA decade with ten units (its test step now trips the forced frame, so the tester rejects the part: row trim_done); S3's via1 left out of the scamp layout (LVS) |
+| crossings | run once, outside CI | `make crossings` on cd7e322 (the circuits before issue 13's redrawn 100 nA decade; the itest bench rerun at xsf_cold and xfs_cold on de9e960: drift residual 0.28 and 0.36%, doc/design-notes.md, PC-2) at six crossings of the supply, temperature and passives: every block works; three misses listed in signoff/pending (OTA gain-bandwidth 18.9 MHz at ff 1.98 V 85 C passives high; phase margin 51.7 deg at ss 1.62 V 85 C passives low; the stretch noise row) |
+| test mode, forced range | built, met at every corner | rtl/ctrl.sv forces the range and steers the test current; OVR in a forced frame above R0 trips it (R0, test current off, no DONE until frc changes: PC-4) (command bench ctrl, 450 checks; planted fault tests/faults/frc_ignored.patch); benches/loadstep_frc.sp steps 100 nA to 2 mA on forced R4 with tm = 00 and 01 in cycles 3, 6 and 8: the trip comes at the next lclk, no DONE follows, nothing is kept, iin 18.9 to 35.0 mV at the end of the R0 cycle; benches/testmode.sp runs the whole chip through tm = 10 and 01 on forced R0 and R4: VOUT 0.43 to 0.62 V, the itest pin current within 1.1 to 2.9% of 1 mA and 100 nA, no test current in iin with tm = 10; the forced step R0 -> R4 dips iin to -108 to -126 mV (row testmode_iin_min, at least -200 mV: the drains' junctions stay off; RV-5) |
+| logic flow | built, met | rtl/ctrl.sv through the OpenROAD flow scripts on sky130hd (`make flow`, flow/): setup slack 9.43 ns, hold slack 0.09 ns over the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners, 0 DRC and 0 antenna violations, 203 cells with the taps |
+| datasheet | generated | doc/datasheet.md and its curves, from this run (`make datasheet`, scripts/datasheet.py): trim and reading with their averaging, one reading's noise at each decade's bottom, the refresh procedure with its cost, the currents at which a range may not be refreshed, the accuracy over temperature and supply and the refresh interval |
 
 Power at tt: the supply draws 0.279 mW while converting (power row, limit
 0.7 mW). The logic, which the decks run in d_cosim with no supply current,
@@ -185,23 +185,23 @@ takes 1.85 uW at the flow's slow corner and 0.91 uW at its fast one
 22 conversions from 20 nA to 2 mA), under 1% more.
 
 Run times. The clean-clone CI of the results above (`bash .ci/run` on
-8765896 with an empty HOME, apt set-up included; 8 cores, AMD EPYC, 24 GiB)
-printed `make test took 3664.332 s of wall time; CPU 26342.757 s user +
-185.190 s sys`: 442 CPU-minutes and 61 minutes of wall time, against the
-issue's 180 CPU-minutes (pending: ci_cpu_time). This session's machine runs
-the same work about 2.3 times slower than the one of the earlier records:
-one conversion at the typical corner (`make`, 6.3 uA, extracted core, idle
-machine) took 164 s of wall time on 08ed75e (the signed-off design, before
-this issue) and 152 s on 9145b86 (the circuits and benches of 8765896), where the earlier record is 70.8 s on
-f9bec81, the same circuit; the earlier clean-clone CIs of that design
-printed 146 and 172 CPU-minutes. What this issue adds to CI is about
-9 CPU-minutes here, estimated from single runs (signoff sim): the drift bench
-(17 to 27 s a corner) and the planted fault on the trim bench (four trim
-runs of ~1.7 CPU-minutes); the trim bench
-with its 20 noisy parts costs what it did before, its model being faster
-(doc/design-notes.md, "The trim with the part's noise"). The aim for `make`
-of under one minute stays pending (make_conversion_time; doc/design-notes.md,
-"Run time of the extracted conversion").
+5d22f53 with an empty HOME, apt set-up included; 8 cores, AMD EPYC, 24 GiB)
+printed `make test took 4989.161 s of wall time; CPU 37324.858 s user + 257.257 s sys`: 626 CPU-minutes and 83 minutes of wall time,
+against the issues' 180 CPU-minutes (pending: ci_cpu_time). The CI before it,
+on 77201ca (the same circuits and benches, the faults check failing on the
+planted trim fault; doc/design-notes.md), printed `make test took 4918.333 s
+of wall time; CPU 36314.774 s user + 235.439 s sys` (609 CPU-minutes). What
+issue 13 added, from single runs (signoff sim, user + sys): the forced load
+step (loadstep_frc, 24 runs of 3.2 to 4.7 minutes, about 95 CPU-minutes),
+the refresh bench (2 to 3.5 minutes a corner), the 100 nA decade's 44 more
+devices in every chip-level bench (about +6% on conv), the itest bench's
+drift points (seconds). Issue 12's record: 442 CPU-minutes on 8765896. This
+machine runs the same work about 2.3 times slower than the one of the
+earlier records (`make` at tt: 164 s on 08ed75e against 70.8 s on f9bec81,
+the same circuit; doc/design-notes.md, "The whole sign-off on a slower
+machine"). The aim for `make` of under one minute stays pending
+(make_conversion_time; doc/design-notes.md, "Run time of the extracted
+conversion").
 
 ## Use
 
