@@ -60,7 +60,7 @@ signoff: rtl layout
 	echo "== verdicts"; for c in $(CONFIGS); do tail -n 1 build/signoff/$$c.log; done; \
 	exit $$rc
 
-# The reading formula's c_k (model/trim_ck.txt, committed): the trim bench's
+# The reading formula's c_k of the ten ranges (model/trim_ck.txt, committed): the trim bench's
 # own fit at tt, on the model of the current tree.
 trim-ck: rtl layout
 	rm -rf build/trim_ck

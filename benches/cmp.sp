@@ -40,7 +40,8 @@ RVP inpp vop 1k
 CVP vop 0 1p
 RVN inpn von 1k
 CVN von 0 1p
-* shared VOUT, as in the system: one 1 pF node carries both comparators' inp.
+* shared VOUT, as in the system: one 1 pF node carries the three comparators'
+* inp (cmp on VTHR, cmpn on VOVR, and fine mode's cmpf, a cmp on VTHF).
 * Its source visits both thresholds: k0 vthr-1m, k1 vthr+1m, k2 vovr-1m,
 * k3 vovr+1m, k4 0.15 V, k5 the rail (steps 1 us before each strobe)
 VSH insh 0 pwl(0 {vthr-1m} {t1-1u} {vthr-1m} {t1-1u+1n} {vthr+1m} {t2-1u} {vthr+1m} {t2-1u+1n} {vovr-1m}
@@ -55,11 +56,14 @@ XCP vop innp strb qp vddp vss cmp
 XCN von innn strb qn vddn vss cmpn
 XCPS vos innp strb qps vdds vss cmp
 XCNS vos innn strb qns vdds vss cmpn
+XCFS vos innf strb qfs vdds vss cmp
+VINNF innf 0 0.39
 * load: a logic input and some wire
 CQP qp 0 5f
 CQN qn 0 5f
 CQPS qps 0 5f
 CQNS qns 0 5f
+CQFS qfs 0 5f
 
 * ---- control ----
 .control
@@ -169,7 +173,7 @@ foreach k 0 1 2 3 4 5
 end
 let cmp_kick = kp*1e3
 let cmpn_kick = kn*1e3
-let kick_both = kb*1e3
+let kick_vout = kb*1e3
 
 * -- decisions on the shared node, 45 to 58 ns after each strb rises
 * (expected cmp 0 1 1 1 0 1, cmpn 0 0 0 1 0 1): a text line, not a figure
@@ -201,7 +205,7 @@ echo "cmpn_ovr_rail_ok = $&ovr_ok"
 echo "cmpn_p_uw = $&cmpn_p"
 echo "cmp_kick_mv = $&cmp_kick"
 echo "cmpn_kick_mv = $&cmpn_kick"
-echo "kick_both_mv = $&kick_both"
+echo "kick_vout_mv = $&kick_vout"
 
 * -- input offset (systematic here; its spread with mismatch samples): a
 * 2 MHz strobe (the preamp outputs recover from each strobe's kick, ~60 ns,

@@ -20,11 +20,13 @@
 
 *---- parameters ----
 * {iin} comes from the row's `at` list; {vdd} from the corner.
-.param tclk=4u ten=12.06u
+.param tclk=4u ten=4.06u
 
 *---- force ----
-* vdd ramps up in 50 ns; en is held low for 3 cycles after that and rises
-* just before the lclk edge of 12.09 us. The sense current starts at 2 us,
+* vdd ramps up in 50 ns; en is held low for one cycle after that and rises
+* just before the lclk edge of 4.09 us (three cycles, to 12.09 us, gave the
+* same figures to 0.1% at tt, 196 nA, in 16% more CPU time; run time of
+* issue 14's fine mode). The sense current starts at 2 us,
 * once R0 (on while en = 0) can take it.
 Vdd   vdd 0 PWL(0 0 50n {vdd})
 Vss   vss 0 0
@@ -35,8 +37,10 @@ Vtm1  tm1 0 0
 Vfrc0 frc0 0 {vdd}
 Vfrc1 frc1 0 {vdd}
 Vfrc2 frc2 0 {vdd}
+Vfrc3 frc3 0 0
 Vrst  vrst 0 0.20
 Vthr  vthr 0 0.26
+Vthf  vthf 0 0.39
 Vovr  vovr 0 1.15
 Ibias vdd ibias 10u
 * sense-current bench model: ideal source || 1 Mohm || 5 pF
@@ -66,8 +70,8 @@ Cout  vout 0 1p
 .options klu
 
 *---- DUT ----
-Xdut iin itest vout code0 code1 code2 code3 code4 done clk en
-+    tm0 tm1 frc0 frc1 frc2 vrst vthr vovr ibias vdd vss sukdecade
+Xdut iin itest vout code0 code1 code2 code3 code4 half done clk en
++    tm0 tm1 frc0 frc1 frc2 frc3 vrst vthr vthf vovr ibias vdd vss sukdecade
 
 *---- probe ----
 .save v(iin) v(vout) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)
@@ -80,9 +84,9 @@ Xdut iin itest vout code0 code1 code2 code3 code4 done clk en
 * leaves its time at 1 s, and the run stops with a message, no figure.
 .control
 set num_threads=1
-tran 100n 54.1u
+tran 100n 46.1u
 let tclk = 4e-6
-let ten = 12.06e-6
+let ten = 4.06e-6
 let vh = v(pvdd)[0]/2
 let ival = v(piin)[0]
 let n = length(time)

@@ -57,8 +57,8 @@ Vpin pin 0 0
 Vti iti 0 0.01
 
 *---- DUT ----
-Xbank iin s0 s1 s2 s3 s4 en vdd 0 bank
-Xitest iti pin ib_it s0 s1 s2 s3 s4 toin topin en vdd 0 itest
+Xbank iin s0 s1 s2 s3 s4 0 0 0 0 0 en vdd 0 bank
+Xitest iti pin ib_it s0 s1 s2 s3 s4 0 toin topin en vdd 0 itest
 
 *---- control ----
 * Operating points, one range at a time, with the same decade steered to

@@ -26,11 +26,15 @@ itest: decade test currents, output flatness, toin/topin match and off leakage
 *                it_resid_max_pct; it_resid_ends_max_pct over the supply
 *                ends). The same lines at tt at -40, 27 and 85 C are the
 *                data of that constant's fit (make itest-drift).
+* Decades k = 0..5 (1 mA to 10 nA; decade 5 for fine mode's trim of R4h):
+* every line above and each itd: line runs over all six.
 * Each figure is a DC operating point of this one pair (13 instances in one
 * operating point once fell back to a wrong transient one,
-* doc/design-notes.md). 4.6 to 5.1 s of CPU at tt, 13.5 s at ss_cold (user
-* + sys of signoff sim with its post script, on the circuit of 159099a; 2.3
-* to 2.5 s at tt before the drift points).
+* doc/design-notes.md). CPU (user + sys of signoff sim with its post script,
+* two corners at a time, the machine shared), six decades on 792adf9 against
+* five on 091f9af: tt 5.0 / 3.8 s, ss_cold 4.2 / 9.7 s, ss_hot 10.3 / 4.4 s,
+* ff_hot 5.7 / 4.4 s, the four 25.2 / 22.3 s (which operating points need
+* gmin stepping moves from corner to corner).
 
 * ---- include ----
 * signoff supplies the corner's models, .temp, the param vdd and the cells
@@ -55,6 +59,7 @@ Vd1 d1 0 0
 Vd2 d2 0 0
 Vd3 d3 0 0
 Vd4 d4 0 0
+Vd5 d5 0 0
 Vtoin toin 0 0
 Vtopin topin 0 0
 Ven en 0 {vdd}
@@ -63,7 +68,7 @@ Ven en 0 {vdd}
 * Vib: a 0 V ammeter between itest's ib and the sink's pin
 xbias ibias ib_ota ibt ib_clk vdd 0 bias
 Vib ib ibt 0
-xdut iin tp ib d0 d1 d2 d3 d4 toin topin en vdd 0 itest
+xdut iin tp ib d0 d1 d2 d3 d4 d5 toin topin en vdd 0 itest
 * the circuit's temperature, in C, as a node voltage (for the itd: lines)
 Btk tk 0 V = temper
 
@@ -82,19 +87,20 @@ set ibv = "$&ibv"
 set ibu = "$&ibu"
 * the results live in the const plot: each op starts a plot of its own
 setplot const
-let inom = vector(5)
+let inom = vector(6)
 let inom[0] = 1m
 let inom[1] = 100u
 let inom[2] = 10u
 let inom[3] = 1u
 let inom[4] = 100n
-let ip = vector(5)
-let i0 = vector(5)
-let i12 = vector(5)
-let i25 = vector(5)
+let inom[5] = 10n
+let ip = vector(6)
+let i0 = vector(6)
+let i12 = vector(6)
+let i25 = vector(6)
 let lk = vector(3)
 let k = 0
-foreach d vd0 vd1 vd2 vd3 vd4
+foreach d vd0 vd1 vd2 vd3 vd4 vd5
   alter $d dc = $vh
   * to the pin: current out of itest into the 0 V ammeter
   alter vtoin dc = 0
@@ -140,7 +146,7 @@ let lk[2] = abs(i(vi))
 * model/itest_drift.txt at tt) ----
 setplot const
 let k = 0
-while k < 5
+while k < 6
   let pk = ip[k]
   let ik = i12[k]
   echo "itd: c $tc $vh $&k $&pk $&ik"
@@ -165,7 +171,7 @@ foreach vs 1.62 1.98 1.8
   set tx = "$&tx"
   setplot const
   let k = 0
-  foreach d vd0 vd1 vd2 vd3 vd4
+  foreach d vd0 vd1 vd2 vd3 vd4 vd5
     alter $d dc = $vs
     alter vtoin dc = 0
     alter vtopin dc = $vs
@@ -193,6 +199,7 @@ let i1u = ip[1] * 1e6
 let i2u = ip[2] * 1e6
 let i3u = ip[3] * 1e6
 let i4u = ip[4] * 1e6
+let i5u = ip[5] * 1e6
 echo "ib_v = $ibv"
 echo "ib_ua = $ibu"
 echo "i0_ua = $&i0u"
@@ -200,6 +207,7 @@ echo "i1_ua = $&i1u"
 echo "i2_ua = $&i2u"
 echo "i3_ua = $&i3u"
 echo "i4_ua = $&i4u"
+echo "i5_ua = $&i5u"
 echo "err_pct = $&err_pct"
 echo "leak_pa = $&leak_pa"
 echo "match_pct = $&match_pct"

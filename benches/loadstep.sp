@@ -19,20 +19,22 @@
 
 *---- parameters ----
 * {stepcyc} (6 or 8) from the row's `at` list: the step comes 0.5 us into
-* phase 1 of that cycle of the first frame (cycles from 20 us). At 20 nA the
+* phase 1 of that cycle of the first frame (cycles from 12 us). At 20 nA the
 * range steps up at the starts of cycles 2 to 5 and the decision that starts
 * cycle 6 freezes it on R4, so the step meets a frozen R4, as in any later
 * frame. The run ends 0.5 us after the DONE of the frame that follows the
 * step's: the restarted frame (cycle 6: OVR at the start of cycle 7) or the
 * next one (cycle 8).
-.param tclk=4u ten=12.06u
-.param tstep={20u + (stepcyc-1)*tclk + 0.5u}
-.csparam tstop={20u + (stepcyc+8)*tclk + 0.5u}
+.param tclk=4u ten=4.06u
+.param tstep={12u + (stepcyc-1)*tclk + 0.5u}
+.csparam tstop={12u + (stepcyc+8)*tclk + 0.5u}
 .csparam tper={tclk}
 
 *---- force ----
-* as benches/conv.sp: vdd ramps up in 50 ns; en is held low for 3 cycles
-* after that and rises just before the lclk edge of 12.09 us.
+* as benches/conv.sp: vdd ramps up in 50 ns; en is held low for one cycle
+* after that and rises just before the lclk edge of 4.09 us (three cycles,
+* to 12.09 us, ran 8 us more in each run for the same first frame: conv's
+* figures agreed to 0.1% at tt, 196 nA, doc/design-notes.md).
 Vdd   vdd 0 PWL(0 0 50n {vdd})
 Vss   vss 0 0
 Vclk  clk 0 PULSE(0 {vdd} 0 2n 2n {tclk/2-2n} {tclk})
@@ -42,8 +44,10 @@ Vtm1  tm1 0 0
 Vfrc0 frc0 0 {vdd}
 Vfrc1 frc1 0 {vdd}
 Vfrc2 frc2 0 {vdd}
+Vfrc3 frc3 0 0
 Vrst  vrst 0 0.20
 Vthr  vthr 0 0.26
+Vthf  vthf 0 0.39
 Vovr  vovr 0 1.15
 Ibias vdd ibias 10u
 Isns  0 iin PWL(0 0 2u 0 2.1u 20n {tstep} 20n {tstep+10n} 2m)
@@ -63,8 +67,8 @@ Vpcyc pcyc 0 {stepcyc}
 .options klu
 
 *---- DUT ----
-Xdut iin itest vout code0 code1 code2 code3 code4 done clk en
-+    tm0 tm1 frc0 frc1 frc2 vrst vthr vovr ibias vdd vss sukdecade
+Xdut iin itest vout code0 code1 code2 code3 code4 half done clk en
++    tm0 tm1 frc0 frc1 frc2 frc3 vrst vthr vthf vovr ibias vdd vss sukdecade
 
 *---- probe ----
 .save v(iin) v(vout) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)

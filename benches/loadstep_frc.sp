@@ -39,12 +39,12 @@
 
 *---- parameters ----
 * {stepcyc} (3, 6 or 8) and {tm} (00 or 01) from the rows' `at` lists.
-* Timing, from the logic: en rises just before the lclk edge of 12.09 us and
-* frame 1 starts at 20.09 us, forced R4 with tm from its cycle 1 (a forced
+* Timing, from the logic: en rises just before the lclk edge of 4.09 us and
+* frame 1 starts at 12.09 us, forced R4 with tm from its cycle 1 (a forced
 * frame is the same from its first cycle to any later one's: the host's
 * refresh is a run of them). The step comes 0.5 us into phase 1 of cycle
-* {stepcyc} of frame 1 (cycles from 20 us), so cycle {stepcyc}'s sample is at
-* the rail and OVR is strobed at the next clk rising edge, 20 us + 4 us x
+* {stepcyc} of frame 1 (cycles from 12 us), so cycle {stepcyc}'s sample is at
+* the rail and OVR is strobed at the next clk rising edge, 12 us + 4 us x
 * {stepcyc} (frame 2's first for a step in cycle 8, whose own DONE, in cycle
 * 8's phase 2, carries the clipped VOUT that the host drops). The run ends
 * 0.5 us past the eighth cycle from there: past the cycle 8 of the frame
@@ -53,14 +53,16 @@
 * was first put in frame 2, after a DONE on R4: a frame more of simulation
 * in each of the 24 runs, about 30% of their time, for a premise that R4's
 * select and toin over the cycles before the step show as well.)
-.param tclk=4u ten=12.06u
-.param tstep={20u + (stepcyc-1)*tclk + 0.5u}
-.csparam tstop={20u + (stepcyc+8)*tclk + 0.5u}
+.param tclk=4u ten=4.06u
+.param tstep={12u + (stepcyc-1)*tclk + 0.5u}
+.csparam tstop={12u + (stepcyc+8)*tclk + 0.5u}
 .csparam tper={tclk}
 
 *---- force ----
-* as benches/conv.sp: vdd ramps up in 50 ns; en is held low for 3 cycles
-* after that and rises just before the lclk edge of 12.09 us.
+* as benches/conv.sp: vdd ramps up in 50 ns; en is held low for one cycle
+* after that and rises just before the lclk edge of 4.09 us (three cycles,
+* to 12.09 us, ran 8 us more in each run for the same first frame: conv's
+* figures agreed to 0.1% at tt, 196 nA, doc/design-notes.md).
 Vdd   vdd 0 PWL(0 0 50n {vdd})
 Vss   vss 0 0
 Vclk  clk 0 PULSE(0 {vdd} 0 2n 2n {tclk/2-2n} {tclk})
@@ -71,8 +73,10 @@ Vtm1  tm1 0 0
 Vfrc0 frc0 0 0
 Vfrc1 frc1 0 0
 Vfrc2 frc2 0 {vdd}
+Vfrc3 frc3 0 0
 Vrst  vrst 0 0.20
 Vthr  vthr 0 0.26
+Vthf  vthf 0 0.39
 Vovr  vovr 0 1.15
 Ibias vdd ibias 10u
 * the sense current: 100 nA from 2 us, 2 mA from the step
@@ -96,8 +100,8 @@ Vptm  ptm 0 {tm}
 .options klu
 
 *---- DUT ----
-Xdut iin itest vout code0 code1 code2 code3 code4 done clk en
-+    tm0 tm1 frc0 frc1 frc2 vrst vthr vovr ibias vdd vss sukdecade
+Xdut iin itest vout code0 code1 code2 code3 code4 half done clk en
++    tm0 tm1 frc0 frc1 frc2 frc3 vrst vthr vthf vovr ibias vdd vss sukdecade
 
 *---- probe ----
 .save v(iin) v(vout) v(done) v(code4) v(tm0) v(xdut.sel0) v(xdut.sel4)
@@ -130,7 +134,7 @@ let c = fdone * (tt lt ts)
 let nbefore = mean(c) * (n - 1)
 let idx = mean(time lt ts - 0.6e-6) * n
 let vout_before_v = vo[idx]
-let c = (time ge 20.6e-6) * (time le ts)
+let c = (time ge 12.6e-6) * (time le ts)
 let s4min = vecmin(v(xdut.sel4) * c + 9 * (1 - c))
 let tinmin = vecmin(v(xdut.toin) * c + 9 * (1 - c))
 let tinmax = vecmax(v(xdut.toin) * c)

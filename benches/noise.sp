@@ -1,4 +1,5 @@
-* noise: input-referred noise of the front end at 63 nA on R4, estimated from .noise
+* noise: input-referred noise of the front end at 63 nA on R4, estimated from .noise,
+* and the same in fine mode, where 63 nA is read on R4h (fine_* figures)
 * The amplifier samples, so the estimate combines three .noise runs on static
 * copies of the circuit, each integrated from 1 Hz to 10 GHz (all of it
 * aliases into the sample):
@@ -49,13 +50,15 @@ Voff off 0 0
 Iib1 ib1 0 10u
 Iib1b ib1b 0 10u
 Iib2 ib2 0 10u
+Iib1f ib1f 0 10u
+Iib1bf ib1bf 0 10u
 
 *---- DUT ----
 * run 1: phase 1 on the real bank, R4 selected
 Isig1 0 iin1 {isig}
 Rsrc1 iin1 0 1meg
 Csrc1 iin1 0 5p
-Xbank1 iin1 off off off off on on vdd vss bank
+Xbank1 iin1 off off off off on off off off off off on vdd vss bank
 Xs1 iin1 out1 vrst on on off ib1 vdd vss scamp
 Cl1 out1 0 1.03p
 Bq1 q1 0 V = v(xs1.a) - v(xs1.x) + (v(out1) - v(xs1.x)) / 24 - cpr * v(xs1.x)
@@ -67,6 +70,23 @@ Csrc1b iin1b 0 5p
 Xs1b iin1b out1b vrst on on off ib1b vdd vss scamp
 Cl1b out1b 0 1.03p
 Bq1b q1b 0 V = v(xs1b.a) - v(xs1b.x) + (v(out1b) - v(xs1b.x)) / 24 - cpr * v(xs1b.x)
+* runs 1f and 1bf: runs 1 and 1b in fine mode, where 63 nA is read on R4h
+* (63 nA x (R4 || 1 Mohm) ~7.0 mV at tt is below VTHF's 7.9 mV; on R4h ~17.8
+* mV): the real bank with sel4h, and the noiseless network with 395 kohm
+Isig1f 0 iin1f {isig}
+Rsrc1f iin1f 0 1meg
+Csrc1f iin1f 0 5p
+Xbank1f iin1f off off off off off off off off off on on vdd vss bank
+Xs1f iin1f out1f vrst on on off ib1f vdd vss scamp
+Cl1f out1f 0 1.03p
+Bq1f q1f 0 V = v(xs1f.a) - v(xs1f.x) + (v(out1f) - v(xs1f.x)) / 24 - cpr * v(xs1f.x)
+Isig1bf 0 iin1bf {isig}
+Rsrc1bf iin1bf 0 1meg noisy=0
+Rr4bf iin1bf 0 395k noisy=0
+Csrc1bf iin1bf 0 5p
+Xs1bf iin1bf out1bf vrst on on off ib1bf vdd vss scamp
+Cl1bf out1bf 0 1.03p
+Bq1bf q1bf 0 V = v(xs1bf.a) - v(xs1bf.x) + (v(out1bf) - v(xs1bf.x)) / 24 - cpr * v(xs1bf.x)
 * run 2: phase 2, the OTA with Cs (plate a on vss) and Cf, load as in the system
 Xota2 x2 vrst out2 ib2 vdd vss scamp_ota
 XCs2 x2 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=24
@@ -87,6 +107,7 @@ Cl2 out2 0 1.03p
 set num_threads=1
 op
 set sigv = $&v(iin1)
+set sigfv = $&v(iin1f)
 ac lin 1 10k 10k
 let g2 = abs(v(out2))
 let cprv = (g2 - 1) / 24 - 1
@@ -103,6 +124,12 @@ set n1bs = $&onoise_total
 noise v(out2) Vrst dec 20 1 10G
 setplot noise6
 set n2s = $&onoise_total
+noise v(q1f) Vrst dec 20 1 10G
+setplot noise8
+set n1fs = $&onoise_total
+noise v(q1bf) Vrst dec 20 1 10G
+setplot noise10
+set n1bfs = $&onoise_total
 let sig = $sigv
 let cpr = $cprs
 let n1 = $n1s
@@ -127,5 +154,24 @@ echo "amp_uv = $&amp"
 echo "total_uv = $&totuv"
 echo "sig_mv = $&sigmv"
 echo "rms_pct = $&pct"
+* fine mode at the same current, on R4h (run 2's part is the same)
+let sigf = $sigfv
+let n1f = $n1fs
+let n1bf = $n1bfs
+let ninf = n1f^2 - n1bf^2
+if ninf < 0
+  let ninf = 0
+end
+let ktcf = 1e6 * sqrt(ninf)
+let otaf = 1e6 * n1bf
+let totf = sqrt(n1f^2 + n2^2)
+let totfuv = 1e6 * totf
+let sigfmv = 1000 * sigf
+let pctf = 100 * totf / sigf
+echo "fine_ktc_uv = $&ktcf"
+echo "fine_ota_uv = $&otaf"
+echo "fine_total_uv = $&totfuv"
+echo "fine_sig_mv = $&sigfmv"
+echo "fine_rms_pct = $&pctf"
 .endc
 .end

@@ -1,8 +1,8 @@
 * ota_op: scamp's OTA in its phase-1 loop - operating point (DR-9), loop gain, GBW, phase margin, current
 * The OTA (scamp_ota, in spice/scamp.spice) sits in the amplifier's phase-1
 * loop, built of the same devices as spice/scamp.spice: out drives the load
-* of vout (the ADC's 1 pF and both comparators, static in reset as in the
-* scamp bench) and S3, the real nfet at its phase-1 gate voltage (p1e = vdd),
+* of vout (the ADC's 1 pF and the three comparators, static in reset as in
+* the scamp bench) and S3, the real nfet at its phase-1 gate voltage (p1e = vdd),
 * into x; x carries the whole Cs array (24 MIM units, plate a through S1, on
 * at p1 = vdd, to iin held at 0 V by an ideal source; S2 off with its
 * junction on a), Cf back to out, S3's dummy (W 0.42, gate p1eb = 0 in
@@ -54,6 +54,7 @@ Iinj 0 x dc 0 ac 0
 * comparators on vout: references, own supply, strb low (reset)
 Vthr vthr 0 0.26
 Vovr vovr 0 1.15
+Vthf vthf 0 0.39
 Vcdd cvdd 0 {vdd}
 Vstrb strb 0 0
 
@@ -70,6 +71,7 @@ XS3D x p1eb x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218
 Cload out 0 1p
 Xcmp out vthr strb qthr cvdd vss cmp
 Xcmpn out vovr strb qovr cvdd vss cmpn
+Xcmpf out vthf strb qthf cvdd vss cmp
 *---- measures ----
 * in .control (no meas: it would print more "name = value" lines): the
 * operating point, then T on the AC grid from the two runs, searched and

@@ -27,8 +27,10 @@ Vtm1  tm1 0 0
 Vfrc0 frc0 0 {vdd}
 Vfrc1 frc1 0 {vdd}
 Vfrc2 frc2 0 {vdd}
+Vfrc3 frc3 0 0
 Vrst  vrst 0 0.20
 Vthr  vthr 0 0.26
+Vthf  vthf 0 0.39
 Vovr  vovr 0 1.15
 Ibias vdd ibias 10u
 Isns  0 iin PWL(0 0 2u 0 2.1u {isns})
@@ -44,8 +46,8 @@ Vpvdd pvdd 0 {vdd}
 .options klu
 
 *---- DUT ----
-Xdut iin itest vout code0 code1 code2 code3 code4 done clk en
-+    tm0 tm1 frc0 frc1 frc2 vrst vthr vovr ibias vdd vss sukdecade
+Xdut iin itest vout code0 code1 code2 code3 code4 half done clk en
++    tm0 tm1 frc0 frc1 frc2 frc3 vrst vthr vthf vovr ibias vdd vss sukdecade
 
 *---- probe ----
 .save i(Vdd) v(pvdd) v(done)

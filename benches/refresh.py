@@ -125,8 +125,8 @@ def read_drift():
                     dk[int(w[0])] = tuple(float(x) for x in w[1:])
     except (OSError, ValueError) as e:
         raise ch.SimError("model/itest_drift.txt unread: %s" % e)
-    if sorted(dk) != list(range(5)):
-        raise ch.SimError("model/itest_drift.txt: decades %s, not 0..4" % sorted(dk))
+    if sorted(dk) != list(range(6)):
+        raise ch.SimError("model/itest_drift.txt: decades %s, not 0..5" % sorted(dk))
     return dk
 
 

@@ -21,14 +21,15 @@
 * "End of a 2 us phase" is 1 ns before the next clk rising edge (t0 + 4 us),
 * when the host samples VOUT, just before the comparators strobe; p2 rises
 * ~37 ns after clk falls, so the amplify phase is ~1.96 us.
-* Load: the ADC's 1 pF and both comparators themselves on vout (cmp against
-* VTHR, cmpn against VOVR, on their own supply so that iq_ua stays the
+* Load: the ADC's 1 pF and the three comparators themselves on vout (cmp
+* against VTHR, cmpn against VOVR, fine mode's cmpf, a cmp, against VTHF;
+* on their own supply so that iq_ua stays the
 * amplifier's), so that vout sees their real input over its swing: the
 * preamplifier pairs (cmp lvt PMOS 10/4, cmpn NMOS 10/2) in whatever state
 * vout puts them. clkgen's strb strobes them for ~23 ns after each clk rising,
 * after VOUT has been read and before p1e resets it, as on the chip; the
 * whole amplify phase, which gain and settle_pct judge, sees them in reset.
-* Their strobe kick on vout is the cmp bench's figure (cmp.kick_both_mv).
+* Their strobe kick on vout is the cmp bench's figure (cmp.kick_vout_mv).
 
 *---- include ----
 * models, .temp, the vdd parameter, scamp (extracted), clkgen, cmp and cmpn
@@ -61,6 +62,7 @@ Xclkg clk ibk p1 p1e p2 strb lclk kvdd vss clkgen
 * the comparators' references and supply (strb from clkgen)
 Vthr vthr 0 0.26
 Vovr vovr 0 1.15
+Vthf vthf 0 0.39
 Vcdd cvdd 0 {vdd}
 Vin iin 0 PWL(
 + 0n 0  2900n 0  2901n 0  6900n 0  6901n 0.025  10900n 0.025
@@ -74,6 +76,7 @@ Xdut iin vout vrst p1 p1e p2 ib vdd vss scamp
 Cload vout 0 1p
 Xcmp vout vthr strb qthr cvdd vss cmp
 Xcmpn vout vovr strb qovr cvdd vss cmpn
+Xcmpf vout vthf strb qthf cvdd vss cmp
 
 *---- measures ----
 * in .control after the transient: VOUT at the end of each cycle (above, 1 ns

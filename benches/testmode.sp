@@ -74,8 +74,10 @@ Vtm1  tm1 0 PWL(0 {vdd} {ttm1} {vdd} {ttm1+2n} 0 {ttm2} 0 {ttm2+2n} {vdd})
 Vfrc0 frc0 0 0
 Vfrc1 frc1 0 0
 Vfrc2 frc2 0 PWL(0 0 {tfrc} 0 {tfrc+2n} {vdd})
+Vfrc3 frc3 0 0
 Vrst  vrst 0 0.20
 Vthr  vthr 0 0.26
+Vthf  vthf 0 0.39
 Vovr  vovr 0 1.15
 Ibias vdd ibias 10u
 * sense-current bench model: ideal source || 1 Mohm || 5 pF, the sense
@@ -95,8 +97,8 @@ Cout  vout 0 1p
 .options klu
 
 *---- DUT ----
-Xdut iin itest vout code0 code1 code2 code3 code4 done clk en
-+    tm0 tm1 frc0 frc1 frc2 vrst vthr vovr ibias vdd vss sukdecade
+Xdut iin itest vout code0 code1 code2 code3 code4 half done clk en
++    tm0 tm1 frc0 frc1 frc2 frc3 vrst vthr vthf vovr ibias vdd vss sukdecade
 
 *---- probe ----
 .save v(iin) v(vout) v(done) v(clk) v(code0) v(code1) v(code2) v(code3) v(code4)

@@ -81,13 +81,34 @@ It prints
                    noiseless sample at 20 nA
   n_t, n_r         frames averaged for each of V0_k and V1_k, and a reading
   ck_fit_K         the c_k that would fit this corner's noiseless points best
-                   (1/V); at tt, scripts/trim_ck.py copies them into
-                   model/trim_ck.txt
+                   (1/V), K = 0..4 and 0h..4h; at tt, scripts/trim_ck.py
+                   copies them into model/trim_ck.txt
+Fine mode (frc = 6, issue 14): each part also trims R0h..R4h (frc3 = 1, frc
+= k, test decade k + 1, V0_kh and V1_kh each the mean of N_TH frames) and
+reads the fine search at 78 currents (the 51 above, and each of the nine
+step edges that the noiseless model finds, x 0.995, 1.002 and 1.02), a
+result with half through R_kh's trim and c_kh, one without through R_k's:
+  fine_err_pct, fine_err_rms_pct, fine_err_rK_pct, fine_err_nonoise_pct,
+  fine_points      as err_*, points above, in fine mode    (rows trim_fine,
+                                                            trim_fine_points)
+  noise_uv_rKh, fine_bottom_mv_rK, fine_noise_pct_rK
+                   sigma on R_kh; the least input of a fine result on each of
+                   the ten ranges and sigma as % of it
+  n_th             frames averaged for each of V0_kh and V1_kh
+  trim_vin_mv_rK, trim_vout_v_rK
+                   the noiseless part's trim point on each of the ten ranges:
+                   v(iin) and VOUT with the test current in
+  trim_vin_max_mv, trim_vout_max_v
+                   the highest of those over every part (rows trim_iin_max,
+                   trim_vout_max; PC-3)
 and writes in its run folder, for the datasheet: trim.csv (every part's
 reading at each current), trim_table.csv (part 0's trim: V0, I, V1, G, c per
 range), trim_parts.csv (every part's trim) and trim_noise.csv (sigma_k, the
-bottom sample and sigma_k as % of it, N_T, N_R). A failed simulation or an
-unread line exits 1 with no figure.
+bottom sample and sigma_k as % of it, N_T, N_R), trim_fine.csv,
+trim_table_half.csv, trim_parts_half.csv and trim_noise_half.csv (the same
+for fine mode and R0h..R4h, ranges 5..9), trim_points.csv (every part's trim
+points) and trim_edges.csv. A failed simulation or an unread line exits 1
+with no figure.
 """
 
 import math
@@ -104,7 +125,21 @@ CK_FILE = os.path.join(ROOT, "model", "trim_ck.txt")
 # each of V0_k and V1_k, and each reading
 N_T = 1024
 N_R = 512
+# each of V0_kh and V1_kh on a half-decade resistor, trimmed with the next
+# decade's current: its test step at the input, I_(k+1) R_kh (~4 mV), is
+# sqrt(10) below R_k's, so the trim's noise terms at the bottom of step R_kh
+# are ~9x those at R_k's for the same frames; N_TH = 8 N_T holds them to the
+# decades' share of a reading's noise there (doc/design-notes.md, "The model
+# and the trim over ten ranges (fine mode)")
+N_TH = 8192
 PARTS = 20
+HALF = 5          # range 5 + k is R_kh
+NR = 10
+
+
+def rname(k):
+    """R0..R4 as '0'..'4', R0h..R4h as '0h'..'4h'."""
+    return "%d" % k if k < HALF else "%dh" % (k - HALF)
 
 
 def seed(p):
@@ -112,17 +147,19 @@ def seed(p):
 
 
 def read_ck():
+    """{range: c}, ranges 0..9 (R0..R4, then R0h..R4h as 5..9)."""
     ck = {}
     try:
         with open(CK_FILE) as f:
             for l in f:
                 w = l.split("#")[0].split()
                 if w:
-                    ck[int(w[0])] = float(w[1])
+                    k = int(w[0][:-1]) + HALF if w[0].endswith("h") else int(w[0])
+                    ck[k] = float(w[1])
     except (OSError, ValueError, IndexError) as e:
         raise ch.SimError("model/trim_ck.txt unread: %s" % e)
-    if sorted(ck) != list(range(5)):
-        raise ch.SimError("model/trim_ck.txt: ranges %s, not 0..4" % sorted(ck))
+    if sorted(ck) != list(range(NR)):
+        raise ch.SimError("model/trim_ck.txt: ranges %s, not 0..4 and 0h..4h" % sorted(ck))
     return ck
 
 
@@ -147,11 +184,13 @@ def fit_ck(pts, t):
     return best[1]
 
 
-def trim_table(res, tag, failed=None):
-    """{k: (V0, I, V1)} from the model's trim lines. A range whose step gave
-    no DONE ("trim K nodone": OVR tripped the forced frame, so the tester
-    rejects the part) is left out of the table and added to the list
-    `failed` when one is given; without it, it is an error."""
+def trim_table(res, tag, failed=None, ranges=range(5), points=None):
+    """{k: (V0, I, V1)} from the model's trim lines, which must cover
+    `ranges`. A range whose step gave no DONE ("trim K nodone": OVR tripped
+    the forced frame, so the tester rejects the part) is left out of the
+    table and added to the list `failed` when one is given; without it, it
+    is an error. points, when given, gets {k: (VIN_MAX, VOUT_MAX)} of each
+    range's steps."""
     table, nodone = {}, []
     for r in res:
         if r[0] != tag:
@@ -163,12 +202,17 @@ def trim_table(res, tag, failed=None):
         if not (i_k > 0 and v1 > v0):
             raise ch.SimError("range %d: test reading V0 %g, I %g, V1 %g" % (k, v0, i_k, v1))
         table[k] = (v0, i_k, v1)
+        if points is not None:
+            if len(r) != 7:
+                raise ch.SimError("range %d: trim line without v(iin) and VOUT" % k)
+            points[k] = (float(r[5]), float(r[6]))
     if nodone and failed is None:
         raise ch.SimError("no DONE in the trim of ranges %s" % nodone)
     if failed is not None:
         failed.extend(nodone)
-    if sorted(list(table) + nodone) != list(range(5)):
-        raise ch.SimError("trim read on ranges %s, not 0..4" % sorted(list(table) + nodone))
+    if sorted(list(table) + nodone) != list(ranges):
+        raise ch.SimError("trim read on ranges %s, not %s" % (sorted(list(table) + nodone),
+                                                              list(ranges)))
     return table
 
 
@@ -196,6 +240,67 @@ def read_convn(r, i, table, ck):
     return k, sum(vs) / n, sum(reads) / n
 
 
+def input_of(p, vth):
+    """The sampled input that brings VOUT to vth (ped + gain V + gain_curv
+    V^2 = vth - VRST)."""
+    a, b, cc = p["gain_curv"], p["gain"], p["ped"] - (vth - p["vrst"])
+    v = (-b + math.sqrt(b * b - 4 * a * cc)) / (2 * a) if a else -cc / b
+    if not 1e-3 < v < 20e-3:
+        raise ch.SimError("threshold %g V at the input %g V out of reason" % (vth, v))
+    return v
+
+
+def dc_current(p, k, v):
+    """The sense current that holds the node at v on range k at DC (the
+    bank's table and the bench source's 1 Mohm)."""
+    pts = p["bank"][k]
+    for (v0, i0), (v1, i1) in zip(pts, pts[1:]):
+        if v0 <= v <= v1:
+            return i0 + (i1 - i0) * (v - v0) / (v1 - v0) + v / 1e6
+    raise ch.SimError("range %d: %g V outside the bank's table" % (k, v))
+
+
+# the currents read about each step edge, as factors of the edge: the top of
+# the step below it, the bottom of the step above it, and 2% into that step
+EDGE_AT = (0.995, 1.002, 1.02)
+EDGE_ROUNDS = 10         # bisection: the edge to ln(1.4/0.85) / 2^10, 0.05%
+
+
+def step_edges(p, d, vvp, params):
+    """The fine search's nine step edges at the corner on the noiseless
+    model: the sense current above which the search ends on the step above.
+    Decade edge k = 0..3: R_(k+1) below, R_kh above (R_k frozen at VTHR, its
+    half step taken); half edge k = 0..4: R_kh below, R_k above (VTHF). Each
+    starts from the bank's DC table (the node at the threshold's input),
+    brackets it within -15%..+40% and bisects it on a log scale. The sample
+    sits below the DC node by the charge-sharing dip (~3.5% on R4), and R4's
+    freezing decision judges a node that has been on R4 for one cycle (tau
+    ~1 us): the R4h / R4 edge is 12 to 19% above its DC estimate (tt)."""
+    vr, vf = input_of(p, p["vthr"]), input_of(p, p["vthf"])
+    # (DC estimate, range below, range above)
+    eds = ([(dc_current(p, k, vr), k + 1, HALF + k) for k in range(4)]
+           + [(dc_current(p, k, vf), HALF + k, k) for k in range(5)])
+    lo = [e * 0.85 for e, _, _ in eds]
+    hi = [e * 1.4 for e, _, _ in eds]
+    res = ch.run_model(d, vvp, params, ["convf %.9g" % i for i in lo + hi], "edges0")
+    for n, (e, below, above) in enumerate(eds):
+        if int(res[n][2]) != below or int(res[len(eds) + n][2]) != above:
+            raise ch.SimError("step edge near %g A: read ranges %s and %s, not %d and %d"
+                              % (e, res[n][2], res[len(eds) + n][2], below, above))
+    for m in range(EDGE_ROUNDS):
+        mid = [math.sqrt(a * b) for a, b in zip(lo, hi)]
+        res = ch.run_model(d, vvp, params, ["convf %.9g" % i for i in mid], "edges%d" % (m + 1))
+        for n, (e, below, above) in enumerate(eds):
+            k = int(res[n][2])
+            if k == above:
+                hi[n] = mid[n]
+            elif k == below:
+                lo[n] = mid[n]
+            else:
+                raise ch.SimError("step edge near %g A: range %d read at %g A" % (e, k, mid[n]))
+    return sorted(hi)
+
+
 def main():
     c = ch.corner()
     d = c["dir"]
@@ -206,19 +311,26 @@ def main():
     p = ch.characterise(c)
     params = os.path.join(d, "params.txt")
     ch.write_params(p, params)
-    sigma, _ = ch.noise(c)
+    sigma, _ = ch.noise(c, NR)
     vvp = ch.build_model(d)
+    edges = step_edges(p, d, vvp, params)
+    fine_currents = sorted(CURRENTS + [e * f for e in edges for f in EDGE_AT])
+    with open(os.path.join(d, "trim_edges.csv"), "w") as f:
+        f.write("edge_a\n" + "".join("%.6g\n" % e for e in edges))
+    n_dec, n_fine = len(CURRENTS), len(fine_currents)
 
     # one noiseless part: the formula's own error, c_k's fit, and the sample
     # at 20 nA (the bottom of R4's decade)
-    jobs = ["trim %d" % k for k in range(5)] + ["conv %.6g" % i for i in CURRENTS]
+    jobs = (["trim %d" % k for k in range(NR)] + ["conv %.6g" % i for i in CURRENTS]
+            + ["convf %.6g" % i for i in fine_currents])
     res = ch.run_model(d, vvp, params, jobs, "trim_nonoise")
     failed0 = []
-    table0 = trim_table(res[:5], "trim", failed0)
-    per = {k: [] for k in range(5)}
+    points0 = {}
+    table0 = trim_table(res[:NR], "trim", failed0, range(NR), points0)
+    per = {k: [] for k in range(NR)}
     bottom = {}
-    err0 = []
-    for r, i in zip(res[5:], CURRENTS):
+    err0, err0f = [], []
+    for r, i in zip(res[NR:NR + n_dec], CURRENTS):
         k = int(r[2])
         bottom.setdefault(k, float(r[4]))
         if failed0:
@@ -226,75 +338,125 @@ def main():
         k, vout, ir = read_conv(r, i, table0, ck)
         per[k].append((i, vout))
         err0.append(abs(100 * (ir / i - 1)))
-    if sorted(bottom) != list(range(5)) or CURRENTS[0] != 20e-9 or int(res[5][2]) != 4:
+    if sorted(bottom) != list(range(5)) or CURRENTS[0] != 20e-9 or int(res[NR][2]) != 4:
         raise ch.SimError("the noiseless search read ranges %s, not 0..4 from R4 at 20 nA"
                           % sorted(bottom))
+    # the least sample of each step in the fine search
+    bottom_f = {}
+    for r, i in zip(res[NR + n_dec:], fine_currents):
+        if r[0] != "convf":
+            raise ch.SimError("model results out of order: %s" % " ".join(r))
+        k = int(r[2])
+        bottom_f.setdefault(k, float(r[4]))
+        if failed0:
+            continue
+        k, vout, ir = read_conv(r, i, table0, ck)
+        if k >= HALF:
+            per[k].append((i, vout))
+        err0f.append(abs(100 * (ir / i - 1)))
+    if sorted(bottom_f) != list(range(NR)):
+        raise ch.SimError("the noiseless fine search read ranges %s, not all ten"
+                          % sorted(bottom_f))
     # the bottom of decade k < 4 is the input that brings VOUT to VTHR (the
-    # search freezes range k at or above it): ped + gain V + gain_curv V^2 =
-    # VTHR - VRST; R4's is the sample at 20 nA
-    a, b, cc = p["gain_curv"], p["gain"], p["ped"] - (p["vthr"] - p["vrst"])
-    vthr_in = (-b + math.sqrt(b * b - 4 * a * cc)) / (2 * a) if a else -cc / b
+    # search freezes range k at or above it); R4's is the sample at 20 nA
+    vthr_in = input_of(p, p["vthr"])
     if not 1e-3 < vthr_in < 5e-3:
         raise ch.SimError("threshold at the input %g V out of reason" % vthr_in)
     for k in range(4):
         bottom[k] = vthr_in
 
-    # the seeded parts
-    noise_arg = "+noise_uv=" + ",".join("%.4f" % (1e6 * sigma[k]) for k in range(5))
-    rows, tables = [], {}
+    # the seeded parts: the decades' trim and readings first (their noise
+    # draws as before fine mode), then the half-decade resistors' trim and
+    # the readings in fine mode
+    noise_arg = "+noise_uv=" + ",".join("%.4f" % (1e6 * sigma[k]) for k in range(NR))
+    rows, rows_f, tables = [], [], {}
+    trim_pts = []            # (part, range, v(iin) max, VOUT max)
+    for k in range(NR):
+        if k in points0:
+            trim_pts.append((-1, k) + points0[k])
     nodone = len(failed0)   # trim steps with no DONE, every part
-    points = 0
+    points = points_f = 0
     for q in range(first, first + parts):
         if long_form:
-            jobs = (["trimn %d %d" % (k, N_T) for k in range(5)]
-                    + ["convn %.6g %d" % (i, N_R) for i in CURRENTS])
+            jobs = (["trimn %d %d" % (k, N_T) for k in range(HALF)]
+                    + ["convn %.6g %d" % (i, N_R) for i in CURRENTS]
+                    + ["trimn %d %d" % (k, N_TH) for k in range(HALF, NR)]
+                    + ["convfn %.6g %d" % (i, N_R) for i in fine_currents])
         else:
-            jobs = (["avg %d" % N_T] + ["trim %d" % k for k in range(5)]
-                    + ["avg %d" % N_R] + ["conv %.6g" % i for i in CURRENTS])
+            jobs = (["avg %d" % N_T] + ["trim %d" % k for k in range(HALF)]
+                    + ["avg %d" % N_R] + ["conv %.6g" % i for i in CURRENTS]
+                    + ["avg %d" % N_TH] + ["trim %d" % k for k in range(HALF, NR)]
+                    + ["avg %d" % N_R] + ["convf %.6g" % i for i in fine_currents])
         res = ch.run_model(d, vvp, params, jobs, "trim_part%02d" % q,
                            [noise_arg, "+seed=%d" % seed(q)], timeout=36000)
         res = [r for r in res if r[0] != "avg"]
-        failed = []
-        table = trim_table(res[:5], "trimn" if long_form else "trim", failed)
+        tag = "trimn" if long_form else "trim"
+        res_h = res[HALF + n_dec:]
+        failed, pts = [], {}
+        table = trim_table(res[:HALF], tag, failed, range(HALF), pts)
+        table.update(trim_table(res_h[:HALF], tag, failed, range(HALF, NR), pts))
+        for k in sorted(pts):
+            trim_pts.append((q, k) + pts[k])
         if failed:
             # a trim step with no DONE: the tester rejects the part
             nodone += len(failed)
             continue
         tables[q] = table
-        got = 0
-        for r, i in zip(res[5:], CURRENTS):
-            if long_form:
-                k, vout, ir = read_convn(r, i, table, ck)
-            else:
-                k, vout, ir = read_conv(r, i, table, ck)
+        read_one = read_convn if long_form else read_conv
+        got = got_f = 0
+        for r, i in zip(res[HALF:HALF + n_dec], CURRENTS):
+            k, vout, ir = read_one(r, i, table, ck)
             rows.append((q, i, k, vout, ir, 100 * (ir / i - 1)))
             got += 1
-        if got != len(CURRENTS):
-            raise ch.SimError("part %d read %d currents" % (q, got))
+        for r, i in zip(res_h[HALF:], fine_currents):
+            if r[0] != ("convfn" if long_form else "convf"):
+                raise ch.SimError("part %d: results out of order: %s" % (q, " ".join(r[:3])))
+            k, vout, ir = read_one(r, i, table, ck)
+            rows_f.append((q, i, k, vout, ir, 100 * (ir / i - 1)))
+            got_f += 1
+        if got != len(CURRENTS) or got_f != n_fine:
+            raise ch.SimError("part %d read %d and %d currents" % (q, got, got_f))
         points = got if len(tables) == 1 else min(points, got)
+        points_f = got_f if len(tables) == 1 else min(points_f, got_f)
     read = sorted(tables)
 
     with open(os.path.join(d, "trim.csv"), "w") as f:
         f.write("part,i_a,range,vout_v,i_read_a,err_pct\n")
         for r in rows:
             f.write("%d,%.6g,%d,%.6g,%.6g,%.4g\n" % r)
-    with open(os.path.join(d, "trim_table.csv"), "w") as f:
-        f.write("range,v0_v,i_test_a,v1_v,g_v_per_a,c_per_v\n")
-        for k in range(5 if read else 0):
-            v0, i_k, v1 = tables[read[0]][k]
-            f.write("%d,%.6g,%.6g,%.6g,%.6g,%.6g\n" % (k, v0, i_k, v1, (v1 - v0) / i_k, ck[k]))
-    with open(os.path.join(d, "trim_parts.csv"), "w") as f:
-        f.write("part,seed,range,v0_v,i_test_a,v1_v,g_v_per_a\n")
-        for q in read:
-            for k in range(5):
-                v0, i_k, v1 = tables[q][k]
-                f.write("%d,%d,%d,%.9g,%.6g,%.9g,%.6g\n"
-                        % (q, seed(q), k, v0, i_k, v1, (v1 - v0) / i_k))
+    with open(os.path.join(d, "trim_fine.csv"), "w") as f:
+        f.write("part,i_a,range,vout_v,i_read_a,err_pct\n")
+        for r in rows_f:
+            f.write("%d,%.6g,%d,%.6g,%.6g,%.4g\n" % r)
+    # trim_table.csv, trim_parts.csv and trim_noise.csv hold the decades
+    # (the datasheet reads them); *_half.csv the half-decade resistors
+    for name, rng in (("", range(HALF)), ("_half", range(HALF, NR))):
+        with open(os.path.join(d, "trim_table%s.csv" % name), "w") as f:
+            f.write("range,v0_v,i_test_a,v1_v,g_v_per_a,c_per_v\n")
+            for k in (rng if read else []):
+                v0, i_k, v1 = tables[read[0]][k]
+                f.write("%d,%.6g,%.6g,%.6g,%.6g,%.6g\n" % (k, v0, i_k, v1, (v1 - v0) / i_k, ck[k]))
+        with open(os.path.join(d, "trim_parts%s.csv" % name), "w") as f:
+            f.write("part,seed,range,v0_v,i_test_a,v1_v,g_v_per_a\n")
+            for q in read:
+                for k in rng:
+                    v0, i_k, v1 = tables[q][k]
+                    f.write("%d,%d,%d,%.9g,%.6g,%.9g,%.6g\n"
+                            % (q, seed(q), k, v0, i_k, v1, (v1 - v0) / i_k))
     with open(os.path.join(d, "trim_noise.csv"), "w") as f:
         f.write("range,noise_uv,v_bottom_mv,noise_pct_bottom,n_t,n_r\n")
-        for k in range(5):
+        for k in range(HALF):
             f.write("%d,%.4g,%.5g,%.4g,%d,%d\n" % (k, 1e6 * sigma[k], 1e3 * bottom[k],
                                                    100 * sigma[k] / bottom[k], N_T, N_R))
+    with open(os.path.join(d, "trim_noise_half.csv"), "w") as f:
+        f.write("range,noise_uv,v_bottom_mv,noise_pct_bottom,n_t,n_r\n")
+        for k in range(HALF, NR):
+            f.write("%d,%.4g,%.5g,%.4g,%d,%d\n" % (k, 1e6 * sigma[k], 1e3 * bottom_f[k],
+                                                   100 * sigma[k] / bottom_f[k], N_TH, N_R))
+    with open(os.path.join(d, "trim_points.csv"), "w") as f:
+        f.write("part,range,vin_max_v,vout_max_v\n")
+        for r in trim_pts:
+            f.write("%d,%d,%.6g,%.6g\n" % r)
 
     # a part rejected at test is not read: its figures are not printed, and
     # parts, points and nodone say so (rows trim_parts, trim_points, trim_done)
@@ -322,9 +484,37 @@ def main():
         print("noise_pct_r%d = %.4g" % (k, 100 * sigma[k] / bottom[k]))
     print("n_t = %d" % N_T)
     print("n_r = %d" % N_R)
+    # fine mode: the readings, the half-decade resistors' noise and frames
+    if rows_f:
+        errs = [r[5] for r in rows_f]
+        print("fine_err_pct = %.4g" % max(abs(x) for x in errs))
+        print("fine_err_rms_pct = %.4g" % math.sqrt(sum(x * x for x in errs) / len(errs)))
+        for k in range(NR):
+            e = [abs(r[5]) for r in rows_f if r[2] == k]
+            if e:
+                print("fine_err_r%s_pct = %.4g" % (rname(k), max(e)))
+    if err0f:
+        print("fine_err_nonoise_pct = %.4g" % max(err0f))
+    print("fine_points = %d" % points_f)
+    for k in range(HALF, NR):
+        print("noise_uv_r%s = %.4g" % (rname(k), 1e6 * sigma[k]))
+    for k in range(NR):
+        print("fine_bottom_mv_r%s = %.4g" % (rname(k), 1e3 * bottom_f[k]))
+    for k in range(NR):
+        print("fine_noise_pct_r%s = %.4g" % (rname(k), 100 * sigma[k] / bottom_f[k]))
+    print("n_th = %d" % N_TH)
+    # every trim point's v(iin) and VOUT (PC-3): the noiseless part's on each
+    # range, and the highest over every part
+    for k in range(NR):
+        if k in points0:
+            print("trim_vin_mv_r%s = %.4g" % (rname(k), 1e3 * points0[k][0]))
+            print("trim_vout_v_r%s = %.4g" % (rname(k), points0[k][1]))
+    if trim_pts:
+        print("trim_vin_max_mv = %.4g" % (1e3 * max(r[2] for r in trim_pts)))
+        print("trim_vout_max_v = %.4g" % max(r[3] for r in trim_pts))
     if not failed0:
-        for k in range(5):
-            print("ck_fit_%d = %.5g" % (k, fit_ck(per[k], table0[k])))
+        for k in range(NR):
+            print("ck_fit_%s = %.5g" % (rname(k), fit_ck(per[k], table0[k])))
 
 
 if __name__ == "__main__":

@@ -4,7 +4,8 @@ sukdecade: design review
 The project's one review table. Each finding, from the plan's review (DR-1 to
 DR-10), the second review of the plan (SR-1 to SR-3), the review of the first
 cut (FC-1 to FC-6), the review of the signed-off design (RV-1 to RV-6) and
-the review of the planned changes (PC-1 to PC-4; PC-5 is fine mode's):
+the review of the planned changes (PC-1 to PC-5; PC-3 has a line for the
+refresh and one for fine mode):
 the failing case, its severity, the fix or the reason for none, and the row,
 test or run that covers it. Severity: *high*, a wrong result or a locked row
 missed; *medium*, a budget or a margin lost, or a figure that holds only on a
@@ -165,3 +166,13 @@ in the results (README, each named run) and in ``doc/design-notes.md``.
      - high
      - OVR in a forced frame above R0 selects R0, turns the test source off and holds DONE low until frc changes; the host drops a pair without both DONEs or with VOUT >= VOVR
      - logic bench (trip checks, row logic_checks); rows loadstep_frc_* (forced R4, tm = 00 and 01, steps in cycles 3, 6 and 8, every corner, on transistors); row refresh_dropped
+   * - PC-3 (fine mode)
+     - I_k on R_kh gives 57 to 63 mV at iin at ss_hot, VOUT at the rail: a trim of R_kh with its own decade's current is a clipped point
+     - medium
+     - R_kh is trimmed with the next decade's current I_(k+1) (a forced R_kh selects test decade k + 1); R4h with a sixth decade, I_5 = 10 nA
+     - rows trim_iin_max, trim_vout_max (trim bench prints every trim point's iin and VOUT); rows itest_* over six decades
+   * - PC-5
+     - An overrange on R0h was kept as an R0 result: 300 uA, then a step to 2 mA in cycle 8, read as 1.55 mA (0.98 mA at ss_hot)
+     - high
+     - OVR restarts the frame on every range but plain R0, R0h included; the host's rule 2 discards CODE above R0, or half, with VOUT above VOVR
+     - logic bench (restart checks on R0h and every R_kh); rows loadstep_fine_* (300 uA on R0h, a step to 2 mA in cycles 3, 6 and 8, every corner, on transistors)

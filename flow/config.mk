@@ -25,9 +25,10 @@ export FAST_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # Hold repaired to 0.1 ns above zero at the fast corner
 export HOLD_SLACK_MARGIN = 0.1
 
-# A small die: 203 cells with the taps, 1,911 um2, fill 56% of the 60 um x
-# 60 um core with the trip (PC-4; the flow bench at tt on 8006806; 186 cells
-# and 52% before it); the first run's 40 um x 40 um core stopped global
+# A small die: 263 cells with the taps (46), 2,429 um2, fill 71% of the
+# 60 um x 60 um core with fine mode (issue 14; the flow bench at tt on
+# 9179052); 203 cells and 56% with the trip (PC-4; on 8006806), 186 cells and
+# 52% before it; the first run's 40 um x 40 um core stopped global
 # placement
 export DIE_AREA  = 0 0 80 80
 export CORE_AREA = 10 10 70 70

@@ -10,16 +10,21 @@
 #
 # Floorplan (y up):
 #   top     power row: R1, R0's segments a, b and c, R0, segment d, R2, R3,
-#           R4 (each gate bus over or near its driver), gates down, side by
-#           side 0.6 um apart, each device's end column on the same net as
-#           its neighbour's (the two metal1 strips merge). Each source column
+#           R4 (each gate bus over or near its driver), then R0h..R3h and
+#           R4h's chain of three, gates down, side by side 0.6 um apart,
+#           each device's end column on the same net as its neighbour's (the
+#           two metal1 strips merge; a chain's inner nodes are such merged
+#           strips). Each source column
 #           (vss) and drain column (iin) is a 1.2 um metal1 strip over its
 #           diffusion; a vss strap (bottom half of the row) and an iin strap
 #           (top half) run the whole row on metal2 to metal5, joined by via
 #           arrays. A p-tap strip under the gate buses.
-#   channel P: metal1 tracks for the power gates (g0a..g0d, g0, g1..g4).
-#   row A   R0's select logic and gate drivers; row B: the drivers of
-#           R1..R4 and the NOR4 of the selects. Devices gates down in small
+#   channel P: metal1 tracks for the power gates (g0a..g0d, g0, g1..g4,
+#           g0h..g4h).
+#   row A   R0's select logic (with the NOR5 of sel0h..sel4h) and gate
+#           drivers, the interlock, then the drivers of R0h and R1h; row B:
+#           the drivers of R1..R4, the NOR4 of the selects, and R2h..R4h's.
+#           The power row's straps run on to the longer logic row's end. Devices gates down in small
 #           groups, one group a function (en's inverter, the NOR3, each
 #           segment's drive, ...), each group's PMOS and NMOS side by side
 #           and every other group mirrored, so that like wells meet and few
@@ -38,7 +43,7 @@
 # Pins: vss on the left edge of the power row, iin on its top edge over the
 #   middle of R0 (metal2 of the straps): the scamp sits to the left, and its
 #   S2 vss meets the bank's vss there, at one point (x = 0, the vss strap);
-#   sel0..sel4, en and vdd at the bottom edge on metal3.
+#   sel0..sel4, sel0h..sel4h, en and vdd at the bottom edge on metal3.
 # Units: Magic internal units (0.005 um); U converts from um.
 
 snap internal
@@ -83,10 +88,14 @@ proc readmag {cell} {
     set r [dict create]
     set f [open $cell.mag]
     set lay ""
+    # a .mag file without "magscale 1 2" is in 0.01 um units (Magic writes
+    # it so when every coordinate is on that grid): scale to 0.005 um
+    set k 2
     while {[gets $f line] >= 0} {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> ma mb]} { set k [expr {2 * $ma / $mb}]; continue }
         if {[regexp {^<< (\S+) >>} $line -> lay]} continue
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
-            dict lappend r $lay [list $a $b $c $d]
+            dict lappend r $lay [list [expr {$a*$k}] [expr {$b*$k}] [expr {$c*$k}] [expr {$d*$k}]]
         }
     }
     close $f
@@ -302,8 +311,13 @@ proc grouprow {groups} {
 
 # ---------------------------------------------------------------- power row
 # Devices side by side, gates down, diffusion bottoms at yb; contact columns
-# alternate vss and iin, and each device starts on the net its neighbour
-# ends on, its first column 0.6 um from that one (their metal1 strips merge).
+# alternate the device's two nets (vss and iin, or a node of a series
+# chain), and each device starts on the net its neighbour ends on, its first
+# column 0.6 um from that one (their metal1 strips merge); a device that has
+# no net of its neighbour's last column starts 2 um from it. A column on a
+# chain's inner node is a metal1 strip over its diffusion alone. Such a
+# device ends on a net of the device after it where it can (a chain's inner
+# nodes are joined only by neighbouring columns).
 # Returns the first and last column and the vss columns.
 set HS [U 5.5]   ;# vss strap: yb .. yb+5.5 um; iin strap: yb+6.1 .. yb+12.2 um
 set HI0 [U 6.1]
@@ -312,21 +326,46 @@ proc powerrow {x yb names} {
     global dev geo HS HI0 HT gbus
     set xfirst $x
     set vsscols {}
-    set first 0 ;# 0: the next column is vss
+    set prev vss ;# the net of the last column
+    set i 0
     foreach n $names {
         set d $dev($n)
         set nf [dict get $d nf]
+        set nets [list [dict get $d d] [dict get $d s]]
+        incr i
+        if {[lsearch -exact $nets $prev] >= 0} {
+            set other [lindex $nets [expr {1 - [lsearch -exact $nets $prev]}]]
+            set cn [list $prev $other]
+        } else {
+            set x [expr {$x + [U 1.4]}]
+            set cn $nets
+            # an even number of columns ends on the net it starts with
+            set ncol [expr {$nf + 1}]
+            set last [lindex $cn [expr {($ncol - 1) % 2}]]
+            if {$i < [llength $names]} {
+                set dn $dev([lindex $names $i])
+                if {[lsearch -exact [list [dict get $dn d] [dict get $dn s]] $last] < 0} {
+                    set cn [lreverse $cn]
+                }
+            }
+        }
         set cell [devcell [dict get $d type] [pwidth $d] [dict get $d l] $nf]
         set g $geo($cell)
         set cols [dict get $g cols]
         set ox [expr {$x - [lindex $cols 0 0]}]
         set oy [expr {$yb - [lindex [dict get $g diff] 1]}]
         place $cell $ox $oy
+        if {!$::DRY} { puts "power: $n at [expr {$x/200.0}] um, cols [llength $cols], nets $cn" }
         set dtop [expr {$oy + [lindex [dict get $g diff] 3]}]
-        set k $first
+        set k 0
         foreach c $cols {
             set X [expr {$ox + [lindex $c 0]}]
-            if {$k % 2 == 0} {
+            set net [lindex $cn [expr {$k % 2}]]
+            set prev $net
+            if {$net ne "vss" && $net ne "iin"} {
+                # inner node of a series chain: metal1 over the diffusion
+                bx metal1 [expr {$X-120}] $yb [expr {$X+120}] $dtop
+            } elseif {$net eq "vss"} {
                 # vss column: metal1 over the diffusion, via1 up to the strap
                 bx metal1 [expr {$X-120}] $yb [expr {$X+120}] $dtop
                 bx via1 [expr {$X-114}] [expr {$yb+6}] [expr {$X+114}] [expr {min($dtop, $yb+$HS)-6}]
@@ -338,7 +377,6 @@ proc powerrow {x yb names} {
             }
             incr k
         }
-        set first [expr {($k - 1) % 2}]
         # gate bus: metal1 along the gate contacts, 0.6 um tall (its stub's
         # via 0.45 um under the vss strap: wide-metal2 spacing)
         set gs [dict get $g gates]
@@ -364,24 +402,34 @@ foreach n $devs {
 }
 load bank_h
 
-set PNAMES {XR1 XR0A XR0B XR0C XR0 XR0D XR2 XR3 XR4}
+set PNAMES {XR1 XR0A XR0B XR0C XR0 XR0D XR2 XR3 XR4 XR0H XR1H XR2H XR3H XR4HA XR4HB XR4HC}
 # power row: R1, then R0's segments a, b and c, R0, segment d, R2, R3, R4,
-# so that each gate bus lies over or near its driver
+# so that each gate bus lies over or near its driver; then the half-decades
+# R0h..R3h and R4h's chain of three (iin, r4h1, r4h2, vss: R3h ends on iin
+# since R0 has 47 fingers), right of R0 so
+# that R0's wiring is as before
 # row A: the delay of R0's fall; segments a and b; the select (en's
 # inverter, the NOR3, the buffers); segments c, d and e; the interlock
 # r0ok. A group is a few devices, so that the nets that cross from its PMOS
 # to its NMOS are few.
 set AGROUPS [list \
-    {{XPD0 XPE0} {XND0 XCD0 XNE0}} \
+    {{XPD0 XPE0} {XNH0 XND0 XCD0 XNE0}} \
     {{XPA0A XPA0B XPXA} {XNXA XNA0A XNA0B}} \
     {{XPB0A XPB0B XPXB} {XNXB XNB0A XNB0B}} \
     {{XPEN} {XNEN}} \
-    {{XPN1 XPN2 XPN3} {XNN3 XNN2 XNN1}} \
+    {{XPQ1 XPQ2 XPQ3 XPQ4 XPQ5} {XNQ5 XNQ4 XNQ3 XNQ2 XNQ1}} \
+    {{XPN1 XPN2 XPN3 XPN4} {XNN4 XNN3 XNN2 XNN1}} \
     {{XPB1 XPB2} {XNB1 XNB2}} \
     {{XPC0A XPC0B XPXC} {XNXC XNC0A XNC0B}} \
     {{XPD0A XPD0B XPXD} {XNXD XND0A XND0B}} \
     {{XPE0A XPE0B XPXH XPF0A XPF0B} {XNXH XNG0A XNG0B}} \
-    {{XPK1 XPK2 XCK} {XNK1 XNK2}}]
+    {{XPK1 XPK2 XPK3 XPK4 XCK} {XNK1 XNK2 XNK3 XNK4}} \
+    {{XPS0HA XPS0HB XPB0H} {XNB0H XNS0HA XNS0HB}} \
+    {{XPD0H XPE0H} {XNH0H XND0H XCD0H XNE0H}} \
+    {{XPG0HA XPXHH XPF0HA XPF0HB} {XNXHH XNG0HA XNG0HB}} \
+    {{XPS1HA XPS1HB} {XNS1HA XNS1HB}} \
+    {{XPD1H XPE1H} {XNH1H XND1H XCD1H XNE1H}} \
+    {{XPG1HA XPG1HB} {XNG1HA XNG1HB}}]
 # row B: the drivers of R1..R4, each as its NAND of sel and en, its delay,
 # and its output NAND; the NOR4 of sel1..sel4 in the middle, among the
 # selects' other loads
@@ -391,6 +439,12 @@ foreach k {1 2 3 4} {
     lappend BGROUPS [list [list XPD$k XPE$k] [list XNH$k XND$k XCD$k XNE$k]]
     lappend BGROUPS [list [list XPG${k}A XPG${k}B] [list XNG${k}A XNG${k}B]]
     if {$k == 2} { lappend BGROUPS {{XPO1 XPO2 XPO3 XPO4} {XNO4 XNO3 XNO2 XNO1}} }
+}
+# then R2h..R4h's, as R1..R4's (R1h's at the end of row A)
+foreach k {2 3 4} {
+    lappend BGROUPS [list [list XPS${k}HA XPS${k}HB] [list XNS${k}HA XNS${k}HB]]
+    lappend BGROUPS [list [list XPD${k}H XPE${k}H] [list XNH${k}H XND${k}H XCD${k}H XNE${k}H]]
+    lappend BGROUPS [list [list XPG${k}HA XPG${k}HB] [list XNG${k}HA XNG${k}HB]]
 }
 set ANAMES [grouprow $AGROUPS]
 set BNAMES [grouprow $BGROUPS]
@@ -411,7 +465,10 @@ set DRY 0
 set pxl [expr {$pxa - [U 0.6]}]
 set pxr [expr {$pxb + [U 0.6]}]
 set xend [expr {max($axr, $bxr)}]
-if {$xend > $pxr} { error "the logic rows run past the power row" }
+# the logic rows may run past the power row: its straps (and the vss plate
+# over the rows) then go on to their end
+puts "bank: rows A [expr {$axr/200.0}] um, B [expr {$bxr/200.0}] um, power devices [expr {$pxr/200.0}] um"
+if {$xend + [U 0.6] > $pxr} { set pxr [expr {$xend + [U 0.6]}] }
 
 # ---------------------------------------------------------------- channels
 # Left-edge packing: each net's span in the channel (its stubs and its riser)
@@ -457,7 +514,7 @@ proc packtracks {ch st} {
 # its stubs, then moved to where the channels need the fewest tracks. A
 # power gate's stub on its bus is then put over its riser where the bus
 # reaches.
-set PINS {sel0 sel1 sel2 sel3 sel4 en}
+set PINS {sel0 sel1 sel2 sel3 sel4 sel0h sel1h sel2h sel3h sel4h en}
 set CHANS {P A B}
 set xstubs [concat $ast $bst]
 foreach b $gbus {
@@ -675,6 +732,11 @@ foreach key [array names track] {
     }
     set xs [lsort -integer $xs]
     bx metal1 [expr {[lindex $xs 0]-32}] [expr {$yt-17}] [expr {[lindex $xs end]+32}] [expr {$yt+17}]
+    # two pads of the net on its track closer than 0.14 um + their width
+    # would leave a notch in the metal1 between them: fill it
+    foreach xa [lrange $xs 0 end-1] xb [lrange $xs 1 end] {
+        if {$xb - $xa < 100} { bx metal1 $xa [expr {$yt-26}] $xb [expr {$yt+26}] }
+    }
 }
 # risers: from their top landing to their bottom one, pins to the bottom
 # edge; vss's lands on the metal4 plate through via3 at each landing
@@ -775,8 +837,8 @@ foreach p $PINS {
     incr i
 }
 set X $riser(vdd)
-pin vdd metal3 [expr {$X-40}] [expr {$ybottom-40}] [expr {$X+40}] [expr {$ybottom+40}] 8
-pin vss metal2 0 20 [U 1.0] [expr {$HS - 20}] 9
+pin vdd metal3 [expr {$X-40}] [expr {$ybottom-40}] [expr {$X+40}] [expr {$ybottom+40}] $i
+pin vss metal2 0 20 [U 1.0] [expr {$HS - 20}] [expr {$i + 1}]
 foreach b $gbus {
     lassign $b net x1 x2 y1 y2
     box values $x1 $y1 [expr {$x1 + 60}] $y2

@@ -195,6 +195,8 @@ set ycz [expr {$CY0 - 10.55}]
 set ycv [expr {$CY0 + $CPY + 10.45}]
 set XRZ [expr {$CX0 + $CPX + 14.0}]
 set YRZ [expr {$CY0 + 4.0}]
+# Rz's contact heads from its centre: L/2 + 1 um (L = 9 um)
+set RZH 5.5
 
 # ---- the device stack ----
 set GNN 0.4
@@ -567,7 +569,7 @@ set YTOP [expr {max($YVL + 0.25, $ycv + 0.5)}]
 tap a 1.7
 tap vout [uy 3]
 tap vout $ycv
-tap n1 [expr {$YRZ + 4.5}]
+tap n1 [expr {$YRZ + $RZH}]
 tap vss [uy 0]
 tap vss [expr {$ygx - 2.0}]
 tap vss 0.75
@@ -737,14 +739,16 @@ R metal4 [expr {$CX0-6.0}] [expr {$ycz-0.2}] [expr {$XRZ+0.3}] [expr {$ycz+0.2}]
 R metal4 [expr {$CX0+10.1}] [expr {$ycv-0.2}] [expr {$CX0+$CPX+10.5}] [expr {$ycv+0.2}]
 toTrunkM4 vout [expr {$CX0+$CPX+10.3}] $ycv
 # Rz east of Cc: cz at the bottom (down to cz's line), n1 at the top
-mkdev dev_rz sky130_fd_pr__res_high_po_0p69 {l 7 guard 0}
+# (L = 9 um, heads 5.5 um either side of its centre: the phase margin with
+# the third comparator on vout at the crossings, spice/scamp.spice)
+mkdev dev_rz sky130_fd_pr__res_high_po_0p69 {l 9 guard 0}
 place dev_rz $XRZ $YRZ
-foreach {yy net} [list [expr {$YRZ-4.5}] cz [expr {$YRZ+4.5}] n1] {
+foreach {yy net} [list [expr {$YRZ-$RZH}] cz [expr {$YRZ+$RZH}] n1] {
     R metal1 [expr {$XRZ-0.3}] [expr {$yy-0.45}] [expr {$XRZ+0.3}] [expr {$yy+0.45}]
     stack14 $XRZ $yy
 }
-R metal4 [expr {$XRZ-0.3}] [expr {$ycz-0.2}] [expr {$XRZ+0.3}] [expr {$YRZ-4.5}]
-toTrunkM4 n1 $XRZ [expr {$YRZ+4.5}]
+R metal4 [expr {$XRZ-0.3}] [expr {$ycz-0.2}] [expr {$XRZ+0.3}] [expr {$YRZ-$RZH}]
+toTrunkM4 n1 $XRZ [expr {$YRZ+$RZH}]
 
 # ---- the bias resistors under the channel ----
 # (no guard ring; the substrate is tapped by the rows' rings). RB lies

@@ -8,17 +8,24 @@ $SIGNOFF_NETLIST (the listed blocks, the drawn ones extracted), and writes no
 cache. Every failed simulation raises SimError, and the bench exits non-zero.
 
 Runs, each one ngspice deck with one thread:
-  blocks_dc   bank + itest + scamp at DC: the bank's I(V) on each range (the
-              off devices' leakage and the off test source included), the test
-              source's current into iin (tm = 01) and into the itest pin held
-              at 0 V (tm = 10) for each decade; then AC at iin: the input
-              node's capacitance in phase 2 (Cs off iin) and in phase 1 (Cs on)
-  phases      bias + clkgen + scamp (+ both comparators as VOUT's load) on the
+  blocks_dc   bank + itest + scamp at DC: the bank's I(V) on each of its ten
+              ranges, R0..R4 and R0h..R4h (the off devices' leakage and the
+              off test source included), the test source's current into iin
+              (tm = 01) and into the itest pin held at 0 V (tm = 10) for each
+              of its six decades; then AC at iin: the input node's
+              capacitance in phase 2 (Cs off iin) and in phase 1 (Cs on)
+  phases      bias + clkgen + scamp (+ the three comparators as VOUT's load) on the
               real clock, iin an ideal source stepped in each phase 2: clkgen's
               edges after clk, and VOUT at the end of phase 2 against the
               sampled V_IN (pedestal, gain, curvature, top rail)
-  noise       (the trim bench only: noise()) one conversion's input-referred
-              noise on each range, the estimate of benches/noise.sp
+  noise       (the trim and refresh benches: noise()) one conversion's
+              input-referred noise on each range, the estimate of
+              benches/noise.sp (the trim bench's on all ten)
+
+Ranges are numbered 0..9 here and in the model's files: 0..4 the decades
+R0..R4, 5 + k the half-decade resistor R_kh = sqrt(10) R_k (fine mode).
+Test decades 0..5: I_k = 1 mA / 10^k; R_k is trimmed with I_k, R_kh with
+I_(k+1) (PC-3).
 """
 
 import os
@@ -32,6 +39,9 @@ V_COARSE = [0.1 + i * 0.2 for i in range(0, 9)]           # 0.1 .. 1.7 V
 # scamp transfer: V_IN levels, one a cycle (the first cycle warms up)
 SCAMP_LEVELS = [0.0, 0.0, 2.5e-3, 10e-3, 25e-3, 45e-3, 0.2]
 TCLK = 4e-6
+NR = 10        # ranges: R0..R4, then R0h..R4h
+ND = 6         # test decades: 1 mA .. 10 nA
+VTHF = 0.39    # fine mode's half-step threshold (VRST + 190 mV)
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
@@ -145,6 +155,14 @@ def fields(lines, tag):
 
 
 BLOCKS_NET = """
+* A 1e14 ohm shunt on every node: the off half-decade chain R4h (its two
+* inner nodes between off devices) and the 10 nA decade's off legs left the
+* Jacobian near-singular, and every point of every sweep fell to dynamic gmin
+* stepping (tt: 265 s for one range's 25 points against 8 s with the shunt,
+* scratch rerun of this deck). At 60 mV the shunt passes 0.6 fA, and it moved
+* R4h's current at 25 mV by 5e-7 of itself, R1's not at all, and the 10 nA
+* decade into iin by 2e-5 of itself (tt, the same scratch runs).
+.options rshunt=1e14
 * ---- force: supply, bias reference, logic levels as DC sources ----
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 10u
@@ -155,11 +173,17 @@ Vs1 s1 0 0
 Vs2 s2 0 0
 Vs3 s3 0 0
 Vs4 s4 0 0
+Vs5 s5 0 0
+Vs6 s6 0 0
+Vs7 s7 0 0
+Vs8 s8 0 0
+Vs9 s9 0 0
 Vd0 d0 0 0
 Vd1 d1 0 0
 Vd2 d2 0 0
 Vd3 d3 0 0
 Vd4 d4 0 0
+Vd5 d5 0 0
 Vtoin toin 0 0
 Vtopin topin 0 0
 * scamp in phase 2 (S1 off iin) unless altered
@@ -175,10 +199,11 @@ Vti iin iti 0
 Vpin pin 0 0
 Cout vout 0 1p
 * ---- DUT ----
-Xbank ibk s0 s1 s2 s3 s4 en vdd 0 bank
+* s0..s4 select R0..R4, s5..s9 R0h..R4h
+Xbank ibk s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 en vdd 0 bank
 * the test source's own en: low while the bank is swept (below)
 Veni eni 0 0
-Xitest iti pin ib_it d0 d1 d2 d3 d4 toin topin eni vdd 0 itest
+Xitest iti pin ib_it d0 d1 d2 d3 d4 d5 toin topin eni vdd 0 itest
 {amp}
 """
 
@@ -188,14 +213,14 @@ def blocks_deck(vdd):
     iin."""
     v = repr(vdd)
 
-    def only(prefix, k):
+    def only(prefix, k, n=NR):
         return "".join("alter %s%d dc = %s\n" % (prefix, j, v if j == k else "0")
-                       for j in range(5))
+                       for j in range(n))
 
     # an operating point first: without it the first sweep's first point
     # (R0 at 0 V) read -4 uA at ss_cold, an unsettled solution
     ctl = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op"]
-    for k in range(5):
+    for k in range(NR):
         # the bank's I(V) on range k, test source off
         ctl += [only("Vs", k).rstrip(),
                 "dc Vf 0 0.06 0.0025", "wrdata bankdc_a%d.txt i(Vbk)" % k,
@@ -207,10 +232,10 @@ def blocks_deck(vdd):
     # needed gmin stepping at ff, 27 C (its off chains float there), which
     # took 7 to 19 minutes a deck (doc/design-notes.md, "The refresh")
     ctl += ["alter Veni dc = %s" % v]
-    for k in range(5):
-        # decade k on forced range k: tm = 01 into iin at 0 and 25 mV,
-        # tm = 10 into the pin at 0 V
-        ctl += [only("Vs", k).rstrip(), only("Vd", k).rstrip(),
+    for k in range(ND):
+        # decade k on the range it trims (R_k; decade 5, 10 nA, on R4h):
+        # tm = 01 into iin at 0 and 25 mV, tm = 10 into the pin at 0 V
+        ctl += [only("Vs", k if k < 5 else 9).rstrip(), only("Vd", k, ND).rstrip(),
                 "alter Vtoin dc = %s" % v, "alter Vtopin dc = 0",
                 "dc Vf 0 0.025 0.025",
                 "let it = -i(Vti)", "let a = it[0]", "let b = it[1]",
@@ -221,7 +246,7 @@ def blocks_deck(vdd):
                 'echo "ch:itpin %d $&a $&b"' % k]
     # input-node capacitance on R4 at 10 mV: phase 2 (Cs off iin), then
     # phase 1 (S1 on, x held by the OTA through S3)
-    ctl += ["alter Vtopin dc = 0", only("Vd", -1).rstrip(), only("Vs", 4).rstrip(),
+    ctl += ["alter Vtopin dc = 0", only("Vd", -1, ND).rstrip(), only("Vs", 4).rstrip(),
             "alter Vf dc = 0.01",
             "ac lin 1 1Meg 1Meg", "let c2 = -imag(i(Vf)) / (2*pi*1e6)",
             'echo "ch:cnode2 $&c2"',
@@ -255,6 +280,7 @@ Vclk clk 0 PULSE(0 {vdd} 0 2n 2n 1998n 4u)
 Vrst vrst 0 0.2
 Vthr vthr 0 0.26
 Vovr vovr 0 1.15
+Vthf vthf 0 %g
 Vin iin 0 PWL(%s)
 Cout vout 0 1p
 * ---- DUT: the phases from clkgen, VOUT loaded as on the chip ----
@@ -262,6 +288,7 @@ Xclkg clk ib_clk p1 p1e p2 strb lclk vdd 0 clkgen
 Xamp iin vout vrst p1 p1e p2 ib_ota vdd 0 scamp
 Xcmpa vout vthr strb cmpq vdd 0 cmp
 Xcmpb vout vovr strb ovrq vdd 0 cmpn
+Xcmpf vout vthf strb cmpfq vdd 0 cmp
 * Gear, as the model bench's transistor runs (the trapezoidal rule moved
 * VOUT by 0.4 mV here)
 .options klu method=gear
@@ -291,7 +318,7 @@ let vo = v(vout)
 %s
 echo "ch:end"
 .endc
-""" % (" ".join(pwl), tstop, "\n".join(
+""" % (VTHF, " ".join(pwl), tstop, "\n".join(
         "let ic = mean(time lt %g) * n - 1\nlet vx = vo[ic]\necho \"ch:vout %d $&vx\""
         % (m * TCLK - 1e-9, m) for m in range(1, len(SCAMP_LEVELS) + 1)))
 
@@ -299,10 +326,11 @@ echo "ch:end"
 def characterise(c):
     """Run the two characterisation decks at corner c; return a dict."""
     vdd = c["vdd"]
-    p = {"corner": c["name"], "vdd": vdd, "vrst": 0.2, "vthr": 0.26, "vovr": 1.15}
+    p = {"corner": c["name"], "vdd": vdd, "vrst": 0.2, "vthr": 0.26, "vovr": 1.15,
+         "vthf": VTHF}
     lines = run_deck(c, "blocks_dc", blocks_deck(vdd))
     bank = {}
-    for k in range(5):
+    for k in range(NR):
         # i(Vbk) is the current from iin into the bank
         pts = sorted(read_wrdata(os.path.join(c["dir"], "bankdc_a%d.txt" % k)) +
                      read_wrdata(os.path.join(c["dir"], "bankdc_b%d.txt" % k)))
@@ -315,7 +343,7 @@ def characterise(c):
     # one source, steered: into iin and into the pin it must agree within
     # 1% (the architecture's transfer budget is 0.1%), and the pin's current
     # must not move with iin; else the DC solution is not to be trusted
-    for k in range(5):
+    for k in range(ND):
         a, b = p["it_in"].get(k, (0, 0)), p["it_pin"].get(k, (0, 0))
         if not (b[0] > 0 and abs(a[0] / b[0] - 1) < 0.01 and abs(b[1] / b[0] - 1) < 0.01):
             raise SimError("test source decade %d: %g A into iin, %g and %g A into "
@@ -379,7 +407,7 @@ def write_params(p, path):
         f.write("corner_%s 0\n" % p["corner"])
         for name, val in [
             ("vdd", p["vdd"]), ("vrst", p["vrst"]), ("vthr", p["vthr"]),
-            ("vovr", p["vovr"]), ("vout_max", p["vout_max"]),
+            ("vovr", p["vovr"]), ("vthf", p["vthf"]), ("vout_max", p["vout_max"]),
             ("c_node", p["c_node"]), ("c_share", p["c_share"]),
             ("ped", p["ped"]), ("gain", p["gain"]), ("gain_curv", p["gain_curv"]),
             ("t_strb_rise", e["strb"][0]), ("t_strb_fall", e["strb"][1]),
@@ -388,14 +416,14 @@ def write_params(p, path):
             ("t_p2_fall", e["p2"][1]), ("t_p2_rise", e["p2"][0]),
             ("t_p1_rise", e["p1"][0]), ("t_p1_fall", e["p1"][1])]:
             f.write("%s %.9g\n" % (name, val))
-        for k in range(5):
+        for k in range(ND):
             f.write("it_in%d %.9g %.9g\n" % (k, p["it_in"][k][0], p["it_in"][k][1]))
             f.write("it_pin%d %.9g\n" % (k, p["it_pin"][k][0]))
         n = len(p["bank"][0])
         f.write("bank_points %d\n" % n)
         for j in range(n):
             f.write("%.9g" % p["bank"][0][j][0])
-            for k in range(5):
+            for k in range(NR):
                 f.write(" %.9g" % p["bank"][k][j][1])
             f.write("\n")
 
@@ -403,7 +431,8 @@ def write_params(p, path):
 # ---- one conversion's input-referred noise on each range ----
 #
 # The estimate of benches/noise.sp (read its header), on each range k instead
-# of R4 alone. The amplifier samples, so three .noise runs on static copies
+# of R4 alone (the decades, or all ten ranges: R_kh with the sense current at
+# the bottom of its step, the same 20 nA x 10^(4-k), 7.9 mV on R_kh). The amplifier samples, so three .noise runs on static copies
 # of the circuit, each integrated from 1 Hz to 10 GHz (all of it aliases
 # into the sample), are added as uncorrelated powers:
 #   run 1 (each k)  phase 1 (S1, S3 closed), the bank on range k, the bench
@@ -437,13 +466,18 @@ Vs1 s1 0 0
 Vs2 s2 0 0
 Vs3 s3 0 0
 Vs4 s4 0 0
+Vs5 s5 0 0
+Vs6 s6 0 0
+Vs7 s7 0 0
+Vs8 s8 0 0
+Vs9 s9 0 0
 Iib1 ib1 0 10u
 Iib2 ib2 0 10u
 * run 1: phase 1 on the bank's range k, the bench source on iin
 Isig 0 iin {isig}
 Rsrc iin 0 1meg
 Csrc iin 0 5p
-Xbank iin s0 s1 s2 s3 s4 on vdd 0 bank
+Xbank iin s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 on vdd 0 bank
 Xs1 iin out1 vrst on on 0 ib1 vdd 0 scamp
 Cl1 out1 0 1.03p
 Bq1 q1 0 V = v(xs1.a) - v(xs1.x) + (v(out1) - v(xs1.x)) / 24 - cpr * v(xs1.x)
@@ -478,7 +512,7 @@ def scamp_ota_text(netlist):
     return "* scamp_ota, from spice/scamp.spice (the flat extraction has none)\n" + body
 
 
-def noise_deck(vdd, ota):
+def noise_deck(vdd, ota, nr):
     v = repr(vdd)
     ctl = [".control", "set num_threads=1", "op",
            # Cp/Cs from the phase-2 gain from vrst
@@ -488,10 +522,10 @@ def noise_deck(vdd, ota):
            "noise v(out2) Vrst dec 20 1 10G", "setplot noise2",
            "let n2 = onoise_total", 'echo "ch:amp $&n2"']
     plot = 2
-    for k in range(5):
+    for k in range(nr):
         plot += 2
-        ctl += ["alter Vs%d dc = %s" % (j, v if j == k else "0") for j in range(5)]
-        ctl += ["alter Isig dc = %g" % (20e-9 * 10 ** (4 - k)),
+        ctl += ["alter Vs%d dc = %s" % (j, v if j == k else "0") for j in range(NR)]
+        ctl += ["alter Isig dc = %g" % (20e-9 * 10 ** (4 - k % 5)),
                 "noise v(q1) Vrst dec 20 1 10G", "setplot noise%d" % plot,
                 "let n1 = onoise_total", 'echo "ch:run1 %d $&n1"' % k]
     ctl += ['echo "ch:end"', ".endc"]
@@ -499,21 +533,22 @@ def noise_deck(vdd, ota):
             + "\n".join(ctl) + "\n")
 
 
-def noise(c):
-    """One conversion's input-referred rms noise (V) on each range k at the
-    corner: {k: sigma_k}, and the parts {k: (q1_k, amp)}."""
-    lines = run_deck(c, "noise", noise_deck(c["vdd"], scamp_ota_text(c["netlist"])))
+def noise(c, nr=5):
+    """One conversion's input-referred rms noise (V) on each range k < nr at
+    the corner (nr = 5: the decades; NR: the ten ranges): {k: sigma_k}, and
+    the parts {k: (q1_k, amp)}."""
+    lines = run_deck(c, "noise", noise_deck(c["vdd"], scamp_ota_text(c["netlist"]), nr))
     (cpr,), = fields(lines, "cpr")
     (amp,), = fields(lines, "amp")
     run1 = {int(r[0]): r[1] for r in fields(lines, "run1")}
-    if sorted(run1) != list(range(5)):
-        raise SimError("noise: run 1 read on ranges %s, not 0..4" % sorted(run1))
+    if sorted(run1) != list(range(nr)):
+        raise SimError("noise: run 1 read on ranges %s, not 0..%d" % (sorted(run1), nr - 1))
     # Cp is the OTA's input and x's strays: a few % of Cs
     if not (0 <= cpr < 0.5):
         raise SimError("noise: Cp/Cs = %g out of reason" % cpr)
     a = amp / 24
     sig, parts = {}, {}
-    for k in range(5):
+    for k in range(nr):
         if not (1e-6 < run1[k] < 1e-3 and 1e-7 < a < 1e-3):
             raise SimError("noise: range %d: %g V stored, %g V amplified, out of reason"
                            % (k, run1[k], a))
@@ -552,7 +587,8 @@ def run_model(d, vvp, params, jobs, name, plusargs=(), timeout=1800):
     if p.returncode != 0 or "rnm_tb: end" not in lines:
         raise SimError("%s: the model run failed, see %s.log" % (name, name))
     res = [l.split() for l in lines
-           if l.split() and l.split()[0] in ("conv", "force", "forcet", "trim", "avg", "convn", "trimn")]
+           if l.split() and l.split()[0] in ("conv", "convf", "force", "forcet", "trim", "avg",
+                                             "convn", "convfn", "trimn")]
     if len(res) != len(jobs):
         raise SimError("%s: %d results for %d jobs" % (name, len(res), len(jobs)))
     return res

@@ -8,12 +8,15 @@
 //                C = C_src + C_node + C_share  (phase 1: S1 puts Cs on iin)
 //     I_k(v)     the bank's DC current on range k, tabulated from the
 //                transistors (the off devices' leakage and the off test
-//                source included), linear between the table's points; R0
-//                when en = 0 or no sel is high
+//                source included), linear between the table's points; ten
+//                ranges: k = 0..4 the decades R0..R4 (sel), k = 5..9 the
+//                half-decade resistors R0h..R4h (selh, fine mode); R0
+//                when en = 0 or no sel or selh line is high
 //     R_src, C_src  the specification's bench source: 1 Mohm || 5 pF
 //     C_node     the extracted input node (bank drains, S1, itest), AC
 //     C_share    what phase 1 adds (Cs through S1, x held by the OTA)
-//     i_test     the test source's current into iin (tm = 01), linear in v
+//     i_test     the test source's current into iin (tm = 01), linear in v;
+//                six decades (dsel[5:0]: 1 mA .. 10 nA)
 //   p1 rising    Cs, emptied to vss in phase 2, joins iin: charge sharing
 //                v <- v (C_src + C_node) / (C_src + C_node + C_share)
 //   p1e falling  S3 opens: the sample V_S = v + e (bottom-plate sampling),
@@ -23,17 +26,18 @@
 //                loss) and curvature, all from the amplifier on clkgen's
 //                phases, read at the end of phase 2
 //   p1e rising   VOUT = VRST + ped (reset)
-//   strb rising  CMP = VOUT > VTHR, OVR = VOUT > VOVR
+//   strb rising  CMP = VOUT > VTHR, OVR = VOUT > VOVR, CMPF = VOUT > VTHF
 //   clkgen       every edge after clk rising (or falling) by the delays that
 //                the transistor clkgen shows at the corner
 //   itest pin    the current that the tester's 0 V ammeter reads, tm = 10
 //
 // Noise: each sample carries e = noise_scale x sigma_k x z, z a standard
 // normal draw ($dist_normal on the seed), sigma_k the input-referred rms of
-// one conversion on the range k that is on (+noise_uv=s0,s1,s2,s3,s4 in uV:
-// sampled kT/C and the OTA noise stored in phase 1, the OTA in phase 2, from
-// .noise at the corner), and the seed +seed=N (one a part). Without
-// +noise_uv the model is noiseless. noise_scale (1 unless the bench sets
+// one conversion on the range k that is on (+noise_uv=s0,...,s4 in uV for
+// the decades, or s0,...,s9 for all ten ranges: sampled kT/C and the OTA
+// noise stored in phase 1, the OTA in phase 2, from .noise at the corner),
+// and the seed +seed=N (one a part). Without +noise_uv the model is
+// noiseless; with five values, a sample on R_kh ends the run with exit 1. noise_scale (1 unless the bench sets
 // it) lets one sample stand for the mean of N frames: 1/sqrt(N).
 //
 // The input node is integrated exactly: I_k, i_test and the source are
@@ -57,23 +61,27 @@ module sukdecade_rnm #(
     input  logic       en,
     input  logic [1:0] tm,
     input  logic [2:0] frc,
+    input  logic       frc3,      // with frc = 0..4: force R_kh
     output real        vout,      // V
     output real        v_iin,     // the input node, V (after each advance)
     output real        v_hi,      // its highest value over the last advance, V
     output real        v_sample,  // the last sample V_S, V
     output real        i_itest,   // current into the itest pin (0 V), A
     output logic [4:0] code,
+    output logic       half,      // the last conversion's range was R_kh
     output logic       done
 );
   // ---- parameters at the corner (read from the file +params=FILE) ----
-  real vdd, vrst, vthr, vovr, vout_max;
+  real vdd, vrst, vthr, vovr, vthf, vout_max;
   real c_node, c_share, ped, gain, gain_curv;
   real t_strb_rise, t_strb_fall, t_lclk_rise, t_lclk_fall;
   real t_p1e_rise, t_p1e_fall, t_p2_fall, t_p2_rise, t_p1_rise, t_p1_fall;
-  real it_in0[0:4], it_in25[0:4], it_pin[0:4];
+  localparam int NR = 10;   // ranges: R0..R4, R0h..R4h
+  localparam int ND = 6;    // test decades
+  real it_in0[0:ND-1], it_in25[0:ND-1], it_pin[0:ND-1];
   localparam int NB = 64;
   real bv[0:NB-1];          // bank table: node voltage
-  real bi[0:4][0:NB-1];     // and current into range k
+  real bi[0:NR-1][0:NB-1];  // and current into range k
   int nb;
 
   `define RD(name) n = $fscanf(fd, "%s %f", key, x); \
@@ -83,7 +91,7 @@ module sukdecade_rnm #(
   task automatic read_params;
     string fname, key;
     int fd, n, k, j;
-    real x, i0, i1, i2, i3, i4;
+    real x, ik;
     if (!$value$plusargs("params=%s", fname)) begin
       $display("rnm: no +params=FILE"); $finish_and_return(1);
     end
@@ -92,12 +100,12 @@ module sukdecade_rnm #(
       $display("rnm: cannot open %s", fname); $finish_and_return(1);
     end
     n = $fscanf(fd, "%s %f", key, x);  // corner_NAME 0
-    `RD(vdd) `RD(vrst) `RD(vthr) `RD(vovr) `RD(vout_max)
+    `RD(vdd) `RD(vrst) `RD(vthr) `RD(vovr) `RD(vthf) `RD(vout_max)
     `RD(c_node) `RD(c_share) `RD(ped) `RD(gain) `RD(gain_curv)
     `RD(t_strb_rise) `RD(t_strb_fall) `RD(t_lclk_rise) `RD(t_lclk_fall)
     `RD(t_p1e_rise) `RD(t_p1e_fall) `RD(t_p2_fall) `RD(t_p2_rise)
     `RD(t_p1_rise) `RD(t_p1_fall)
-    for (k = 0; k < 5; k++) begin
+    for (k = 0; k < ND; k++) begin
       n = $fscanf(fd, "%s %f %f", key, it_in0[k], it_in25[k]);
       if (n != 3) begin $display("rnm: it_in%0d unread", k); $finish_and_return(1); end
       n = $fscanf(fd, "%s %f", key, it_pin[k]);
@@ -108,10 +116,14 @@ module sukdecade_rnm #(
       $display("rnm: bank table unread"); $finish_and_return(1);
     end
     for (j = 0; j < nb; j++) begin
-      n = $fscanf(fd, "%f %f %f %f %f %f", x, i0, i1, i2, i3, i4);
-      if (n != 6) begin $display("rnm: bank row %0d unread", j); $finish_and_return(1); end
+      n = $fscanf(fd, "%f", x);
+      if (n != 1) begin $display("rnm: bank row %0d unread", j); $finish_and_return(1); end
       bv[j] = x;
-      bi[0][j] = i0; bi[1][j] = i1; bi[2][j] = i2; bi[3][j] = i3; bi[4][j] = i4;
+      for (k = 0; k < NR; k++) begin
+        n = $fscanf(fd, "%f", ik);
+        if (n != 1) begin $display("rnm: bank row %0d, range %0d unread", j, k); $finish_and_return(1); end
+        bi[k][j] = ik;
+      end
     end
     $fclose(fd);
   endtask
@@ -139,21 +151,25 @@ module sukdecade_rnm #(
   end
 
   // ---- the logic, as on the chip ----
-  logic cmp = 0, ovr = 0;
-  logic [4:0] sel, dsel;
+  logic cmp = 0, ovr = 0, cmpf = 0;
+  logic [4:0] sel, selh;
+  logic [5:0] dsel;
   logic toin, topin;
-  ctrl u_ctrl (.lclk(lclk), .clk(clk), .en(en), .tm(tm), .frc(frc), .cmp(cmp),
-               .ovr(ovr), .sel(sel), .code(code), .done(done), .toin(toin),
+  ctrl u_ctrl (.lclk(lclk), .clk(clk), .en(en), .tm(tm), .frc(frc), .frc3(frc3),
+               .cmp(cmp), .cmpf(cmpf), .ovr(ovr), .sel(sel), .selh(selh),
+               .code(code), .half(half), .done(done), .toin(toin),
                .topin(topin), .dsel(dsel));
 
   // ---- bank: I_k(v) by linear interpolation in the table ----
-  function automatic int range_on(input logic [4:0] s, input logic e);
-    // the bank's drivers: R0 when en = 0 or no sel is high
-    if (!e || s == 5'b0 || s[0]) return 0;
-    if (s[1]) return 1;
-    if (s[2]) return 2;
-    if (s[3]) return 3;
-    return 4;
+  function automatic int range_on(input logic [4:0] s, input logic [4:0] sh,
+                                  input logic e);
+    // the bank's drivers: R0 when en = 0, sel0 is high, or no line is high;
+    // the logic keeps the ten lines one-hot
+    int k;
+    if (!e || (s == 5'b0 && sh == 5'b0) || s[0]) return 0;
+    for (k = 1; k < 5; k++) if (s[k]) return k;
+    for (k = 0; k < 5; k++) if (sh[k]) return 5 + k;
+    return 0;
   endfunction
 
   // The bank's table as segments of the whole v axis: segment s >= 0 holds
@@ -199,15 +215,15 @@ module sukdecade_rnm #(
   // event that changes them: the sense current, and the test source's state
   real i_s = 0.0;
   logic t_en = 0, t_in = 0, t_pin = 0;
-  logic [4:0] t_dsel = 5'b0;
+  logic [5:0] t_dsel = 6'b0;
 
   // the test source's current into iin (tm = 01) as a line: a + b v
   task automatic i_test_line(output real a, output real b);
     int k;
     a = 0.0; b = 0.0;
     if (t_en && t_in && !t_pin)
-      for (k = 0; k < 5; k++)
-        if (t_dsel == (5'b1 << k)) begin
+      for (k = 0; k < ND; k++)
+        if (t_dsel == (6'b1 << k)) begin
           a = it_in0[k];
           b = (it_in25[k] - it_in0[k]) / 0.025;
         end
@@ -260,9 +276,9 @@ module sukdecade_rnm #(
   endtask
 
   // advance to the event with the old equation, then take the new one
-  always @(sel or en or i_sense or toin or topin or dsel) begin
+  always @(sel or selh or en or i_sense or toin or topin or dsel) begin
     advance();
-    rng = range_on(sel, en);
+    rng = range_on(sel, selh, en);
     i_s = i_sense;
     t_en = en; t_in = toin; t_pin = topin; t_dsel = dsel;
   end
@@ -277,13 +293,19 @@ module sukdecade_rnm #(
   always @(negedge p1) begin advance(); cs_on = 0; end
 
   // ---- noise of one conversion, input-referred ----
-  real sigma[0:4];        // rms on each range, V
+  real sigma[0:NR-1];     // rms on each range, V
+  int  n_sigma = 0;       // ranges with a sigma (5: the decades, or 10)
   real noise_scale = 1.0; // 1/sqrt(N): one sample for the mean of N frames
   int  seed;
   logic noisy = 0;
   function automatic real noise_draw(input int k);
     int z;
     if (!noisy) return 0.0;
+    if (k >= n_sigma) begin
+      $display("rnm: a noisy sample on range %0d, with +noise_uv for ranges 0..%0d only",
+               k, n_sigma - 1);
+      $finish_and_return(1);
+    end
     z = $dist_normal(seed, 0, 1000000);
     return noise_scale * sigma[k] * z * 1.0e-6;
   endfunction
@@ -306,6 +328,7 @@ module sukdecade_rnm #(
   always @(posedge strb) begin
     cmp = vout > vthr;
     ovr = vout > vovr;
+    cmpf = vout > vthf;
   end
 
   // ---- the itest pin ----
@@ -313,8 +336,8 @@ module sukdecade_rnm #(
     int k;
     i_itest = 0.0;
     if (en && topin && !toin)
-      for (k = 0; k < 5; k++)
-        if (dsel == (5'b1 << k)) i_itest = it_pin[k];
+      for (k = 0; k < ND; k++)
+        if (dsel == (6'b1 << k)) i_itest = it_pin[k];
   end
 
   initial begin
@@ -322,11 +345,13 @@ module sukdecade_rnm #(
     int nn;
     read_params();
     if ($value$plusargs("noise_uv=%s", ns)) begin
-      nn = $sscanf(ns, "%f,%f,%f,%f,%f", sigma[0], sigma[1], sigma[2], sigma[3], sigma[4]);
-      if (nn != 5) begin
-        $display("rnm: +noise_uv=%s: five rms values (uV) expected", ns); $finish_and_return(1);
+      nn = $sscanf(ns, "%f,%f,%f,%f,%f,%f,%f,%f,%f,%f", sigma[0], sigma[1], sigma[2],
+                   sigma[3], sigma[4], sigma[5], sigma[6], sigma[7], sigma[8], sigma[9]);
+      if (nn != 5 && nn != NR) begin
+        $display("rnm: +noise_uv=%s: five or ten rms values (uV) expected", ns); $finish_and_return(1);
       end
-      for (nn = 0; nn < 5; nn++) sigma[nn] = sigma[nn] * 1.0e-6;
+      n_sigma = nn;
+      for (nn = 0; nn < n_sigma; nn++) sigma[nn] = sigma[nn] * 1.0e-6;
       if (!$value$plusargs("seed=%d", seed)) begin
         $display("rnm: +noise_uv without +seed=N"); $finish_and_return(1);
       end

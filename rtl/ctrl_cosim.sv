@@ -1,10 +1,10 @@
 // ctrl as ngspice's d_cosim sees it: one input vector and one output vector,
-// bit 0 first in the instance's bracket lists (spice/sukdecade.spice).
+// highest bit first in the instance's bracket lists (spice/sukdecade.spice).
 // Synthesis takes ctrl itself; this wrapper only renames ports.
 `timescale 10ns / 10ns  // as rtl/ctrl.sv: the shim's tick
 module ctrl_cosim (
-    input  logic [9:0]  din,   // {ovr, cmp, frc[2:0], tm[1:0], en, clk, lclk}
-    output logic [17:0] dout   // {dsel[4:0], topin, toin, done, code[4:0], sel[4:0]}
+    input  logic [11:0] din,   // {ovr, cmp, cmpf, frc3, frc[2:0], tm[1:0], en, clk, lclk}
+    output logic [24:0] dout   // {dsel[5:0], topin, toin, done, half, code[4:0], selh[4:0], sel[4:0]}
 );
   ctrl u_ctrl (
       .lclk (din[0]),
@@ -12,13 +12,17 @@ module ctrl_cosim (
       .en   (din[2]),
       .tm   (din[4:3]),
       .frc  (din[7:5]),
-      .cmp  (din[8]),
-      .ovr  (din[9]),
+      .frc3 (din[8]),
+      .cmpf (din[9]),
+      .cmp  (din[10]),
+      .ovr  (din[11]),
       .sel  (dout[4:0]),
-      .code (dout[9:5]),
-      .done (dout[10]),
-      .toin (dout[11]),
-      .topin(dout[12]),
-      .dsel (dout[17:13])
+      .selh (dout[9:5]),
+      .code (dout[14:10]),
+      .half (dout[15]),
+      .done (dout[16]),
+      .toin (dout[17]),
+      .topin(dout[18]),
+      .dsel (dout[24:19])
   );
 endmodule

@@ -94,8 +94,13 @@ Vs1 s1 0 0
 Vs2 s2 0 0
 Vs3 s3 0 0
 Vs4 s4 0 0
+Vs0h s0h 0 0
+Vs1h s1h 0 0
+Vs2h s2h 0 0
+Vs3h s3h 0 0
+Vs4h s4h 0 0
 Iin 0 iin {IBIG}
-x1 iin s0 s1 s2 s3 s4 en vdd vss {cell}
+x1 iin s0 s1 s2 s3 s4 s0h s1h s2h s3h s4h en vdd vss {cell}
 .control
 op
 let v = v(iin)

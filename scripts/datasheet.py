@@ -21,6 +21,12 @@ name the run (bench, corner, commit). It reads:
       the trim, for each seeded part (each conversion's noise in); part 0's
       trim; one conversion's noise on each range and the frames averaged
       (N_T, N_R); the error's worst and rms over the parts
+  RUNS/sukdecade/spec/trim/CORNER/trim_fine.csv, trim_table_half.csv,
+      trim_noise_half.csv and command.log: the same for fine mode (frc = 6):
+      the search at 78 currents, the half-decade resistors' trim with the next
+      decade's test current (N_TH frames), one conversion's noise on each R_kh
+  RUNS/sukdecade/spec/conv_fine/CORNER_iin_X/run.log: fine mode on
+      transistors at the fine_window row's currents (vout_v, range, half)
   RUNS/sukdecade/spec/refresh/CORNER/command.log and refresh.csv: one trim at
       27 C and 1.8 V read at the corner with the in-system refresh (the
       reading's worst error over the parts, the refresh points' v(iin) and
@@ -41,7 +47,7 @@ name the run (bench, corner, commit). It reads:
       (rows, limits, corners, currents), signoff/bank.toml, signoff/scamp.toml,
       model/trim_ck.txt (the reading formula's c_k, which must be the c_k of
       each corner's trim_table.csv), doc/bank-layout.png, doc/scamp-layout.png
-and writes doc/datasheet.md, doc/datasheet-vout.png,
+and writes doc/datasheet.md, doc/datasheet-vout.png, doc/datasheet-fine.png,
 doc/datasheet-input-node.png, doc/datasheet-trim-error.png and
 doc/datasheet-scamp-step.png.
 
@@ -87,6 +93,12 @@ SECTIONS = [
         ("sukdecade", "mid_code"), ("sukdecade", "mid_window"),
         ("sukdecade", "mismatch_code"), ("sukdecade", "mismatch_window"),
         ("sukdecade", "noise")]),
+    ("Fine mode, frc = 6 (the whole circuit on transistors)", [
+        ("sukdecade", "fine_step"), ("sukdecade", "fine_window"),
+        ("sukdecade", "fine_input_node"), ("sukdecade", "fine_decisions"),
+        ("sukdecade", "fine_settle"), ("sukdecade", "fine_noise"),
+        ("sukdecade", "loadstep_fine_restart"), ("sukdecade", "loadstep_fine_no_wrong_result"),
+        ("sukdecade", "loadstep_fine_recovers")]),
     ("Amplifier (scamp)", [
         ("sukdecade", "gain"), ("sukdecade", "settling"),
         ("sukdecade", "scamp_pedestal"), ("scamp", "scamp_pedestal_drawn"),
@@ -94,13 +106,18 @@ SECTIONS = [
     ("Trim and model (the real-number model)", [
         ("sukdecade", "trim"), ("sukdecade", "trim_1pct"), ("sukdecade", "trim_parts"),
         ("sukdecade", "model"), ("sukdecade", "refresh"), ("sukdecade", "refresh_1pct"),
-        ("sukdecade", "refresh_iin"), ("sukdecade", "refresh_vout")]),
+        ("sukdecade", "refresh_iin"), ("sukdecade", "refresh_vout"),
+        ("sukdecade", "model_fine"), ("sukdecade", "model_fine_range"),
+        ("sukdecade", "trim_fine"), ("sukdecade", "trim_fine_points"),
+        ("sukdecade", "trim_iin_max"), ("sukdecade", "trim_vout_max")]),
     ("Resistor bank and input node", [
         ("sukdecade", "bank_r0"), ("bank", "bank_r0_pins"), ("bank", "bank_wiring"),
         ("bank", "bank_iin_2ma"), ("sukdecade", "bank_ratio_min"),
         ("sukdecade", "bank_ratio_max"), ("sukdecade", "bank_curvature"),
         ("sukdecade", "bank_leakage"), ("sukdecade", "bank_overlap"),
-        ("sukdecade", "bank_kick")]),
+        ("sukdecade", "bank_kick"), ("sukdecade", "bank_half_ratio_min"),
+        ("sukdecade", "bank_half_ratio_max"), ("sukdecade", "bank_half_curvature"),
+        ("sukdecade", "bank_half_overlap"), ("sukdecade", "bank_half_kick")]),
     ("Test current source (itest)", [
         ("sukdecade", "itest_accuracy"), ("sukdecade", "itest_compliance"),
         ("sukdecade", "itest_leakage"), ("sukdecade", "itest_drift_resid"),
@@ -123,6 +140,7 @@ POWER_ROWS = ["power", "ota_current", "cmp_power", "cmpn_power", "clk_power"]
 
 PNG = {
     "vout": "doc/datasheet-vout.png",
+    "fine": "doc/datasheet-fine.png",
     "input_node": "doc/datasheet-input-node.png",
     "trim_error": "doc/datasheet-trim-error.png",
     "step": "doc/datasheet-scamp-step.png",
@@ -277,14 +295,14 @@ def floats(rows, path, n):
     return out
 
 
-def range_table(path, header):
-    """A CSV with one row a range, 0..4 in order, every cell a number; None
-    (and the reason in miss) when it is not."""
+def range_table(path, header, ranges=range(5)):
+    """A CSV with one row a range, in order (0..4, or 5..9 for R0h..R4h),
+    every cell a number; None (and the reason in miss) when it is not."""
     rows = read_csv(path, header)
     if rows is not None:
         rows = floats(rows, path, len(header))
-    if rows is not None and [int(r[0]) for r in rows] != list(range(5)):
-        miss.add("%s does not hold ranges 0..4" % rel(path))
+    if rows is not None and [int(r[0]) for r in rows] != list(ranges):
+        miss.add("%s does not hold ranges %d..%d" % (rel(path), ranges[0], ranges[-1]))
         return None
     return rows
 
@@ -552,6 +570,61 @@ def plot_vout(plt, trims, corners, commit, out):
          % (", ".join(c for c in corners if c in trims), commit))
 
 
+def noise_table(w, tab, corners, suffix, name):
+    """One conversion's noise on each of five ranges (R0..R4, or R0h..R4h
+    with suffix "h"), a row a corner, from each corner's trim_noise*.csv."""
+    w("| corner | %s |" % " | ".join("R%d%s" % (k, suffix) for k in range(5)))
+    w("|---|---|---|---|---|---|")
+    for c in corners:
+        if c in tab:
+            w("| %s | %s |" % (c, " | ".join("%s uV, %s %% of %s mV" % (fmt(r[1]), fmt(r[3]), fmt(r[2]))
+                                           for r in tab[c])))
+        else:
+            w("| %s | MISSING: spec/trim/%s/%s | | | | |" % (c, c, name))
+
+
+def step_of(k, half):
+    """The ten ranges in order of resistance: R0, R0h, R1, R1h, .. R4h as 0..9."""
+    return 2 * k + (1 if half else 0)
+
+
+def plot_fine(plt, fine, conv_f, corners, commit, out, extracted):
+    """Fine mode: VOUT and the final range (step) against current, the
+    model's search for the trim bench's first part (lines) and the
+    transistors' conversions at the fine_window row's currents (markers)."""
+    fig, ax = plt.subplots(figsize=FIGSIZE)
+    ax2 = ax.twinx()
+    for c in corners:
+        if c in fine:
+            i = [r[0] for r in fine[c]]
+            ax.semilogx(i, [r[2] for r in fine[c]], "-", lw=1.2, color=colour(c),
+                        label="VOUT, %s (model)" % c)
+            ax2.semilogx(i, [step_of(int(r[1]) % 5, int(r[1]) >= 5) for r in fine[c]], ":",
+                         drawstyle="steps-mid", lw=1.0, color=colour(c))
+        pts = sorted(conv_f.get(c, {}).items())
+        if pts:
+            ax.semilogx([p[0] for p in pts], [p[1][0] for p in pts], "o", ms=3.5, mfc="none",
+                        color=colour(c), label="VOUT, %s (transistors)" % c)
+    ax.axhline(0.30, color="0.4", lw=0.6, ls="--")
+    ax.axhline(1.0, color="0.4", lw=0.6, ls="--")
+    ax.set_xlabel("sense current (A)", fontsize=8)
+    ax.set_ylabel("VOUT at DONE falling (V); fine_window 0.30 to 1.0 V", fontsize=8)
+    ax2.set_ylabel("final range (dotted): R0, R0h, R1, .. R4h", fontsize=8)
+    ax2.set_ylim(-0.5, 9.5)
+    ax2.set_yticks(range(10))
+    ax2.set_yticklabels(["R0", "R0h", "R1", "R1h", "R2", "R2h", "R3", "R3h", "R4", "R4h"])
+    ax2.tick_params(labelsize=7)
+    style(ax)
+    ax.legend(fontsize=6.5, loc="upper right", ncol=2)
+    ax.set_title("Fine mode (frc = 6): VOUT and range against current\n"
+                 "(lines: real-number model; markers: transistors, %s extracted)" % extracted,
+                 fontsize=9)
+    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    save(plt, fig, out, "trim bench (model), trim_fine.csv; conv_fine bench, run.log; "
+         "corners %s; commit %s" % (", ".join(c for c in corners if c in fine or c in conv_f),
+                                    commit))
+
+
 def plot_input_node(plt, vin, corners, limit, commit, out, extracted):
     fig, ax = plt.subplots(figsize=FIGSIZE)
     for c in corners:
@@ -719,15 +792,17 @@ def rerun_scamp(runs, commit):
 PINS = """| pin | dir | domain | meaning |
 |---|---|---|---|
 | iin | analog in | 0 to 50 mV | input node: sense current in, bank drains, S1 |
-| itest | analog out | near 0 V | test current 1 mA / 10^k with tm = 10 and frc = k; the tester holds it near 0 V and measures it |
+| itest | analog out | near 0 V | test current 1 mA / 10^k (k = 0..5) with tm = 10: decade k with frc = k, decade k+1 with frc = k and frc3 = 1 (R_kh); the tester holds it near 0 V and measures it |
 | vout | analog out | 0.15 to 1.35 V | VRST + 24 V_IN, valid in phase 2; load 1 pF |
-| code0..code4 | out | vdd | one-hot final range of the last conversion, code0 = R0 (12.5 ohm, highest currents); set at the start of cycle 8, before DONE rises, held a frame; zero until the first DONE after en |
-| done | out | vdd | high in phase 2 of cycle 8 when the range is final; the host samples VOUT and CODE at its falling edge (clk rising) |
+| code0..code4 | out | vdd | one-hot final decade of the last conversion, code0 = R0 (12.5 ohm, highest currents); set at the start of the frame's last cycle (8; 11 in fine mode), before DONE rises, held a frame; zero until the first DONE after en |
+| half | out | vdd | 1 when the last conversion's range is the half-decade resistor R_kh = sqrt(10) R_k of decade CODE (fine mode, or frc3 forced); registered with CODE |
+| done | out | vdd | high in phase 2 of the frame's last cycle (8; 11 in fine mode) when the range is final; the host samples VOUT, CODE and half at its falling edge (clk rising) |
 | clk | in | vdd | 250 kHz, 50%: phase 1 = clk high, phase 2 = clk low |
 | en | in | vdd | 0: every flop cleared at once, R0 on, test source off, DONE low; release passes two flops |
 | tm0, tm1 | in | vdd | test mode: 00 off, 01 test current into iin, 10 to the itest pin, 11 as 00; acts only with a forced range; two-flop synchroniser, a change restarts the frame (take the second DONE) |
-| frc0..frc2 | in | vdd | 0..4 force R0..R4 (no search, test decade = frc; OVR above R0 trips: R0, test current off, no DONE until frc changes); 5..7 automatic search; two-flop synchroniser, a change restarts the frame |
-| vrst, vthr, vovr | ref in | | 0.20 V reset level; 0.26 V threshold (vrst + 60 mV); 1.15 V overrange (vrst + 0.95 V) |
+| frc0..frc2 | in | vdd | 0..4 force R0..R4 (no search, test decade = frc; OVR on any range but plain R0 trips: R0, test current off, no DONE until frc changes); 5 and 7 the decade search; 6 the fine search (two steps a decade); two-flop synchroniser, a change restarts the frame |
+| frc3 | in | vdd | with frc = 0..4: 1 forces R0h..R4h (test decade frc + 1); with frc = 5..7 no effect on the range, but a change restarts the frame as any change of frc; synchronised with frc |
+| vrst, vthr, vthf, vovr | ref in | | 0.20 V reset level; 0.26 V threshold (vrst + 60 mV); 0.39 V fine threshold (vrst + 190 mV; fine mode's half step); 1.15 V overrange (vrst + 0.95 V) |
 | ibias | ref in | | 10 uA into an NMOS diode |
 | vdd, vss | supply | | 1.62 V to 1.98 V; one ground |
 """
@@ -736,22 +811,25 @@ DIAGRAM = """```
         iin (sense current; bench: ideal source || 1 Mohm || 5 pF)
          |
   +------+-----------------------------+-------------------+
-  | bank: R0..R4 = 12.5 ohm x 10^k     | itest: cascoded   |--- itest pin
-  | nfet_01v8 in triode, L >= 2.5 um   | decade source,    |    (tester ammeter
-  | on R0..R2; R0 in five segments     | 1 mA / 10^k,      |     near 0 V)
-  | turned on in sequence; make-before-| NMOS steering, en |
-  | break drivers, R0 on while en = 0  |                   |
+  | bank: R0..R4 = 12.5 ohm x 10^k,    | itest: cascoded   |--- itest pin
+  | R0h..R4h = sqrt(10) R_k (fine mode)| decade source,    |    (tester ammeter
+  | nfet_01v8 in triode, L >= 2.5 um;  | 1 mA / 10^k,      |     near 0 V)
+  | R0 in five segments turned on in   | k = 0..5; NMOS    |
+  | sequence; make-before-break        | steering, en      |
+  | drivers, R0 on while en = 0        |                   |
   +------+-----------------------------+-------------------+
          | V_IN = I x R_k  (2.5 .. 25 mV in range)
   +------v------------------------------------+   cmp:  PMOS-input StrongARM, VOUT vs VTHR -> CMP
   | scamp: S1(p1) iin-Cs, S2(p2) Cs-vss,      |-->  cmpn: NMOS-input StrongARM, VOUT vs VOVR -> OVR
-  |  S3(p1e) out-x (+ dummy),                 |        (each behind a preamplifier; evaluates from
-  |  Cs = 24 Cu, Cf = Cu; Miller OTA, + at VRST|        strb rising, then resets itself)
+  |  S3(p1e) out-x (+ dummy),                 |     cmpf: a second cmp, VOUT vs VTHF -> CMPF
+  |  Cs = 24 Cu, Cf = Cu; Miller OTA, + at VRST|        (each behind a preamplifier; evaluates from
+  |                                           |         strb rising, then resets itself)
   +------+------------------------------------+
          VOUT = VRST + 24 V_IN (valid in phase 2)
   clkgen: clk -> p1 p1e p2 strb lclk           ctrl.sv (lclk): search, overrange
   bias: ibias 10 uA -> OTA, itest, clkgen      restart, test mode, forced range,
-                                               frame -> sel, code, done
+                                               fine search, frame -> sel, selh,
+                                               code, half, done
 ```"""
 
 FRAME = """```
@@ -805,6 +883,21 @@ def main(argv):
         r.check_inputs(commit)
     suk = run["sukdecade"]
     corners = suk.corners or ["tt"]
+
+    def val(row, where):
+        """A row's value at one point of the sukdecade run, as printed."""
+        got = [v[1] for v in suk.values.get(row, []) if v[0] == canon(where)]
+        if not got:
+            miss.add("%s/spec/values.csv: row %s has no value at %s" % (rel(suk.dir), row, where))
+            return "?"
+        return fmt(got[0])
+
+    # the fine frame's cycles, from the logic at COMMIT
+    m = re.search(r"localparam int FINE_CYCLES = (\d+);",
+                  at_commit(commit, "rtl/ctrl.sv") or "")
+    fine_cycles = int(m.group(1)) if m else 0
+    if not m:
+        miss.add("rtl/ctrl.sv at %s sets no FINE_CYCLES" % commit)
     spec_dir = os.path.join(runs, "sukdecade", "spec")
     drawn = [c["name"] for c in cfgs["sukdecade"]["cell"] if c.get("layout")]
     extracted = " and ".join(drawn) or "no block"
@@ -849,11 +942,14 @@ def main(argv):
             w = l.split("#")[0].split()
             if w:
                 try:
-                    ck[int(w[0])] = float(w[1])
+                    # R0..R4 as 0..4, R0h..R4h ("0h".."4h") as 5..9
+                    k = int(w[0][:-1]) + 5 if w[0].endswith("h") else int(w[0])
+                    ck[k] = float(w[1])
                 except (ValueError, IndexError):
                     miss.add("model/trim_ck.txt at %s: unread line %r" % (commit, l))
-        if sorted(ck) != list(range(5)):
-            miss.add("model/trim_ck.txt at %s holds ranges %s, not 0..4" % (commit, sorted(ck)))
+        if sorted(ck) != list(range(10)):
+            miss.add("model/trim_ck.txt at %s holds ranges %s, not 0..4 and 0h..4h"
+                     % (commit, sorted(ck)))
             ck = {}
     # one conversion's noise on each range, and the frames averaged
     noise_tab, trim_figs = {}, {}
@@ -880,6 +976,54 @@ def main(argv):
         if ck and any(abs(r[5] - ck[int(r[0])]) > 1e-9 + 1e-4 * abs(ck[int(r[0])]) for r in t):
             miss.add("spec/trim/%s/trim_table.csv used c_k %s, not model/trim_ck.txt's at %s: "
                      "the run is not of this commit" % (c, [r[5] for r in t], commit))
+
+    # -- fine mode on the model: part 0's search (trim_fine.csv), the
+    # half-decade resistors' trim and noise, the fine reading error
+    fine, fine_tables, fine_noise, fine_figs = {}, {}, {}, {}
+    for c in corners:
+        p = os.path.join(spec_dir, "trim", c, "trim_fine.csv")
+        rows = read_csv(p, ["part", "i_a", "range", "vout_v", "i_read_a", "err_pct"])
+        if rows is not None:
+            rows = floats(rows, p, 6)
+        if rows is not None:
+            p0 = [r[1:] for r in rows if int(r[0]) == min(int(x[0]) for x in rows)]
+            if len(p0) < 78:
+                miss.add("%s: part 0 holds %d currents, not 78" % (rel(p), len(p0)))
+            else:
+                fine[c] = p0
+        rows = range_table(os.path.join(spec_dir, "trim", c, "trim_table_half.csv"),
+                           ["range", "v0_v", "i_test_a", "v1_v", "g_v_per_a", "c_per_v"], range(5, 10))
+        if rows is not None:
+            fine_tables[c] = rows
+        rows = range_table(os.path.join(spec_dir, "trim", c, "trim_noise_half.csv"),
+                           ["range", "noise_uv", "v_bottom_mv", "noise_pct_bottom", "n_t", "n_r"], range(5, 10))
+        if rows is not None:
+            fine_noise[c] = rows
+        p = os.path.join(spec_dir, "trim", c, "command.log")
+        f = figures(read_text(p), p, ["fine_err_pct", "fine_err_rms_pct", "fine_points", "n_th"])
+        if len(f) == 4:
+            fine_figs[c] = {k: v[0] for k, v in f.items()}
+    n_th = set(int(f["n_th"]) for f in fine_figs.values())
+    if len(n_th) > 1:
+        miss.add("the trim runs averaged different frame counts on R_kh (N_TH): %s" % sorted(n_th))
+    n_th = n_th.pop() if len(n_th) == 1 else None
+    for c, t in fine_tables.items():
+        if ck and any(abs(r[5] - ck[int(r[0])]) > 1e-9 + 1e-4 * abs(ck[int(r[0])]) for r in t):
+            miss.add("spec/trim/%s/trim_table_half.csv used c_k %s, not model/trim_ck.txt's at %s"
+                     % (c, [r[5] for r in t], commit))
+    # -- fine mode on transistors: VOUT, range and half at the fine_window
+    # row's currents (every corner)
+    conv_f = {}
+    fw_row = suk.rows.get("fine_window")
+    if fw_row is None:
+        miss.add("row fine_window is not in signoff/sukdecade.toml at %s" % commit)
+    for c in fw_row.get("corners", corners) if fw_row else []:
+        for x in fw_row["at"]["iin"]:
+            p = os.path.join(spec_dir, "conv_fine", folder_of("%s iin=%s" % (c, x)), "run.log")
+            f = figures(read_text(p), p, ["vout_v", "range", "half"])
+            if len(f) == 3:
+                conv_f.setdefault(c, {})[si(x)] = (f["vout_v"][0], int(f["range"][0]),
+                                                   int(f["half"][0]))
 
     # -- the model against the transistors (every corner)
     cases = {}
@@ -935,6 +1079,9 @@ def main(argv):
             srcs["trim_error"] = True
         else:
             miss.add("rows trim and trim_1pct's limits at %s" % commit)
+    if fine and conv_f:
+        plot_fine(plt, fine, conv_f, corners, commit, dest(PNG["fine"]), extracted)
+        srcs["fine"] = True
     if vin and node_limit is not None:
         plot_input_node(plt, vin, corners, node_limit, commit, dest(PNG["input_node"]), extracted)
         srcs["input_node"] = True
@@ -1005,19 +1152,37 @@ def main(argv):
     w("")
     w(FRAME)
     w("")
+    w("**Fine mode** (frc = 6): two steps a decade. The search is the decade search; the "
+      "decision that freezes decade k (VOUT at or above VTHR), or the last one on R4, also reads "
+      "the third comparator, and VOUT below VTHF (0.39 V, V_IN 7.9 mV) selects the half-decade "
+      "resistor R_kh = sqrt(10) R_k for the rest of the frame: every result has V_IN from 7.9 to "
+      "25 mV (VOUT 0.39 to 0.80 V at the nominal resistors; 20 nA reads ~5 to 6.5 mV on R4h "
+      "with the source's 1 Mohm in parallel), against 2.5 to 25 mV in the decade mode, so one "
+      "reading's noise and a 10-bit ADC's step are about three times less of it at the bottom of "
+      "each step (63 nA: %s%% rms against %s%%, noise bench at tt). At most 5 decisions; the "
+      "frame is %d cycles (%d us), DONE in phase 2 of the last one, CODE and half registered at "
+      "its start: R4h comes on at the start of cycle 6 at the latest and settles to %s%% by the "
+      "sample that DONE marks (row `fine_settle`). OVR restarts the frame on every range but "
+      "plain R0, R0h included (PC-5). frc3 = 1 with frc = 0..4 forces R_kh for an 8-cycle "
+      "frame with test decade k + 1."
+      % (val("fine_noise", "tt"), val("noise", "tt"), fine_cycles, 4 * fine_cycles,
+         val("fine_settle", "ss_hot iin=63n")))
+    w("")
     w("The host:")
     w("")
     w("1. samples VOUT and CODE at DONE falling (clk rising); VOUT holds until p1e rises "
       "(row `clk_p1e` below: clk rising to p1e rising);")
-    w("2. discards a result with CODE above R0 and VOUT above VOVR (1.15 V): an overrange caught "
-      "too late for the logic (a step in cycle 8's phase 1); the next frame restarts from R0 "
-      "(the loadstep bench applies this rule: rows `loadstep_*`);")
+    w("2. discards a result with CODE above R0, or half, and VOUT above VOVR (1.15 V): an "
+      "overrange caught too late for the logic (a step in the last cycle's phase 1); the next "
+      "frame restarts from R0 (the loadstep benches apply this rule: rows `loadstep_*` and, in "
+      "fine mode from R0h, `loadstep_fine_*`);")
     w("3. after en rises, reads CODE as zero until the first DONE; after a change of tm or frc, "
       "takes the second DONE (the first may be of a frame in the old mode); with a forced "
       "range, drops a result whose CODE is not the forced range or whose VOUT is at or above "
       "VOVR, and a refresh pair without both DONEs (One trim over temperature and supply);")
-    w("4. reads the current as I = (VOUT - VRST) / (24 R_k) untrimmed, R_k = 12.5 ohm x 10^k for "
-      "CODE = R_k, or with the trim's reading formula (Trim).")
+    w("4. reads the current as I = (VOUT - VRST) / (24 R) untrimmed, R = R_k = 12.5 ohm x 10^k "
+      "for CODE = R_k, or R_kh = sqrt(10) R_k with half, or with the trim's reading formula "
+      "(Trim).")
     w("")
     w("Edges of a cycle (clkgen on transistors, every corner; sukdecade run, spec/values.csv, "
       "commit `%s`):" % commit)
@@ -1055,6 +1220,16 @@ def main(argv):
       % commit)
     w("")
     w(fig_ref("vout", "VOUT and range against current"))
+    w("")
+    w("Fine mode (frc = 6): VOUT and the final range (R0, R0h, R1, .. R4h) against the sense "
+      "current, the model's search at 78 currents from 20 nA to 2 mA for the trim bench's first "
+      "seeded part at each corner (lines; trim bench, spec/trim/CORNER/trim_fine.csv), and the "
+      "transistors' conversions at the fine_window row's %d currents (markers; conv_fine bench "
+      "with %s extracted, spec/conv_fine/CORNER_iin_X/run.log), commit `%s`. Every result has "
+      "V_IN from 7.9 to 25 mV: VOUT from VTHF (0.39 V) up, but on R4h at its bottom."
+      % (len(fw_row["at"]["iin"]) if fw_row else 0, extracted, commit))
+    w("")
+    w(fig_ref("fine", "fine mode: VOUT and range against current"))
     w("")
     w("The highest input-node voltage over a whole conversion at the input_node row's %d currents, "
       "each corner, on transistors with %s extracted: conv bench, spec/conv/CORNER_iin_X/run.log "
@@ -1176,8 +1351,8 @@ def main(argv):
     w("")
     w("| range | c_k (1/V) |")
     w("|---|---|")
-    for k in range(5):
-        w("| R%d | %s |" % (k, fmt(ck[k]) if k in ck else "MISSING"))
+    for k in range(10):
+        w("| R%d%s | %s |" % (k % 5, "h" if k >= 5 else "", fmt(ck[k]) if k in ck else "MISSING"))
     w("")
     w("The host's reading is the mean of %s such results in a row (frames), each read "
       "through the trim of its own CODE (near a decade's edge, frames can land on two ranges). "
@@ -1200,6 +1375,57 @@ def main(argv):
       "curve is in Curves. The test current reaches the itest pin (0 V) and iin (up to 25 mV) "
       "alike to the row `itest_compliance`.")
     w("")
+    # ---- fine mode's trim
+    w("### Fine mode: the half-decade resistors")
+    w("")
+    nth = "N_TH = %d" % n_th if n_th else "N_TH = " + miss.add("N_TH of the trim runs")
+    w("For each k = 0 to 4 the tester trims R_kh as above with frc3 = 1 and frc = k (R_kh forced "
+      "for an 8-cycle frame, test decade k + 1, PC-3): I_(k+1) R_kh, about 4 mV at the input, "
+      "stays inside the input node's window where I_k R_kh (about 40 mV) would not. V0_kh and "
+      "V1_kh are each the mean of %s frames: the test step is sqrt(10) below R_k's, so its noise "
+      "terms at the bottom of step R_kh are about 9 times R_k's for the same frames, and 8 N_T "
+      "holds them to the decades' share of a reading's noise. I_(k+1) is read at the itest pin "
+      "with tm = 10 and frc3 = 1, and G_kh = (V1_kh - V0_kh) / I_(k+1). A fine-mode result "
+      "(frc = 6) with CODE = k and half = 1 is read through R_kh's trim and c_kh (table of c_k "
+      "above), one with half = 0 through R_k's. The whole trim of ten ranges takes "
+      "10 x (N_T + N_TH) + 60 frames of 32 us%s; a fine-mode reading averages N_R frames of "
+      "%d cycles (%s ms)." % (
+          nth, (" = %s s" % fmt((10 * (n_t + n_th) + 60) * 32e-6)) if n_t and n_th else "",
+          fine_cycles, fmt(n_r * 4 * fine_cycles / 1000) if n_r else "MISSING"))
+    w("")
+    w("The half-decade trim at tt for the first seeded part (trim bench, "
+      "spec/trim/tt/trim_table_half.csv, commit `%s`):" % commit)
+    w("")
+    w("| range | V0_kh (V) | I_(k+1) (A) | V1_kh (V) | G_kh (V/A) | c_kh (1/V) |")
+    w("|---|---|---|---|---|---|")
+    if "tt" in fine_tables:
+        for r in fine_tables["tt"]:
+            w("| R%dh | %s | %s | %s | %s | %s |" % (int(r[0]) - 5, fmt(r[1]), fmt(r[2]),
+                                                    fmt(r[3]), fmt(r[4]), fmt(r[5])))
+    else:
+        w("| MISSING: spec/trim/tt/trim_table_half.csv | | | | | |")
+    w("")
+    w("One conversion's rms noise at the input on each R_kh, and as a share of the input at the "
+      "bottom of step R_kh (the least input a fine result on it has: VTHF's, about 7.9 mV; R4h: "
+      "20 nA) (trim bench, spec/trim/CORNER/trim_noise_half.csv, commit `%s`):" % commit)
+    w("")
+    noise_table(w, fine_noise, corners, "h", "trim_noise_half.csv")
+    w("")
+    w("The fine-mode reading error after the trim of ten ranges, each conversion's noise in, "
+      "N_R frames a reading, over the seeded parts at the 78 currents of the fine search, "
+      "trimmed and read at each corner (row `trim_fine`; trim bench, "
+      "spec/trim/CORNER/command.log, commit `%s`):" % commit)
+    w("")
+    w("| corner | worst error (%) | rms error over parts and currents (%) | currents |")
+    w("|---|---|---|---|")
+    for c in corners:
+        if c in fine_figs:
+            f = fine_figs[c]
+            w("| %s | %s | %s | %d |" % (c, fmt(f["fine_err_pct"]), fmt(f["fine_err_rms_pct"]),
+                                        int(f["fine_points"])))
+        else:
+            w("| %s | MISSING: spec/trim/%s/command.log | | |" % (c, c))
+    w("")
     # ---- noise and averaging
     w("### Noise and averaging")
     w("")
@@ -1215,14 +1441,7 @@ def main(argv):
       "2.5 mV, the least a result on that range has; R4: 20 nA) (trim bench, "
       "spec/trim/CORNER/trim_noise.csv, commit `%s`):" % commit)
     w("")
-    w("| corner | R0 | R1 | R2 | R3 | R4 |")
-    w("|---|---|---|---|---|---|")
-    for c in corners:
-        if c in noise_tab:
-            w("| %s | %s |" % (c, " | ".join("%s uV, %s %% of %s mV" % (fmt(r[1]), fmt(r[3]), fmt(r[2]))
-                                           for r in noise_tab[c])))
-        else:
-            w("| %s | MISSING: spec/trim/%s/trim_noise.csv | | | | |" % (c, c))
+    noise_table(w, noise_tab, corners, "", "trim_noise.csv")
     w("")
     if n_t and n_r:
         frame_us = 32.0

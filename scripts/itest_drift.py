@@ -23,7 +23,7 @@ at a supply end 1.62 or 1.98 V; r: 27 C and 1.8 V; I_PIN into the tester's
           it_pin_drift_pct_K  the same at the itest pin
           it_resid_pct_K      100 (I_K(T, vdd) / (I_K(27, 1.8) (1 + d_K)) - 1),
                               into iin
-          it_resid_max_pct    the largest |residual| over the five decades,
+          it_resid_max_pct    the largest |residual| over the six decades,
                               into iin and at the pin
           it_resid_ends_max_pct  the same at the corner's temperature and the
                               supply ends (1.62 and 1.98 V) and its own supply
@@ -45,6 +45,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONST_FILE = os.path.join(ROOT, "model", "itest_drift.txt")
 TEMPS = (-40.0, 27.0, 85.0)
 VDDS = (1.62, 1.8, 1.98)
+# decades k = 0..5: 1 mA / 10^k, the last (10 nA) for fine mode's trim of R4h
+NDEC = 6
 
 
 def fail(msg):
@@ -71,7 +73,7 @@ def read_log(path):
             tag, t, v, k, ip, ii = w[1], float(w[2]), float(w[3]), int(w[4]), float(w[5]), float(w[6])
         except (IndexError, ValueError):
             fail("%s: unparsed line %r" % (path, l))
-        if len(w) != 7 or tag not in "cer" or k not in range(5) or not (ip > 0 and ii > 0):
+        if len(w) != 7 or tag not in "cer" or k not in range(NDEC) or not (ip > 0 and ii > 0):
             fail("%s: line out of reason %r" % (path, l))
         pts[(tag, round(t, 2), round(v, 3), k)] = (ip, ii)
     if not ended:
@@ -80,7 +82,7 @@ def read_log(path):
 
 
 def ref_of(pts, path):
-    ref = {k: pts.get(("r", 27.0, 1.8, k)) for k in range(5)}
+    ref = {k: pts.get(("r", 27.0, 1.8, k)) for k in range(NDEC)}
     if None in ref.values():
         fail("%s: the 27 C, 1.8 V point is missing for some decade" % path)
     return ref
@@ -104,8 +106,8 @@ def read_constants():
                 c[int(w[0])] = tuple(float(x) for x in w[1:])
     except (OSError, ValueError) as e:
         return None, "model/itest_drift.txt unread: %s" % e
-    if sorted(c) != list(range(5)):
-        return None, "model/itest_drift.txt: decades %s, not 0..4" % sorted(c)
+    if sorted(c) != list(range(NDEC)):
+        return None, "model/itest_drift.txt: decades %s, not 0..%d" % (sorted(c), NDEC - 1)
     return c, None
 
 
@@ -116,21 +118,21 @@ def post():
     path = os.path.join(d, "run.log")
     pts = read_log(path)
     ref = ref_of(pts, path)
-    own = {k: [(t, v) for (tag, t, v, kk) in pts if tag == "c" and kk == k] for k in range(5)}
-    if any(len(own[k]) != 1 for k in range(5)):
+    own = {k: [(t, v) for (tag, t, v, kk) in pts if tag == "c" and kk == k] for k in range(NDEC)}
+    if any(len(own[k]) != 1 for k in range(NDEC)):
         fail("the corner's own point is missing or doubled for some decade")
     tc, vc = own[0][0]
     # the corner's temperature at the supply ends and its own supply
     ends = {}
-    for k in range(5):
+    for k in range(NDEC):
         for v in (1.62, 1.98):
             p = pts.get(("e", tc, v, k)) or (pts[("c", tc, vc, k)] if abs(v - vc) < 1e-3 else None)
             if p is None:
                 fail("decade %d: no point at %g C, %g V" % (k, tc, v))
             ends[(k, v)] = p
         ends[(k, vc)] = pts[("c", tc, vc, k)]
-    drift = {k: [100 * (pts[("c", tc, vc, k)][j] / ref[k][j] - 1) for j in (0, 1)] for k in range(5)}
-    for k in range(5):
+    drift = {k: [100 * (pts[("c", tc, vc, k)][j] / ref[k][j] - 1) for j in (0, 1)] for k in range(NDEC)}
+    for k in range(NDEC):
         print("it_drift_pct_%d = %.5g" % (k, drift[k][1]))
         print("it_pin_drift_pct_%d = %.5g" % (k, drift[k][0]))
     c, err = read_constants()
@@ -140,10 +142,10 @@ def post():
     def resid(k, t, v, p, j):
         return 100 * (p[j] / (ref[k][j] * (1 + d_k(c[k], t, v))) - 1)
 
-    own_r = {k: [resid(k, tc, vc, pts[("c", tc, vc, k)], j) for j in (0, 1)] for k in range(5)}
-    for k in range(5):
+    own_r = {k: [resid(k, tc, vc, pts[("c", tc, vc, k)], j) for j in (0, 1)] for k in range(NDEC)}
+    for k in range(NDEC):
         print("it_resid_pct_%d = %.5g" % (k, own_r[k][1]))
-    print("it_resid_max_pct = %.5g" % max(abs(x) for k in range(5) for x in own_r[k]))
+    print("it_resid_max_pct = %.5g" % max(abs(x) for k in range(NDEC) for x in own_r[k]))
     print("it_resid_ends_max_pct = %.5g"
           % max(abs(resid(k, tc, v, p, j)) for (k, v), p in ends.items() for j in (0, 1)))
 
@@ -162,13 +164,13 @@ def fit(runs, commit):
             grid[(t, v, k)] = p[1] / ref[k][1] - 1
     # every run holds the same reference point: they must agree
     for ref in refs[1:]:
-        for k in range(5):
+        for k in range(NDEC):
             if abs(ref[k][1] / refs[0][k][1] - 1) > 1e-5:
                 fail("decade %d: the 27 C, 1.8 V current differs between runs" % k)
     import numpy as np
     rows = []
     worst = 0.0
-    for k in range(5):
+    for k in range(NDEC):
         pts = [(t, v, grid.get((t, v, k))) for t in TEMPS for v in VDDS]
         missing = [(t, v) for t, v, y in pts if y is None]
         if missing:

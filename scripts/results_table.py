@@ -39,6 +39,8 @@ CONFIGS = [("sukdecade", "the whole specification"),
 CORE_AND_SCH = "extracted core (bank, scamp); the other blocks on their schematics"
 BENCH_VIEW = {
     "conv": (CORE_AND_SCH, "schematic"),
+    "conv_fine": (CORE_AND_SCH, "schematic"),
+    "loadstep_fine": (CORE_AND_SCH, "schematic"),
     "power": (CORE_AND_SCH, "schematic"),
     "loadstep": (CORE_AND_SCH, "schematic"),
     "loadstep_frc": (CORE_AND_SCH, "schematic"),

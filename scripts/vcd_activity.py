@@ -42,8 +42,10 @@ def main():
             stack.pop()
             n += 1
         elif t == "$var":
-            width, code, name = int(tokens[n + 2]), tokens[n + 3], tokens[n + 4]
-            if stack == scope:
+            kind, width, code, name = tokens[n + 1], int(tokens[n + 2]), tokens[n + 3], tokens[n + 4]
+            # parameters (a module's localparams) are constants, not nets:
+            # Icarus writes their values before the first timestamp
+            if stack == scope and kind != "parameter":
                 ids[code] = (name, width)
             while tokens[n] != "$end":
                 n += 1

@@ -1,8 +1,8 @@
-* itest: cascoded decade test-current source, 1 mA / 10^k (k = 0..4)
+* itest: cascoded decade test-current source, 1 mA / 10^k (k = 0..5)
 * ports: iin    input node (NMOS steering only: no p+ junction on iin, DR-7)
 *        itest  test pin (the tester holds it near 0 V and measures the current)
 *        ib     10 uA reference, sunk by the bias block out of this pin
-*        dsel0..dsel4  one-hot decade select; toin: current into iin; topin: to itest
+*        dsel0..dsel5  one-hot decade select; toin: current into iin; topin: to itest
 *        en     0: no current; toin = topin (both 0 or both 1) or no dsel: no current
 *        vdd vss
 * A self-biased low-voltage PMOS cascode of low-Vt devices (pfet_01v8_lvt):
@@ -25,7 +25,7 @@
 * The sum node io reaches iin or itest through NMOS switches, and is pulled to
 * vss when the source is off, so the off iin switch sees |Vds| <= 25 mV only.
 
-.subckt itest iin itest ib dsel0 dsel1 dsel2 dsel3 dsel4 toin topin en vdd vss
+.subckt itest iin itest ib dsel0 dsel1 dsel2 dsel3 dsel4 dsel5 toin topin en vdd vss
 
 * ---- reference: the diode-connected self-cascode at ib (10 uA) ----
 * top 4/1: twice the W of a 2/1 top, ib 0.09 V higher at ss_cold (over an
@@ -176,6 +176,36 @@ XPC443 pc4_43 ib pc4_42 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
 XPC444 pc4_44 ib pc4_43 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
 XPC445 nd4 ib pc4_44 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
 
+* I5 = 10 nA (fine mode's trim of R4h, PC-3): decade 4's stack split ten
+* ways, not a stack of its own (decade 4's segments for 10 nA: 450 of them).
+* Ten equal legs on nd4, gates on sb5 (vss when decade 5 is on, vdd when
+* off: a gate at vdd over a source at <= 0.1 V holds a leg off while decade 4
+* runs); one leg's drain nd5 reaches iin or itest through its own switches,
+* nine dump to vss. A leg's share is set by the legs' equality alone, so I5
+* keeps decade 4's process and temperature behaviour. Legs of 0.42/16: the
+* output leg's drain moves with iin (0..25 mV) while the dumps' stay at vss,
+* and at 10 nA a wide leg sits deep in weak inversion, where its DIBL moves
+* the current most; I5 into iin at 0..25 mV, ff_hot (itest bench, scratch):
+* 1/8 0.10%, 1/16 0.090%, 2/16 0.14%, 0.42/8 0.077%, 0.42/16 0.056%
+* (0.42/20 0.055%). nd4 then sits at 0.54 V (ff_hot) to 0.8 V (ss_cold),
+* where decade 4's stack still holds its current (I5 = 0.0999 I4 at
+* ss_cold). Ten separate legs: the nine dumps as one 3.78/16 of nf = 9 gave
+* I5 = 8.45 nA at ss_cold and 11.30 nA at ff_hot (scratch), the kit's
+* corner terms in 7/W reading the instance's whole W. The legs held off by
+* their gates at vdd over nd4 near 0.1 V add 18 to 20 pA into nd4 (GIDL, it
+* seems: alike at 27 and 85 C): decade 4 +0.02% at ff (itest bench against
+* 091f9af's circuit)
+XPS50 nd5 sb5 nd4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16
+XPS51 vss sb5 nd4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16
+XPS52 vss sb5 nd4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16
+XPS53 vss sb5 nd4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16
+XPS54 vss sb5 nd4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16
+XPS55 vss sb5 nd4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16
+XPS56 vss sb5 nd4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16
+XPS57 vss sb5 nd4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16
+XPS58 vss sb5 nd4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16
+XPS59 vss sb5 nd4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16
+
 * ---- decade select: NMOS from the cascode's drain to io, gate sk (on: vdd) ----
 * L = 0.15: an off switch sees vdd - io, and leaks least for its conductance
 * at the shortest L (ff_hot, source at 50 mV: 3.8 pA at 8/0.15 against 24 pA
@@ -198,19 +228,35 @@ XSD4  nd4 s4 io vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XSIN  io ton iin vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XSPN  io tpn itest vss sky130_fd_pr__nfet_01v8 w=8 l=0.15
 XSOF  io actb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+* decade 5 bypasses io: the off decades' switches XSD0..XSD4 (drains at
+* vdd) leak into io, 92 pA at ff_hot with io at 0 V and 47 pA at 25 mV
+* (scratch DC): 0.9% of I5, and 0.5% over 25 mV. With decade 5 on, io stays
+* on vss through XSOF5 (gate dsel5) and XSIN/XSPN stay off (ton, tpn masked
+* by dsel5), so that leakage goes to vss; nd5 reaches iin or itest through
+* XSIN5 or XSPN5, at the least width (10 nA). XSOF5 adds its off leakage at
+* |Vds| <= 25 mV to XSOF's while another decade runs
+XSIN5 nd5 t5i iin vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSPN5 nd5 t5p itest vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XSOF5 io dsel5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* nd5 on vss while decade 5 is off (sb5 high): the off output leg, its
+* source nd4 at vdd with decade 4 off too, floated nd5 to 1.94 V, and XSIN5
+* passed 6.3 pA from it into iin (ff_hot, scratch DC)
+XSK5  nd5 sb5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
 * ---- logic (W = 0.42..2 um, L = 0.15 um) ----
-* anyb = NOR5(dsel0..dsel4)
+* anyb = NOR6(dsel0..dsel5)
 XPA0  pa0 dsel0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 XPA1  pa1 dsel1 pa0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 XPA2  pa2 dsel2 pa1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 XPA3  pa3 dsel3 pa2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XPA4  anyb dsel4 pa3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XPA4  pa4 dsel4 pa3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XPA5  anyb dsel5 pa4 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 XNA0  anyb dsel0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XNA1  anyb dsel1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XNA2  anyb dsel2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XNA3  anyb dsel3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XNA4  anyb dsel4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNA5  anyb dsel5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * any, toinb, topinb
 XPI1  any anyb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XNI1  any anyb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -227,8 +273,11 @@ XNTA0 tonb en TAm0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 XNTA1 TAm0 toin TAm1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 XNTA2 TAm1 topinb TAm2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 XNTA3 TAm2 any vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XPI4  ton tonb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+* ton = NOR(tonb, dsel5): io to iin, not with decade 5 (its own XSIN5)
+XPI4  tnm tonb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+XPI4B ton dsel5 tnm vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
 XNI4  ton tonb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XNI4B ton dsel5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * tpnb = NAND4(en, topin, toinb, any); tpn = !tpnb (current to itest)
 XPTB0 tpnb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XPTB1 tpnb topin vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
@@ -238,8 +287,11 @@ XNTB0 tpnb en TBm0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 XNTB1 TBm0 topin TBm1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 XNTB2 TBm1 toinb TBm2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 XNTB3 TBm2 any vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XPI5  tpn tpnb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+* tpn = NOR(tpnb, dsel5): io to itest, not with decade 5 (its own XSPN5)
+XPI5  tpm tpnb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+XPI5B tpn dsel5 tpm vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
 XNI5  tpn tpnb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XNI5B tpn dsel5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * act = ton | tpn = NAND(tonb, tpnb); actb = !act
 XPY1  act tonb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XPY2  act tpnb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
@@ -278,4 +330,20 @@ XNS4A sb4 dsel4 sm4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 XNS4B sm4 act vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 XPS4C s4 sb4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XNS4C s4 sb4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* sb5 = NAND(dsel5, act): the legs' gates (decade 5 on when low)
+XPS5A sb5 dsel5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XPS5B sb5 act vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XNS5A sb5 dsel5 sm5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XNS5B sm5 act vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+* d5b = !dsel5; t5i = NOR(tonb, d5b): nd5 to iin; t5p = NOR(tpnb, d5b): to itest
+XPS5C d5b dsel5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XNS5C d5b dsel5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XPT5A t5im tonb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XPT5B t5i d5b t5im vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XNT5A t5i tonb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNT5B t5i d5b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XPP5A t5pm tpnb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XPP5B t5p d5b t5pm vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XNP5A t5p tpnb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNP5B t5p d5b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends itest

@@ -128,9 +128,14 @@ XM18 n1 ib p2 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4
 * need. M7: 2.5 units, ~30 uA: enough gm2 for the phase-1 load (2.2 pF).
 XM6 out n1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4
 XM7 out vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=1 nf=5
-* ---- compensation: Cc = 3.0 pF MIM (DR-10), Rz ~3.6 kohm poly ----
+* ---- compensation: Cc = 3.0 pF MIM (DR-10), Rz ~4.6 kohm poly ----
 * Cc is four 19.3 um MIMs in parallel: the kit's MIM generator stops at 30 um.
-* Rz at 2.9 kohm gave PM 55.0 deg at ff_hot (res low); 3.6 kohm: 66 deg.
+* Rz at 2.9 kohm gave PM 55.0 deg at ff_hot (res low); 3.6 kohm (L = 7): 66
+* deg, but with fine mode's third comparator on vout 51.1 deg at the crossing
+* ss, 1.62 V, 85 C, passives low, and 55.3 at ff, 1.62 V, 85 C, low. L = 9
+* (~4.6 kohm) gives 62.2 and 66.2 there, 68.9 at ff_hot, GBW unchanged
+* (ota_op; L = 8 gave 56.9 and 61.0); the noise at 63 nA rises 1.55 -> 1.59%
+* at tt (doc/design-notes.md, "Fine mode's third comparator").
 XCc cz out sky130_fd_pr__cap_mim_m3_1 w=19.3 l=19.3 m=4
-XRz n1 cz vss sky130_fd_pr__res_high_po w=0.69 l=7
+XRz n1 cz vss sky130_fd_pr__res_high_po w=0.69 l=9
 .ends scamp_ota

@@ -1,0 +1,155 @@
+* loadstep_fine: fine mode (frc = 6), 300 uA, frozen on R0h, then a step to 2 mA in cycle {stepcyc} of the first frame
+*
+* PC-5. At 300 uA the search freezes R0 at its first decision (3.75 mV at
+* iin, VOUT above VTHR) and, VOUT being below VTHF, moves to R0h (11.9 mV).
+* A step to 2 mA then puts ~80 mV on iin (R0h's 39.5 ohm) and VOUT at the
+* rail with CODE = R0: OVR must restart the frame on R0h as on any range but
+* plain R0, and the host's rule (pin table, fine mode) discards a result with
+* CODE above R0, or half, and VOUT above VOVR. The sense source carries the
+* sense mirror's compliance diode, as benches/loadstep.sp.
+* Figures:
+*   ovr_restarts  frames restarted by OVR after the step: sel0 rising that no
+*                 DONE falling preceded within 200 ns
+*   kept_wrong    results after the step that the host keeps (rule passed)
+*                 on any range but plain R0: must be 0
+*   discarded     results after the step discarded by the rule
+*   final_ok      1 when the last result of the run is plain R0 (CODE = R0,
+*                 half low) with VOUT in fine mode's window, 0.30 to 1.0 V
+
+*---- include ----
+.include $ROOT/spice/sukdecade.spice
+
+*---- parameters ----
+* {stepcyc} (3, 6 or 8) from the row's `at` list: the step comes 0.5 us into
+* phase 1 of that cycle of the first frame, whose cycle 1 starts at 12 us
+* (en rises at 4.06 us, as in benches/conv_fine.sp). R0h is on from the
+* start of cycle 2. The run ends 0.5 us after the DONE of the frame that OVR
+* restarts ({ncyc} cycles, rtl/ctrl.sv's FINE_CYCLES).
+.param tclk=4u ten=4.06u ncyc=11
+.param tstep={12u + (stepcyc-1)*tclk + 0.5u}
+.csparam tstop={12u + (stepcyc+ncyc)*tclk + 0.5u}
+.csparam tper={tclk}
+
+*---- force ----
+* as benches/conv_fine.sp: vdd ramps up in 50 ns; en is held low for one
+* cycle after that and rises just before the lclk edge of 4.09 us.
+Vdd   vdd 0 PWL(0 0 50n {vdd})
+Vss   vss 0 0
+Vclk  clk 0 PULSE(0 {vdd} 0 2n 2n {tclk/2-2n} {tclk})
+Ven   en 0 PWL(0 0 {ten} 0 {ten+2n} {vdd})
+Vtm0  tm0 0 0
+Vtm1  tm1 0 0
+Vfrc0 frc0 0 0
+Vfrc1 frc1 0 {vdd}
+Vfrc2 frc2 0 {vdd}
+Vfrc3 frc3 0 0
+Vrst  vrst 0 0.20
+Vthr  vthr 0 0.26
+Vthf  vthf 0 0.39
+Vovr  vovr 0 1.15
+Ibias vdd ibias 10u
+Isns  0 iin PWL(0 0 2u 0 2.1u 300u {tstep} 300u {tstep+10n} 2m)
+Rsns  iin 0 1Meg
+Csns  iin 0 5p
+Dsns  iin vdd dcomp
+.model dcomp D(is=1e-14 n=1)
+Vitst itest 0 0
+Cout  vout 0 1p
+Vpvdd pvdd 0 {vdd}
+Vptst ptst 0 {tstep}
+Vpcyc pcyc 0 {stepcyc}
+
+*---- options ----
+* The settings of benches/conv.sp (doc/design-notes.md, "Simulation
+* settings"): the default trapezoidal rule, KLU, TSTEP 100 ns.
+.options klu
+
+*---- DUT ----
+Xdut iin itest vout code0 code1 code2 code3 code4 half done clk en
++    tm0 tm1 frc0 frc1 frc2 frc3 vrst vthr vthf vovr ibias vdd vss sukdecade
+
+*---- probe ----
+.save v(iin) v(vout) v(done) v(half) v(code0) v(code1) v(code2) v(code3) v(code4)
++     v(xdut.sel0) v(xdut.sel0h) v(pvdd) v(ptst)
+
+*---- control ----
+* Measures are vector expressions over the saved samples; an event search
+* that finds nothing gives 1 s.
+.control
+set num_threads=1
+tran 100n $&tstop
+let vh = v(pvdd)[0]/2
+let ts = v(ptst)[0]
+let n = length(time)
+* the premise: the range is R0h when the step comes (sel0h high over the
+* cycle before it); else the run proves nothing and gives no figure
+let c = (time ge ts - tper) * (time le ts)
+let s0hmin = vecmin(v(xdut.sel0h)*c + 9*(1-c))
+if s0hmin lt vh
+  echo "loadstep_fine: the range is not R0h in the cycle before the step"
+  quit 1
+end
+let tt = time[1,n-1]
+* falling edges of DONE and rising edges of sel0, as 0/1 over tt
+let d = v(done) gt vh
+let fdone = (d[0,n-2] - d[1,n-1]) gt 0.5
+let s0 = v(xdut.sel0) gt vh
+let rsel0 = (s0[1,n-1] - s0[0,n-2]) gt 0.5
+let vo = v(vout)
+let c0 = v(code0)
+let hf = v(half)
+let kept_wrong = 0
+let discarded = 0
+let final_ok = 0
+let nres = 0
+* every DONE falling after the step is a result the host reads
+let tp = ts
+let k = 0
+while k lt 8
+  let c = fdone * (tt gt tp)
+  let tn = vecmin(tt*c + (1-c))
+  if tn gt 0.5
+    break
+  end
+  let idx = mean(time lt tn) * n
+  let nres = nres + 1
+  let not_r0 = (c0[idx] lt vh) + (hf[idx] gt vh) gt 0
+  if not_r0 * (vo[idx] gt 1.15)
+    let discarded = discarded + 1
+  else
+    if not_r0
+      let kept_wrong = kept_wrong + 1
+    end
+  end
+  let final_ok = (not_r0 eq 0) * (vo[idx] ge 0.30) * (vo[idx] le 1.0)
+  let tp = tn
+  let k = k + 1
+end
+if nres eq 0
+  echo "loadstep_fine: no result after the step"
+  quit 1
+end
+* OVR restarts: sel0 rising after the step that no DONE falling preceded
+* within 200 ns (a frame's own start follows DONE falling by ~90 ns)
+let ovr_restarts = 0
+let tp = ts
+let k = 0
+while k lt 16
+  let c = rsel0 * (tt gt tp)
+  let tn = vecmin(tt*c + (1-c))
+  if tn gt 0.5
+    break
+  end
+  let c = fdone * (tt ge tn - 200e-9) * (tt le tn)
+  if vecmax(c) lt 0.5
+    let ovr_restarts = ovr_restarts + 1
+  end
+  let tp = tn
+  let k = k + 1
+end
+echo "ovr_restarts = $&ovr_restarts"
+echo "kept_wrong = $&kept_wrong"
+echo "discarded = $&discarded"
+echo "final_ok = $&final_ok"
+.endc
+.end

@@ -1584,3 +1584,401 @@ from bash `time` (user + sys), with other workers' runs on the machine.
   copy, nodone 21 (every part), parts 0, row trim_done missed. The CI
   cost of that CI: `make test took 4918.333 s of wall time; CPU 36314.774
   s user + 235.439 s sys` (609 CPU-minutes, 82 minutes on 8 cores).
+
+## The 10 nA test decade (fine mode)
+
+Fine mode trims R4h (395 kohm at tt) with the next decade's current, I5 =
+10 nA (architecture, Fine mode; PC-3): itest has a sixth decade on dsel5
+(port order `iin itest ib dsel0..dsel5 toin topin en vdd vss`). It is decade
+4's stack split ten ways, not a stack of its own (a stack of decade 4's
+segments for 10 nA would be 450 of them): ten equal legs of lvt PMOS 0.42/16
+on nd4, gates on sb5 = NAND(dsel5, act); one leg's drain nd5 reaches iin or
+itest through XSIN5 or XSPN5, nine dump to vss. A leg's share is set by the
+legs' equality, so I5 keeps decade 4's process and temperature behaviour
+and its constant d_5 in model/itest_drift.txt is close to d_4's. itest has
+230 devices against 196 (+10 legs, 4 switches, 20 logic).
+
+- **The off decades' switches leaked into io.** With decade 5 reaching iin
+  through io as the others do, XSD0..XSD4 (drains at vdd, io at 0 V) passed
+  92 pA into io at ff_hot with io at 0 V and 47 pA at 25 mV (scratch DC on
+  the first cut): 0.9% of I5, and 0.5% over 25 mV (row itest_compliance,
+  0.1%). Fix: decade 5 has its own steering switches XSIN5 and XSPN5
+  (0.42/0.15); with dsel5 high, ton and tpn are masked (NOR with dsel5) and
+  XSOF5 (gate dsel5) holds io on vss, so that leakage goes to vss.
+- **The first cut put an NMOS switch between nd4 and the legs' common
+  source:** at ss_cold, with the legs' source near 0.8 V and a 1.62 V gate,
+  it passed 3.5 nA of the 10 nA (itest, ss_cold, scratch). Fix: no series
+  switch; the legs are turned off by their gates (vdd over a source near
+  0.1 V while decade 4 runs).
+- **The output leg's DIBL.** The output leg's drain follows iin (0..25 mV)
+  while the dumps stay at vss; at 10 nA a wide leg sits deep in weak
+  inversion, where the current moves most with its drain. I5 over 0..25 mV
+  at ff_hot (itest bench in a scratch copy): 1/8 0.10%, 1/16 0.090%, 2/16
+  0.14%, 0.42/8 0.077%, 0.42/16 0.056%, 0.42/20 0.055%. Chosen: 0.42/16.
+- **nd5 floated while decade 5 was off:** with decade 4 off too, the off
+  output leg (Vgs = 0 over nd4 at vdd) took nd5 to 1.94 V and XSIN5 passed
+  6.3 pA from it into iin (ff_hot; leak_pa 3.81 pA). Fix: XSK5 (0.42/0.15,
+  gate sb5) holds nd5 on vss while decade 5 is off: leak_pa 2.99 pA.
+- **The nine dumps as one device of nf = 9 (3.78/16)** gave I5 = 8.45 nA at
+  ss_cold and 11.30 nA at ff_hot against 10.05 nA at tt (scratch): the kit's
+  corner terms in 7/W read the instance's whole W, so the dumps are nine
+  separate devices like the output leg.
+- Decade 4 is 18 to 20 pA higher than on 091f9af at ff (+0.02%, alike at
+  27 and 85 C): the legs held off by their gates at vdd over nd4 (GIDL, it
+  seems). Its drift constant moved little (b1 0.0097203 to 0.0098162 /V).
+
+Shown by (itest, `signoff sim ... --samples 0`, on 792adf9, constants
+refitted by `make itest-drift` on 5542481, largest residual over the nine
+fit points 0.068%, decade 5's 0.028%), decade 5 at tt / ss_cold / ss_hot /
+ff_hot: I5 at the pin 10.048 / 9.8036 / 9.8778 / 10.180 nA (err 0.48 /
+1.96 / 1.22 / 1.80%, limit 10), iin at 12.5 mV against the pin 0.0083 /
+0.0072 / 0.029 / 0.030%, change over 0..25 mV 0.017 / 0.015 / 0.053 /
+0.056% (0.1) (these three from a scratch copy of the bench that prints
+decade 5's own), drift into iin 0 / -1.160 / -0.433 / -0.185%, residual
+after d_5 into iin 0 / -0.129 / 0.032 / -0.080% and at the pin 0 / -0.129 /
+0.053 / -0.059%, at the supply ends at most 0.011 / 0.129 / 0.020 / 0.033%
+(0.5). The rows over six decades: err_pct 1.655 / 1.964 / 1.239 / 2.282%
+(decade 5 the worst at ss_cold), dv_pct 0.049 / 0.068 / 0.064 / 0.056%
+(decade 5 the worst at ff_hot), leak_pa 0.082 / 0.050 / 3.573 / 2.994 pA,
+it_resid_max_pct 0 / 0.129 / 0.061 / 0.080%, it_resid_ends_max_pct 0.032 /
+0.150 / 0.102 / 0.119%. Crossings (signoff/crossings.toml, same commit):
+xfs_cold decade 5 residual 0.360% (decade 4 0.356%), ends row 0.389%;
+xsf_cold 0.287%, 0.288%. The itest bench's CPU (user + sys, two at a time,
+the machine shared): tt 5.0 s, ss_cold 4.2 s, ss_hot 10.3 s, ff_hot 5.7 s,
+25.2 s over the four, against 3.8 / 9.7 / 4.4 / 4.4 s, 22.3 s, on 091f9af.
+
+Not run: mismatch (the legs' split is one 0.42/16 against nine; its spread
+is not known), the top level and every bench that holds itest through it or
+through model/characterise.py (their instances still have five dsel pins),
+the trim, refresh, testmode and drift benches, and the planted fault
+tests/faults/itest_decade2_ten_units.patch's row trim_done (the patch still
+applies unchanged; it moves decade 2 only).
+
+## The fine search (fine mode)
+
+Issue 14's logic (rtl/ctrl.sv; the architecture's fine-mode ctrl and frame
+rows, PC-3 to PC-5).
+
+- **What the logic does.** Ten range lines: sel (R0..R4) and selh
+  (R0h..R4h), one high at a time; CODE stays the decade one-hot and a new
+  output half, registered with CODE at the start of the last cycle, tells
+  R_k from R_kh. frc = 6 is the fine search (5 and 7 the decade search, as
+  before): the same decisions, and the one that freezes the range (CMP high
+  below R4, or the decision on R4) also reads CMPF, a third comparator's
+  VOUT > VTHF: CMPF low moves to R_kh at that lclk. The move is part of the
+  freezing decision, so there are still at most five. The fine frame is
+  FINE_CYCLES = 12 cycles (a localparam; the code and the bench are written
+  for any value 9..16), DONE in phase 2 of its last cycle. frc3 with
+  frc = 0..4 forces R_kh in an 8-cycle frame with test decade k+1 (dsel
+  widens to six lines, dsel[5] = 10 nA: PC-3); frc3 is synchronised with
+  frc, and frc3 is ignored with frc = 5..7.
+- **OVR on R0h (PC-5) and the trip on R_kh (PC-4).** Both conditions were
+  "range above R0" (rng != 0). R0h has rng = 0, so an R0h result with a
+  load step (the review's 300 uA to 2 mA) would have been kept, and a forced
+  R0h would never trip. Fix: both now read "any range but plain R0"
+  (rng != 0 or half). In the bench, the old condition (a copy with it put
+  back) fails 74 checks, fine_ovr_r0h_restarts and trip_r0h_* among them.
+- **A change of frc3 restarts the frame with frc = 5..7 too.** The restart
+  compares the whole synchronised {frc3, frc}, as a change from frc = 5 to
+  7 already restarts a search that does not change. A host that moves frc3
+  during a search loses one frame. This follows the brief's "a change of
+  {frc3, frc} restarts" literally; leaving frc3 out of the comparison when
+  frc = 5..7 would be a one-line change (bench case frc3_on_search).
+- **Tripped frames stay 8 cycles.** With the counter widened to 4 bits for
+  the fine frame, the tripped state's free count would have run 16 cycles
+  a frame; it wraps at cycle 8 as before (the trip only happens in a forced,
+  8-cycle frame).
+- **The bench read the DONE before the last one.** benches/ctrl_tb.sv's
+  frame task ended its loop at DONE rising and took CODE and VOUT from the
+  last DONE fall, which belonged to the frame before. The decade checks ran
+  two equal frames, so they passed either way; the fine checks' timing
+  (DONE fall against cycle 1) showed -51 ns. Fix: the task waits for this
+  frame's DONE to fall. All checks then passed.
+- **The activity bench broke the flow.** flow/activity_tb.sv dumped the
+  whole dut scope; with ctrl's new localparams, Icarus writes their values
+  before the VCD's first time, and scripts/vcd_activity.py stopped on them
+  (a None time). Fix: the activity bench dumps ctrl's ports and registers
+  by name (flow/power.tcl stops the flow on a missing one);
+  scripts/vcd_activity.py could instead skip `$var parameter` lines.
+- **Runs.** `signoff sim signoff/sukdecade.toml ctrl --corner tt --samples
+  0` on 72ba610: failures 0, checks 1027 (logic_checks now at least 1027;
+  450 before); 2.8 CPU-s (0.44 s for the 450 checks before). Copies of
+  ctrl.sv with one change each: CMPF never read, 95 failures; half never
+  registered, 374; dsel k for R_kh, the trip's premise overloads and the
+  bench times out (FAIL timeout); FINE_CYCLES 9 and 16, 1009 and 1051
+  checks, none failed. The two logic faults regenerated on this ctrl.sv
+  (make ctrl-tb on patched copies): done_ignores_lclk, 2 failed (FAIL
+  no_done_while_p1e); frc_ignored, 821 failed (FAIL forced_r0_tm00).
+  `signoff sim signoff/sukdecade.toml flow --corner tt --samples 0` on
+  9179052: failures 0, setup slack 9.36 ns, hold slack 0.11 ns, DRC 0,
+  antenna 0, 263 cells (46 taps), 2,429 um2 (71% of the 60 um x 60 um
+  core), power 2.31 uW slow and 0.997 uW fast; 2 min 53 s, 174 CPU-s.
+- **Left to the other parts of issue 14.** spice/sukdecade.spice must wire
+  ctrl_cosim's new vectors (12 in, 25 out) and model/sukdecade_rnm.sv must
+  tie or drive ctrl's new inputs frc3 and cmpf (unconnected, they are Z and
+  the logic goes X) and take dsel[5:0], selh and half.
+
+## The half-decade resistors (fine mode)
+
+R0h..R4h (issue 14; architecture, "Fine mode: two steps a decade", bank
+row) sit beside R0..R4 on sel0h..sel4h. Sizes from single-device scratch
+runs at the four corners (W/L at Vgs = vdd, 12 mV): R0h 238/2.5, R1h
+22.2/2.5, R2h 2.75/3, R3h 1/10.4, R4h three 0.42/13.6 in series. The
+figures below are from `signoff sim signoff/sukdecade.toml bank --corner C
+--samples 0` on the extracted bank, commit d941feb (the working tree of it).
+
+- **R4h cannot be one device.** 395 kohm at W = 0.5 needs L ~ 49 um; the
+  kit has no nfet_01v8 bin past L = 20.2 um, and two 0.42/19 or 0.42/20 in
+  series fail the operating point at ss ("timestep too small"; 0.42/18
+  runs) (scratch, single devices). Fix: three 0.42/13.6 in series (17 um2
+  of gate, ~0.2 pC of channel charge, 2.2x R4's). The layout's power row
+  drew only vss/iin columns: it now takes each column's net from the
+  device (a chain's inner nodes are merged metal1 strips).
+- **Layout: a device cell read at half its size.** Magic writes a .mag
+  without "magscale 1 2" when every coordinate is on the 0.01 um grid
+  (R2h, 2.75/3); the script read its rectangles as 0.005 um units and
+  placed R2h over R1h's last column (81 DRC errors, `make layout`). Fix:
+  readmag scales by the file's magscale. Shown by: `make layout`, Magic
+  DRC 0; `signoff run signoff/bank.toml -j 2` PASS (drc, lvs, pex, 4 of
+  4 rows: wiring_ohm 0.727 to 0.737, bank_r0_pins 17.50 ohm at ss_hot,
+  area 11,670 um2, 352.9 x 33.1 um).
+- **Layout: metal1 notch between two pads of one net.** Two stubs of n0h
+  0.44 um apart on one track left a 0.12 um notch between their via pads
+  (met1.2, 4 errors). Fix: the gap between pads of one net closer than
+  0.5 um is filled. Shown by: the same runs.
+- **The bench left R4h on in the transient.** vpre_mv 20.8 mV instead of
+  26.7 (scratch, schematic, tt): the DC loop's last alter (sel4h high)
+  stayed on the select sources that have no wave. Fix: sel1h..sel4h back
+  to 0 before the transient. Shown by: vpre_mv 26.73 (tt), as before.
+- **R0h's turn-on and make-before-break.** R0h's ~5 pF gate rises on a
+  3/1 PMOS (6 to 18 V/us), with a high-threshold detector xhh and a 1/0.5
+  finisher as R0's; r0ok now holds every other resistor (R0 included,
+  through a0's discharge) while R0 or R0h is commanded and its gate is not
+  up. kickh_mv (R0h's turn-on from R0 while R0 holds; R0's from R0h at
+  640 uA) 1.97 / 1.54 / 2.78 / 2.30 mV at tt / ss_cold / ss_hot /
+  ff_hot (R0h's own turn-on 0.81 / 0.73 / 1.20 / 0.78 mV); overlaph_ns
+  142 to 386 ns. The decades' figures are as before but overlap_ns's top
+  end (r0ok now rises through two series PMOS): 53 to 310 ns.
+- **R4h's curvature fails at the hot corners (unmet).** curvh_pct 1.854%
+  at ss_hot and 1.639% at ff_hot against 1.5% (R0h..R3h 0.94 to 1.30%,
+  R4h 1.13% at tt). Cause: the bank's off-state leakage (0.85 nA at
+  ss_hot, 1.61 nA at ff_hot at 25 mV, mostly R0 and R0h) is a
+  subthreshold current, far from linear in Vds below ~3 kT/q, and it is
+  2 to 3% of R4h's current: R4h's own curvature is 1.17% (ss_hot) and
+  0.81% (ff_hot) on the single device. Candidate fix, not built: R0h as
+  R0's segments b, c and d (235.6 um, ~37 ohm, ratio ~3.19) instead of a
+  device of its own, which takes 238 um of leaking width off iin.
+- **CPU cost of the bank bench.** 94 s (user + sys, bash \`time\` of the
+  signoff sim at tt) against 39 s before: the bank has 226 devices against
+  127 (each time step costs ~2.1x on the same 13,900 points), and the
+  transient is 5 us longer for the two R0h edges; the DC analyses now run
+  only the three points the figures read (2.5, 12, 25 mV) instead of 46
+  (122 s with the 46).
+
+## A wider R0 for fine mode's window
+
+Issue 14's row fine_window asks VOUT at DONE within 0.30 to 1.0 V from 20 nA
+to 2 mA. At 2 mA the range is R0, and R0 at the pins was 17.50 ohm at ss_hot
+(bank_r0_pins): conv_fine at ss_hot, iin = 2 mA gave V_IN 34.9 mV and VOUT
+1.039 V. Figures below on commit 9ea614e, the extracted bank (`signoff sim
+signoff/sukdecade.toml BENCH --corner C --samples 0`; `signoff run
+signoff/bank.toml -j 2`).
+
+- **R0 too narrow for fine mode at ss_hot.** Cause: R0 (752 um) was sized for
+  the decade window (VOUT <= 1.35 V), which leaves 0.35 V more room than
+  fine mode's 1.0 V. Fix: R0's last segment 47 fingers x 12.2 um (573.4 um,
+  3.36x segment d; R0 813 um in all), and its current-limited pull-up XPE0A
+  3/1 -> 3.36/1 so that g0 rises as fast on its 12% larger gate. Shown by:
+  bank_r0_pins 10.90 / 8.71 / 16.16 / 12.61 ohm at tt / ss_cold / ss_hot /
+  ff_hot (wiring 0.69 to 0.70 ohm, DRC and LVS pass); conv_fine at ss_hot,
+  2 mA: vin_max_mv 32.38, vout_v 0.975; conv at ff_hot, 2 mA: vin_max_mv
+  25.31 (R0's turn-on kick adds nothing visible). The bank bench, before ->
+  after, tt / ss_cold / ss_hot / ff_hot: r0_ohm 11.72 / 9.38 / 17.27 / 13.56
+  -> 10.84 / 8.68 / 15.98 / 12.54; ratio_max (now R1/R0 at every corner)
+  10.74 / 11.20 / 10.74 / 10.74 -> 11.61 / 11.61 / 11.61 / 11.61 (limit 12);
+  ratioh0 (R0h/R0) 3.16 -> 3.42 (limit 3.76), so fine mode's two steps in the
+  lowest decade are now 3.42 and 3.40 (R1/R0h); leak_na 0.043 / 0.0025 /
+  0.846 / 1.612 -> 0.046 / 0.0026 / 0.893 / 1.702 nA (limit 2); curv_pct at
+  ss_hot 1.431 -> 1.444% and ff_hot 1.139 -> 1.154% (R0's leakage on R4;
+  worst is still ss_cold, 1.461%); curvh_pct (unmet, see "The half-decade
+  resistors") 1.854 -> 1.892% at ss_hot, 1.639 -> 1.685% at ff_hot; kick_mv
+  within 0.01 mV of before (1.26 / 0.75 / 1.19 / 1.94); kickh_mv 1.97 / 1.54
+  / 2.78 / 2.30 -> 1.72 / 1.35 / 2.43 / 2.02 mV; overlap_ns 53.4 to 304.7,
+  overlaph_ns 141.7 to 388.6. The before figures are those of "The
+  half-decade resistors" (d941feb).
+- **Layout: an odd finger count broke R4h's chain.** LVS failed (128 nets
+  against 126; r4h1 and r4h2 unmatched). Cause: the power row alternates
+  vss and iin columns, and R0 with 47 fingers ends on vss where it ended on
+  iin; every device after it flipped, R3h ended on iin, and R4h's chain
+  (drawn vss first) started with no shared net and in the wrong
+  orientation, so its inner nodes' columns were not neighbours. Fix: the
+  chain drawn iin first (XR4HA, XR4HB, XR4HC), and a device with no net of
+  its neighbour now ends on a net of the device after it. Shown by: `signoff
+  run signoff/bank.toml -j 2`, PASS (lvs, drc, pex, 4 of 4 rows); bank
+  356.1 x 33.4 um, area_um2 11,904 (11,670 before).
+
+## Fine mode on the chip: the third comparator, the frame, conv_fine and loadstep_fine (issue 14)
+
+Runs here are `signoff sim signoff/sukdecade.toml BENCH --samples 0` at one
+corner each, on the working tree of the commits named (the commits after
+b453ecf on main; the crossings with signoff/crossings.toml), none in CI yet.
+
+- **The third comparator on vout and the phase margin.** cmpf, a second
+  instance of cmp on VTHF (0.39 V), loads vout. With Rz at L = 7 um and three
+  comparators, ota_op (schematic OTA) gave 51.1 deg at the crossing
+  xs_hot_low (ss, 1.62 V, 85 C, passives low; 51.7 with two) and 55.3 deg at
+  xf_hot_162_low (ff, 1.62 V, 85 C, low; 55.9 with two): 0.3 deg of margin
+  where the issue asks 55. Rz L = 8 um gave 56.9 and 61.0; L = 9 um (about 4.6
+  kohm) gives 62.2 and 66.2 there, 80.3 / 86.5 / 81.7 / 68.9 deg at tt /
+  ss_cold / ss_hot / ff_hot, GBW unchanged (24.5, 24.0, 19.1, 25.6 MHz).
+  Taken: L = 9 um, drawn (layout/scamp.tcl; scamp's own configuration passes
+  DRC, LVS and extraction). It clears the pending crossing row
+  crossing_ota_phase_margin (51.71 deg at xs_hot_low before). Cost: the
+  noise at 63 nA rises 1.55 -> 1.59% at tt (ota_uv 100.5 -> 104.0 uV; the
+  stretch row stays unmet); scamp's settle_pct at ss_hot 0.198 -> 0.205%.
+- **The strobes' kick.** The cmp bench's shared VOUT-like node (1 kohm, 1 pF)
+  now carries all three comparators; its figure is kick_vout_mv (row
+  cmp_kick, 2 mV): 0.39 mV at tt. The scamp and ota_op benches load vout
+  with the three.
+- **The fine frame's length.** conv_fine's settle_pct reads what is left of
+  the input node's settling at the sample that DONE marks. A first form took
+  the Aitken estimate from v(iin) at the last three samples and gave 7.6%
+  and 9.3% at ss_hot and ss_cold, 20 nA: the samples move by ~5 uV (reltol
+  1e-3 on a 5 mV node, and the sample's place on the solver's grid on a
+  node still recovering from phase 1's charge sharing), while the settling
+  itself was over by cycle 9 (samples 4.973, 4.921, 4.911, 4.915, 4.911,
+  4.916 mV at ss_cold). Fix: VOUT at the end of phase 2 (flat) of the cycle
+  in which the final range came on and the two after it, where the
+  differences are large, give r and the error left at the last sample. At
+  ss_hot, 63 nA (R4 to R4h at the start of cycle 6): r = 0.23 a cycle,
+  0.058% left with 10 cycles, 0.014% with 11, 0.0032% with 12; 20 nA:
+  0.0038% with 10. FINE_CYCLES = 11 (rtl/ctrl.sv), against the
+  architecture's estimate of about 11.
+- **conv starts one cycle after power-up.** conv (and the new fine benches)
+  hold en low for one cycle instead of three: at tt, 196 nA, the figures
+  agree to 0.1% (vout_v 0.70922 against 0.70941 V, vin_sample 21.157
+  against 21.140 mV) and the run takes 139 s instead of 161 s.
+- **The cost of fine mode's circuits on every chip bench.** conv at tt, 196
+  nA: 138 s before issue 14, 209 s with the half-decade resistors, the 10 nA
+  decade and cmpf (168 s against 121 s with the bank on its schematic). The
+  number of time points is the same (8696 against 8426, ngspice's rusage);
+  the matrix load, the devices' evaluation, takes 157 s against 120 s: the
+  cost is the devices (the bank 127 -> 226 devices, 822 -> 1471 extracted
+  capacitances on the chip).
+- **fine_window at 2 mA.** 2 mA on R0 at ss_hot read 34.9 mV, VOUT 1.039 V
+  against fine mode's 1.0 V; loadstep_fine's final_ok failed there for the
+  same reason. Fix: R0 8% wider (section "A wider R0 for fine mode's
+  window"): VOUT 0.975 V.
+- **conv_fine figures so far** (14 currents in CI, every corner; here): tt
+  20 nA range 4, half 1, VOUT 0.324 V, settle 0.05%; ss_cold 20 nA VOUT 0.318
+  V; ss_hot 20 nA 0.359 V, 63 nA 0.698 V; ff_hot 630 nA R3 plain, VOUT 0.400
+  V (a half edge); tt 356 uA R0h, VOUT 0.516 V, one decision; ff_hot 2 mA
+  VOUT 0.854 V.
+- **loadstep_fine** (300 uA on R0h, a step to 2 mA): at tt in cycle 8, one
+  OVR restart, nothing kept, the last result plain R0 in the window; at
+  ss_hot in cycle 8, the same but final_ok 0 before the wider R0 (above).
+- **noise at 63 nA in fine mode** (R4h, noise bench runs 1f and 1bf): 0.62%
+  at tt, 0.55% at ss_cold, against 1.60% and 1.46% in the decade mode.
+- **conv_fine at tt, all 14 currents** (on 7b9075c's circuits, `signoff sim
+  ... conv_fine --corner tt --samples 0`): every fine row met; range and half
+  as expected at the ten mid-steps; VOUT 0.324 (20 nA) to 0.787 V (630 nA,
+  R3h at the half edge's top); input node at most 25.0 mV (630 nA);
+  decisions 1 to 5; settling left 0.0008% at most (20 nA; r 0.12 to 0.14 a
+  cycle at tt).
+- **loadstep_fine at ff_hot**, steps in cycles 3, 6 and 8 (same tree): one
+  OVR restart each, nothing kept, the last result plain R0 in the window.
+- **conv_fine at ss_hot, all 14 currents** (01ee775, the same circuits):
+  every fine row met; VOUT 0.358 (20 nA) to 0.975 V (2 mA, R0 widened);
+  input node at most 32.4 mV (2 mA); settling left at most 0.010% (63 nA, r
+  0.22 a cycle). At 630 nA, a half edge by the nominal resistors, the search
+  keeps R3 plain (VOUT 0.484 V): the edge moves with the corner, and the
+  step rows judge the mid-steps only.
+- **loadstep_fine at ss_cold**, cycles 3, 6 and 8 (same tree): one restart
+  each, nothing kept, the last result plain R0 in the window.
+- Not run yet then: conv_fine at ss_cold and ff_hot over all currents,
+  loadstep_fine at tt (cycles 3, 6) and ss_hot (3, 6), and a whole CI (the
+  first two: see "Before the first CI of fine mode" below).
+- **The flow with FINE_CYCLES = 11** (flow bench at tt, 01ee775's logic):
+  setup slack 9.34 ns, hold 0.11 ns, 260 cells with 46 taps, no DRC or
+  antenna violation (at 12 cycles: 9.36 ns, 0.11 ns, 263 cells).
+- **After the wider R0** (7b9075c's circuits; runs on the
+  tree of the commit that adds this line): loadstep_fine at ss_hot, cycle 8:
+  one restart, nothing kept, final_ok 1 (VOUT of 2 mA now inside 1.0 V);
+  conv_fine at ff_hot, 20 nA: R4h, VOUT 0.324 V, settling left 0.0037%.
+
+## Before the first CI of fine mode (issue 14)
+
+Runs on 5bd2f8f's circuits (`signoff sim` unless named), on a machine with 8
+vCPUs (Intel Xeon, 2.6 GHz), with other runs beside them where said.
+
+- **conv_fine at ss_cold and ff_hot, all 14 currents** (`--corner
+  ss_cold,ff_hot -j 6`): every fine row met. VOUT 0.318 (ss_cold, 20 nA) to
+  0.805 V (ff_hot, 2 mA); input node at most 25.3 mV (ff_hot, 2 mA);
+  decisions 1 to 5; settling left at most 0.0037% (ff_hot, 20 nA). At ff_hot,
+  630 nA (a half edge by the nominal resistors, no step row there) the search
+  keeps R3 plain, VOUT 0.400 V, as at ss_hot.
+- **The CPU of a run doubles with the machine full.** Those 28 runs took
+  102 CPU-minutes with eight simulations on the machine, 3.6 a run; one
+  conv at tt, 196 nA, alone on it took 84 s of user time (ngspice's rusage:
+  40 843 iterations over 8 582 time points, 2 438 rejected; load 75 s), and
+  conv_fine's frame is 58 us against conv's 46. A CI, which keeps every
+  core busy, so prints about twice the CPU of the same runs one at a time.
+  Where the 6 135 accepted points of that conv fall in each 4 us cycle: 1 551
+  in the 25 ns after clk rises (strb and the three comparators), 1 472 in the
+  25 ns after it falls (p1e, p1, p2, the amplify step), about 1 100 from 100
+  to 500 ns (lclk and the range switch, p1e, p2 falling and p1 rising), the
+  rest at the 100 ns step cap; about 500 points in every cycle, those before
+  cycle 1 included.
+- **en at power-up, tried and not taken.** Cycle 1 starts at the third lclk
+  edge after en rises (two synchronising flops), 12 us into each chip bench.
+  With en rising at 60 ns, on the first edge, cycle 1 would start at 8 us and
+  every chip run would save 4 us (about 8% of conv). conv at the four
+  corners, 20 nA and 196 nA (scratch worktree): tt agreed (196 nA: VOUT
+  0.70886 against 0.70840 V), but at ss_hot 196 nA froze R3 (code_ok 0) and
+  at ff_hot the input node read 129 mV, at both currents: the edge at 90 ns
+  comes while the bias and the clock generator are still starting. en stays
+  at 4.06 us.
+- **The planted faults on this tree, by hand** (each patch applied to a
+  worktree of 5bd2f8f; `signoff run --only faults` reruns the whole spec
+  check on two cores first, so it was stopped): itest_decade2_ten_units,
+  trim bench at tt: nodone 42 (row trim_done, at most 0), no part read;
+  bias_itest_wl_swapped, bias bench at tt: err_pct 69.0 (row bias_accuracy,
+  at most 2). The two logic patches: the logic's bench as before (1021
+  checks).
+- **c_k refitted.** `make trim-ck` on bc83bef (the wider R0 and the 11-cycle
+  frame): R0h 0.0205 -> 0.0206 /V, the other nine the same; the trim at tt on
+  that tree: err_pct 0.771%, fine_err_pct 0.241%, trim points at most 12.8 mV
+  at iin and 0.508 V at VOUT, nodone 0.
+
+- **The first clean-clone CI of fine mode.** `bash .ci/run` on a041db6 (an
+  empty HOME, 8 vCPUs): exit 0, `make test took 5827.349 s of wall time;
+  CPU 42369.894 s user + 226.218 s sys` (710 CPU-minutes, 97 minutes of
+  wall time, against the 120 minutes that CI has and the issues' 180
+  CPU-minutes); SIGNOFF PASS for bank and scamp, SIGNOFF OPEN for
+  sukdecade: spec 114 of 115 items (the one failure bank_half_curvature,
+  1.892% at ss_hot, on the pending list), faults 4 of 4. The spec check took
+  5406 s; signoff started the runs in the order in which a row first named
+  their bench: conv's 80 in the first 28 minutes, the rows of the locked
+  file's other benches, the block benches, conv_fine from minute 34 to 62,
+  then loadstep, loadstep_fine, loadstep_frc, the flow, drift, refresh, and
+  testmode last (its four runs of 100 us started at minute 84, with half the
+  machine idle for the last minutes).
+- **Two cuts for the wall time, no figure moved.** (1) conv_fine's rows move
+  to the end of signoff/sukdecade.toml, so that its 56 runs start after the
+  long testmode, refresh and loadstep_frc runs and fill the machine to the
+  end. (2) loadstep and loadstep_frc hold en low for one cycle instead of
+  three, as conv and the fine benches do: cycle 1 at 12 us instead of 20, 8
+  us less in each of their 32 runs (about 10% of each). On the tree of the
+  commit that adds this line, tt: loadstep at stepcyc 6 ovr_restarts 1,
+  kept_wrong 0, final_ok 1; loadstep_frc at stepcyc 8, tm 01 premise_ok 1,
+  vout_before_v 0.7203 V (0.720247 in the CI on a041db6), trip_cycles 1,
+  dones_after_trip 0, kept 0, dropped 1: the same as that CI's.
+- **The CI on d941b71** (those two cuts; clean clone, empty HOME, 8 vCPUs):
+  exit 0, the same verdicts (bank and scamp SIGNOFF PASS; sukdecade OPEN,
+  spec 114 of 115 with bank_half_curvature the one failure, faults 4 of 4),
+  `make test took 6704.731 s of wall time; CPU 49954.343 s user + 255.698 s
+  sys` (837 CPU-minutes, 112 minutes), the spec check 6335 s. Its runs were
+  slower one for one (wall time of a run from its deck to its log: conv 164
+  s against 162 s, loadstep_frc 288 s against 275 s although each ran 8 us
+  less), so the cuts are lost in the machine's own spread of about 15%, and
+  the CI has 8 of its 120 minutes left. Not mended: pending ci_cpu_time.
