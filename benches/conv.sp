@@ -56,17 +56,24 @@ Cout  vout 0 1p
 
 *---- options ----
 * Settings (doc/design-notes.md, "Simulation settings", has the runs):
-* - ngspice's default integration, the trapezoidal rule, with its default
-*   truncation tolerance (trtol 1, which ngspice sets for decks with XSPICE
-*   devices); the comparators hold no regenerated state, so no step cap.
+* - ngspice's default integration, the trapezoidal rule, with a truncation
+*   tolerance of 2 (`set xtrtol=2` in the control section: ngspice sets
+*   trtol to 1 for decks with XSPICE devices unless xtrtol is given); the
+*   comparators hold no regenerated state, so no step cap. Against trtol 1,
+*   conv at tt took 24 to 28% fewer iterations and moved VOUT by 0.02 to
+*   0.11 mV at 20 nA, 196 nA, 630 nA and 2 mA (a run at reltol 1e-4 reads
+*   0.08 mV under trtol 1's at 196 nA; doc/design-notes.md, "Run time of
+*   the chip benches on this tree"); trtol 3 moved 196 nA by 0.7 mV,
+*   trtol 4 by 7.7 mV, trtol 2 with reltol 2e-3 by 8.4 mV.
 *   Gear with steps of at most 10 ns, which this deck had against a held
 *   StrongARM that flipped, gives the same figures in twice the time.
 * - KLU, ngspice's sparse solver for large circuits: the same figures, the
 *   matrix factored in ~60% of the time.
 * - TSTEP 100 ns, which also bounds the step (ngspice takes min(TSTEP,
 *   span/50)): no figure moves against 20 ns, and 1 us moved VOUT at 196 nA.
-* - Not taken: trtol 2 to 7 (VOUT 1 to 13 mV off at 196 nA, vin_max 2.5 mV
-*   low at 630 nA) and device bypass (196 nA froze on R3).
+* - Not taken: reltol 2e-3 (VOUT 0.6 mV off at 196 nA), 3e-3 and 5e-3 (1.3
+*   and 3 to 4.5 mV), and device bypass (196 nA froze on R3, VOUT 1.7% off
+*   at 630 nA).
 .options klu
 
 *---- DUT ----
@@ -84,6 +91,7 @@ Xdut iin itest vout code0 code1 code2 code3 code4 half done clk en
 * leaves its time at 1 s, and the run stops with a message, no figure.
 .control
 set num_threads=1
+set xtrtol=2
 tran 100n 46.1u
 let tclk = 4e-6
 let ten = 4.06e-6

@@ -61,7 +61,8 @@ Vpcyc pcyc 0 {stepcyc}
 
 *---- options ----
 * The settings of benches/conv.sp (doc/design-notes.md, "Simulation
-* settings"): the default trapezoidal rule, KLU, TSTEP 100 ns.
+* settings"): the default trapezoidal rule at trtol 2 (xtrtol, in the
+* control section), KLU, TSTEP 100 ns.
 .options klu
 
 *---- DUT ----
@@ -77,6 +78,7 @@ Xdut iin itest vout code0 code1 code2 code3 code4 half done clk en
 * that finds nothing gives 1 s.
 .control
 set num_threads=1
+set xtrtol=2
 tran 100n $&tstop
 let vh = v(pvdd)[0]/2
 let ts = v(ptst)[0]

@@ -96,7 +96,8 @@ Vptm  ptm 0 {tm}
 
 *---- options ----
 * The settings of benches/conv.sp (doc/design-notes.md, "Simulation
-* settings"): the default trapezoidal rule, KLU, TSTEP 100 ns.
+* settings"): the default trapezoidal rule at trtol 2 (xtrtol, in the
+* control section), KLU, TSTEP 100 ns.
 .options klu
 
 *---- DUT ----
@@ -113,6 +114,7 @@ Xdut iin itest vout code0 code1 code2 code3 code4 half done clk en
 * read v(iin) in: the run then prints no vin_r0_end_mv, and its row fails.
 .control
 set num_threads=1
+set xtrtol=2
 tran 100n $&tstop
 let vh = v(pvdd)[0]/2
 let ts = v(ptst)[0]

@@ -42,7 +42,8 @@ Vpvdd pvdd 0 {vdd}
 
 *---- options ----
 * The settings of benches/conv.sp (doc/design-notes.md, "Simulation
-* settings"): the default trapezoidal rule, KLU, TSTEP 100 ns.
+* settings"): the default trapezoidal rule at trtol 2 (xtrtol, in the
+* control section), KLU, TSTEP 100 ns.
 .options klu
 
 *---- DUT ----
@@ -59,6 +60,7 @@ Xdut iin itest vout code0 code1 code2 code3 code4 half done clk en
 * falling, so a frame that does not end gives no figure.
 .control
 set num_threads=1
+set xtrtol=2
 tran 100n 52.2u
 let tclk = 4e-6
 let vh = v(pvdd)[0]/2

@@ -93,7 +93,9 @@ Cout  vout 0 1p
 
 *---- options ----
 * The settings of benches/conv.sp (doc/design-notes.md, "Simulation
-* settings"): the default trapezoidal rule, KLU, TSTEP 100 ns.
+* settings"): the default trapezoidal rule, KLU, TSTEP 100 ns, but trtol 1
+* (ngspice's for XSPICE decks): at trtol 2 iin_off_r4_uv, a few uV on
+* iin, moved 9% at tt (-4.89 to -5.32 uV), so these four runs keep it.
 .options klu
 
 *---- DUT ----

@@ -1982,3 +1982,60 @@ vCPUs (Intel Xeon, 2.6 GHz), with other runs beside them where said.
   s against 162 s, loadstep_frc 288 s against 275 s although each ran 8 us
   less), so the cuts are lost in the machine's own spread of about 15%, and
   the CI has 8 of its 120 minutes left. Not mended: pending ci_cpu_time.
+
+## Run time of the chip benches on this tree
+
+The project's CI of the fine-mode tree stopped at its 7200 s during the
+sukdecade sign-off. Runs on 78fbbb3's circuits, on a machine with 8 vCPUs
+(AMD EPYC, 2.25 GHz), scratch copies of signoff's conv deck at tt unless
+named (ngspice's rusage; iterations are the machine-free measure, seconds
+varied by up to 25% for the same work with other runs beside it).
+
+- **Where a run's time goes.** conv at 196 nA: 40 843 iterations over 6 135
+  accepted and 2 438 rejected points, 5 112 equations, 215 s of analysis of
+  which 170 s load (the devices' model evaluation), 17 s factor and 5 s
+  solve: 190 to 270 iterations a second here, against 486 on the Intel
+  machine of the earlier notes. The idle test source alone (its 230 devices,
+  1 313 of the equations; scratch only, not a bench) is about a quarter of
+  the load: the same deck with itest emptied 133 s, VOUT 0.1 mV and the
+  sample 0.03 mV off (its off switches on iin).
+- **What each setting costs and moves** (VOUT, vin_max_mv and iterations;
+  the reference is reltol 1e-4, 79 631 and 79 306 iterations):
+
+  | setting | 196 nA | 630 nA | 20 nA |
+  |---|---|---|---|
+  | reltol 1e-4 (reference) | 0.708318 V, 22.278 mV | 0.388547 V, 8.5366 mV | |
+  | trtol 1, reltol 1e-3 (was) | 0.708401 V, 22.269 mV, 40 843 | 0.388567 V, 8.5364 mV, 39 741 | 0.252091 V, 5.7254 mV, 41 055 |
+  | trtol 2 (taken) | 0.708468 V, 22.268 mV, 30 921 | 0.388582 V, 8.5369 mV, 30 922 | 0.252200 V, 5.7331 mV, 30 637 |
+  | trtol 3 | 0.709119 V, 22.252 mV, 26 837 | 0.388532 V, 8.5212 mV, 26 384 | 0.252155 V, 5.7314 mV, 26 041 |
+  | trtol 4 | 0.700688 V, 22.262 mV, 23 859 | 0.389196 V, 8.9876 mV, 23 394 | 0.256032 V, 5.7264 mV, 23 312 |
+  | reltol 2e-3 | 0.708945 V, 22.266 mV, 29 734 | 0.388575 V, 8.5355 mV, 29 820 | 0.252197 V, 5.7323 mV, 30 476 |
+  | reltol 3e-3 | 0.707058 V, 22.248 mV, 25 686 | 0.388602 V, 8.5240 mV, 25 995 | 0.252186 V, 5.7310 mV, 26 184 |
+  | reltol 5e-3 | 0.711416 V, 22.273 mV, 20 460 | 0.389177 V, 9.1344 mV, 20 231 | 0.247546 V, 5.7337 mV, 20 097 |
+  | trtol 2 and reltol 2e-3 | 0.716777 V, 22.278 mV, 24 007 | 0.389195 V, 8.5964 mV, 23 461 | 0.252695 V, 5.7181 mV, 23 805 |
+  | device bypass | froze on R3, 0.260872 V, 39 724 (load 90 s) | | |
+
+  At 2 mA, trtol 2 against 1: VOUT 0.722786 against 0.722764 V, 28 186
+  iterations against 38 893. ngspice sets trtol to 1 for any deck with
+  XSPICE devices; `set xtrtol=2` in the control section gives 2
+  (`.options trtol=2` and `option trtol=2` leave it at 1: the same
+  iterations to the last).
+- **Taken: trtol 2 in conv, conv_fine, loadstep, loadstep_fine,
+  loadstep_frc and power.** At the other corners (`signoff sim`, trtol 2
+  against 1): ss_hot 196 nA VOUT 0.28785 V both, vin_max 4.2775 against
+  4.2591 mV; ff_hot 196 nA 0.26202 against 0.26193 V, 5.5366 against 5.528
+  mV; ss_cold 20 nA 0.24811 against 0.2482 V, 5.1901 against 5.1804 mV, the
+  same ranges and decisions; CPU 20 to 30% less a run. conv_fine at tt: 112
+  nA VOUT 0.48997 against 0.48975 V, settle_pct ~0 both; 20 nA 0.32413
+  against 0.32381 V, settle_pct 0.0011 against 0.0008% (row 0.1%).
+  loadstep_frc (stepcyc 8, tm 01), loadstep (6), loadstep_fine (6) at tt:
+  the same events; power 0.2808 mW both. vin_sample_mv (no row) moves most,
+  0.05 to 0.14 mV (up to 7% at 20 nA): it reads v(iin) at the point where
+  p1 falls, on the edge itself, so it follows the time grid at any setting
+  (2.095, 2.197 and 2.018 mV at reltol 1e-3, 2e-3 and 5e-3 at 20 nA).
+- **Not taken.** testmode keeps trtol 1: its iin_off_r4_uv, a few uV on
+  iin, moved from -4.89 to -5.32 uV (iin_off_r4_pct -0.045 to -0.049%,
+  limit 0.1) at trtol 2, and its four runs are a small part. reltol above
+  1e-3 and trtol 3 or more move VOUT by 0.6 to 8 mV; device bypass, as
+  before, moves VOUT and the decision at 196 nA. The itest emptied is not a
+  bench: conv simulates the whole chip.
