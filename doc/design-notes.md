@@ -2039,3 +2039,23 @@ varied by up to 25% for the same work with other runs beside it).
   1e-3 and trtol 3 or more move VOUT by 0.6 to 8 mV; device bypass, as
   before, moves VOUT and the decision at 196 nA. The itest emptied is not a
   bench: conv simulates the whole chip.
+- **The clean-clone CI on 905a157** (trtol 2 in those six benches; empty
+  HOME, 8 vCPUs, AMD EPYC 2.25 GHz): exit 0, SIGNOFF PASS for bank and
+  scamp, SIGNOFF OPEN for sukdecade (spec 114 of 115 items, the one failure
+  bank_half_curvature at 1.892%, ss_hot, on the pending list; faults 4 of 4),
+  `make test took 5055.970 s of wall time; CPU 37552.109 s user + 232.824 s
+  sys` (630 CPU-minutes, 84 minutes; spec check 4746 s). The figures that
+  moved against the CI on a041db6 (trtol 1): input_node 32.344 against
+  32.382 mV, mismatch_window 0.35068 against 0.35005 V, fine_window 0.31795
+  against 0.31801 V, power 0.2808 against 0.28078 mW, and fine_settle 0.048%
+  (ss_cold, 35.6 nA) against 0.010% (ss_hot, 63 nA). Not mended: the 180
+  CPU-minutes (pending: ci_cpu_time).
+- **fine_settle at trtol 2 reads the solver.** conv_fine at ss_cold, 35.6 nA
+  (`signoff sim`): trtol 1 (78fbbb3) settle_pct 5.6e-5% with r = 0.11, VOUT
+  0.40871 V; trtol 2 (905a157) 0.0482% with r = 0.41, VOUT 0.40907 V. The
+  estimate extrapolates from the differences of three cycles' VOUT, ~0.1 mV
+  on R4h once settled, where trtol 2's error is of the same size, so it reads
+  the step control rather than the node. The row (0.1%) is met either way,
+  with half its margin at trtol 2; running the 20, 35.6 and 63 nA runs of
+  conv_fine at trtol 1 (12 of its 56 runs) would give the figure back its
+  resolution, not done here (no CI after it).
