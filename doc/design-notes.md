@@ -2021,8 +2021,8 @@ varied by up to 25% for the same work with other runs beside it).
   (`.options trtol=2` and `option trtol=2` leave it at 1: the same
   iterations to the last).
   The entry "Simulation settings" above found trtol 2 1 mV off at 196 nA
-  on 17581e8's circuit (before the extraction, the held-state-free
-  comparators' later sizing and fine mode); on this tree it is 0.07 mV.
+  on 17581e8's circuit, before the core was drawn and before fine mode;
+  on this tree it is 0.07 mV.
 - **Taken: trtol 2 in conv, conv_fine, loadstep, loadstep_fine,
   loadstep_frc and power.** At the other corners (`signoff sim`, trtol 2
   against 1): ss_hot 196 nA VOUT 0.28785 V both, vin_max 4.2775 against
