@@ -41,6 +41,10 @@
 * the run: DONE falls at the end of cycle ncyc of the first frame, whose
 * cycle 1 starts at 12 us; 2 us after it, and one step
 .csparam tstop={12u + ncyc*tclk + 2.1u}
+* the truncation tolerance (see the options below): 1 for the currents that
+* end on decade 4 (R4, R4h; under 200 nA), where settle_pct reads VOUT's
+* differences of ~0.1 mV between cycles, 2 for the rest
+.csparam xtr={iin < 200n ? 1 : 2}
 
 *---- force ----
 * vdd ramps up in 50 ns; en is held low for one cycle after that and rises
@@ -85,7 +89,10 @@ Cout  vout 0 1p
 *   0.11 mV at 20 nA, 196 nA, 630 nA and 2 mA (a run at reltol 1e-4 reads
 *   0.08 mV under trtol 1's at 196 nA; doc/design-notes.md, "Run time of
 *   the chip benches on this tree"); trtol 3 moved 196 nA by 0.7 mV,
-*   trtol 4 by 7.7 mV, trtol 2 with reltol 2e-3 by 8.4 mV.
+*   trtol 4 by 7.7 mV, trtol 2 with reltol 2e-3 by 8.4 mV. Under 200 nA
+*   this deck keeps trtol 1 (xtr above): at trtol 2 settle_pct read 0.048%
+*   at ss_cold, 35.6 nA, against 5.6e-5% at trtol 1, the step control's
+*   error in VOUT's ~0.1 mV differences from cycle to cycle, not the node's.
 *   Gear with steps of at most 10 ns, which this deck had against a held
 *   StrongARM that flipped, gives the same figures in twice the time.
 * - KLU, ngspice's sparse solver for large circuits: the same figures, the
@@ -112,7 +119,7 @@ Xdut iin itest vout code0 code1 code2 code3 code4 half done clk en
 * leaves its time at 1 s, and the run stops with a message, no figure.
 .control
 set num_threads=1
-set xtrtol=2
+set xtrtol=$&xtr
 tran 100n $&tstop
 let tclk = 4e-6
 let ten = 4.06e-6
