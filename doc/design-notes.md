@@ -2059,6 +2059,15 @@ varied by up to 25% for the same work with other runs beside it).
   estimate extrapolates from the differences of three cycles' VOUT, ~0.1 mV
   on R4h once settled, where trtol 2's error is of the same size, so it reads
   the step control rather than the node. The row (0.1%) is met either way,
-  with half its margin at trtol 2; running the 20, 35.6 and 63 nA runs of
-  conv_fine at trtol 1 (12 of its 56 runs) would give the figure back its
-  resolution, not done here (no CI after it).
+  with half its margin at trtol 2. Fix (34e0edc): conv_fine keeps trtol 1
+  for the currents that end on decade 4 (under 200 nA: 20, 35.6, 63 and 112
+  nA, 16 of its 56 runs), trtol 2 for the rest. Shown by: `signoff sim` at
+  ss_cold, 35.6 nA, settle_pct 5.573e-5% and VOUT 0.40871 V, as trtol 1
+  gave; 1.12 uA VOUT 0.50192 V, as in the CI on 905a157.
+- **The clean-clone CI on 34e0edc** (conv_fine at trtol 1 under 200 nA;
+  empty HOME, 8 vCPUs, AMD EPYC): exit 0, the same verdicts (bank and scamp
+  SIGNOFF PASS; sukdecade OPEN, spec 114 of 115 with bank_half_curvature the
+  one failure, faults 4 of 4), `make test took 5408.392 s of wall time; CPU
+  40431.396 s user + 238.935 s sys` (678 CPU-minutes, 90 minutes; spec
+  check 5073 s); fine_settle 0.0103% at worst (ss_hot, 63 nA), as in the CI
+  on a041db6. Not mended: the 180 CPU-minutes (pending: ci_cpu_time).
