@@ -245,7 +245,7 @@ trapezoidal rule at trtol 2 (`set xtrtol=2`; ngspice sets 1 for decks with
 XSPICE devices), 24 to 28% fewer iterations a run, VOUT within 0.11 mV of
 trtol 1's in conv at four currents at tt and 0.36 mV in conv_fine at
 ss_cold, 35.6 nA, where fine_settle's estimate then read the solver (0.048%
-against 5.6e-5%), so conv_fine keeps trtol 1 under 200 nA ( doc/design-notes.md, "Run time of the chip benches on this
+against 5.6e-5%), so conv_fine keeps trtol 1 under 200 nA (doc/design-notes.md, "Run time of the chip benches on this
 tree"); no row, corner, current or sample is dropped. Earlier records: 710
 and 837 CPU-minutes (97 and 112 minutes) on a041db6 and d941b71, Intel Xeon
 2.6 GHz, trtol 1; 626 CPU-minutes and 83 minutes on 5d22f53, before fine
