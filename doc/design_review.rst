@@ -57,9 +57,9 @@ in the results (README, each named run) and in ``doc/design-notes.md``.
      - Overrange comparator on VOVR restarts the frame from R0; NMOS steering in itest
      - rows loadstep_*; ctrl bench overrange checks
    * - DR-8
-     - Flops and test steering random until two clock edges after power-up
+     - Flops and test steering random from power-up
      - medium
-     - en clears every flop at once and releases through two flops; benches hold en low 3 cycles
+     - Host holds en low while vdd comes up (no power-on reset); en clears every flop, releases through two flops
      - ctrl bench (en and X checks); conv and power from power-up
    * - DR-9
      - PMOS input pairs out of headroom at ss_cold, 1.62 V

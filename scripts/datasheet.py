@@ -798,7 +798,7 @@ PINS = """| pin | dir | domain | meaning |
 | half | out | vdd | 1 when the last conversion's range is the half-decade resistor R_kh = sqrt(10) R_k of decade CODE (fine mode, or frc3 forced); registered with CODE |
 | done | out | vdd | high in phase 2 of the frame's last cycle (8; 11 in fine mode) when the range is final; the host samples VOUT, CODE and half at its falling edge (clk rising) |
 | clk | in | vdd | 250 kHz, 50%: phase 1 = clk high, phase 2 = clk low |
-| en | in | vdd | 0: every flop cleared at once, R0 on, test source off, DONE low; release passes two flops |
+| en | in | vdd | 0: every flop cleared at once, R0 on, test source off, DONE low; release passes two flops. en must be low while vdd comes up: the logic has no power-on reset, and with en high from power-up it can start tripped on any range, giving no DONE until en or frc changes |
 | tm0, tm1 | in | vdd | test mode: 00 off, 01 test current into iin, 10 to the itest pin, 11 as 00; acts only with a forced range; two-flop synchroniser, a change restarts the frame (take the second DONE) |
 | frc0..frc2 | in | vdd | 0..4 force R0..R4 (no search, test decade = frc; OVR on any range but plain R0 trips: R0, test current off, no DONE until frc changes); 5 and 7 the decade search; 6 the fine search (two steps a decade); two-flop synchroniser, a change restarts the frame |
 | frc3 | in | vdd | with frc = 0..4: 1 forces R0h..R4h (test decade frc + 1); with frc = 5..7 no effect on the range, but a change restarts the frame as any change of frc; synchronised with frc |
@@ -818,7 +818,7 @@ DIAGRAM = """```
   | sequence; make-before-break        | steering, en      |
   | drivers, R0 on while en = 0        |                   |
   +------+-----------------------------+-------------------+
-         | V_IN = I x R_k  (2.5 .. 25 mV in range)
+         | V_IN = I x R_k  (2.5 .. 25 mV at the nominal R_k; {vin_top})
   +------v------------------------------------+   cmp:  PMOS-input StrongARM, VOUT vs VTHR -> CMP
   | scamp: S1(p1) iin-Cs, S2(p2) Cs-vss,      |-->  cmpn: NMOS-input StrongARM, VOUT vs VOVR -> OVR
   |  S3(p1e) out-x (+ dummy),                 |     cmpf: a second cmp, VOUT vs VTHF -> CMPF
@@ -891,6 +891,29 @@ def main(argv):
             miss.add("%s/spec/values.csv: row %s has no value at %s" % (rel(suk.dir), row, where))
             return "?"
         return fmt(got[0])
+
+    def ext(row, pick):
+        """A row's least (pick=min) or greatest value over the sukdecade run,
+        as printed."""
+        got = suk.values.get(row, [])
+        if not got:
+            miss.add("%s/spec/values.csv: row %s has no value" % (rel(suk.dir), row))
+            return "?"
+        return fmt(pick(v[1] for v in got))
+
+    # the highest V_IN of a result over the corners (R0 at 2 mA), where it
+    # falls and that conversion's VOUT: the input node's greatest value in fine
+    # mode, the decade mode's input_node beside it
+    got = suk.values.get("fine_input_node", [])
+    if got:
+        top_at, top = max(got, key=lambda v: v[1])[:2]
+        vin_top_short = "to %s mV at %s" % (fmt(top), top_at)
+        vin_top = ("%s mV (VOUT %s V, %s; rows `fine_input_node`, `fine_window`; the decade "
+                   "mode's `input_node` %s mV)" % (fmt(top), val("fine_window", top_at), top_at,
+                                                   ext("input_node", max)))
+    else:
+        miss.add("%s/spec/values.csv: row fine_input_node has no value" % rel(suk.dir))
+        vin_top_short = vin_top = "?"
 
     # the fine frame's cycles, from the logic at COMMIT
     m = re.search(r"localparam int FINE_CYCLES = (\d+);",
@@ -1127,7 +1150,7 @@ def main(argv):
     w("")
     w("## Block diagram")
     w("")
-    w(DIAGRAM)
+    w(DIAGRAM.replace("{vin_top}", vin_top_short))
     w("")
     w("The layout core is the bank and the switched-capacitor amplifier (scamp), drawn in Magic "
       "from the kit's device generators (layout/bank.tcl, layout/scamp.tcl); every bench that "
@@ -1155,17 +1178,21 @@ def main(argv):
     w("**Fine mode** (frc = 6): two steps a decade. The search is the decade search; the "
       "decision that freezes decade k (VOUT at or above VTHR), or the last one on R4, also reads "
       "the third comparator, and VOUT below VTHF (0.39 V, V_IN 7.9 mV) selects the half-decade "
-      "resistor R_kh = sqrt(10) R_k for the rest of the frame: every result has V_IN from 7.9 to "
-      "25 mV (VOUT 0.39 to 0.80 V at the nominal resistors; 20 nA reads ~5 to 6.5 mV on R4h "
+      "resistor R_kh = sqrt(10) R_k for the rest of the frame: at the nominal resistors every "
+      "result has V_IN from 7.9 to 25 mV (VOUT 0.39 to 0.80 V; 20 nA reads ~5 to 6.5 mV on R4h "
       "with the source's 1 Mohm in parallel), against 2.5 to 25 mV in the decade mode, so one "
       "reading's noise and a 10-bit ADC's step are about three times less of it at the bottom of "
-      "each step (63 nA: %s%% rms against %s%%, noise bench at tt). At most 5 decisions; the "
+      "each step (63 nA: %s%% rms against %s%%, noise bench at tt). The bank's ratios over the "
+      "corners (decade %s to %s, half-decade %s to %s: rows `bank_ratio_*`, `bank_half_ratio_*`) "
+      "and 2 mA on R0 take the top of either mode to %s. At most 5 decisions; the "
       "frame is %d cycles (%d us), DONE in phase 2 of the last one, CODE and half registered at "
       "its start: R4h comes on at the start of cycle 6 at the latest and settles to %s%% by the "
       "sample that DONE marks (row `fine_settle`). OVR restarts the frame on every range but "
       "plain R0, R0h included (PC-5). frc3 = 1 with frc = 0..4 forces R_kh for an 8-cycle "
       "frame with test decade k + 1."
-      % (val("fine_noise", "tt"), val("noise", "tt"), fine_cycles, 4 * fine_cycles,
+      % (val("fine_noise", "tt"), val("noise", "tt"), ext("bank_ratio_min", min),
+         ext("bank_ratio_max", max), ext("bank_half_ratio_min", min),
+         ext("bank_half_ratio_max", max), vin_top, fine_cycles, 4 * fine_cycles,
          val("fine_settle", "ss_hot iin=63n")))
     w("")
     w("The host:")
@@ -1182,7 +1209,9 @@ def main(argv):
       "VOVR, and a refresh pair without both DONEs (One trim over temperature and supply);")
     w("4. reads the current as I = (VOUT - VRST) / (24 R) untrimmed, R = R_k = 12.5 ohm x 10^k "
       "for CODE = R_k, or R_kh = sqrt(10) R_k with half, or with the trim's reading formula "
-      "(Trim).")
+      "(Trim);")
+    w("5. holds en low while vdd comes up: the logic has no power-on reset, and with en high "
+      "from power-up it can start tripped on any range, giving no DONE until en or frc changes.")
     w("")
     w("Edges of a cycle (clkgen on transistors, every corner; sukdecade run, spec/values.csv, "
       "commit `%s`):" % commit)
@@ -1225,9 +1254,10 @@ def main(argv):
       "current, the model's search at 78 currents from 20 nA to 2 mA for the trim bench's first "
       "seeded part at each corner (lines; trim bench, spec/trim/CORNER/trim_fine.csv), and the "
       "transistors' conversions at the fine_window row's %d currents (markers; conv_fine bench "
-      "with %s extracted, spec/conv_fine/CORNER_iin_X/run.log), commit `%s`. Every result has "
-      "V_IN from 7.9 to 25 mV: VOUT from VTHF (0.39 V) up, but on R4h at its bottom."
-      % (len(fw_row["at"]["iin"]) if fw_row else 0, extracted, commit))
+      "with %s extracted, spec/conv_fine/CORNER_iin_X/run.log), commit `%s`. At the nominal "
+      "resistors every result has V_IN from 7.9 to 25 mV: VOUT from VTHF (0.39 V) up, but on "
+      "R4h at its bottom; the top at the corners is %s."
+      % (len(fw_row["at"]["iin"]) if fw_row else 0, extracted, commit, vin_top))
     w("")
     w(fig_ref("fine", "fine mode: VOUT and range against current"))
     w("")

@@ -8,8 +8,11 @@ TIA loses the bottom decades or lets its input node climb at full load; here a
 range search picks the resistor in at most five decisions, and the input node
 stays under 50 mV. A fine mode (frc = 6; issue 14: see Status)
 adds a half-decade resistor R_kh = sqrt(10) R_k above each decade and a third
-comparator, so that every result has V_IN from 7.9 to 25 mV instead of 2.5 to
-25 mV.
+comparator, so that at the nominal resistors every result has V_IN from 7.9
+to 25 mV instead of 2.5 to 25 mV. The bank's ratios over the corners (decade
+9.249 to 11.61, half-decade 3.02 to 3.416) and 2 mA on R0 take the top of
+either mode to 32.34 mV (VOUT 0.9749 V at ss_hot; rows input_node,
+fine_input_node and fine_window of the results below, commit 34e0edc).
 
 ```
         iin (sense current; bench: ideal source || 1 Mohm || 5 pF)
@@ -22,7 +25,7 @@ comparator, so that every result has V_IN from 7.9 to 25 mV instead of 2.5 to
   | sequence; make-before-break        | steering, en      |
   | drivers, R0 on while en = 0        |                   |
   +------+-----------------------------+-------------------+
-         | V_IN = I x R_k  (2.5 .. 25 mV in range)
+         | V_IN = I x R_k  (2.5 .. 25 mV at the nominal R_k; to 32.34 mV at ss_hot iin=2m)
   +------v------------------------------------+   cmp:  PMOS-input StrongARM, VOUT vs VTHR -> CMP
   | scamp: S1(p1) iin-Cs, S2(p2) Cs-vss,      |-->  cmpn: NMOS-input StrongARM, VOUT vs VOVR -> OVR
   |                                           |     cmpf: a second cmp, VOUT vs VTHF -> CMPF
@@ -309,7 +312,7 @@ the SKY130 kit under `$PDK_ROOT`; `make datasheet` also needs matplotlib.
 | half | out | vdd | 1 when the last conversion's range is R_kh = sqrt(10) R_k of decade CODE (fine mode, or forced with frc3); registered with CODE |
 | done | out | vdd | high in phase 2 of the frame's last cycle (8; 11 in fine mode) when the range is final; the host samples VOUT, CODE and half at its falling edge (clk rising) |
 | clk | in | vdd | 250 kHz, 50%: phase 1 = clk high |
-| en | in | vdd | 0: every flop cleared at once, R0 on, test source off, DONE low; release passes two flops |
+| en | in | vdd | 0: every flop cleared at once, R0 on, test source off, DONE low; release passes two flops. en must be low while vdd comes up: the logic has no power-on reset, and with en high from power-up it can start tripped on any range, giving no DONE until en or frc changes |
 | tm0, tm1 | in | vdd | test mode: 00 off, 01 test current into iin, 10 to the itest pin, 11 as 00; acts only with a forced range; two-flop synchroniser, a change restarts the frame (take the second DONE) |
 | frc0..frc2 | in | vdd | 0..4 force R0..R4 (no search, test decade = frc; OVR on any range but plain R0 trips: R0, test current off, no DONE until frc changes); 5 and 7 the decade search, 6 the fine search; two-flop synchroniser, a change restarts the frame |
 | frc3 | in | vdd | with frc = 0..4: 1 forces R0h..R4h (test decade frc + 1); synchronised with frc, a change restarts the frame |

@@ -25,7 +25,7 @@ An autoranging transimpedance front end on SKY130 (1.8 V devices) for a power-ma
   | sequence; make-before-break        | steering, en      |
   | drivers, R0 on while en = 0        |                   |
   +------+-----------------------------+-------------------+
-         | V_IN = I x R_k  (2.5 .. 25 mV in range)
+         | V_IN = I x R_k  (2.5 .. 25 mV at the nominal R_k; to 32.34 mV at ss_hot iin=2m)
   +------v------------------------------------+   cmp:  PMOS-input StrongARM, VOUT vs VTHR -> CMP
   | scamp: S1(p1) iin-Cs, S2(p2) Cs-vss,      |-->  cmpn: NMOS-input StrongARM, VOUT vs VOVR -> OVR
   |  S3(p1e) out-x (+ dummy),                 |     cmpf: a second cmp, VOUT vs VTHF -> CMPF
@@ -52,7 +52,7 @@ The layout core is the bank and the switched-capacitor amplifier (scamp), drawn 
 | half | out | vdd | 1 when the last conversion's range is the half-decade resistor R_kh = sqrt(10) R_k of decade CODE (fine mode, or frc3 forced); registered with CODE |
 | done | out | vdd | high in phase 2 of the frame's last cycle (8; 11 in fine mode) when the range is final; the host samples VOUT, CODE and half at its falling edge (clk rising) |
 | clk | in | vdd | 250 kHz, 50%: phase 1 = clk high, phase 2 = clk low |
-| en | in | vdd | 0: every flop cleared at once, R0 on, test source off, DONE low; release passes two flops |
+| en | in | vdd | 0: every flop cleared at once, R0 on, test source off, DONE low; release passes two flops. en must be low while vdd comes up: the logic has no power-on reset, and with en high from power-up it can start tripped on any range, giving no DONE until en or frc changes |
 | tm0, tm1 | in | vdd | test mode: 00 off, 01 test current into iin, 10 to the itest pin, 11 as 00; acts only with a forced range; two-flop synchroniser, a change restarts the frame (take the second DONE) |
 | frc0..frc2 | in | vdd | 0..4 force R0..R4 (no search, test decade = frc; OVR on any range but plain R0 trips: R0, test current off, no DONE until frc changes); 5 and 7 the decade search; 6 the fine search (two steps a decade); two-flop synchroniser, a change restarts the frame |
 | frc3 | in | vdd | with frc = 0..4: 1 forces R0h..R4h (test decade frc + 1); with frc = 5..7 no effect on the range, but a change restarts the frame as any change of frc; synchronised with frc |
@@ -79,14 +79,15 @@ the phase 2 just ended; lclk then moves the logic, p1e resets VOUT to VRST
 and p1 tracks iin; at clk falling the input is sampled and phase 2
 amplifies it.
 
-**Fine mode** (frc = 6): two steps a decade. The search is the decade search; the decision that freezes decade k (VOUT at or above VTHR), or the last one on R4, also reads the third comparator, and VOUT below VTHF (0.39 V, V_IN 7.9 mV) selects the half-decade resistor R_kh = sqrt(10) R_k for the rest of the frame: every result has V_IN from 7.9 to 25 mV (VOUT 0.39 to 0.80 V at the nominal resistors; 20 nA reads ~5 to 6.5 mV on R4h with the source's 1 Mohm in parallel), against 2.5 to 25 mV in the decade mode, so one reading's noise and a 10-bit ADC's step are about three times less of it at the bottom of each step (63 nA: 0.6234% rms against 1.6%, noise bench at tt). At most 5 decisions; the frame is 11 cycles (44 us), DONE in phase 2 of the last one, CODE and half registered at its start: R4h comes on at the start of cycle 6 at the latest and settles to 0.01034% by the sample that DONE marks (row `fine_settle`). OVR restarts the frame on every range but plain R0, R0h included (PC-5). frc3 = 1 with frc = 0..4 forces R_kh for an 8-cycle frame with test decade k + 1.
+**Fine mode** (frc = 6): two steps a decade. The search is the decade search; the decision that freezes decade k (VOUT at or above VTHR), or the last one on R4, also reads the third comparator, and VOUT below VTHF (0.39 V, V_IN 7.9 mV) selects the half-decade resistor R_kh = sqrt(10) R_k for the rest of the frame: at the nominal resistors every result has V_IN from 7.9 to 25 mV (VOUT 0.39 to 0.80 V; 20 nA reads ~5 to 6.5 mV on R4h with the source's 1 Mohm in parallel), against 2.5 to 25 mV in the decade mode, so one reading's noise and a 10-bit ADC's step are about three times less of it at the bottom of each step (63 nA: 0.6234% rms against 1.6%, noise bench at tt). The bank's ratios over the corners (decade 9.249 to 11.61, half-decade 3.02 to 3.416: rows `bank_ratio_*`, `bank_half_ratio_*`) and 2 mA on R0 take the top of either mode to 32.34 mV (VOUT 0.9749 V, ss_hot iin=2m; rows `fine_input_node`, `fine_window`; the decade mode's `input_node` 32.34 mV). At most 5 decisions; the frame is 11 cycles (44 us), DONE in phase 2 of the last one, CODE and half registered at its start: R4h comes on at the start of cycle 6 at the latest and settles to 0.01034% by the sample that DONE marks (row `fine_settle`). OVR restarts the frame on every range but plain R0, R0h included (PC-5). frc3 = 1 with frc = 0..4 forces R_kh for an 8-cycle frame with test decade k + 1.
 
 The host:
 
 1. samples VOUT and CODE at DONE falling (clk rising); VOUT holds until p1e rises (row `clk_p1e` below: clk rising to p1e rising);
 2. discards a result with CODE above R0, or half, and VOUT above VOVR (1.15 V): an overrange caught too late for the logic (a step in the last cycle's phase 1); the next frame restarts from R0 (the loadstep benches apply this rule: rows `loadstep_*` and, in fine mode from R0h, `loadstep_fine_*`);
 3. after en rises, reads CODE as zero until the first DONE; after a change of tm or frc, takes the second DONE (the first may be of a frame in the old mode); with a forced range, drops a result whose CODE is not the forced range or whose VOUT is at or above VOVR, and a refresh pair without both DONEs (One trim over temperature and supply);
-4. reads the current as I = (VOUT - VRST) / (24 R) untrimmed, R = R_k = 12.5 ohm x 10^k for CODE = R_k, or R_kh = sqrt(10) R_k with half, or with the trim's reading formula (Trim).
+4. reads the current as I = (VOUT - VRST) / (24 R) untrimmed, R = R_k = 12.5 ohm x 10^k for CODE = R_k, or R_kh = sqrt(10) R_k with half, or with the trim's reading formula (Trim);
+5. holds en low while vdd comes up: the logic has no power-on reset, and with en high from power-up it can start tripped on any range, giving no DONE until en or frc changes.
 
 Edges of a cycle (clkgen on transistors, every corner; sukdecade run, spec/values.csv, commit `34e0edc21d4e`):
 
@@ -219,7 +220,7 @@ VOUT and the final range against the sense current, the automatic search at 51 c
 
 ![VOUT and range against current](datasheet-vout.png)
 
-Fine mode (frc = 6): VOUT and the final range (R0, R0h, R1, .. R4h) against the sense current, the model's search at 78 currents from 20 nA to 2 mA for the trim bench's first seeded part at each corner (lines; trim bench, spec/trim/CORNER/trim_fine.csv), and the transistors' conversions at the fine_window row's 14 currents (markers; conv_fine bench with bank and scamp extracted, spec/conv_fine/CORNER_iin_X/run.log), commit `34e0edc21d4e`. Every result has V_IN from 7.9 to 25 mV: VOUT from VTHF (0.39 V) up, but on R4h at its bottom.
+Fine mode (frc = 6): VOUT and the final range (R0, R0h, R1, .. R4h) against the sense current, the model's search at 78 currents from 20 nA to 2 mA for the trim bench's first seeded part at each corner (lines; trim bench, spec/trim/CORNER/trim_fine.csv), and the transistors' conversions at the fine_window row's 14 currents (markers; conv_fine bench with bank and scamp extracted, spec/conv_fine/CORNER_iin_X/run.log), commit `34e0edc21d4e`. At the nominal resistors every result has V_IN from 7.9 to 25 mV: VOUT from VTHF (0.39 V) up, but on R4h at its bottom; the top at the corners is 32.34 mV (VOUT 0.9749 V, ss_hot iin=2m; rows `fine_input_node`, `fine_window`; the decade mode's `input_node` 32.34 mV).
 
 ![fine mode: VOUT and range against current](datasheet-fine.png)
 
