@@ -16,11 +16,19 @@
 *                  bench at the same corner (DR-5: the sample sits below it)
 
 *---- include ----
-.include $ROOT/spice/sukdecade.spice
+* The top level with the test source's idle view (normal mode: tm = 00
+* here); benches/sukdecade_idle.spice is spice/sukdecade.spice with its
+* Xitest on itest_idle (scripts/idle_top.py); the control section fails the
+* run if the logic ever selects the source.
+.include $ROOT/benches/sukdecade_idle.spice
+.include $ROOT/benches/itest_idle.spice
 
 *---- parameters ----
 * {iin} comes from the row's `at` list; {vdd} from the corner.
 .param tclk=4u ten=4.06u
+* the truncation tolerance (see the options below): 2 for the currents that
+* end on R3 or R4 (under 2 uA), 3 for the rest
+.csparam xtr={iin < 2u ? 2 : 3}
 
 *---- force ----
 * vdd ramps up in 50 ns; en is held low for one cycle after that and rises
@@ -57,14 +65,17 @@ Cout  vout 0 1p
 *---- options ----
 * Settings (doc/design-notes.md, "Simulation settings", has the runs):
 * - ngspice's default integration, the trapezoidal rule, with a truncation
-*   tolerance of 2 (`set xtrtol=2` in the control section: ngspice sets
-*   trtol to 1 for decks with XSPICE devices unless xtrtol is given); the
-*   comparators hold no regenerated state, so no step cap. Against trtol 1,
-*   conv at tt took 24 to 28% fewer iterations and moved VOUT by 0.02 to
-*   0.11 mV at 20 nA, 196 nA, 630 nA and 2 mA (a run at reltol 1e-4 reads
-*   0.08 mV under trtol 1's at 196 nA; doc/design-notes.md, "Run time of
-*   the chip benches on this tree"); trtol 3 moved 196 nA by 0.7 mV,
-*   trtol 4 by 7.7 mV, trtol 2 with reltol 2e-3 by 8.4 mV.
+*   tolerance of 2 on R3 and R4 and 3 on R0 to R2 (xtr above; `set xtrtol`
+*   in the control section: ngspice sets trtol to 1 for decks with XSPICE
+*   devices unless xtrtol is given); the comparators hold no regenerated
+*   state, so no step cap. Against trtol 1, trtol 2 took 24 to 28% fewer
+*   iterations and moved VOUT by 0.02 to 0.11 mV at 20 nA, 196 nA, 630 nA
+*   and 2 mA (tt; a run at reltol 1e-4 reads 0.08 mV under trtol 1's at 196
+*   nA). trtol 3 takes another 13 to 14% off: on R0 it moved VOUT by 0.05 mV
+*   (ss_hot, 2 mA), on R4 by 0.65 mV (tt, 196 nA) and 3.0 mV (ss_hot, 63
+*   nA); trtol 4 moved R4 by 7.3 to 7.8 mV, trtol 2 with reltol 2e-3 by 8.4
+*   mV (doc/design-notes.md, "Run time of the chip benches on this tree",
+*   "The test source's idle view in the chip benches").
 *   Gear with steps of at most 10 ns, which this deck had against a held
 *   StrongARM that flipped, gives the same figures in twice the time.
 * - KLU, ngspice's sparse solver for large circuits: the same figures, the
@@ -84,6 +95,7 @@ Xdut iin itest vout code0 code1 code2 code3 code4 half done clk en
 .save v(iin) v(vout) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)
 +     v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.sel3) v(xdut.sel4)
 +     v(xdut.p1) v(piin) v(pvdd)
++     v(xdut.dsel0) v(xdut.dsel1) v(xdut.dsel2) v(xdut.dsel3) v(xdut.dsel4) v(xdut.dsel5) v(xdut.toin) v(xdut.topin)
 
 *---- control ----
 * Measures are vector expressions over the saved samples (ngspice's meas
@@ -91,11 +103,21 @@ Xdut iin itest vout code0 code1 code2 code3 code4 half done clk en
 * leaves its time at 1 s, and the run stops with a message, no figure.
 .control
 set num_threads=1
-set xtrtol=2
+set xtrtol=$&xtr
 tran 100n 46.1u
 let tclk = 4e-6
 let ten = 4.06e-6
 let vh = v(pvdd)[0]/2
+* the idle view stands for the test source only while the logic holds it
+* off: a select of the source high at any point leaves the run with no figure
+let tsel = 0
+foreach s xdut.dsel0 xdut.dsel1 xdut.dsel2 xdut.dsel3 xdut.dsel4 xdut.dsel5 xdut.toin xdut.topin
+  let tsel = tsel + (vecmax(v($s)) gt vh)
+end
+if tsel gt 0
+  echo "conv: the logic selected the test source, which this bench's idle view does not simulate"
+  quit 1
+end
 let ival = v(piin)[0]
 let n = length(time)
 * DONE falling ends the first conversion; the frame began 8 cycles before.

@@ -33,7 +33,12 @@
 *               taken as 0.95.
 
 *---- include ----
-.include $ROOT/spice/sukdecade.spice
+* The top level with the test source's idle view (normal mode: tm = 00
+* here); benches/sukdecade_idle.spice is spice/sukdecade.spice with its
+* Xitest on itest_idle (scripts/idle_top.py); the control section fails the
+* run if the logic ever selects the source.
+.include $ROOT/benches/sukdecade_idle.spice
+.include $ROOT/benches/itest_idle.spice
 
 *---- parameters ----
 * {iin} comes from the row's `at` list; {vdd} from the corner.
@@ -43,8 +48,9 @@
 .csparam tstop={12u + ncyc*tclk + 2.1u}
 * the truncation tolerance (see the options below): 1 for the currents that
 * end on decade 4 (R4, R4h; under 200 nA), where settle_pct reads VOUT's
-* differences of ~0.1 mV between cycles, 2 for the rest
-.csparam xtr={iin < 200n ? 1 : 2}
+* differences of ~0.1 mV between cycles, 2 on decade 3 (under 2 uA), 3 for
+* the rest
+.csparam xtr={iin < 200n ? 1 : (iin < 2u ? 2 : 3)}
 
 *---- force ----
 * vdd ramps up in 50 ns; en is held low for one cycle after that and rises
@@ -81,16 +87,17 @@ Cout  vout 0 1p
 
 *---- options ----
 * Settings (doc/design-notes.md, "Simulation settings", has the runs):
-* - ngspice's default integration, the trapezoidal rule, with a truncation
-*   tolerance of 2 (`set xtrtol=2` in the control section: ngspice sets
+* - ngspice's default integration, the trapezoidal rule, with the truncation
+*   tolerance xtr above (`set xtrtol` in the control section: ngspice sets
 *   trtol to 1 for decks with XSPICE devices unless xtrtol is given); the
-*   comparators hold no regenerated state, so no step cap. Against trtol 1,
-*   conv at tt took 24 to 28% fewer iterations and moved VOUT by 0.02 to
-*   0.11 mV at 20 nA, 196 nA, 630 nA and 2 mA (a run at reltol 1e-4 reads
-*   0.08 mV under trtol 1's at 196 nA; doc/design-notes.md, "Run time of
-*   the chip benches on this tree"); trtol 3 moved 196 nA by 0.7 mV,
-*   trtol 4 by 7.7 mV, trtol 2 with reltol 2e-3 by 8.4 mV. Under 200 nA
-*   this deck keeps trtol 1 (xtr above): at trtol 2 settle_pct read 0.048%
+*   comparators hold no regenerated state, so no step cap. trtol 3 took 14%
+*   fewer iterations than 2 at ss_hot, 2 mA, VOUT 0.05 mV off, and moved
+*   VOUT by 0.52 mV on R2h (ss_cold, 3.56 uA); on decade 3 by 0.54 mV
+*   (ss_cold, 356 nA) and conv's R4 by up to 3 mV (both with the test
+*   source's idle view), so decades 3 and 4 keep 2 or 1
+*   (doc/design-notes.md, "Run time of the chip benches on this tree", "The
+*   test source's idle view in the chip benches"). Under 200 nA this deck
+*   keeps trtol 1 (xtr above): at trtol 2 settle_pct read 0.048%
 *   at ss_cold, 35.6 nA, against 5.6e-5% at trtol 1, the step control's
 *   error in VOUT's ~0.1 mV differences from cycle to cycle, not the node's.
 *   Gear with steps of at most 10 ns, which this deck had against a held
@@ -112,6 +119,7 @@ Xdut iin itest vout code0 code1 code2 code3 code4 half done clk en
 .save v(iin) v(vout) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)
 +     v(half) v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.sel3) v(xdut.sel4) v(xdut.sel4h)
 +     v(xdut.p1) v(piin) v(pvdd) v(pcyc)
++     v(xdut.dsel0) v(xdut.dsel1) v(xdut.dsel2) v(xdut.dsel3) v(xdut.dsel4) v(xdut.dsel5) v(xdut.toin) v(xdut.topin)
 
 *---- control ----
 * Measures are vector expressions over the saved samples (ngspice's meas
@@ -124,6 +132,16 @@ tran 100n $&tstop
 let tclk = 4e-6
 let ten = 4.06e-6
 let vh = v(pvdd)[0]/2
+* the idle view stands for the test source only while the logic holds it
+* off: a select of the source high at any point leaves the run with no figure
+let tsel = 0
+foreach s xdut.dsel0 xdut.dsel1 xdut.dsel2 xdut.dsel3 xdut.dsel4 xdut.dsel5 xdut.toin xdut.topin
+  let tsel = tsel + (vecmax(v($s)) gt vh)
+end
+if tsel gt 0
+  echo "conv_fine: the logic selected the test source, which this bench's idle view does not simulate"
+  quit 1
+end
 let ival = v(piin)[0]
 let ncyc = v(pcyc)[0]
 let n = length(time)

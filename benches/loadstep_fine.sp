@@ -17,7 +17,12 @@
 *                 half low) with VOUT in fine mode's window, 0.30 to 1.0 V
 
 *---- include ----
-.include $ROOT/spice/sukdecade.spice
+* The top level with the test source's idle view (normal mode: tm = 00
+* here); benches/sukdecade_idle.spice is spice/sukdecade.spice with its
+* Xitest on itest_idle (scripts/idle_top.py); the control section fails the
+* run if the logic ever selects the source.
+.include $ROOT/benches/sukdecade_idle.spice
+.include $ROOT/benches/itest_idle.spice
 
 *---- parameters ----
 * {stepcyc} (3, 6 or 8) from the row's `at` list: the step comes 0.5 us into
@@ -61,8 +66,18 @@ Vpcyc pcyc 0 {stepcyc}
 
 *---- options ----
 * The settings of benches/conv.sp (doc/design-notes.md, "Simulation
-* settings"): the default trapezoidal rule at trtol 2 (xtrtol, in the
-* control section), KLU, TSTEP 100 ns.
+* settings") but the truncation tolerance: the trapezoidal rule at trtol 4
+* (xtrtol, in the control section), KLU, TSTEP 100 ns. This bench's figures
+* are events (trips, restarts, DONEs, codes) and VOUT or the input node
+* against bounds with margins of tens of mV. trtol 4 took 23 to 29% fewer
+* iterations than 2 in conv (tt 196 nA, ss_hot 2 mA), where VOUT on R4
+* moved by 7 to 8 mV. Here it gave the same events in loadstep (ss_cold,
+* stepcyc 8), loadstep_fine (ss_hot, stepcyc 3) and loadstep_frc (ss_cold,
+* stepcyc 8, and ff_hot, stepcyc 3, both tm 01), whose iin at the end of
+* the R0 cycle moved by at most 0.001 mV and VOUT before the step by 0.24
+* mV (ss_cold) and 12 mV (ff_hot: 0.766 against 0.778 V, forced R4 with the
+* test current; no row reads it) (doc/design-notes.md, "The test source's
+* idle view in the chip benches").
 .options klu
 
 *---- DUT ----
@@ -72,15 +87,26 @@ Xdut iin itest vout code0 code1 code2 code3 code4 half done clk en
 *---- probe ----
 .save v(iin) v(vout) v(done) v(half) v(code0) v(code1) v(code2) v(code3) v(code4)
 +     v(xdut.sel0) v(xdut.sel0h) v(pvdd) v(ptst)
++     v(xdut.dsel0) v(xdut.dsel1) v(xdut.dsel2) v(xdut.dsel3) v(xdut.dsel4) v(xdut.dsel5) v(xdut.toin) v(xdut.topin)
 
 *---- control ----
 * Measures are vector expressions over the saved samples; an event search
 * that finds nothing gives 1 s.
 .control
 set num_threads=1
-set xtrtol=2
+set xtrtol=4
 tran 100n $&tstop
 let vh = v(pvdd)[0]/2
+* the idle view stands for the test source only while the logic holds it
+* off: a select of the source high at any point leaves the run with no figure
+let tsel = 0
+foreach s xdut.dsel0 xdut.dsel1 xdut.dsel2 xdut.dsel3 xdut.dsel4 xdut.dsel5 xdut.toin xdut.topin
+  let tsel = tsel + (vecmax(v($s)) gt vh)
+end
+if tsel gt 0
+  echo "loadstep_fine: the logic selected the test source, which this bench's idle view does not simulate"
+  quit 1
+end
 let ts = v(ptst)[0]
 let n = length(time)
 * the premise: the range is R0h when the step comes (sel0h high over the

@@ -96,8 +96,18 @@ Vptm  ptm 0 {tm}
 
 *---- options ----
 * The settings of benches/conv.sp (doc/design-notes.md, "Simulation
-* settings"): the default trapezoidal rule at trtol 2 (xtrtol, in the
-* control section), KLU, TSTEP 100 ns.
+* settings") but the truncation tolerance: the trapezoidal rule at trtol 4
+* (xtrtol, in the control section), KLU, TSTEP 100 ns. This bench's figures
+* are events (trips, restarts, DONEs, codes) and VOUT or the input node
+* against bounds with margins of tens of mV. trtol 4 took 23 to 29% fewer
+* iterations than 2 in conv (tt 196 nA, ss_hot 2 mA), where VOUT on R4
+* moved by 7 to 8 mV. Here it gave the same events in loadstep (ss_cold,
+* stepcyc 8), loadstep_fine (ss_hot, stepcyc 3) and loadstep_frc (ss_cold,
+* stepcyc 8, and ff_hot, stepcyc 3, both tm 01), whose iin at the end of
+* the R0 cycle moved by at most 0.001 mV and VOUT before the step by 0.24
+* mV (ss_cold) and 12 mV (ff_hot: 0.766 against 0.778 V, forced R4 with the
+* test current; no row reads it) (doc/design-notes.md, "The test source's
+* idle view in the chip benches").
 .options klu
 
 *---- DUT ----
@@ -114,7 +124,7 @@ Xdut iin itest vout code0 code1 code2 code3 code4 half done clk en
 * read v(iin) in: the run then prints no vin_r0_end_mv, and its row fails.
 .control
 set num_threads=1
-set xtrtol=2
+set xtrtol=4
 tran 100n $&tstop
 let vh = v(pvdd)[0]/2
 let ts = v(ptst)[0]

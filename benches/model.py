@@ -16,8 +16,9 @@ cmpn through $SIGNOFF_HEADER and $SIGNOFF_NETLIST). Ranges are numbered
    with its noise off (no +noise_uv): the transistor runs below are
    noiseless transients, so a noisy sample would only blur the comparison
    (the trim bench runs the model with each conversion's noise);
-3. runs the transistors (bank, itest off, scamp, the three comparators as
-   VOUT's load, clkgen, bias, the bench source 1 Mohm || 5 pF) with each
+3. runs the transistors (bank, itest off as its idle view
+   benches/itest_idle.spice, scamp, the three comparators as VOUT's load,
+   clkgen, bias, the bench source 1 Mohm || 5 pF) with each
    case's current on the model's final range, held, from the operating point
    in phase 1: VOUT at the end of the last two samples (R4: 8 and 12 us;
    R4h, whose node relaxes with ~2.8 us: 12 and 16 us; R0 to R3 and R0h to
@@ -113,10 +114,12 @@ Csns iin 0 5p
 Vpin pin 0 0
 Cout vout 0 1p
 * ---- DUT: the chip's analog blocks, the range held, test source off ----
+* (the test source as benches/itest_idle.spice: its selects are tied low
+* here, and the view keeps what the rest of the chip sees of it)
 Xclkg clk ib_clk p1 p1e p2 strb lclk vdd 0 clkgen
 * s0..s4 select R0..R4, s5..s9 R0h..R4h
 Xbank iin s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 en vdd 0 bank
-Xitest iin pin ib_it lo lo lo lo lo lo lo lo en vdd 0 itest
+Xitest iin pin ib_it lo lo lo lo lo lo lo lo en vdd 0 itest_idle
 Xamp iin vout vrst p1 p1e p2 ib_ota vdd 0 scamp
 Xcmpa vout vthr strb cmpq vdd 0 cmp
 Xcmpb vout vovr strb ovrq vdd 0 cmpn
@@ -173,7 +176,8 @@ def tran_deck(vdd, cases):
                 'echo "ch:case %d $&vo2 $&vo3 $&vsa $&tf"' % n,
                 "destroy all"]
     ctl += ['echo "ch:end"', ".endc"]
-    return TRAN_NET.replace("{vdd}", v) + "\n".join(ctl) + "\n"
+    return (".include %s\n" % os.path.join(ROOT, "benches", "itest_idle.spice")
+            + TRAN_NET.replace("{vdd}", v) + "\n".join(ctl) + "\n")
 
 
 def main():

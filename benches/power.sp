@@ -10,7 +10,12 @@
 * gate drivers, the comparators and clkgen are transistors and are in it.
 
 *---- include ----
-.include $ROOT/spice/sukdecade.spice
+* The top level with the test source's idle view (normal mode: tm = 00
+* here); benches/sukdecade_idle.spice is spice/sukdecade.spice with its
+* Xitest on itest_idle (scripts/idle_top.py); the control section fails the
+* run if the logic ever selects the source.
+.include $ROOT/benches/sukdecade_idle.spice
+.include $ROOT/benches/itest_idle.spice
 
 *---- parameters ----
 .param tclk=4u ten=12.06u isns=6.3u
@@ -42,7 +47,7 @@ Vpvdd pvdd 0 {vdd}
 
 *---- options ----
 * The settings of benches/conv.sp (doc/design-notes.md, "Simulation
-* settings"): the default trapezoidal rule at trtol 2 (xtrtol, in the
+* settings"): the default trapezoidal rule at trtol 3 (xtrtol, in the
 * control section), KLU, TSTEP 100 ns.
 .options klu
 
@@ -52,6 +57,7 @@ Xdut iin itest vout code0 code1 code2 code3 code4 half done clk en
 
 *---- probe ----
 .save i(Vdd) v(pvdd) v(done)
++     v(xdut.dsel0) v(xdut.dsel1) v(xdut.dsel2) v(xdut.dsel3) v(xdut.dsel4) v(xdut.dsel5) v(xdut.toin) v(xdut.topin)
 
 *---- control ----
 * The frame: en rises at 12.06 us, passes two lclk flops (12.09 and
@@ -60,10 +66,20 @@ Xdut iin itest vout code0 code1 code2 code3 code4 half done clk en
 * falling, so a frame that does not end gives no figure.
 .control
 set num_threads=1
-set xtrtol=2
+set xtrtol=3
 tran 100n 52.2u
 let tclk = 4e-6
 let vh = v(pvdd)[0]/2
+* the idle view stands for the test source only while the logic holds it
+* off: a select of the source high at any point leaves the run with no figure
+let tsel = 0
+foreach s xdut.dsel0 xdut.dsel1 xdut.dsel2 xdut.dsel3 xdut.dsel4 xdut.dsel5 xdut.toin xdut.topin
+  let tsel = tsel + (vecmax(v($s)) gt vh)
+end
+if tsel gt 0
+  echo "power: the logic selected the test source, which this bench's idle view does not simulate"
+  quit 1
+end
 let c = v(done) gt vh
 let tdr = vecmin(time*c + (1-c))
 let c = (time gt tdr) * (v(done) lt vh)

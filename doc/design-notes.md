@@ -2071,3 +2071,98 @@ varied by up to 25% for the same work with other runs beside it).
   40431.396 s user + 238.935 s sys` (678 CPU-minutes, 90 minutes; spec
   check 5073 s); fine_settle 0.0103% at worst (ss_hot, 63 nA), as in the CI
   on a041db6. Not mended: the 180 CPU-minutes (pending: ci_cpu_time).
+
+## The test source's idle view in the chip benches
+
+The project's CI of 214e436 (documents only on top of 34e0edc) stopped at its
+7200 s. The clean-clone CI of the same tree on this session's machine (8
+vCPUs, Intel Xeon at 2.0 GHz) printed `make test took 8264.084 s of wall
+time; CPU 60032.162 s user + 399.627 s sys` (1007 CPU-minutes, 138
+minutes), where the AMD EPYC machine of 34e0edc's CI took 678 and 90. Runs
+below are scratch copies of that CI's run folders (its circuits, ngspice's
+rusage; iterations are the machine-free measure, seconds are from runs with
+up to eight beside them) unless named.
+
+- **Where the time goes.** CPU per bench in that CI (the run folders' file
+  times): conv_fine 295 minutes (56 runs), conv 256 (80), loadstep_frc 116
+  (24), model 74 (4), loadstep_fine 62 (12), testmode 39, loadstep 37,
+  refresh 17, trim 17, scamp 15, the rest under 10 each; the flow bench 16
+  (four single-threaded OpenROAD runs); the planted faults 592 s of wall at
+  the end (the trim bench at four corners, two at a time). A conv run is
+  ~78% device evaluation (ngspice's load), ~10% factoring; ~5 Newton
+  iterations a time point at every setting tried, and the points sit at the
+  clock's edges: TSTEP 400 ns instead of 100 ns saved 1.4% of the iterations
+  (tt, 196 nA). A run's cost is its devices times its iterations.
+- **The idle test source is a quarter of every chip run.** The test source
+  is 230 of the chip's ~1 000 devices (its 100 nA and 1 uA decades are
+  stacks of 45 and 9 segments, each segment a device: doc/design-notes.md,
+  itest). In normal mode (tm = 00) the logic holds it off: no decade carries
+  current, every switch is off, the sum node sits on vss. conv at tt for 12
+  us with the source emptied: 7 707 iterations against 7 728, 31 s against
+  43 s (the two side by side).
+- **Fix: an idle view of the test source for the benches of normal mode.**
+  benches/itest_idle.spice keeps what the rest of the chip sees of the
+  source, on transistors as spice/itest.spice draws them: the off switches
+  on iin and itest (XSIN, XSIN5, XSPN, XSPN5), io and nd5 held on vss (XSOF,
+  XSOF5, XSK5), the decade selects (XSD0..XSD4) with their drain nodes, the
+  reference stack that sinks the bias block's 10 uA, and of each decade the
+  top and cascode over its drain; the switches' gates sit on the rails the
+  logic holds them at. 25 devices in place of 230. conv, conv_fine,
+  loadstep, loadstep_fine and power run benches/sukdecade_idle.spice
+  (generated from spice/sukdecade.spice by scripts/idle_top.py, committed,
+  checked by `make idle-top` in `make test`), and each fails its run if
+  any of the source's selects (dsel0..dsel5, toin, topin) rises; the model
+  bench's held runs, whose selects are tied low, use the view too. The
+  benches that drive the source (itest, testmode, loadstep_frc, trim,
+  refresh, drift) run all of it, and the itest bench's row itest_leakage
+  reads the off source's leakage into iin (at most 10 pA, iin at 25 mV) on
+  the whole of it. This takes back "the
+  itest emptied is not a bench" of "Run time of the chip benches on this
+  tree": emptied, the source's off switches left iin (VOUT 0.1 mV off);
+  the idle view keeps them. Against the whole source,
+  both at trtol 2 (the CI's run, the idle view's scratch copy):
+
+  | run | whole source | idle view |
+  |---|---|---|
+  | conv tt 196 nA | VOUT 0.708468 V, vin_max 22.2683 mV | 0.708654 V, 22.2478 mV |
+  | conv ss_cold 20 nA | 0.248108 V, 5.19009 mV | 0.248243 V, 5.18898 mV |
+  | conv ss_hot 63 nA | 0.434422 V, 10.7471 mV | 0.434461 V, 10.7514 mV |
+  | conv ff_hot 2 mA | 0.804604 V, 25.2398 mV | 0.804604 V, 25.24 mV |
+  | conv_fine ss_hot 2 mA | 0.974909 V, 32.3436 mV | 0.974906 V, 32.3433 mV |
+  | power tt | 0.280797 mW | 0.280794 mW |
+  | loadstep ff_hot, step in cycle 6 | 1 restart, 0 kept wrong, final ok | the same |
+
+  The same ranges, decisions and codes; VOUT within 0.19 mV, the step
+  control's own size on R4. conv at tt, 196 nA: 31 130 iterations in 157 s
+  (seven runs beside it) against 30 921 in 205 s (up to four beside it).
+- **The truncation tolerance matched to what each bench reads.** trtol 3
+  takes 13 to 14% of the iterations off trtol 2. On R0 it moved VOUT by 0.05
+  mV (conv and conv_fine, ss_hot 2 mA: 0.974862 against 0.974909 V), on R2
+  by 0.04 mV (conv tt 2.4 uA, with the idle view), on R2h by 0.52 mV
+  (conv_fine ss_cold 3.56 uA, with the idle view: 0.480065 against 0.479545
+  V), on decade 3 by 0.54 mV (conv_fine ss_cold 356 nA, with the idle view), on R4
+  by 0.65 mV (conv tt 196 nA: 0.709119 V; a reltol 1e-4 run reads 0.708318)
+  and 3.0 mV (conv ss_hot 63 nA with the idle view: 0.431412 against
+  0.434422 V). Taken: trtol 3 for conv and conv_fine from 2 uA up (R0 to
+  R2, R0h to R2h) and for power; trtol 2 kept for conv on R3 and R4 and for
+  conv_fine on decade 3, trtol 1 for conv_fine under 200 nA (fine_settle)
+  and for testmode (iin_off_r4_uv). trtol 4 for loadstep, loadstep_fine and
+  loadstep_frc, whose figures are events and bounds with margins of tens of
+  mV: in conv it took 23 to 29% fewer iterations than 2 and moved VOUT on R4
+  by 7.3 to 7.8 mV (tt 196 nA, ss_hot 63 nA: 0.427086 against 0.434422 V),
+  0.05 to 2.2 mV at ff_hot 196 nA, ss_cold 20 nA and ss_hot 2 mA; in
+  loadstep (ss_cold, stepcyc 8), loadstep_fine (ss_hot, stepcyc 3) and
+  loadstep_frc (ss_cold, stepcyc 8, and ff_hot, stepcyc 3, both tm 01) the
+  same events, iin at the end of the R0 cycle within 0.001 mV, VOUT before
+  the step 0.24 mV and 12 mV off (ff_hot, forced R4 with the test current:
+  0.766 against 0.778 V; no row reads it).
+- **Tried, no gain.** xmu 0.1 to 0.4 (the same or more iterations); Gear
+  with maxord 2 (45% more); itl4 (5, 20, 40) and newtrunc (the same
+  iterations to the last); rshunt 1e12 and 1e10 (-1% and +4%, VOUT 2.5 mV
+  off at 1e10); the logic's bridges with 1 ps delays or 0.1 ns edges (the
+  same) (conv at tt for 12 us). The
+  kit's device subcircuits each hold all their model bins, copied for every
+  instance (ngspice's 655 MB for a conv run); a scratch copy of the model
+  file cut to the bins the chip uses took it to 391 MB and the 12 us run's
+  load from 43 to 34 s (not side by side), but the corner's model files are signoff's and the kit's, not
+  the project's.
