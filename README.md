@@ -206,7 +206,10 @@ From `make test` on commit `34e0edc21d4e`: the three sign-off runs, each with it
 
 Figures from the run named above the results table (`make test` in a clean
 clone of 34e0edc, `bash .ci/run`, the fine-mode tree with the chip benches at
-trtol 2) unless named otherwise.
+trtol 2) unless named otherwise. The tree since changes the benches alone
+(the test source's idle view and the truncation tolerances; its CI on
+cbd4fc5 under Run times below: the same verdicts, figures within 2.1 mV of
+VOUT but the re-drawn mismatch samples).
 Its verdicts: SIGNOFF PASS for bank and scamp; SIGNOFF OPEN for sukdecade,
 whose one failing item, bank_half_curvature, is on signoff/pending, so the
 whole design is not signed off (only SIGNOFF PASS is).
@@ -235,27 +238,33 @@ takes 1.85 uW at the flow's slow corner and 0.91 uW at its fast one
 (OpenROAD's report_power after routing, activity from flow/activity_tb.sv:
 22 conversions from 20 nA to 2 mA), under 1% more.
 
-Run times. The clean-clone CI of the results above (`bash .ci/run` on
-34e0edc with an empty HOME, apt set-up included; 8 vCPUs, AMD EPYC 2.25 GHz,
-24 GiB) printed `make test took 5408.392 s of wall time; CPU 40431.396 s user + 238.935 s sys`: 678 CPU-minutes and 90 minutes of wall time,
-against the issues' 180 CPU-minutes (pending: ci_cpu_time) and the 120
-minutes that CI has; the one on 905a157, with conv_fine at trtol 2 under
-200 nA too, `make test took 5055.970 s of wall time; CPU 37552.109 s user +
-232.824 s sys` (630 CPU-minutes, 84 minutes). The project's CI of the tree
-before them (fine mode at trtol 1) stopped at its 7200 s. The cut: conv,
-conv_fine (above 200 nA), loadstep, loadstep_fine, loadstep_frc and power run the
-trapezoidal rule at trtol 2 (`set xtrtol=2`; ngspice sets 1 for decks with
-XSPICE devices), 24 to 28% fewer iterations a run, VOUT within 0.11 mV of
-trtol 1's in conv at four currents at tt and 0.36 mV in conv_fine at
-ss_cold, 35.6 nA, where fine_settle's estimate then read the solver (0.048%
-against 5.6e-5%), so conv_fine keeps trtol 1 under 200 nA (doc/design-notes.md, "Run time of the chip benches on this
-tree"); no row, corner, current or sample is dropped. Earlier records: 710
-and 837 CPU-minutes (97 and 112 minutes) on a041db6 and d941b71, Intel Xeon
-2.6 GHz, trtol 1; 626 CPU-minutes and 83 minutes on 5d22f53, before fine
-mode, AMD EPYC. A run of conv at tt alone takes 190 to 270 ngspice
-iterations a second on this machine (~41 000 at trtol 1, ~31 000 at trtol 2)
-and 486 on that Intel one. The aim for `make` of under one minute stays pending
-(make_conversion_time; doc/design-notes.md, "Run time of the extracted
+Run times. The clean-clone CI of the current tree (`bash .ci/run` on
+cbd4fc5 with an empty HOME, apt set-up included; 8 vCPUs, Intel Xeon 2.0
+GHz, 24 GiB) printed `make test took 6000.168 s of wall time; CPU 43562.761 s user + 347.760 s sys`:
+732 CPU-minutes and 100 minutes of wall time, against the issues' 180
+CPU-minutes (pending: ci_cpu_time) and the 120 minutes that CI has. The
+tree before it took 1007 CPU-minutes and 138 minutes on this machine (the
+project's CI of it stopped at its 7200 s), and 678 and 90 on the AMD EPYC
+2.25 GHz machine of the results above. The cut, with no row, corner, current
+or sample dropped (doc/design-notes.md, "The test source's idle view in the
+chip benches"): conv, conv_fine, loadstep, loadstep_fine, power and the
+model's held runs simulate the test source as it stands in normal mode
+(benches/itest_idle.spice: its off switches, the nodes they hold and its
+reference stack, 25 of its 230 devices; a run in which the logic selects
+the source fails), and the truncation tolerance follows what each bench
+reads: trtol 3 in conv and conv_fine from 2 uA up (VOUT within 0.05 mV on
+R0 to R2, 0.52 mV on R2h) and in power, 2 in conv on R3 and R4 and in
+conv_fine on decade 3, 1 in conv_fine under 200 nA (fine_settle) and in
+testmode, 4 in the three loadstep benches, whose figures are events. That
+CI gave the verdicts above, every code, decision and event the same and the
+figures within 2.1 mV of VOUT (mid_window, ff_hot 63 nA: the step
+control's error at trtol 2, the two circuits 0.007 mV apart at trtol 1;
+doc/design-notes.md) and 4.3 mV in the mismatch samples,
+whose draws now fall on other devices. Earlier records: 630 CPU-minutes
+and 84 minutes on 905a157, 710 and 837 CPU-minutes (97 and 112 minutes) on
+a041db6 and d941b71, Intel Xeon 2.6 GHz, trtol 1; 626 CPU-minutes and 83
+minutes on 5d22f53, before fine mode, AMD EPYC. The aim for `make` of
+under one minute stays pending (make_conversion_time; doc/design-notes.md, "Run time of the extracted
 conversion").
 
 ## Use

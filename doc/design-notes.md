@@ -2095,8 +2095,8 @@ up to eight beside them) unless named.
   (tt, 196 nA). A run's cost is its devices times its iterations.
 - **The idle test source is a quarter of every chip run.** The test source
   is 230 of the chip's ~1 000 devices (its 100 nA and 1 uA decades are
-  stacks of 45 and 9 segments, each segment a device: doc/design-notes.md,
-  itest). In normal mode (tm = 00) the logic holds it off: no decade carries
+  stacks of 45 and 9 segments, each segment a device: section itest above).
+  In normal mode (tm = 00) the logic holds it off: no decade carries
   current, every switch is off, the sum node sits on vss. conv at tt for 12
   us with the source emptied: 7 707 iterations against 7 728, 31 s against
   43 s (the two side by side).
@@ -2116,11 +2116,11 @@ up to eight beside them) unless named.
   benches that drive the source (itest, testmode, loadstep_frc, trim,
   refresh, drift) run all of it, and the itest bench's row itest_leakage
   reads the off source's leakage into iin (at most 10 pA, iin at 25 mV) on
-  the whole of it. This takes back "the
-  itest emptied is not a bench" of "Run time of the chip benches on this
-  tree": emptied, the source's off switches left iin (VOUT 0.1 mV off);
-  the idle view keeps them. Against the whole source,
-  both at trtol 2 (the CI's run, the idle view's scratch copy):
+  the whole of it. This takes back "the itest emptied is not a bench" of
+  "Run time of the chip benches on this tree": emptied, the source's off
+  switches left iin (VOUT 0.1 mV off); the idle view keeps them. Against
+  the whole source, both at trtol 2 (the CI's run, the idle view's scratch
+  copy):
 
   | run | whole source | idle view |
   |---|---|---|
@@ -2135,13 +2135,19 @@ up to eight beside them) unless named.
   The same ranges, decisions and codes; VOUT within 0.19 mV, the step
   control's own size on R4. conv at tt, 196 nA: 31 130 iterations in 157 s
   (seven runs beside it) against 30 921 in 205 s (up to four beside it).
+  The model bench at tt with the view in its held runs (`signoff sim`, the
+  extracted core): dev_pct 0.609% against the CI's 0.6072%, model_ends
+  1.541% both, model_fine 1.04% against 1.042%. The guard: a scratch copy of
+  conv's deck with tm = 01 and frc = 4 (the logic steers the source into
+  iin on forced R4) stopped with "conv: the logic selected the test source,
+  which this bench's idle view does not simulate", exit 1, no figure.
 - **The truncation tolerance matched to what each bench reads.** trtol 3
   takes 13 to 14% of the iterations off trtol 2. On R0 it moved VOUT by 0.05
   mV (conv and conv_fine, ss_hot 2 mA: 0.974862 against 0.974909 V), on R2
   by 0.04 mV (conv tt 2.4 uA, with the idle view), on R2h by 0.52 mV
   (conv_fine ss_cold 3.56 uA, with the idle view: 0.480065 against 0.479545
-  V), on decade 3 by 0.54 mV (conv_fine ss_cold 356 nA, with the idle view), on R4
-  by 0.65 mV (conv tt 196 nA: 0.709119 V; a reltol 1e-4 run reads 0.708318)
+  V), on decade 3 by 0.54 mV (conv_fine ss_cold 356 nA, with the idle
+  view), on R4 by 0.65 mV (conv tt 196 nA: 0.709119 V; a reltol 1e-4 run reads 0.708318)
   and 3.0 mV (conv ss_hot 63 nA with the idle view: 0.431412 against
   0.434422 V). Taken: trtol 3 for conv and conv_fine from 2 uA up (R0 to
   R2, R0h to R2h) and for power; trtol 2 kept for conv on R3 and R4 and for
@@ -2151,18 +2157,44 @@ up to eight beside them) unless named.
   mV: in conv it took 23 to 29% fewer iterations than 2 and moved VOUT on R4
   by 7.3 to 7.8 mV (tt 196 nA, ss_hot 63 nA: 0.427086 against 0.434422 V),
   0.05 to 2.2 mV at ff_hot 196 nA, ss_cold 20 nA and ss_hot 2 mA; in
-  loadstep (ss_cold, stepcyc 8), loadstep_fine (ss_hot, stepcyc 3) and
-  loadstep_frc (ss_cold, stepcyc 8, and ff_hot, stepcyc 3, both tm 01) the
-  same events, iin at the end of the R0 cycle within 0.001 mV, VOUT before
+  loadstep (ss_cold, stepcyc 8), loadstep_fine (ss_hot, stepcyc 3; tt,
+  stepcyc 8) and loadstep_frc (ss_cold, stepcyc 8, and ff_hot, stepcyc 3,
+  both tm 01) the same events, iin at the end of the R0 cycle within 0.001 mV, VOUT before
   the step 0.24 mV and 12 mV off (ff_hot, forced R4 with the test current:
   0.766 against 0.778 V; no row reads it).
 - **Tried, no gain.** xmu 0.1 to 0.4 (the same or more iterations); Gear
   with maxord 2 (45% more); itl4 (5, 20, 40) and newtrunc (the same
   iterations to the last); rshunt 1e12 and 1e10 (-1% and +4%, VOUT 2.5 mV
   off at 1e10); the logic's bridges with 1 ps delays or 0.1 ns edges (the
-  same) (conv at tt for 12 us). The
-  kit's device subcircuits each hold all their model bins, copied for every
-  instance (ngspice's 655 MB for a conv run); a scratch copy of the model
-  file cut to the bins the chip uses took it to 391 MB and the 12 us run's
-  load from 43 to 34 s (not side by side), but the corner's model files are signoff's and the kit's, not
-  the project's.
+  same) (conv at tt for 12 us). The kit's device subcircuits each hold all
+  their model bins, copied for every instance (ngspice's 655 MB for a conv
+  run); a scratch copy of the model file cut to the bins the chip uses took
+  it to 391 MB and the 12 us run's load from 43 to 34 s (not side by side),
+  but the corner's model files are signoff's and the kit's, not the
+  project's.
+- **The clean-clone CI on cbd4fc5** (empty HOME, this machine: 8 vCPUs,
+  Intel Xeon 2.0 GHz): exit 0, `make test took 6000.168 s of wall time; CPU
+  43562.761 s user + 347.760 s sys` (732 CPU-minutes, 100 minutes; spec
+  check 5493 s, faults 398 s), against 1007 and 138 for 214e436 on the same
+  machine. The same verdicts: SIGNOFF PASS for bank and scamp; sukdecade
+  SIGNOFF OPEN, spec 114 of 115 (bank_half_curvature 1.892% at ss_hot, on
+  signoff/pending), faults 4 of 4. CPU per bench (file times): conv 196
+  minutes (256 before), conv_fine 181 (295), loadstep_frc 85 (116), model 61
+  (74), testmode 40 (39), loadstep_fine 33 (62), loadstep 22 (37), refresh
+  16, trim 14, cmp 13, scamp 10. Against the CI on 214e436 the figures
+  moved by at most: mid_window 2.1 mV (ff_hot 63 nA, 0.367332 against
+  0.36522 V), mismatch_window 4.3 mV (ss_cold 63 nA sample 3; the
+  samples' draws fall on other devices now that the source has fewer),
+  input_node 0.05 mV, fine_input_node 0.15 mV (ff_hot 35.6 uA), fine_window
+  0.56 mV, fine_settle 0.0146% against 0.0084% (ss_hot 35.6 nA; row 0.1%),
+  model 0.036 percentage points, power 1 nW; every code, decision and event
+  the same.
+- **ff_hot, 63 nA: VOUT 2.1 mV apart, the step control's.** That run
+  against the same deck with the whole source (scratch copies of the CI's
+  folder): at trtol 2, as the bench runs, VOUT 0.367332 (idle view) against
+  0.36522 V (whole source), the last sample 7.016 against 6.929 mV; at trtol
+  1, 0.367982 against 0.367975 V and 6.8995 against 6.89925 mV. The two
+  circuits agree; trtol 2 on R4 at this corner errs by 0.65 mV (idle view)
+  and 2.8 mV (whole source) against trtol 1, on a different time grid each.
+  The bias agrees too (ib_it 37 uV and ib_ota 3 uV apart at the end of the
+  trtol 2 runs).
