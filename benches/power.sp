@@ -48,7 +48,11 @@ Vpvdd pvdd 0 {vdd}
 *---- options ----
 * The settings of benches/conv.sp (doc/design-notes.md, "Simulation
 * settings"): the default trapezoidal rule at trtol 3 (xtrtol, in the
-* control section), KLU, TSTEP 100 ns.
+* control section), KLU, TSTEP 100 ns. The supply's mean over a frame moves
+* little with the step control: 0.280798 mW at trtol 3 with the test
+* source's idle view, 0.280797 at trtol 2 with the whole source (clean-clone
+* CIs on cbd4fc5 and 214e436; doc/design-notes.md, "The test source's idle
+* view in the chip benches").
 .options klu
 
 *---- DUT ----
